@@ -1,0 +1,64 @@
+Design review findings
+======================
+
+This table keeps the ten findings of the design review of the plan, in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 0 to 1.2 V square wave gives at most 0.54 V RMS at its fundamental, while the divider paper's core needs 0.35 to 0.46 V RMS at its input at Q 16 to 12.5. With the paper's 60 Ohm loop the driver delivers about 9 mA against a threshold of 10 to 12 mA.
+     - high
+     - The sizing code closes a drive budget before any tile layout. The fundamental delivered at 1.14 V, ss_hot, with the switches' real on-resistance must be at least 1.2 times the need found by a schematic threshold run with the real varactor and inductor models. The threshold search stops at vdd.
+     - Not built yet. The sizing test of the drive budget and the schematic threshold run at ss_hot come with the sizing code and the schematic divider (step 3).
+   * - R2
+     - A trim bank at CORE moves f_out by about 10 MHz per 100 fF but moves Z2's 4.8 GHz opening by 200 MHz, and cannot recentre the 9 % corner shift of C3.
+     - high
+     - The bank sits at VARG, in parallel with the varactor. VVAR comes from a replica that tracks the PMOS threshold. The switches' resistance is counted in the Z3 loss, and strapsweep runs with the bank in place.
+     - The cv bench shows the need on the extracted varactor_c3: its chosen bias is 0.48 V at tt, 0.56 V at ss_cold and 0.41 V at ff_hot. The sizing test that each corner has a recentring code and the core bench at codes 0, 4 and 7 come with step 3.
+   * - R3
+     - Fed from CORE, M3's gate sees more 4.8 GHz than 2.4 GHz, and the residue is 17 to 19 dB at tt and 12 to 18 dB at ff.
+     - high
+     - M3 is fed from VARG, which gains 14 dB, and its gate load is counted in C3. The residue is budgeted from a two-tone simulation of M3 with the output tank at each cap corner. Cout gets switched units only if that budget fails.
+     - Not built yet. The two-tone residue test and the divide bench's residue at five corners come with step 3.
+   * - R4
+     - With the spirals' IND areas and keep-outs left empty, a finished tile reaches about 29 % Activ against the 35 % global minimum, and the kit's fill macros fill only inside a seal ring.
+     - high
+     - The shield is GatPoly over high-resistance Activ fill and carries density under each spiral. The project runs its own fill step with denser metal fill outside the spirals, and checks a floorplan of the four spirals for density.
+     - Not built yet. Signoff's DRC with density on the floorplan of the four spirals comes with the spirals (step 2), and on the tile with the tile layout.
+   * - R5
+     - With M3 at 0.45 V bias and 1 to 1.2 V of pump, its gate reaches 1.7 to 1.9 V against the 1.65 V rating, and the varactor gate swings to about -1.3 V against VVAR.
+     - medium
+     - The locked row oxide holds divide.oxide_v to 1.65 V at every corner over every thin-oxide device. VVAR is chosen within it and M3 is fed from VARG.
+     - Not built yet. The divide bench figure oxide_v comes with step 3.
+   * - R6
+     - Below threshold the core amplifies the noise seed by 1/(1 - I/Ith), and a pumped M3 adds gain, so a single Fourier amplitude crosses -60 dBV about 20 % below the true threshold.
+     - medium
+     - The threshold bench takes the pump-referenced vector average over K windows together with the edge count. OUT at 0.9 times the threshold must read -70 dBV or less, in the locked row threshold_below. The seed is stated.
+     - Not built yet. The threshold bench figure below_dbv comes with step 3.
+   * - R7
+     - The controller's scan ends on a non-dividing code and raises DONE while the oscillation restarts, so division reads 0 at tt. With no dividing code DONE never rises and the failed measure voids the run.
+     - medium
+     - The scan runs outward from code 4. After it, the controller applies the chosen code, settles fully, counts again and then raises DONE in every outcome, with FAIL as a flag. The bench prints division = 0 on FAIL. OUT reaches its bridge AC-coupled with sub-millivolt thresholds.
+     - Not built yet. The Icarus test of the scan, the tie and FAIL, and the divide bench under the varactor fault, come with the controller.
+   * - R8
+     - The tile has at least 44 PSP devices and the divide bench runs 550 ns or more, 17 times with the mismatch, supply and fault runs, which is over 42 minutes on two cores before DRC, LVS and extraction.
+     - medium
+     - The budget is kept as devices times simulated time for each bench, measured on the first extracted tile. Fingers are merged in the extracted netlist, a code's settle ends early by edge count, searches go coarse then fine, each fault names the one item it must fail, and .ci/run prints each stage's time.
+     - .ci/run prints the time of each stage from this step on. The budget table in the datasheet comes with the tile.
+   * - R9
+     - Via1 to Via4 are 9 Ohm typical and 20 Ohm at most, so a strap sized to r_stop/2 at typical values reaches 1.05 r_stop at the maximum.
+     - medium
+     - strap_ohm uses the maximum sheet, contact and via resistances, and the strap is sized to r_stop/4 at typical values.
+     - Not built yet. The strap rule script's test against a hand calculation of a two-layer strap comes with the strap family.
+   * - R10
+     - nopump's lone maximum of -60 dBV is met only by negative values, which signoff fails unless as_printed lists them. A TopMetal2 spacing fault written into a geometry file is refused by the reader, so no GDS is built and the catch is a crash.
+     - medium
+     - as_printed on the nopump and threshold benches. The spacing and strap faults are planted below the reader, in the drawing code or as an edit of the built GDS.
+     - The reader's refusal is covered now by tests/geometry.test, which feeds it a value just past each rule. The as_printed lists come with step 3, and the spacing fault with the spirals (step 2).

@@ -1,0 +1,84 @@
+# Painting helpers
+
+namespace eval ranger {
+    # Place every shape relative to an origin, optionally mirrored in y
+    variable frame {0 0 1}
+}
+
+# Round a coordinate to the 5 nm manufacturing grid
+proc ranger::snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Set the frame that later shapes are drawn in
+proc ranger::set_frame {dx dy {mirror 0}} {
+    variable frame
+    set frame [list $dx $dy [expr {$mirror ? -1 : 1}]]
+}
+
+# Map a local rectangle to cell coordinates
+proc ranger::place {x0 y0 x1 y1} {
+    variable frame
+    lassign $frame dx dy sy
+    set ya [expr {$dy + $sy * $y0}]
+    set yb [expr {$dy + $sy * $y1}]
+    set xa [expr {$dx + $x0}]
+    set xb [expr {$dx + $x1}]
+    return [list [snap [expr {min($xa, $xb)}]] [snap [expr {min($ya, $yb)}]] \
+                 [snap [expr {max($xa, $xb)}]] [snap [expr {max($ya, $yb)}]]]
+}
+
+# Paint one rectangle
+proc ranger::rect {layer x0 y0 x1 y1} {
+    box values {*}[place $x0 $y0 $x1 $y1]
+    paint $layer
+}
+
+# Paint a closed ring of the given width outside an inner box
+proc ranger::ring {layer x0 y0 x1 y1 width} {
+    rect $layer [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] $y0
+    rect $layer [expr {$x0 - $width}] $y1 [expr {$x1 + $width}] [expr {$y1 + $width}]
+    rect $layer [expr {$x0 - $width}] $y0 $x0 $y1
+    rect $layer $x1 $y0 [expr {$x1 + $width}] $y1
+}
+
+# Paint a via stack from metal1 up to the named top metal, centred on a point
+#
+# The metal1 pad is only the via's own landing, so the caller's bar must
+# run past it to give the endcap. Upper pads are 0.38 um square, the
+# smallest that meets the Metal(n) minimum area (Mn.d).
+proc ranger::via_stack {x y top} {
+    set cut 0.10
+    set levels {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+    foreach layer $levels {
+        if {[string match via* $layer]} {
+            set half $cut
+        } elseif {$layer eq "metal1"} {
+            set half 0.13
+        } else {
+            set half 0.19
+        }
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        if {$layer eq $top} {
+            return
+        }
+    }
+    error "via_stack: unknown top metal $top"
+}
+
+# Label a port on metal
+proc ranger::pin {name layer x0 y0 x1 y1 index {use signal}} {
+    box values {*}[place $x0 $y0 $x1 $y1]
+    label $name c $layer
+    port make $index
+    port use $use
+    port class inout
+}
+
+# Save the edit cell under the build tree
+proc ranger::save_cell {name} {
+    set folder [file join [ranger::root] build mag]
+    file mkdir $folder
+    save [file join $folder $name]
+    puts "cell $name: written to [file join build mag $name.mag]"
+}

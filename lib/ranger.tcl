@@ -1,0 +1,47 @@
+# Ranger primitive library
+
+namespace eval ranger {
+    variable here [file dirname [file normalize [info script]]]
+}
+
+# Project root, one folder above lib
+proc ranger::root {} {
+    variable here
+    return [file dirname $here]
+}
+
+# Load the families
+foreach part {paint geometry mos varactor} {
+    source [file join $ranger::here $part.tcl]
+}
+
+# Run a build step and leave Magic with status 1 on any error
+#
+# Magic reports an error in a script it was started with and then
+# exits with status 0, so each step catches its own errors.
+proc ranger::step {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
+
+# Draw one cell from its geometry file and save it
+#
+# The geometry file is tests/cases/NAME.geom. A stale view of the same
+# name is deleted first, because Magic would otherwise load it.
+proc ranger::build {name family draw} {
+    step {
+        set path [file join [root] tests cases $name.geom]
+        set geometry [geometry::read $path]
+        if {[dict get $geometry family] ne $family} {
+            error "$path: family: '[dict get $geometry family]' where cell $name draws $family"
+        }
+        set view [file join [root] build mag $name.mag]
+        file delete $view
+        puts "cell $name: drawing the $family from [file join tests cases $name.geom]"
+        load $name -silent
+        $draw $geometry
+        save_cell $name
+    }
+}

@@ -1,0 +1,6 @@
+# No family key
+device       sg13_lv_nmos
+fingers      8
+finger_width 2.0
+length       0.13
+dummies      1

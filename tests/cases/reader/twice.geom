@@ -1,0 +1,8 @@
+# The same key given twice
+family       mos
+device       sg13_lv_nmos
+fingers      8
+fingers      6
+finger_width 2.0
+length       0.13
+dummies      1

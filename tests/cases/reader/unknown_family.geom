@@ -1,0 +1,7 @@
+# A family that the library does not have
+family       nokit_mos
+device       sg13_lv_nmos
+fingers      8
+finger_width 2.0
+length       0.13
+dummies      1

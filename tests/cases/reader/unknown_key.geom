@@ -1,0 +1,8 @@
+# A key that no family has
+family       mos
+device       sg13_lv_nmos
+fingers      8
+finger_width 2.0
+length       0.13
+dummies      1
+guard_ring   1

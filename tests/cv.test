@@ -1,0 +1,154 @@
+# C-V bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib ranger.tcl]
+source [file join [ranger::root] benches cv.tcl]
+
+set scratch [file join [ranger::root] build tests cv]
+file delete -force $scratch
+file mkdir $scratch
+
+# Write a curve file from bias and capacitance lists
+proc write_curve {name volts farads} {
+    set path [file join $::scratch $name.txt]
+    set handle [open $path w]
+    puts $handle " bias            farads"
+    foreach v $volts c $farads {
+        puts $handle " $v $c"
+    }
+    close $handle
+    return $path
+}
+
+# Run the figures on a curve and format the ones a test names
+proc pick {volts farads {swing 0.1}} {
+    set curve {}
+    foreach v $volts c $farads {
+        lappend curve [list $v $c]
+    }
+    set result [cv::figures $curve $swing]
+    return [format "bias %.2f ratio %.2f change %.2f" \
+        [dict get $result bias_v] [dict get $result tuning_ratio] [expr {[dict get $result change_pf] / 1e12}]]
+}
+
+set volts {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+set rising {1.0 1.0 1.0 1.5 4.0 5.0 5.2 5.2 5.2 5.2 5.2}
+
+# Pick the steepest point and the ratio on a rising curve and on the same curve falling
+test rising "a rising curve gives its steepest bias" -body {
+    pick $volts $rising
+} -result "bias 0.40 ratio 5.20 change 3.50"
+test falling "the same curve falling gives the mirrored bias" -body {
+    pick $volts [lreverse $rising]
+} -result "bias 0.60 ratio 5.20 change 3.50"
+
+# Keep the lower bias on a tie
+test tie "equal changes keep the lower bias" -body {
+    pick $volts {1 1 1 2 5 6 6 6 6 6 6}
+} -result "bias 0.30 ratio 6.00 change 4.00"
+
+# Interpolate between points of an uneven sweep
+test uneven "the swing ends are interpolated" -body {
+    pick {0.0 0.05 0.2 0.4} {1.0 1.0 3.0 3.0} 0.1
+} -result "bias 0.20 ratio 3.00 change 1.33"
+
+# Hold the sweep to at least twice the swing
+test narrow "a sweep just narrower than twice the swing fails" -body {
+    pick {0.0 0.1 0.195} {1 2 3}
+} -returnCodes error -result "the sweep is narrower than the pump swing"
+test wide-enough "a sweep of exactly twice the swing passes" -body {
+    pick {0.0 0.1 0.2} {1 2 3}
+} -result "bias 0.10 ratio 3.00 change 2.00"
+
+# Read curves from files
+test read-three "three points read" -body {
+    llength [cv::read_curve [write_curve three {0 0.1 0.2} {1e-12 2e-12 3e-12}]]
+} -result 3
+test read-two "two points are too few" -body {
+    cv::read_curve [write_curve two {0 0.1} {1e-12 2e-12}]
+} -returnCodes error -match glob -result "*two.txt: 2 points, too few for a sweep"
+test read-zero "a capacitance of zero fails" -body {
+    cv::read_curve [write_curve zero {0 0.1 0.2} {1e-12 0 3e-12}]
+} -returnCodes error -match glob -result "*zero.txt: line 3: capacitance 0 is not positive"
+test read-small "a small positive capacitance reads" -body {
+    llength [cv::read_curve [write_curve small {0 0.1 0.2} {1e-12 1e-18 3e-12}]]
+} -result 3
+test read-falling-bias "a bias that does not rise fails" -body {
+    cv::read_curve [write_curve backwards {0 0.2 0.1} {1e-12 2e-12 3e-12}]
+} -returnCodes error -match glob -result "*backwards.txt: line 4: bias 0.1 does not rise"
+test read-garbled "a garbled line fails" -body {
+    cv::read_curve [write_curve garbled {0 0.1 0.2} {1e-12 x 3e-12}]
+} -returnCodes error -match glob -result "*garbled.txt: line 3: not two numbers: *"
+test read-header "a file without the header fails" -body {
+    set path [file join $scratch header.txt]
+    set handle [open $path w]
+    puts $handle "0 1e-12\n0.1 2e-12\n0.2 3e-12"
+    close $handle
+    cv::read_curve $path
+} -returnCodes error -match glob -result "*header.txt: line 1: header is not 'bias farads'"
+test read-missing "a missing curve fails" -body {
+    cv::read_curve [file join $scratch absent.txt]
+} -returnCodes error -match glob -result "*absent.txt: no C-V curve"
+
+# Compare the largest capacitance with gate area times oxide capacitance
+#
+# The hand figure uses the physical oxide of the kit's PMOS model. The
+# model's inversion capacitance sits near 0.7 of it, because poly
+# depletion and the inversion layer's depth add to the oxide, while the
+# gate overlaps add a little back. The band 0.55 to 1.1 takes that and
+# fails a bench that is off by a factor of 2 either way.
+test hand-cmax "cv bench largest capacitance against gate area times Cox" -body {
+    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set env(PDK_ROOT) $pdk_root
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
+
+    # Take the oxide from the kit's PMOS parameters
+    set handle [open [file join $models sg13g2_moslv_parm.lib]]
+    set parameters [read $handle]
+    close $handle
+    set found [regexp -all -inline {toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_pmos_toxo'} $parameters]
+    set thickness [lsort -unique [lmap {whole value} $found {set value}]]
+    if {[llength $thickness] != 1} {
+        error "PMOS oxide thickness not found once in the kit's parameters: $thickness"
+    }
+    set cox [expr {3.9 * 8.8541878e-12 / $thickness}]
+
+    # Take the gate area from the varactor's geometry file
+    set geometry [ranger::geometry::read [file join [ranger::root] tests cases varactor_c3.geom]]
+    dict with geometry {}
+    set area [expr {$rows * $fingers * $finger_width * $length * 1e-12}]
+    set hand [expr {$area * $cox}]
+
+    # Run the bench deck on the schematic at the typical corner
+    set run [file join $scratch run]
+    file mkdir $run
+    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set handle [open [file join [ranger::root] benches cv.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck [list [lindex $lines 0] \
+        ".param vdd=1.2" \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".include [file join [ranger::root] netlists varactor_c3.spice]" \
+        {*}[lrange $lines 1 end]]
+    set handle [open [file join $run cv.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    set here [pwd]
+    cd $run
+    set failed [catch {exec ngspice -b cv.sp >& run.log}]
+    cd $here
+    if {$failed || ![file isfile [file join $run cv.txt]]} {
+        error "ngspice failed, see [file join $run run.log]"
+    }
+    set result [cv::figures [cv::read_curve [file join $run cv.txt]] $cv::swing]
+    set bench [expr {[dict get $result cmax_pf] * 1e-12}]
+    set ratio [expr {$bench / $hand}]
+    puts "    hand [format %.3f [expr {$hand * 1e12}]] pF, bench [format %.3f [expr {$bench * 1e12}]] pF, ratio [format %.3f $ratio]"
+    expr {$ratio >= 0.55 && $ratio <= 1.1}
+} -result 1
+
+cleanupTests
