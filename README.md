@@ -15,7 +15,7 @@ The library is built in steps. This release holds the MOS family and the varacto
 | inv_2x1 | inverter | A, Y, VDD, VSS | unit inverter of the clock buffer and the ring oscillator, 2 fingers of 1 um (N) and 2 um (P) |
 | varactor_c3 | varactor | VARG, VVAR, VDD | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
 
-In a MOS cell S is the source, the body and both dummies. Every NMOS sits in a closed substrate-tie ring on S or VSS, and every PMOS and the varactor in a closed n-well tie ring on S or VDD. The varactor's gates form VARG and its sources and drains VVAR. All ports are labelled on metal in the top cell.
+Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. In nmos_8x2 and pmos_8x4 the port S joins the sources, the body, the tie ring and both dummies. In inv_2x1 the NMOS ring is on VSS and the PMOS ring on VDD. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the ring ties the n-well to VDD. All ports are labelled on metal in the top cell.
 
 ## Tools
 
@@ -83,6 +83,20 @@ These figures come from `signoff run signoff/primitives.toml` on 2026-12-22, on 
 | ff_hot | 3.59 | 0.41 V | 1.14 pF | 1.82 pF |
 
 The bias moves by 150 mV over the corners. This is why the plan takes VVAR from a replica that tracks the PMOS threshold rather than from a fixed divider.
+
+## MOS and inverter benches
+
+The bench mos (benches/mos.sp) measures the on-resistance of nmos_8x2 and pmos_8x4 fully on with 50 mV across them. The bench inverter (benches/inverter.sp) drives inv_2x1 at 4.8 GHz with 20 ps edges into four copies of itself, measures both delays at half the supply, and finds the switching point from a DC sweep. These rows are the project's own and carry no limit.
+
+These figures come from the same run, on the extracted cells.
+
+| corner | nmos_8x2 on-resistance | pmos_8x4 on-resistance | inv_2x1 fall delay | inv_2x1 rise delay | inv_2x1 switching point |
+|---|---|---|---|---|---|
+| tt | 43.2 Ohm | 64.7 Ohm | 33.4 ps | 34.9 ps | 0.617 V |
+| ss_cold | 41.8 Ohm | 69.1 Ohm | 34.0 ps | 36.7 ps | 0.610 V |
+| ff_hot | 47.3 Ohm | 54.4 Ohm | 33.4 ps | 29.6 ps | 0.623 V |
+
+At full gate drive the NMOS on-resistance is lowest at ss_cold and highest at ff_hot, because at -40 C the mobility gain outweighs both the slow process and the higher threshold.
 
 ## Layout of the repository
 
