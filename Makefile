@@ -6,45 +6,74 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
+# Python with the klayout module
+PYTHON := $(or $(PYTHON_EXE),python3)
+
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+SPIRALS := $(sort $(basename $(notdir $(shell grep -l '^family *spiral' tests/cases/*.geom))))
+TILES := $(sort $(basename $(notdir $(shell grep -l '^family *floorplan' tests/cases/*.geom))))
+BLOCKS := $(filter-out $(TILES),$(CELLS))
+GEOMETRY := $(wildcard tests/cases/*.geom)
 LIBRARY := $(wildcard lib/*.tcl)
 CONFIGS := primitives
 
-.PHONY: all views test signoff lef clean
+.PHONY: all views models test rules signoff lef commit-models clean
 .SECONDARY:
 
 # Build every view
-all: views
+all: views models
 	@echo "make: built $(words $(CELLS)) cells: $(CELLS)"
+	@echo "make: built $(words $(SPIRALS)) inductor models: $(SPIRALS)"
 
-views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
+views: $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/lef/%.lef)
+
+models: $(SPIRALS:%=build/models/%.spice)
 
 # Draw a cell from its geometry file
-build/mag/%.mag: cells/%.tcl tests/cases/%.geom $(LIBRARY)
+#
+# A cell may read other cells' geometry files, as the floorplan reads
+# its spirals', so every cell depends on them all.
+build/mag/%.mag: cells/%.tcl $(GEOMETRY) $(LIBRARY)
 	@mkdir -p build/log build/mag
 	@echo "make: drawing $*"
 	@$(MAGIC) $< </dev/null >build/log/$*.draw.log 2>&1 || { cat build/log/$*.draw.log; exit 1; }
 	@grep '^cell ' build/log/$*.draw.log
 
-# Write its GDS and LEF
-build/gds/%.gds build/lef/%.lef: build/mag/%.mag lib/export.tcl
+# Write its GDS and LEF, make the GDS edits that Magic cannot, and fill a tile
+build/gds/%.gds build/lef/%.lef: build/mag/%.mag lib/export.tcl lib/extra.py lib/fill.py
 	@echo "make: exporting $*"
 	@RANGER_CELL=$* $(MAGIC) lib/export.tcl </dev/null >build/log/$*.export.log 2>&1 || { cat build/log/$*.export.log; exit 1; }
 	@grep '^cell ' build/log/$*.export.log
+	@if [ -f build/mag/$*.extra ]; then $(PYTHON) lib/extra.py build/gds/$*.gds build/mag/$*.extra || exit 1; fi
+	@if [ -f build/mag/$*.fill ]; then $(PYTHON) lib/fill.py build/gds/$*.gds build/mag/$*.fill || exit 1; fi
 
-# Run the project's own tests
-test:
+# Compute a spiral's lumped model from its geometry file
+build/models/%.spice: tests/cases/%.geom sizing/inductor.tcl $(LIBRARY)
+	@mkdir -p build/models build/log
+	@echo "make: modelling $*"
+	@tclsh sizing/inductor.tcl build/models $< >build/log/$*.model.log 2>&1 || { cat build/log/$*.model.log; exit 1; }
+
+# Run the project's own tests, on the built views
+test: views models
 	@tclsh tests/all.tcl
+
+# Run the project's layout rules on the built spirals
+rules: views
+	@$(PYTHON) checks/shield.py --strict $(SPIRALS:%=build/gds/%.gds) build/gds/pfd_floorplan.gds
+	@$(PYTHON) checks/inductor.py --strict $(SPIRALS:%=build/gds/%.gds) build/gds/pfd_floorplan.gds
 
 # Sign off every configuration
 signoff: views
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
-# Copy the built LEF views over the committed ones
+# Copy the built LEF views and inductor models over the committed ones
 lef: views
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(BLOCKS:%=build/lef/%.lef) lef/
+
+commit-models: models
+	cp $(SPIRALS:%=build/models/%.spice) models/
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table keeps the ten findings of the design review of the plan, in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
+This table keeps the ten findings of the design review of the plan and the three of its second reading, in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ This table keeps the ten findings of the design review of the plan, in the proje
      - With the spirals' IND areas and keep-outs left empty, a finished tile reaches about 29 % Activ against the 35 % global minimum, and the kit's fill macros fill only inside a seal ring.
      - high
      - The shield is GatPoly over high-resistance Activ fill and carries density under each spiral. The project runs its own fill step with denser metal fill outside the spirals, and checks a floorplan of the four spirals for density.
-     - Not built yet. Signoff's DRC with density on the floorplan of the four spirals comes with the spirals (step 2), and on the tile with the tile layout.
+     - Signoff's DRC with density passes on pfd_floorplan, the four spirals in 480 um quadrants with their shields and the project's fill step. The figures are in the README. The tile's own density check comes with the tile layout.
    * - R5
      - With M3 at 0.45 V bias and 1 to 1.2 V of pump, its gate reaches 1.7 to 1.9 V against the 1.65 V rating, and the varactor gate swings to about -1.3 V against VVAR.
      - medium
@@ -61,4 +61,19 @@ This table keeps the ten findings of the design review of the plan, in the proje
      - nopump's lone maximum of -60 dBV is met only by negative values, which signoff fails unless as_printed lists them. A TopMetal2 spacing fault written into a geometry file is refused by the reader, so no GDS is built and the catch is a crash.
      - medium
      - as_printed on the nopump and threshold benches. The spacing and strap faults are planted below the reader, in the drawing code or as an edit of the built GDS.
-     - The reader's refusal is covered now by tests/geometry.test, which feeds it a value just past each rule. The as_printed lists come with step 3, and the spacing fault with the spirals (step 2).
+     - The reader's refusal is covered by tests/geometry.test, which feeds it a value just past each rule. The spacing fault, tests/faults/spiral_spacing.patch, narrows a gap in the drawing code and must fail signoff's DRC. The as_printed lists come with step 3.
+   * - R11
+     - The varactor's gates sit at 0 V DC and its n-well at VDD, so 1.2 V stands from gate to bulk before any signal. With 0.59 V of negative peak at VARG, which 1 V of pump at CORE gives, the gate-to-bulk voltage reaches 1.79 V against the 1.65 V rating.
+     - high
+     - The varactor gets its own well port VW, which the divider ties to VVAR, so that gate to bulk equals gate to channel. The sizing code closes an oxide budget at every corner before layout.
+     - The bench varactor_oxide drives the extracted varactor_c3 with that swing and reads 1.79 V at tt, ss_cold and ff_hot, so the row varactor_oxide stays open in signoff/pending. The well port comes with the repairs of the first cells, and the oxide budget with the sizing code (step 3).
+   * - R12
+     - A code can pass the scan on the oscillation left by its neighbour. If only code 4 divides and code 3 sits at 0.9 of its threshold, code 3 still counts W/2 edges for about 120 pump cycles, the longest run becomes 3 and 4, and a controller that takes 3 raises FAIL after its final count, although code 4 divides.
+     - medium
+     - When the final count misses, the controller drops that code and chooses again from the remaining dividing codes, each with a full settle and a final count. FAIL rises only when no code is left. In a run of even length it takes the middle code nearer code 4.
+     - Not built yet. The Icarus test with a code that passes the scan and fails its final count, and the divide bench under the varactor fault, come with the controller (step 5).
+   * - R13
+     - Before the subharmonic builds up, M3 passes the pump to OUT, and the sub-millivolt bridge gives one edge a pump cycle. A settle that ends once W/2 edges are seen ends after W/2 cycles, and the next window counts about W edges, so a slow-starting code is rejected.
+     - medium
+     - The settle ends early only when a complete window of W pump cycles has ended with W/2 plus or minus 1 OUT edges.
+     - Not built yet. The Icarus test with OUT at 4.8 GHz that changes to 2.4 GHz partway through the settle comes with the controller (step 5).

@@ -17,10 +17,22 @@ ranger::step {
     # Fix the seed so that a rebuild writes the same GDS
     random seed 1
 
-    # Write GDS and LEF
+    # Write the GDS
     file mkdir [file join $build gds] [file join $build lef]
     gds write [file join $build gds $name.gds]
-    lef write [file join $build lef $name.lef]
-    puts "cell $name: GDS and LEF written"
+    puts "cell $name: GDS written"
+
+    # Write the LEF, with only the labelled areas as pins
+    #
+    # The rest of the metal goes to obstructions. Without -pinonly Magic
+    # writes one pin for a net, which leaves a spiral's LB, joined to LA
+    # through the turns, with no pin. A filled tile gets no LEF, since it
+    # is no block to place and the export step adds its fill after Magic.
+    set lef [file join $build lef $name.lef]
+    file delete $lef
+    if {![file exists [file join $build mag $name.fill]]} {
+        lef write $lef -pinonly
+        puts "cell $name: LEF written"
+    }
 }
 quit -noprompt

@@ -10,8 +10,10 @@ namespace eval ranger::geometry {
 
 # Declare a family: its keys and an optional check across keys
 #
-# Each key takes a spec dict with kind (um, count or choice) and
-# optional min, max and choices, each with the rule that sets it.
+# Each key takes a spec dict with kind (um, count, turns, choice or
+# cell) and optional min, max and choices, each with the rule that sets
+# it. A cell names another geometry file under tests/cases, of the
+# family that the spec's family names.
 proc ranger::geometry::family {name keys {check {}}} {
     variable families
     dict set families $name [dict create keys $keys check $check]
@@ -40,6 +42,22 @@ proc ranger::geometry::value {path key spec text} {
         return $text
     }
 
+    # Check a named cell's geometry file
+    if {$kind eq "cell"} {
+        set family [dict get $spec family]
+        if {![regexp {^[a-z][a-z0-9_]*$} $text]} {
+            fail $path $key "'$text' is not a cell name"
+        }
+        set other [file join [file dirname $path] $text.geom]
+        if {[catch {read $other} geometry]} {
+            fail $path $key "cell $text does not read: $geometry"
+        }
+        if {[dict get $geometry family] ne $family} {
+            fail $path $key "cell $text is a [dict get $geometry family], not a $family"
+        }
+        return $text
+    }
+
     # Check the number's form
     if {$kind eq "count"} {
         if {![string is entier -strict $text]} {
@@ -55,6 +73,11 @@ proc ranger::geometry::value {path key spec text} {
         if {abs($steps - round($steps)) > 1e-6} {
             fail $path $key "$text um is off the $grid um grid" "manufacturing grid"
         }
+    } elseif {$kind eq "turns"} {
+        if {![regexp {^[0-9]+(\.[05]0*)?$} $text]} {
+            fail $path $key "'$text' is not a count of turns in steps of 0.5"
+        }
+        set number [expr {double($text)}]
     } else {
         error "geometry spec for $key has unknown kind $kind"
     }

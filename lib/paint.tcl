@@ -3,6 +3,12 @@
 namespace eval ranger {
     # Place every shape relative to an origin, optionally mirrored in y
     variable frame {0 0 1}
+
+    # GDS shapes that Magic cannot write, kept for the export step
+    variable extra {}
+
+    # Areas that the fill step fills and keeps clear
+    variable fill {}
 }
 
 # Round a coordinate to the 5 nm manufacturing grid
@@ -32,6 +38,44 @@ proc ranger::place {x0 y0 x1 y1} {
 proc ranger::rect {layer x0 y0 x1 y1} {
     box values {*}[place $x0 $y0 $x1 $y1]
     paint $layer
+}
+
+# Paint a polygon of axis-parallel and 45-degree edges
+proc ranger::polygon {layer points} {
+    variable frame
+    lassign $frame dx dy sy
+    set placed {}
+    foreach {x y} $points {
+        lappend placed [snap [expr {$dx + $x}]] [snap [expr {$dy + $sy * $y}]]
+    }
+    magic::polygon $layer {*}$placed
+}
+
+# Erase one layer from a rectangle
+proc ranger::clear {layer x0 y0 x1 y1} {
+    box values {*}[place $x0 $y0 $x1 $y1]
+    erase $layer
+}
+
+# Keep a GDS box for the export step
+proc ranger::extra_box {layer datatype x0 y0 x1 y1} {
+    variable extra
+    lappend extra [list box $layer $datatype {*}[place $x0 $y0 $x1 $y1]]
+}
+
+# Ask the export step to drop a GDS layer that Magic writes
+proc ranger::extra_drop {layer datatype} {
+    variable extra
+    if {[list drop $layer $datatype] ni $extra} {
+        lappend extra [list drop $layer $datatype]
+    }
+}
+
+# Keep a GDS text for the export step
+proc ranger::extra_text {layer datatype text x y} {
+    variable extra
+    lassign [place $x $y $x $y] px py
+    lappend extra [list text $layer $datatype $text $px $py]
 }
 
 # Paint a closed ring of the given width outside an inner box
@@ -75,10 +119,44 @@ proc ranger::pin {name layer x0 y0 x1 y1 index {use signal}} {
     port class inout
 }
 
+# Label a net on metal, without making it a port
+proc ranger::tag {name layer x0 y0 x1 y1} {
+    box values {*}[place $x0 $y0 $x1 $y1]
+    label $name c $layer
+}
+
+# Keep the fill step's areas, each a kind and a box in cell coordinates
+proc ranger::fill_request {requests} {
+    variable fill
+    set fill $requests
+}
+
+# Write a list of lines beside the saved cell, or delete a stale one
+proc ranger::sidecar {name suffix title lines} {
+    set path [file join [ranger::root] build mag $name.$suffix]
+    file delete $path
+    if {[llength $lines] == 0} {
+        return
+    }
+    set handle [open $path w]
+    puts $handle "# $title for cell $name, written by lib/paint.tcl"
+    foreach line $lines {
+        puts $handle $line
+    }
+    close $handle
+    puts "cell $name: [llength $lines] lines written to [file join build mag $name.$suffix]"
+}
+
 # Save the edit cell under the build tree
 proc ranger::save_cell {name} {
     set folder [file join [ranger::root] build mag]
     file mkdir $folder
     save [file join $folder $name]
     puts "cell $name: written to [file join build mag $name.mag]"
+
+    # Write what the export step adds to the GDS
+    variable extra
+    variable fill
+    sidecar $name extra "GDS shapes" $extra
+    sidecar $name fill "Fill areas" $fill
 }

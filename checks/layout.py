@@ -1,0 +1,200 @@
+# Layout rule helpers
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+# GDS layers as layer and datatype (SG13G2 Layout Rules, section 2)
+LAYERS = {
+    "Activ": (1, 0),
+    "Activ:filler": (1, 22),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "Metal1": (8, 0),
+    "Metal1:pin": (8, 2),
+    "Metal1:text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2:pin": (10, 2),
+    "Metal2:text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3:pin": (30, 2),
+    "Metal3:text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4:pin": (50, 2),
+    "Metal4:text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5:pin": (67, 2),
+    "Metal5:text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1:pin": (126, 2),
+    "TopMetal1:text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2:pin": (134, 2),
+    "TopMetal2:text": (134, 25),
+    "IND": (27, 0),
+    "IND:pin": (27, 2),
+    "IND:text": (27, 25),
+}
+
+# First record of every GDS file, a HEADER of six bytes
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class CheckError(Exception):
+    """A check that cannot run on its input."""
+
+
+class Layout:
+    """The flattened top cell of one GDS file."""
+
+    def __init__(self, path):
+        self.path = path
+
+        # Refuse a missing file and a file that is not GDS
+        if not os.path.isfile(path):
+            raise CheckError(f"{path}: no such file")
+        with open(path, "rb") as handle:
+            start = handle.read(len(GDS_HEADER))
+        if start != GDS_HEADER:
+            raise CheckError(f"{path}: not a GDS file (no HEADER record at its start)")
+
+        # Read it and take its one top cell
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except RuntimeError as error:
+            raise CheckError(f"{path}: unreadable GDS: {error}") from error
+        tops = self.layout.top_cells()
+        if not tops:
+            raise CheckError(f"{path}: no top cell")
+        if len(tops) > 1:
+            names = ", ".join(cell.name for cell in tops)
+            raise CheckError(f"{path}: {len(tops)} top cells ({names}), not one")
+        self.top = tops[0]
+        self.top.flatten(True)
+        self.dbu = self.layout.dbu
+
+    def region(self, name):
+        """Merged shapes of a layer, empty where the file lacks it."""
+        index = self.layout.find_layer(*LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.shapes(index)).merged()
+
+    def texts(self, name):
+        """Labels of a layer as (string, point in database units)."""
+        index = self.layout.find_layer(*LAYERS[name])
+        if index is None:
+            return []
+        found = []
+        for shape in self.top.shapes(index).each():
+            if shape.is_text():
+                text = shape.text
+                found.append((text.string, db.Point(text.trans.disp.x, text.trans.disp.y)))
+        return found
+
+    def inductors(self):
+        """Each IND region as a region of its own."""
+        regions = [db.Region(polygon) for polygon in self.region("IND").each()]
+        if not regions:
+            raise CheckError(f"{self.path}: no IND region ({LAYERS['IND'][0]}/{LAYERS['IND'][1]})")
+        return regions
+
+    def micrometres(self, value):
+        return value * self.dbu
+
+    def units(self, micrometres):
+        return int(round(micrometres / self.dbu))
+
+    def box(self, box):
+        """A box in micrometres, as KLayout writes it."""
+        return "({:g},{:g};{:g},{:g})".format(*(round(self.micrometres(value), 3) for value in
+                                                  (box.left, box.bottom, box.right, box.top)))
+
+    def point(self, point):
+        return "({:g},{:g})".format(round(self.micrometres(point.x), 3), round(self.micrometres(point.y), 3))
+
+    def violation(self, inductor, message):
+        return f"{self.path}: IND {self.box(inductor.bbox())}: {message}"
+
+
+def inside(region, point):
+    """Whether a point lies in a region or on its edge."""
+    return any(polygon.inside(point) for polygon in region.each())
+
+
+def centre(polygon):
+    box = polygon.bbox()
+    return db.Point((box.left + box.right) // 2, (box.bottom + box.top) // 2)
+
+
+class Nets:
+    """Connectivity of named regions through named pairs of layers."""
+
+    def __init__(self, dbu, regions, pairs):
+
+        # Put each region on a layer of a scratch layout
+        self.layout = db.Layout()
+        self.layout.dbu = dbu
+        cell = self.layout.create_cell("NETS")
+        indexes = {}
+        for number, (name, region) in enumerate(regions.items(), 1):
+            indexes[name] = self.layout.layer(number, 0)
+            cell.shapes(indexes[name]).insert(region)
+
+        # Join each layer to itself and each pair through their overlap
+        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, cell, []))
+        self.layers = {name: self.extractor.make_layer(index, name) for name, index in indexes.items()}
+        for layer in self.layers.values():
+            self.extractor.connect(layer)
+        for lower, upper in pairs:
+            self.extractor.connect(self.layers[lower], self.layers[upper])
+        self.extractor.extract_netlist()
+
+        # Take no nets from a layout with none of these layers, where KLayout gives no circuit
+        top = self.extractor.netlist().top_circuit()
+        self.nets = {} if top is None else {net.cluster_id: net for net in top.each_net()}
+
+    def probe(self, name, point):
+        """The net at a point of a layer, or None off its shapes."""
+        net = self.extractor.probe_net(self.layers[name], point)
+        return None if net is None else net.cluster_id
+
+    def shapes(self, net, name):
+        return self.extractor.shapes_of_net(self.nets[net], self.layers[name], True)
+
+
+def main(figure, check, about):
+    """Run a check on each GDS file and print its violations and figure."""
+    parser = argparse.ArgumentParser(description=about)
+    parser.add_argument("gds", nargs="+", help="GDS file to check")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when the figure is not 0")
+    arguments = parser.parse_args()
+
+    # Check every file before printing, so that a failed run prints no figure
+    violations = []
+    path = None
+    try:
+        for path in arguments.gds:
+            print(f"{figure}: checking {path}", file=sys.stderr)
+            violations.extend(check(Layout(path)))
+    except CheckError as error:
+        print(f"{figure}: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        print(f"{figure}: {path}: check failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+    for line in violations:
+        print(line)
+    print(f"{figure} = {len(violations)}")
+    return 1 if arguments.strict and violations else 0

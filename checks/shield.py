@@ -1,0 +1,138 @@
+# Shield rule
+
+import sys
+
+import layout
+
+ABOUT = ("Count, in each IND region, a missing shield, each part of IND that the shield "
+         "leaves open outside the spiral's centre hole, each closed loop of shield conductors "
+         "and each net of shield GatPoly not tied to VSS. Prints one line a violation, then "
+         "shield_violations = N.")
+
+# Half the widest slot that the geometry reader allows, 7.2 um (AFil.a
+# and AFil.c), so that every slot it accepts closes and any wider gap,
+# such as a missing finger, stays open
+CLOSING = 3.6
+
+# Largest part of the IND area outside the centre hole that is ignored,
+# in square micrometres. The rounding of 45-degree sides to the 5 nm grid
+# and of sizing to the 1 nm database unit leaves strips a few nm wide
+# along a side. A strip one grid step wide along the longest side of
+# these spirals, about 110 um, is 0.55 um2, and one along 200 um is 1 um2.
+SLIVER = 1.0
+
+# Closing of the turns beyond half their spacing, for the 45-degree gaps
+# that the drawing's rounding widens by up to 7 nm
+TURN_MARGIN = 0.05
+
+# Farthest turn spacing that is looked for
+SPACING_SEARCH = 20.0
+
+
+def conductors(gds):
+    """GatPoly, Metal1 and Activ other than filler, as one region."""
+    return (gds.region("GatPoly") + gds.region("Metal1") + gds.region("Activ")).merged()
+
+
+def centre_hole(gds, inductor):
+    """The largest hole of the turns in an IND region once merged."""
+    top_metal = gds.region("TopMetal2") & inductor
+    turns = ((top_metal + gds.region("TopMetal1")) & inductor).merged()
+
+    # Close the gaps between turns by a little more than half their spacing
+    spaces = top_metal.space_check(gds.units(SPACING_SEARCH))
+    distances = [pair.distance() for pair in spaces.each()]
+    if distances:
+        closing = min(distances) // 2 + gds.units(TURN_MARGIN)
+        turns = turns.sized(closing).sized(-closing)
+
+    # Take the largest hole of any polygon
+    best = layout.db.Region()
+    best_area = 0
+    for polygon in turns.each():
+        for number in range(polygon.holes()):
+            hole = layout.db.Polygon(list(polygon.each_point_hole(number)))
+            if hole.area() > best_area:
+                best, best_area = layout.db.Region(hole), hole.area()
+    return best
+
+
+def coverage(gds, inductor, shield):
+    """Violations for IND area left open outside the centre hole."""
+    closing = gds.units(CLOSING)
+
+    # Close the slots, with the area outside IND counted as covered so
+    # that the rim between the tie strip and the IND edge closes too
+    outside = inductor.sized(2 * closing) - inductor
+    closed = ((shield & inductor) + outside).merged().sized(closing).sized(-closing) & inductor
+    open_area = inductor - closed
+
+    # Count each open part outside the centre hole, but slivers
+    hole = centre_hole(gds, inductor)
+    sliver = round(SLIVER / gds.dbu / gds.dbu)
+    found = []
+    for part in (open_area - hole).merged().each():
+        area = gds.micrometres(gds.micrometres(part.area()))
+        if part.area() > sliver:
+            where = "outside the centre hole" if not hole.is_empty() else "and the turns enclose no hole"
+            found.append(gds.violation(inductor, f"shield leaves {area:.2f} um2 open at "
+                                                  f"{gds.box(part.bbox())} {where}"))
+    return found
+
+
+def loops(gds, inductor, shield):
+    """Violations for shield conductors that close a loop."""
+    found = []
+    for polygon in (shield & inductor).merged().each():
+        holes = [layout.db.Polygon(list(polygon.each_point_hole(number))).bbox()
+                 for number in range(polygon.holes())]
+        if holes:
+            places = " ".join(gds.box(box) for box in holes)
+            found.append(gds.violation(inductor, f"shield conductors close a loop round "
+                                                  f"{len(holes)} hole(s) at {places}"))
+    return found
+
+
+def tie_nets(gds):
+    """Connectivity of the shield and the nets of the VSS labels."""
+    nets = layout.Nets(gds.dbu, {
+        "GatPoly": gds.region("GatPoly"),
+        "Activ": gds.region("Activ"),
+        "Cont": gds.region("Cont"),
+        "Metal1": gds.region("Metal1"),
+    }, [("GatPoly", "Cont"), ("Activ", "Cont"), ("Cont", "Metal1")])
+    labels = gds.texts("Metal1:text") + gds.texts("Metal1:pin")
+    vss = {nets.probe("Metal1", point) for text, point in labels if text == "VSS"}
+    return nets, vss - {None}
+
+
+def ties(gds, inductor, nets, vss):
+    """Violations for each net of GatPoly in IND that is not VSS."""
+    found = []
+    for net in sorted(nets.nets):
+        pieces = (nets.shapes(net, "GatPoly") & inductor).merged()
+        if pieces.is_empty() or net in vss:
+            continue
+        found.append(gds.violation(inductor, f"{pieces.count()} GatPoly piece(s) in "
+                                              f"{gds.box(pieces.bbox())} not tied to a VSS label on Metal1"))
+    return found
+
+
+def check(gds):
+    shield = conductors(gds)
+    nets, vss = tie_nets(gds)
+    found = []
+    for inductor in gds.inductors():
+
+        # Require GatPoly, and judge the rest only where it is
+        if (gds.region("GatPoly") & inductor).is_empty():
+            found.append(gds.violation(inductor, "no shield: no GatPoly in IND"))
+            continue
+        found.extend(coverage(gds, inductor, shield))
+        found.extend(loops(gds, inductor, shield))
+        found.extend(ties(gds, inductor, nets, vss))
+    return found
+
+
+if __name__ == "__main__":
+    sys.exit(layout.main("shield_violations", check, ABOUT))

@@ -1,0 +1,119 @@
+# Fill step of a finished tile
+
+import sys
+
+import klayout.db as db
+
+# Filler patterns, each a list of (layer, datatype, width, height) pieces
+# centred in a square unit of the given pitch, with the drawn layers it
+# keeps clear of and the distance (SG13G2 Layout Rules, sections 5.6,
+# 5.9, 5.17, 5.23 and 5.26). The metal squares give 70.6 % in open area,
+# under the 75 % window limit of MFil.k. Each Activ:filler square carries
+# a GatPoly:filler bar across it with the 0.18 um end cap of GFil.j.
+PATTERNS = [
+    {"name": "metal1", "pitch": 5.0, "keep": "metal", "pieces": [(8, 22, 4.2, 4.2)],
+     "clear": [((8, 0), 1.0), ((8, 23), 0.0)]},
+    {"name": "metal2", "pitch": 5.0, "keep": "metal", "pieces": [(10, 22, 4.2, 4.2)],
+     "clear": [((10, 0), 1.0), ((10, 23), 0.0)]},
+    {"name": "metal3", "pitch": 5.0, "keep": "metal", "pieces": [(30, 22, 4.2, 4.2)],
+     "clear": [((30, 0), 1.0), ((30, 23), 0.0)]},
+    {"name": "metal4", "pitch": 5.0, "keep": "metal", "pieces": [(50, 22, 4.2, 4.2)],
+     "clear": [((50, 0), 1.0), ((50, 23), 0.0)]},
+    {"name": "metal5", "pitch": 5.0, "keep": "metal", "pieces": [(67, 22, 4.2, 4.2)],
+     "clear": [((67, 0), 1.0), ((67, 23), 0.0)]},
+    {"name": "topmetal1", "pitch": 10.0, "keep": "metal", "pieces": [(126, 22, 7.0, 7.0)],
+     "clear": [((126, 0), 3.0), ((126, 23), 0.0)]},
+    {"name": "topmetal2", "pitch": 10.0, "keep": "metal", "pieces": [(134, 22, 7.0, 7.0)],
+     "clear": [((134, 0), 3.0), ((134, 23), 0.0)]},
+    {"name": "activ", "pitch": 5.0, "keep": "base", "pieces": [(1, 22, 3.4, 3.4), (5, 22, 1.5, 3.76)],
+     "clear": [((1, 0), 1.1), ((5, 0), 1.1), ((6, 0), 1.1), ((31, 0), 1.1), ((1, 23), 0.0), ((5, 23), 0.0)]},
+]
+
+# Margin added to every clearance, so that a piece never just touches
+MARGIN = 0.01
+
+
+# Read the fill areas that the drawing wrote
+def read_request(path):
+    area = None
+    keep = {"metal": [], "base": []}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 5 or words[0] not in ("area", "metal", "base"):
+                raise SystemExit(f"{path}: line {number}: not a fill area: '{line.strip()}'")
+            try:
+                box = db.DBox(*[float(value) for value in words[1:]])
+            except ValueError:
+                raise SystemExit(f"{path}: line {number}: not four numbers: '{line.strip()}'")
+            if words[0] == "area":
+                area = box
+            else:
+                keep[words[0]].append(box)
+    if area is None:
+        raise SystemExit(f"{path}: no area line")
+    return area, keep
+
+
+# Fill one pattern into the top cell
+def fill_pattern(layout, top, area, keep, pattern):
+    dbu = layout.dbu
+    pitch = pattern["pitch"]
+
+    # Collect what the pattern keeps clear of
+    blocked = db.Region()
+    for box in keep[pattern["keep"]]:
+        blocked.insert(box.to_itype(dbu))
+    for (layer, datatype), distance in pattern["clear"]:
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(index))
+        blocked += shapes.sized(int(round((distance + MARGIN) / dbu)))
+    blocked.merge()
+
+    # Lay units on the pitch from the area's corner, keep those clear
+    columns = int((area.width() + 1e-9) // pitch)
+    rows = int((area.height() + 1e-9) // pitch)
+    units = db.Region()
+    units.merged_semantics = False
+    for row in range(rows):
+        for column in range(columns):
+            x = area.left + column * pitch
+            y = area.bottom + row * pitch
+            units.insert(db.DBox(x, y, x + pitch, y + pitch).to_itype(dbu))
+    kept = units.not_interacting(blocked)
+
+    # Draw each piece in every kept unit
+    count = 0
+    for unit in kept.each():
+        box = unit.bbox().to_dtype(dbu)
+        cx, cy = box.center().x, box.center().y
+        for layer, datatype, width, height in pattern["pieces"]:
+            index = layout.layer(layer, datatype)
+            top.shapes(index).insert(db.DBox(cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2))
+        count += 1
+    print(f"fill: {pattern['name']}: {count} of {columns * rows} units")
+
+
+def main(gds, request):
+    area, keep = read_request(request)
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    if top is None:
+        raise SystemExit(f"{gds}: no top cell")
+
+    # Fill every pattern, then write the GDS back
+    for pattern in PATTERNS:
+        fill_pattern(layout, top, area, keep, pattern)
+    layout.write(gds)
+    print(f"fill: {top.name} written to {gds}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: fill.py GDS REQUEST")
+    main(sys.argv[1], sys.argv[2])

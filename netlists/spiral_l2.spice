@@ -1,0 +1,6 @@
+* Spiral L2 of Z2
+*
+* A spiral's schematic is its lumped model, which sizing/inductor.tcl
+* writes from the same geometry file as the layout.
+
+.include ../models/spiral_l2.spice

@@ -1,0 +1,4 @@
+# Spiral with an unclosed brace
+family        spiral
+outer         {200.0
+width         10.0

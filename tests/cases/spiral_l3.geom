@@ -1,0 +1,9 @@
+# Spiral L3 of Z3, near 2.59 nH
+family        spiral
+outer         260.0
+width         12.0
+spacing       2.5
+turns         2.5
+parallel      1
+shield_finger 2.0
+shield_slot   5.2

@@ -1,0 +1,428 @@
+# Shield rule tests
+
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[2]
+CHECKS = ROOT / "checks"
+
+# Import the scripts' helpers for the tests of single steps
+sys.path.insert(0, str(CHECKS))
+import layout as rules  # noqa: E402
+import shield  # noqa: E402
+
+# GDS layers as layer and datatype, from the kit's layer table, kept
+# apart from the scripts' own table so that a wrong number there shows
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Metal1:pin": (8, 2), "Metal1:text": (8, 25),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "Metal5:text": (67, 25),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0), "TopMetal2:pin": (134, 2), "TopMetal2:text": (134, 25),
+    "IND": (27, 0), "IND:pin": (27, 2), "IND:text": (27, 25),
+}
+
+
+class Planted:
+    """A small clean spiral with its shield, in micrometres, to plant faults in.
+
+    Two and a half Manhattan turns of TopMetal2, 4 um wide at 2 um
+    spacing, leave LA at the bottom. The inner end drops through TopVia2
+    to a TopMetal1 underpass that rises outside the turns, where LB
+    leaves at the top. The shield has four sectors of 1 um GatPoly
+    fingers at a 3 um pitch, stopped half a slot short of the diagonals
+    and at a 9 um centre opening, each contacted to a Metal1 strip over a
+    p+ tie along the IND edge. The strip is cut once on the left and
+    labelled VSS.
+    """
+
+    WIDTH = 4.0
+    CENTRES = (26.0, 20.0, 14.0)
+    EXIT = 32.0
+    IND = (-34.0, -34.0, 34.0, 40.0)
+    LEAD = 5.0
+    FINGER = 1.0
+    SLOT = 2.0
+    OPENING = 9.0
+    FINGER_END = 1.6
+    STRIP = (0.5, 2.6)
+    TAP = (0.5, 1.1)
+
+    def __init__(self, offset=0.0):
+        self.offset = offset
+        self.shapes = []
+        self.draw_spiral()
+        self.draw_shield()
+
+    # Keep shapes with a tag each, so that a test can find and drop them
+    def add(self, layer, tag, shape):
+        self.shapes.append((layer, tag, shape.moved(self.offset, 0)))
+
+    def box(self, layer, tag, x0, y0, x1, y1):
+        self.add(layer, tag, db.DBox(x0, y0, x1, y1))
+
+    def text(self, layer, tag, string, x, y):
+        self.add(layer, tag, db.DText(string, x, y))
+
+    def drop(self, tag):
+        kept = [entry for entry in self.shapes if entry[1] != tag]
+        if len(kept) == len(self.shapes):
+            raise KeyError(f"no shape tagged {tag}")
+        self.shapes = kept
+
+    def tagged(self, tag):
+        return [shape for layer, entry_tag, shape in self.shapes if entry_tag == tag]
+
+    def draw_spiral(self):
+        half = self.WIDTH / 2
+        a0, a1, a2 = self.CENTRES
+        x0, y0, x1, y1 = self.IND
+
+        # Walk the centre line anticlockwise from LA to the inner end
+        points = [(0, -a0), (a0, -a0), (a0, a0), (-a0, a0), (-a0, -a1),
+                  (a1, -a1), (a1, a1), (-a1, a1), (-a1, -a2),
+                  (a2, -a2), (a2, a2), (0, a2)]
+        path = db.DPath([db.DPoint(x, y) for x, y in points], self.WIDTH, half, half)
+        self.add("TopMetal2", "turns", path.polygon())
+
+        # Drop the inner end to the underpass and lift it outside the turns
+        for y in (a2, self.EXIT):
+            self.box("TopVia2", "via", -half + 0.5, y - half + 0.5, half - 0.5, y + half - 0.5)
+        self.box("TopMetal1", "underpass", -half, a2 - half, half, self.EXIT + half)
+
+        # Run the leads out through the IND edge
+        self.box("TopMetal2", "lead LA", -half, y0 - self.LEAD, half, -a0)
+        self.box("TopMetal2", "lead LB", -half, self.EXIT - half, half, y1 + self.LEAD)
+
+        # Mark the inductor, its pins and its port labels
+        self.box("IND", "ind", x0, y0, x1, y1)
+        self.box("IND:pin", "pin LA", -half, y0, half, y0 + 1)
+        self.box("IND:pin", "pin LB", -half, y1 - 1, half, y1)
+        self.text("IND:text", "ind text LA", "LA", 0, y0 + 0.5)
+        self.text("IND:text", "ind text LB", "LB", 0, y1 - 0.5)
+        self.box("TopMetal2:pin", "port box LA", -half, y0 - self.LEAD, half, y0)
+        self.box("TopMetal2:pin", "port box LB", -half, y1, half, y1 + self.LEAD)
+        self.text("TopMetal2:text", "port LA", "LA", 0, y0 - self.LEAD / 2)
+        self.text("TopMetal2:text", "port LB", "LB", 0, y1 + self.LEAD / 2)
+
+    def sector_box(self, sector, u0, v0, u1, v1):
+        """A box of a sector's local frame, u along its edge and v outwards."""
+        if sector == "bottom":
+            return u0, -v1, u1, -v0
+        if sector == "top":
+            return u0, v0, u1, v1
+        if sector == "right":
+            return v0, u0, v1, u1
+        return -v1, u0, -v0, u1
+
+    def depth(self, sector):
+        x0, y0, x1, y1 = self.IND
+        return {"bottom": -y0, "top": y1, "right": x1, "left": -x0}[sector]
+
+    def draw_shield(self):
+        x0, y0, x1, y1 = self.IND
+        half = self.FINGER / 2
+        pitch = self.FINGER + self.SLOT
+        strip_from, strip_to = self.STRIP
+        tap_from, tap_to = self.TAP
+
+        # Run the tie strip round the edge, cut once on the left
+        cut = (pitch / 2 - 0.5, pitch / 2 + 0.5)
+        for layer, (near, far) in (("Metal1", self.STRIP), ("Activ", self.TAP), ("pSD", self.TAP)):
+            self.box(layer, "strip", x0 + near, y0 + near, x1 - near, y0 + far)
+            self.box(layer, "strip", x0 + near, y1 - far, x1 - near, y1 - near)
+            self.box(layer, "strip", x1 - far, y0 + near, x1 - near, y1 - near)
+            self.box(layer, "strip", x0 + near, y0 + near, x0 + far, cut[0])
+            self.box(layer, "strip", x0 + near, cut[1], x0 + far, y1 - near)
+
+        # Contact the tap every 2 um along the bottom strip
+        middle = (tap_from + tap_to) / 2
+        for step in range(-15, 16):
+            self.box("Cont", "tap contact", 2 * step - 0.08, y0 + middle - 0.08, 2 * step + 0.08, y0 + middle + 0.08)
+
+        # Draw each sector's fingers, each with a contact to the strip
+        for sector in ("bottom", "right", "top", "left"):
+            depth = self.depth(sector)
+            outer = depth - self.FINGER_END
+            count = int((34.0 - strip_to - half) // pitch)
+            for k in range(-count, count + 1):
+                u = k * pitch
+                inner = max(self.OPENING, abs(u) + half + self.SLOT / 2)
+                self.finger(sector, k, u - half, u + half, inner, outer)
+
+        # Label the strip VSS
+        self.text("Metal1:text", "vss", "VSS", x0 + 5, y0 + 1.5)
+        self.box("Metal1:pin", "vss box", x0 + strip_from, y0 + strip_from, x0 + 10, y0 + strip_to)
+
+    def finger(self, sector, k, u0, u1, inner, outer):
+        depth = self.depth(sector)
+        u = k * (self.FINGER + self.SLOT)
+        self.box("GatPoly", ("finger", sector, k), *self.sector_box(sector, u0, inner, u1, outer))
+        self.box("Cont", ("contact", sector, k), *self.sector_box(sector, u - 0.08, depth - 2.30, u + 0.08, depth - 2.14))
+
+    def inner(self, k):
+        """Where finger k of any sector starts, at the opening or the diagonal."""
+        return max(self.OPENING, abs(k * (self.FINGER + self.SLOT)) + self.FINGER / 2 + self.SLOT / 2)
+
+
+def write(path, *spirals, cells=("PLANTED",)):
+    """Write planted spirals into the first of some cells of one GDS file."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    made = [layout.create_cell(name) for name in cells]
+    for spiral in spirals:
+        for layer, tag, shape in spiral.shapes:
+            made[0].shapes(layout.layer(*LAYERS[layer])).insert(shape)
+    layout.write(str(path))
+    return path
+
+
+def run(script, *paths, strict=False):
+    """Run a check script and return its exit code, output and messages."""
+    command = [sys.executable, str(CHECKS / script)] + (["--strict"] if strict else []) + [str(path) for path in paths]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    return result.returncode, result.stdout, result.stderr
+
+
+def figure(test, output, name):
+    """The figure of a run, held to its count of violation lines."""
+    lines = output.splitlines()
+    test.assertTrue(lines, "the run printed nothing")
+    match = re.fullmatch(rf"{name} = (\d+)", lines[-1])
+    test.assertIsNotNone(match, f"last line is not the figure: {lines[-1]!r}")
+    count = int(match.group(1))
+    test.assertEqual(len(lines) - 1, count, f"{count} violations but {len(lines) - 1} lines:\n{output}")
+    return count
+
+
+class Case(unittest.TestCase):
+    """A test with a scratch folder and a planted spiral."""
+
+    script = "shield.py"
+    name = "shield_violations"
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.spiral = Planted()
+
+    def path(self, name):
+        return Path(self.folder.name) / f"{name}.gds"
+
+    def count(self, *spirals, expect_lines=None):
+        """Write the spirals, check them and return the figure."""
+        path = write(self.path(self.id().split(".")[-1]), *(spirals or (self.spiral,)))
+        code, output, messages = run(self.script, path)
+        self.assertEqual(code, 0, messages)
+        found = figure(self, output, self.name)
+        if found:
+            print(f"\n    {output.strip()}", file=sys.stderr, end=" ")
+        for text in expect_lines or []:
+            self.assertIn(text, output)
+        return found
+
+    def refuse(self, path, text):
+        """Require exit 2, a message and no figure."""
+        for strict in (False, True):
+            code, output, messages = run(self.script, path, strict=strict)
+            self.assertEqual(code, 2, output + messages)
+            self.assertNotIn(self.name, output)
+            self.assertIn(text, messages)
+
+
+class Shield(Case):
+
+    def test_clean(self):
+        self.assertEqual(self.count(), 0)
+
+    def test_no_shield(self):
+        self.spiral.shapes = [entry for entry in self.spiral.shapes if entry[0] != "GatPoly"]
+        self.assertEqual(self.count(expect_lines=["no shield"]), 1)
+
+    def test_no_shield_nor_tie(self):
+        # Drop every shield layer, as the shield-removed fault does, which leaves nothing to connect
+        self.spiral.shapes = [entry for entry in self.spiral.shapes
+                              if entry[0] not in ("GatPoly", "Activ", "Cont", "Metal1")]
+        self.assertEqual(self.count(expect_lines=["no shield"]), 1)
+
+    def test_hole_under_turn(self):
+        for k in (-1, 0, 1):
+            self.spiral.drop(("finger", "right", k))
+            self.spiral.drop(("contact", "right", k))
+        self.assertEqual(self.count(expect_lines=["outside the centre hole"]), 1)
+
+    def test_closed_loop(self):
+        self.spiral.box("GatPoly", "bar", -3.5, -10.0, 0.5, -9.0)
+        self.assertEqual(self.count(expect_lines=["close a loop round 1 hole(s) at (-2.5,-31.4;-0.5,-10)"]), 1)
+
+    def test_finger_not_tied(self):
+        self.spiral.drop(("contact", "bottom", 2))
+        self.assertEqual(self.count(expect_lines=["1 GatPoly piece(s)", "not tied"]), 1)
+
+    def test_strip_not_labelled_vss(self):
+        self.spiral.drop("vss")
+        self.spiral.text("Metal1:text", "vss", "GND", -29.0, -32.5)
+        self.assertEqual(self.count(expect_lines=["not tied"]), 1)
+
+    def test_vss_label_off_metal(self):
+        self.spiral.drop("vss")
+        self.spiral.text("Metal1:text", "vss", "VSS", -29.0, -36.0)
+        self.assertEqual(self.count(expect_lines=["not tied"]), 1)
+
+    def widen_slot(self, slot):
+        """Widen the slot right of bottom finger -1 to a given width."""
+        for k in (0, 1, 2):
+            self.spiral.drop(("finger", "bottom", k))
+        for k in (0, 1):
+            self.spiral.drop(("contact", "bottom", k))
+        left = -1 * (Planted.FINGER + Planted.SLOT) + Planted.FINGER / 2
+        right = 2 * (Planted.FINGER + Planted.SLOT) + Planted.FINGER / 2
+        outer = self.spiral.depth("bottom") - Planted.FINGER_END
+        self.spiral.box("GatPoly", ("finger", "bottom", 2),
+                        *self.spiral.sector_box("bottom", left + slot, self.spiral.inner(2), right, outer))
+
+    def test_slot_at_closing(self):
+        self.widen_slot(7.2)
+        self.assertEqual(self.count(), 0)
+
+    def test_slot_past_closing(self):
+        self.widen_slot(7.205)
+        self.assertEqual(self.count(expect_lines=["outside the centre hole"]), 1)
+
+    def tooth(self, length):
+        """Put a 0.1 um TopMetal2 tooth on the inner turn, reaching over the opening."""
+        inner_edge = Planted.CENTRES[2] - Planted.WIDTH / 2
+        self.spiral.box("TopMetal2", "tooth", Planted.OPENING - length, 0.0, inner_edge, 0.1)
+
+    def test_sliver_at_limit(self):
+        self.tooth(10.0)
+        self.assertEqual(self.count(), 0)
+
+    def test_sliver_past_limit(self):
+        self.tooth(10.01)
+        self.assertEqual(self.count(expect_lines=["1.00 um2 open"]), 1)
+
+    def test_opening_wider_than_hole(self):
+        for sector in ("bottom", "right", "top", "left"):
+            for k in range(-10, 11):
+                self.spiral.drop(("finger", sector, k))
+                inner = max(14.0, self.spiral.inner(k))
+                self.spiral.finger(sector, k, 3 * k - 0.5, 3 * k + 0.5, inner, self.spiral.depth(sector) - 1.6)
+        self.assertEqual(self.count(expect_lines=["outside the centre hole"]), 1)
+
+    def test_strict(self):
+        clean = write(self.path("clean"), self.spiral)
+        self.spiral.drop(("contact", "bottom", 2))
+        faulty = write(self.path("faulty"), self.spiral)
+        self.assertEqual(run(self.script, clean, strict=True)[0], 0)
+        self.assertEqual(run(self.script, faulty, strict=True)[0], 1)
+        self.assertEqual(run(self.script, faulty)[0], 0)
+
+    def test_several_files(self):
+        clean = write(self.path("clean"), self.spiral)
+        self.spiral.drop(("contact", "bottom", 2))
+        faulty = write(self.path("faulty"), self.spiral)
+        code, output, messages = run(self.script, clean, faulty, clean)
+        self.assertEqual(code, 0, messages)
+        self.assertEqual(figure(self, output, self.name), 1)
+        self.assertIn(str(faulty), output)
+
+    def test_two_spirals(self):
+        left, right = Planted(-40.0), Planted(40.0)
+        right.drop(("contact", "top", 0))
+        self.assertEqual(self.count(left, right, expect_lines=["IND (6,-34;74,40)"]), 1)
+
+
+class CentreHole(unittest.TestCase):
+    """The centre hole is the largest hole of the turns, wherever it lies."""
+
+    def hole_area(self, big_left):
+        """Area and centre of the hole that two rings 2 um apart give."""
+        with tempfile.TemporaryDirectory() as folder:
+            spiral = Planted()
+            spiral.shapes = [entry for entry in spiral.shapes if entry[0] == "IND"]
+            rings = ((-14.0, 13.0), (8.0, 7.0)) if big_left else ((14.0, 13.0), (-8.0, 7.0))
+            for x, size in rings:
+                ring = db.DPolygon(db.DBox(x - size, -size, x + size, size))
+                ring.insert_hole(db.DBox(x - size + 2, -size + 2, x + size - 2, size - 2))
+                spiral.add("TopMetal2", "ring", ring)
+            gds = rules.Layout(str(write(Path(folder) / "rings.gds", spiral)))
+            hole = shield.centre_hole(gds, gds.inductors()[0])
+            return gds.micrometres(gds.micrometres(hole.area())), gds.micrometres(hole.bbox().center().x)
+
+    def test_big_ring_left(self):
+        self.assertEqual(self.hole_area(True), (484.0, -14.0))
+
+    def test_big_ring_right(self):
+        self.assertEqual(self.hole_area(False), (484.0, 14.0))
+
+
+class Inputs(Case):
+    """Inputs that a check cannot run on."""
+
+    def test_missing_gds(self):
+        self.refuse(self.path("nowhere"), "no such file")
+
+    def test_garbled_gds(self):
+        path = self.path("garbled")
+        path.write_text("this is not a GDS file\n")
+        self.refuse(path, "not a GDS file")
+
+    def test_truncated_gds(self):
+        whole = write(self.path("whole"), self.spiral).read_bytes()
+        path = self.path("truncated")
+        path.write_bytes(whole[: len(whole) // 2])
+        self.refuse(path, "unreadable GDS")
+
+    def test_no_top_cell(self):
+        layout = db.Layout()
+        path = self.path("empty")
+        layout.write(str(path))
+        self.refuse(path, "no top cell")
+
+    def test_two_top_cells(self):
+        path = write(self.path("two"), self.spiral, cells=("ONE", "TWO"))
+        self.refuse(path, "2 top cells")
+
+    def test_no_ind(self):
+        self.spiral.drop("ind")
+        self.refuse(write(self.path("noind"), self.spiral), "no IND region")
+
+    def test_one_bad_file_of_several(self):
+        clean = write(self.path("clean"), self.spiral)
+        code, output, messages = run(self.script, clean, self.path("nowhere"))
+        self.assertEqual(code, 2)
+        self.assertNotIn(self.name, output)
+
+
+class BuiltSpirals(unittest.TestCase):
+    """Run both scripts on every spiral and floorplan that make builds."""
+
+    def test_built_spirals(self):
+        names = sorted(path.stem for path in (ROOT / "tests" / "cases").glob("*.geom")
+                       if re.search(r"^family\s+(spiral|floorplan)\b", path.read_text(), re.MULTILINE))
+        self.assertTrue(names, "no spiral geometry files under tests/cases")
+        paths = [ROOT / "build" / "gds" / f"{name}.gds" for name in names]
+        missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
+        self.assertFalse(missing, f"missing {', '.join(missing)}: run make first")
+
+        # Require that each script ran and found nothing
+        for script, name in (("shield.py", "shield_violations"), ("inductor.py", "inductor_violations")):
+            for path in paths:
+                with self.subTest(script=script, gds=path.name):
+                    code, output, messages = run(script, path)
+                    self.assertEqual(code, 0, messages)
+                    count = figure(self, output, name)
+                    print(f"\n    {path.name}: {name} = {count}", file=sys.stderr, end=" ")
+                    self.assertEqual(count, 0, output)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
