@@ -268,9 +268,9 @@ proc ranger::spiral::draw_spiral {geometry places} {
     #
     # Magic writes a nofill layer of every metal over IND and reads them
     # back as obstruction metal, which hides most of the turns'
-    # capacitance from its own extraction (117 fF against 325 fF on
-    # spiral_l1). IND alone keeps fill out (SG13G2 Layout Rules, section
-    # 6.12), so the export step drops them.
+    # capacitance from its own extraction (117 fF with them and 328 fF
+    # without them on spiral_l1). IND alone keeps fill out (SG13G2 Layout
+    # Rules, section 6.12), so the export step drops them.
     rect inductor $x0 $y0 $x1 $y1
     foreach layer {1 5 8 10 30 50 67 126 134} {
         extra_drop $layer 23

@@ -21,7 +21,7 @@ foreach path [lsort [glob [file join $here *.test]]] {
     }
 }
 
-# Run the Python tests of the layout rules from the project root
+# Run the Python tests from the project root
 set python python3
 if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
     set python $env(PYTHON_EXE)

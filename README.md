@@ -2,11 +2,11 @@
 
 Ranger-halve is a current-driven parametric 2:1 frequency divider for IHP SG13G2 and the Magic Tcl library of layout primitives that draws it. A 4.8 GHz pump drives a clock buffer and a switch-pair driver, whose current pumps a passive three-tank core around an inversion-mode MOS varactor. Above a threshold current the core oscillates at exactly 2.4 GHz, half the pump frequency, and a class-B stage takes that subharmonic to the output. Everything runs from 1.2 V thin-oxide devices. The design follows "Design and Analysis of an On-chip Current-driven CMOS Parametric Frequency Divider" (Yan et al.), section III.
 
-The primitives are meant to be reused. If you build resonators or run phase-noise experiments, you can draw MOS devices, inverters and varactor arrays of your own sizes from one geometry file each.
+The primitives are meant to be reused. If you build resonators or run phase-noise experiments, you can draw MOS devices, inverters, varactor arrays and shielded spirals of your own sizes from one geometry file each.
 
 ## What is built
 
-The library is built in steps. This release holds the MOS family and the varactor family. The spirals, shields, straps, capacitors, resistors, the sizing code and the divider tile follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, varactor, spiral and shield families, the spirals' lumped models and a density floorplan of the four spirals. The straps, guard rings, capacitors, resistors, the sizing code and the divider tile follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -14,8 +14,13 @@ The library is built in steps. This release holds the MOS family and the varacto
 | pmos_8x4 | mos | D, G, S | sg13_lv_pmos, 8 fingers of 4 um by 0.13 um, a dummy at each end |
 | inv_2x1 | inverter | A, Y, VDD, VSS | unit inverter of the clock buffer and the ring oscillator, 2 fingers of 1 um (N) and 2 um (P) |
 | varactor_c3 | varactor | VARG, VVAR, VDD | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
+| spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 265 um across, 12 um wide, 2.5 turns |
+| spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 175 um across, 18 um wide, 2.5 turns |
+| spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 260 um across, 12 um wide, 2.5 turns |
+| spiral_lout | spiral | LA, LB, VSS | Lout of the output tank, near 1.1 nH: 200 um across, 20 um wide, 2.5 turns |
+| pfd_floorplan | floorplan | VSS | the four spirals in 480 um quadrants with the project's fill, a finished area for density |
 
-Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. In nmos_8x2 and pmos_8x4 the port S joins the sources, the body, the tie ring and both dummies. In inv_2x1 the NMOS ring is on VSS and the PMOS ring on VDD. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the ring ties the n-well to VDD. All ports are labelled on metal in the top cell.
+Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. In nmos_8x2 and pmos_8x4 the port S joins the sources, the body, the tie ring and both dummies. In inv_2x1 the NMOS ring is on VSS and the PMOS ring on VDD. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the ring ties the n-well to VDD. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
 
 ## Tools
 
@@ -25,14 +30,14 @@ You need these tools on your PATH.
 |---|---|
 | Magic 8.3.613 or newer | drawing the cells, writing GDS and LEF, extraction |
 | Netgen | LVS |
-| KLayout with its Python module | the kit's DRC |
+| KLayout with its Python module | the kit's DRC, the export step's GDS edits and fill, the project's layout rules |
 | ngspice 45 with OSDI | the benches |
 | Tcl 8.6 with tcltest | the library and its tests |
 | GNU make | the build |
 | IHP SG13G2 open PDK | under `$PDK_ROOT` (default /opt/pdk) |
 | signoff | the project's sign-off |
 
-The build sets `PDK=ihp-sg13g2` for every tool it runs, whatever your shell's PDK names. Magic always starts with the kit's ihp-sg13g2.magicrc.
+The build sets `PDK=ihp-sg13g2` for every tool it runs, whatever your shell's PDK names. Magic always starts with the kit's ihp-sg13g2.magicrc. Python is the one that `PYTHON_EXE` names, or `python3`, and it must import `klayout.db`.
 
 ## Set-up
 
@@ -41,13 +46,15 @@ Run these two commands in a fresh clone.
     make
     make test
 
-`make` draws every cell from its geometry file and writes build/mag, build/gds and build/lef. `make test` runs the project's own tests and ends with one line such as "72 passed, 0 failed".
+`make` draws every cell from its geometry file and writes build/mag, build/gds and build/lef, and computes each spiral's model into build/models. `make test` builds what it needs, runs the project's own tests (tcltest and Python unittest) and ends with one line such as "229 passed, 0 failed".
 
 ## Sign-off
 
 `make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is signed off. CI (.ci/run) installs what it uses, runs `make`, `make test` and `make signoff`, prints signoff/pending and the time of each stage, and fails when signoff fails.
 
-The committed LEF views under lef/ must equal the built ones. After a change to the drawing, run `make lef` and commit the result.
+The committed LEF views under lef/ and the inductor models under models/ must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to a spiral or to sizing/inductor.tcl, run `make commit-models` and commit the result.
+
+signoff cannot judge a spiral. Its LVS refuses the lumped model as a schematic of ideal elements, its extraction refuses the model in place of the metal, Magic's own extraction sees LA and LB shorted through the turns, and its benches must read the extraction of the cell they measure, which rules out a script that reads the GDS. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
 ## Drawing your own cell
 
@@ -67,8 +74,94 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | varactor | fingers | fingers in a row | at least 1, with the array centre within 20 um of the ring |
 | varactor | finger_width | width of one finger | at least 0.34 um |
 | varactor | length | gate length | at least 0.13 um |
+| spiral | outer | outer diameter of the octagon across its flats | at least 20 um |
+| spiral | width | width of the trace | 2.01 um to 30 um |
+| spiral | spacing | gap between turns | at least 2.0 um |
+| spiral | turns | a whole number and a half | at least 1.5, with an inner diameter of at least 4 widths |
+| spiral | parallel | 1 to run TopMetal1 under the turns, 0 for TopMetal2 alone | |
+| spiral | shield_finger | width of a shield finger | 0.30 um to 5.0 um |
+| spiral | shield_slot | slot between fingers, which holds the Activ fill | 3.2 um to 7.2 um |
+| floorplan | quadrant | side of each of the four quadrants | at least 20 um, a tile of at most 1.0 mm2 |
+| floorplan | keepout | keep-out round each IND box, free of metal fill | at least 3.0 um |
+| floorplan | lower_left, lower_right, upper_left, upper_right | the spiral cell in each quadrant | a spiral that fits its quadrant with its keep-out |
 
-Every length is on the 5 nm grid. The 0.34 um finger is the smallest that holds a contact and a Via1 with their endcaps, and the upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules).
+Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. The 0.34 um finger is the smallest that holds a contact and a Via1 with their endcaps, and the upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
+
+## Spirals and their shields
+
+A spiral is a set of concentric regular octagons on TopMetal2, each one pitch inside the last, joined on their bottom-left diagonals. LA leaves the outer turn at the bottom centre. The inner end drops through a TopVia2 pad to a TopMetal1 underpass of the trace's width, which crosses the turns straight up to a pad one pitch outside them, where LB leaves at the top. With parallel set to 1 a copy of the turns runs on TopMetal1, stitched to TopMetal2 by TopVia2 arrays along every axis side and cut away 1.64 um round the underpass. The IND box lies 6 um outside the turns, and both leads run 5 um past it. The cell follows the kit's custom inductor method (SG13G2 Layout Rules, section 6.12). IND covers the spiral, and IND:pin rectangles on the leads touch its edge with the texts LA and LB on IND:text.
+
+The shield fills the IND box under the spiral, less a square opening inside the innermost turn. The diagonals cut it into four sectors. In each sector GatPoly fingers run towards the centre, across the turns above them, and end on the opening or on a 45-degree line 1 um beyond the diagonal, so that the sectors stay 1.41 um apart. The outer end of every finger is contacted to a Metal1 strip over a p+ substrate tie along the IND edge. The strip is cut once, on the left side between two fingers, so that the shield holds no closed loop. It carries a VSS pin at the middle of each side, and the tile above joins the four. Each slot between fingers holds a strip of Activ:filler under PWell:block, which the kit writes with SalBlock and nSD:block. The fill is therefore unsalicided and undoped, and it carries the Activ density under the spiral.
+
+The export step drops the nofill layers that Magic writes over IND. Magic reads them back as obstruction metal, which hides most of the turns' capacitance from its own extraction (117 fF with them and 328 fF without them on spiral_l1). IND alone keeps the kit's fill out.
+
+The kit's KLayout LVS deck takes the inductor's metal less every area over GatPoly, Activ or SalBlock (its inductor derivations), so it would not find a shielded spiral as one device. This was read in the deck and not run.
+
+## Spiral models
+
+Each spiral has a lumped pi model, models/NAME.spice, named after the cell, which the spiral's schematic includes and the benches simulate in place of the drawn metal. sizing/inductor.tcl writes it from the spiral's geometry file, and the first line of the file says so. Change the geometry file and run `make commit-models` rather than editing a model.
+
+| quantity | how the generator finds it |
+|---|---|
+| series inductance | modified Wheeler formula for an octagon (Mohan et al.), held to the current-sheet formula within 10 % |
+| second inductance figure | summation over the straight sides of the drawn centre line, bar self inductance and Neumann mutual inductance |
+| resistance | squares of each layer times its sheet resistance, TopMetal1 in parallel where drawn, the two TopVia2 pads, and each layer's skin effect at 2.4 and 4.8 GHz |
+| capacitance to ground | the Sakurai-Tamaru line over a plane, from the trace's lowest metal to the shield |
+| feed-through capacitance | TopMetal1 under TopMetal2 at the underpass crossings, and the coupling of neighbouring turns |
+| shield resistance | the GatPoly fingers from where the capacitance lands to their contacts, the contacts, and the Metal1 strip to its four VSS pins |
+
+The sheet resistances, temperature coefficients, layer thicknesses, area capacitances and via resistances come from the SG13G2 Process Specification, sections 2.7 and 2.13 to 2.17. The specification gives no dielectric constant, and the model takes 4.11, the TopMetal2 to TopMetal1 area capacitance times the oxide between them.
+
+The subcircuit is `.subckt NAME LA LB VSS rscale=1 cox=VALUE`.
+
+| element | between | stands for |
+|---|---|---|
+| L0 | LA and the ladder | the series inductance, less the ladder's share at 2.4 GHz |
+| R0 | ladder and LB | the resistance that the skin effect approaches at high frequency, times rscale |
+| R1, L1 | in series, across R0 | the branch that carries the current at DC, times rscale for R1 |
+| Cfeed | LA and LB | the underpass crossings and the coupling of neighbouring turns |
+| CLA, CLB | LA or LB and the shield | half of cox each |
+| RLA, RLB | the shield and VSS | twice the shield resistance each |
+
+The series branch gives the computed resistance at DC, 2.4 GHz and 4.8 GHz, and the Wheeler inductance at 2.4 GHz. rscale scales the metal for a resistance corner, and cox defaults to the generator's capacitance.
+
+The models leave out current crowding between neighbouring turns and the part of the field that passes between the shield's fingers to the substrate, so their Q is optimistic. The formulas do not see the metal's thickness. The summation, which does, gives about 10 % less inductance than the Wheeler value for the stacked TopMetal1 and TopMetal2 trace.
+
+## Floorplan and fill
+
+pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 to Metal5 with 4.2 um squares on a 5 um pitch, and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Activ with 3.4 um squares, each crossed by a GatPoly:filler bar, up to 2 um from each IND box. Under the spirals the shields carry the Activ and GatPoly. signoff checks the tile with density = true.
+
+These densities come from `signoff run signoff/primitives.toml` at commit d939b5f, run by .ci/run on a clean clone.
+
+| layer | density | rule |
+|---|---|---|
+| Activ | 41.85 % | 35 % to 55 % (AFil.g, AFil.g1) |
+| GatPoly | 22.19 % | at least 15 % (GFil.g) |
+| Metal1 | 41.43 % | 35 % to 60 % (M1.j, M1.k) |
+| Metal2 to Metal5 | 40.55 % | 35 % to 60 % (Mn.j, Mn.k) |
+| TopMetal1 | 37.17 % | 25 % to 70 % (TM1.c, TM1.d) |
+| TopMetal2 | 37.34 % | 25 % to 70 % (TM2.c, TM2.d) |
+
+## Spiral benches
+
+signoff asks every bench for the cell it measures and for a command that reads that cell's extraction. No cell that holds a spiral with its ports can be extracted, so both spiral benches name pfd_floorplan, where each spiral's metal is one net (L1, L2, L3 and LOUT). They take each spiral's capacitance to ground from that extraction.
+
+The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, and cap_agreement_pct, the worst difference between a model's cox and the capacitance that Magic extracts on the same metal, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs each model in ngspice at every corner, with the extracted capacitance as cox and rscale from the TopMetal sheets at the corner's resistance limit and temperature. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z).
+
+These figures come from `signoff run signoff/primitives.toml` at commit d939b5f, run by .ci/run on a clean clone, at tt.
+
+| spiral | Wheeler L | current-sheet L | agreement | model cox | extracted | L at 2.4 GHz | Q at 2.4 GHz | L at 4.8 GHz | Q at 4.8 GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| spiral_l1 | 2.692 nH | 2.679 nH | 0.48 % | 0.268 pF | 0.332 pF | 3.047 nH | 16.12 | 4.916 nH | 13.71 |
+| spiral_l2 | 0.941 nH | 0.959 nH | 1.91 % | 0.196 pF | 0.221 pF | 0.968 nH | 15.70 | 1.040 nH | 22.52 |
+| spiral_l3 | 2.614 nH | 2.601 nH | 0.52 % | 0.263 pF | 0.326 pF | 2.941 nH | 16.08 | 4.595 nH | 14.25 |
+| spiral_lout | 1.121 nH | 1.140 nH | 1.64 % | 0.245 pF | 0.269 pF | 1.168 nH | 17.94 | 1.316 nH | 23.85 |
+
+The lowest Q at 2.4 GHz is 15.70 (spiral_l2) at tt, 16.29 at ss_cold and 16.63 at ff_hot. The inductance at 2.4 GHz lies above the series inductance, by 13 % for spiral_l1, because of the spiral's own capacitance, and the rise is larger at 4.8 GHz. Size a tank from the model's impedance at its frequency, not from the series value. The model's cox lies 9 % to 20 % under Magic's extraction. The model leaves out the fringe of the edges that face the next turn, which is the likely part of that difference.
+
+## Varactor oxide bench
+
+The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V and VVAR at 0.45 V, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-bulk or gate-to-channel voltage. With the n-well at VDD it reads 1.79 V at tt, ss_cold and ff_hot, over the 1.65 V rating, so the row stays open until the varactor gets its own well port.
 
 ## Varactor C-V bench
 
@@ -98,15 +191,41 @@ These figures come from the same run, on the extracted cells.
 
 At full gate drive the NMOS on-resistance is lowest at ss_cold and highest at ff_hot, because at -40 C the mobility gain outweighs both the slow process and the higher threshold.
 
+## Layout rules of the project
+
+checks/ holds KLayout Python scripts that read a built GDS and print a count. Each exits 0 when it ran, 2 when it could not, and with --strict 1 when the count is not 0. `make rules` runs both on every spiral and on the floorplan, and `make test` fails when either finds anything there.
+
+| script | figure | what it counts |
+|---|---|---|
+| checks/shield.py | shield_violations | an IND with no shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 7.2 um are closed, a shield that forms a closed loop, a shield finger not tied to a VSS label |
+| checks/inductor.py | inductor_violations | an IND without the two IND:pin rectangles with LA and LB on its edge, LA and LB not joined by the turns, the turns joined to anything else, a top-level LA or LB label on another net |
+
+checks/inductor.py stands in for the LVS of a spiral, which signoff cannot do.
+
+## Faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, with a [[fault]] entry in signoff/primitives.toml.
+
+| fault | what it plants | must fail |
+|---|---|---|
+| spiral_spacing | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
+| shield_removed | the spiral primitive draws no shield | `make rules`, which prints "no shield: no GatPoly in IND" |
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| lib/ | the Magic Tcl library, namespace ranger, one family a file |
+| lib/ | the Magic Tcl library, namespace ranger, one family a file, and the export step's GDS edits and fill in KLayout Python |
 | cells/ | one Tcl script a cell |
-| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/ |
+| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/ and the models' tests under inductor/ |
+| tests/checks/ | Python tests of the layout rules and the export step |
+| tests/faults/ | the planted faults |
+| tests/fixtures/ | an extracted floorplan netlist for the benches' tests |
 | netlists/ | schematic subcircuits, written apart from the layout |
+| models/ | the spirals' lumped models, generated by sizing/inductor.tcl |
+| sizing/ | the model generator |
 | benches/ | ngspice decks and their figure scripts |
+| checks/ | the project's layout rules |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | lef/ | committed LEF views |
 | doc/ | the design review table |
