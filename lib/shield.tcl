@@ -16,11 +16,14 @@ namespace eval ranger::shield {
     # Cut in the tie strip, so that it forms no loop
     variable gap 1.0
 
-    # PWell:block inset from the IND edge, and Activ:filler clearances
-    # (PWB.f, AFil.c, AFil.i)
+    # PWell:block inset from the IND edge, 0.4 um from the tie (PWB.f)
     variable block_inset 1.5
+
+    # Activ:filler strips keep 1.1 um from GatPoly and the finger
+    # contacts (AFil.c), and 1.5 um inside PWell:block (AFil.i), which
+    # puts their outer ends 3.5 um inside the IND edge. A strip is at
+    # least 1 um long (AFil.a1).
     variable fill_to_poly 1.1
-    variable fill_to_block 1.5
     variable fill_depth 3.5
     variable fill_min 1.0
 
@@ -42,10 +45,9 @@ namespace eval ranger::shield {
 # diagonals, so that no two sectors touch. Each finger's outer end is
 # contacted to a Metal1 strip over a p+ substrate tie along the IND
 # edge. The strip runs round all four sides and is cut once, so that
-# the shield holds no closed loop. Each slot between fingers
-# carries an Activ:filler strip under PWell:block, which the kit writes
-# with SalBlock and nSD:block, so that the fill is unsalicided and
-# undoped.
+# the shield holds no closed loop. Each slot between fingers carries an
+# Activ:filler strip under PWell:block, which the kit writes with
+# SalBlock and nSD:block, so that the fill is unsalicided and undoped.
 proc ranger::shield::draw {x0 y0 x1 y1 opening finger slot} {
     variable block_inset
 
@@ -92,9 +94,9 @@ proc ranger::shield::reach {sector x0 y0 x1 y1} {
 
 # Inner end of a finger at a point along its sector's edge
 #
-# Fingers end on the centre opening or on a 45-degree line the finger
-# end gap short of the diagonal, whichever lies further out, so that the
-# gap between two sectors is a narrow channel along the diagonal.
+# Fingers end on the centre opening or on a 45-degree line the diagonal
+# gap beyond the diagonal, whichever lies further out, so that the gap
+# between two sectors is a narrow channel along the diagonal.
 proc ranger::shield::inner_end {u opening} {
     variable diagonal_gap
     return [expr {max($opening, abs($u) + $diagonal_gap)}]
