@@ -131,7 +131,7 @@ The models leave out current crowding between neighbouring turns and the part of
 
 pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 to Metal5 with 4.2 um squares on a 5 um pitch, and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Activ with 3.4 um squares, each crossed by a GatPoly:filler bar, up to 2 um from each IND box. Under the spirals the shields carry the Activ and GatPoly. signoff checks the tile with density = true.
 
-These densities come from `signoff run signoff/primitives.toml` at commit d939b5f, run by .ci/run on a clean clone.
+These densities come from `signoff run signoff/primitives.toml` at commit 9d87efe, run by .ci/run on a clean clone.
 
 | layer | density | rule |
 |---|---|---|
@@ -148,7 +148,7 @@ signoff asks every bench for the cell it measures and for a command that reads t
 
 The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, and cap_agreement_pct, the worst difference between a model's cox and the capacitance that Magic extracts on the same metal, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs each model in ngspice at every corner, with the extracted capacitance as cox and rscale from the TopMetal sheets at the corner's resistance limit and temperature. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z).
 
-These figures come from `signoff run signoff/primitives.toml` at commit d939b5f, run by .ci/run on a clean clone, at tt.
+These figures come from `signoff run signoff/primitives.toml` at commit 9d87efe, run by .ci/run on a clean clone, at tt.
 
 | spiral | Wheeler L | current-sheet L | agreement | model cox | extracted | L at 2.4 GHz | Q at 2.4 GHz | L at 4.8 GHz | Q at 4.8 GHz |
 |---|---|---|---|---|---|---|---|---|---|
@@ -161,13 +161,13 @@ The lowest Q at 2.4 GHz is 15.70 (spiral_l2) at tt, 16.29 at ss_cold and 16.63 a
 
 ## Varactor oxide bench
 
-The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V and VVAR at 0.45 V, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-bulk or gate-to-channel voltage. With the n-well at VDD it reads 1.79 V at tt, ss_cold and ff_hot, over the 1.65 V rating, so the row stays open until the varactor gets its own well port.
+The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V and VVAR at 0.45 V, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-bulk or gate-to-channel voltage. In the run at commit 9d87efe, with the n-well at VDD, it reads 1.79 V at tt, ss_cold and ff_hot, over the 1.65 V rating, so the row stays open until the varactor gets its own well port.
 
 ## Varactor C-V bench
 
 The bench cv (benches/cv.sp) sweeps VVAR from 0 to 1.2 V in 10 mV steps with the gate at 0 V DC and the n-well at VDD, and measures the capacitance at VARG at 2.4 GHz. benches/cv.tcl then prints the tuning ratio, the largest and smallest capacitance, and the chosen bias. The chosen bias is the point of largest capacitance change over a pump swing of 0.1 V peak about it.
 
-These figures come from `signoff run signoff/primitives.toml` on 2026-12-22, on the extracted varactor_c3.
+These figures come from `signoff run signoff/primitives.toml` at commit 9d87efe, run by .ci/run on a clean clone, on the extracted varactor_c3.
 
 | corner | tuning ratio | chosen bias | capacitance at the bias | largest capacitance |
 |---|---|---|---|---|
