@@ -59,10 +59,10 @@ build/models/%.spice: tests/cases/%.geom sizing/inductor.tcl $(LIBRARY)
 test: views models
 	@tclsh tests/all.tcl
 
-# Run the project's layout rules on the built spirals
+# Run the project's layout rules on the built spirals and tiles
 rules: views
-	@$(PYTHON) checks/shield.py --strict $(SPIRALS:%=build/gds/%.gds) build/gds/pfd_floorplan.gds
-	@$(PYTHON) checks/inductor.py --strict $(SPIRALS:%=build/gds/%.gds) build/gds/pfd_floorplan.gds
+	@$(PYTHON) checks/shield.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
+	@$(PYTHON) checks/inductor.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
 
 # Sign off every configuration
 signoff: views

@@ -15,10 +15,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             error "SIGNOFF_NETLIST is not set"
         }
         puts "inductors: reading $env(SIGNOFF_NETLIST)"
-        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $inductor::nets]]
+        set nets [inductor::floorplan_nets]
+        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $nets]]
         set agreement [dict create]
         set difference [dict create]
-        dict for {cell net} $inductor::nets {
+        dict for {cell net} $nets {
             set geometry [inductor::load [file join $root tests cases $cell.geom]]
             dict with geometry {}
             set wheeler [inductor::wheeler $outer $width $spacing $turns]

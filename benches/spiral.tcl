@@ -20,9 +20,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             error "SIGNOFF_TEMP '$env(SIGNOFF_TEMP)' is not a temperature"
         }
         puts "spiral: reading $env(SIGNOFF_NETLIST)"
-        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $inductor::nets]]
+        set nets [inductor::floorplan_nets]
+        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $nets]]
         set results [dict create]
-        dict for {cell net} $inductor::nets {
+        dict for {cell net} $nets {
             set geometry [inductor::load [file join $root tests cases $cell.geom]]
             set rscale [inductor::rscale $geometry $env(SIGNOFF_RES) $env(SIGNOFF_TEMP)]
             set cox [dict get $extracted $net]

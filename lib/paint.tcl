@@ -4,7 +4,7 @@ namespace eval ranger {
     # Place every shape relative to an origin, optionally mirrored in y
     variable frame {0 0 1}
 
-    # GDS shapes that Magic cannot write, kept for the export step
+    # GDS edits that Magic cannot make, kept for the export step
     variable extra {}
 
     # Areas that the fill step fills and keeps clear
@@ -154,9 +154,9 @@ proc ranger::save_cell {name} {
     save [file join $folder $name]
     puts "cell $name: written to [file join build mag $name.mag]"
 
-    # Write what the export step adds to the GDS
+    # Write what the export step does to the GDS
     variable extra
     variable fill
-    sidecar $name extra "GDS shapes" $extra
+    sidecar $name extra "GDS edits" $extra
     sidecar $name fill "Fill areas" $fill
 }

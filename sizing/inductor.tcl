@@ -102,9 +102,6 @@ namespace eval inductor {
 
     # Step along the centre line when sharing the oxide capacitance among shield fingers, in micrometres
     variable shield_step 1.0
-
-    # Nets of the spirals in the extracted floorplan
-    variable nets [dict create spiral_l1 L1 spiral_l2 L2 spiral_l3 L3 spiral_lout LOUT]
 }
 
 # Read a spiral's geometry file
@@ -1068,32 +1065,41 @@ proc inductor::model_cox {path} {
     return $farads
 }
 
-# Name of the greatest value in a dict of figures, the first on a tie
-proc inductor::worst {figures} {
+# Name of the value in a dict of figures that beats every other one by a
+# comparison, the first on a tie
+proc inductor::pick {figures beats} {
     if {[dict size $figures] == 0} {
         error "no figures to pick from"
     }
     set best {}
     dict for {name value} $figures {
-        if {$best eq "" || $value > [dict get $figures $best]} {
+        if {$best eq "" || [::tcl::mathop::$beats $value [dict get $figures $best]]} {
             set best $name
         }
     }
     return $best
 }
 
-# Name of the least value in a dict of figures, the first on a tie
+# Name of the greatest value, the first on a tie
+proc inductor::worst {figures} {
+    return [pick $figures >]
+}
+
+# Name of the least value, the first on a tie
 proc inductor::least {figures} {
-    if {[dict size $figures] == 0} {
-        error "no figures to pick from"
+    return [pick $figures <]
+}
+
+# Spirals of the floorplan, each with the net of its metal there
+proc inductor::floorplan_nets {} {
+    set path [file join [ranger::root] tests cases pfd_floorplan.geom]
+    set floorplan [ranger::geometry::read $path]
+    set nets [dict create]
+    foreach position {lower_left lower_right upper_left upper_right} {
+        set cell [dict get $floorplan $position]
+        dict set nets $cell [ranger::floorplan::net $cell]
     }
-    set best {}
-    dict for {name value} $figures {
-        if {$best eq "" || $value < [dict get $figures $best]} {
-            set best $name
-        }
-    }
-    return $best
+    return $nets
 }
 
 # Scale of a model's resistances for a resistance corner and temperature
