@@ -5,10 +5,18 @@ namespace eval cv {
     # order of the voltage that the pump current sets on the array near
     # the division threshold.
     variable swing 0.1
+
+    # Gate offset above VVAR at which accum_pct is read, the positive
+    # peak of VARG that the sizing code bounds
+    variable accumulation_offset 0.3
 }
 
-# Read the curve that benches/cv.sp wrote
-proc cv::read_curve {path} {
+# Read a table that benches/cv.sp wrote
+#
+# The first line must hold the column names given, the first column
+# must rise and every other column is a capacitance, which must be
+# positive. The table comes back as a list of rows of numbers.
+proc cv::read_table {path names} {
     if {![file isfile $path]} {
         error "$path: no C-V curve"
     }
@@ -17,32 +25,43 @@ proc cv::read_curve {path} {
     close $handle
 
     # Check the header
-    if {[lindex $lines 0 0] ne "bias" || [lindex $lines 0 1] ne "farads"} {
-        error "$path: line 1: header is not 'bias farads'"
+    set header [string trim [lindex $lines 0]]
+    if {[regexp -all -inline {\S+} $header] ne $names} {
+        error "$path: line 1: header is not '$names'"
     }
 
-    # Check each point
-    set curve {}
+    # Check each row
+    set table {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] \
-                || ![string is double -strict [lindex $line 1]]} {
-            error "$path: line $number: not two numbers: '$line'"
+        if {[catch {llength $line} count] || $count != [llength $names]} {
+            error "$path: line $number: not [llength $names] numbers: '$line'"
         }
-        lassign $line volts farads
-        if {$farads <= 0} {
-            error "$path: line $number: capacitance $farads is not positive"
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path: line $number: not [llength $names] numbers: '$line'"
+            }
         }
-        if {[llength $curve] && $volts <= [lindex $curve end 0]} {
-            error "$path: line $number: bias $volts does not rise"
+        foreach farads [lrange $line 1 end] {
+            if {$farads <= 0} {
+                error "$path: line $number: capacitance $farads is not positive"
+            }
         }
-        lappend curve [list $volts $farads]
+        if {[llength $table] && [lindex $line 0] <= [lindex $table end 0]} {
+            error "$path: line $number: [lindex $names 0] [lindex $line 0] does not rise"
+        }
+        lappend table $line
     }
-    if {[llength $curve] < 3} {
-        error "$path: [llength $curve] points, too few for a sweep"
+    if {[llength $table] < 3} {
+        error "$path: [llength $table] points, too few for a sweep"
     }
-    return $curve
+    return $table
+}
+
+# Take one capacitance column of a table as a curve of {volts farads}
+proc cv::column {table index} {
+    return [lmap row $table {list [lindex $row 0] [lindex $row $index]}]
 }
 
 # Interpolate the capacitance at a bias inside the curve
@@ -100,17 +119,39 @@ proc cv::figures {curve swing} {
         change_pf [expr {$best * 1e12}]]
 }
 
+# Rise of the capacitance above its smallest value at one gate offset
+#
+# The curve is the gate sweep about VVAR with the well at VVAR. The
+# result is in percent of the smallest capacitance of the sweep.
+proc cv::accumulation {curve offset} {
+    set smallest [lindex $curve 0 1]
+    foreach point $curve {
+        set smallest [expr {min($smallest, [lindex $point 1])}]
+    }
+    return [expr {100.0 * ([at $curve $offset] / $smallest - 1.0)}]
+}
+
 # Print the figures of the run in SIGNOFF_DIR
+#
+# The figures with the well at VVAR, as the divider ties it, carry the
+# plain names. Those with the well at VDD carry the prefix vdd_well_.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set curve [cv::read_curve [file join $env(SIGNOFF_DIR) cv.txt]]
-        set result [cv::figures $curve $cv::swing]
+        set bias [cv::read_table [file join $env(SIGNOFF_DIR) cv.txt] {bias farads farads_vdd}]
+        set gate [cv::read_table [file join $env(SIGNOFF_DIR) cv_gate.txt] {offset farads_gate}]
+        set divider [cv::figures [cv::column $bias 1] $cv::swing]
+        set reference [cv::figures [cv::column $bias 2] $cv::swing]
+        set accum [cv::accumulation [cv::column $gate 1] $cv::accumulation_offset]
     } message]} {
         puts stderr "cv: $message"
         exit 1
     }
     puts "swing_v = $cv::swing"
-    dict for {name value} $result {
+    dict for {name value} $divider {
         puts [format "%s = %.4g" $name $value]
     }
+    dict for {name value} $reference {
+        puts [format "vdd_well_%s = %.4g" $name $value]
+    }
+    puts [format "accum_pct = %.4g" $accum]
 }

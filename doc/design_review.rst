@@ -66,7 +66,7 @@ This table keeps the ten findings of the design review of the plan and the three
      - The varactor's gates sit at 0 V DC and its n-well at VDD, so 1.2 V stands from gate to bulk before any signal. With 0.59 V of negative peak at VARG, which 1 V of pump at CORE gives, the gate-to-bulk voltage reaches 1.79 V against the 1.65 V rating.
      - high
      - The varactor gets its own well port VW, which the divider ties to VVAR, so that gate to bulk equals gate to channel. The sizing code closes an oxide budget at every corner before layout.
-     - The bench varactor_oxide drives the extracted varactor_c3 with that swing and reads 1.79 V at tt, ss_cold and ff_hot, so the row varactor_oxide stays open in signoff/pending. The well port comes with the repairs of the first cells, and the oxide budget with the sizing code (step 3).
+     - varactor_c3 has the well port VW, with a substrate tie ring on VSS round its well. The bench varactor_oxide drives the extracted cell with that swing, VVAR at 0.45 V and VW at VVAR, and reads 1.04 V at tt, ss_cold and ff_hot, so the row varactor_oxide passes. With the well at VDD it read 1.79 V. The oxide budget over VVAR and VARG's positive peak stays with the sizing code (step 3).
    * - R12
      - A code can pass the scan on the oscillation left by its neighbour. If only code 4 divides and code 3 sits at 0.9 of its threshold, code 3 still counts W/2 edges for about 120 pump cycles, the longest run becomes 3 and 4, and a controller that takes 3 raises FAIL after its final count, although code 4 divides.
      - medium

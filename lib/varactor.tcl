@@ -9,6 +9,10 @@ namespace eval ranger::varactor {
     variable ring_gap 0.25
     variable tap 0.30
 
+    # N-well enclosure of its tie (NW.e) and space to the substrate tie (NW.f)
+    variable well_enclosure 0.24
+    variable substrate_gap 0.30
+
     # Row pitch beyond the finger width, set by the gate bars between rows
     variable row_gap 0.66
 }
@@ -22,30 +26,37 @@ ranger::geometry::family varactor {
 } ranger::varactor::check
 
 # Keep every point of the array within the latch-up distance of the ring
+#
+# The distance is rounded to the nanometre before the comparison, so
+# that an array exactly at the limit passes whatever the sum's rounding.
 proc ranger::varactor::check {path geometry} {
     variable row_gap
     dict with geometry {}
     set across [expr {0.30 + $fingers * [ranger::mos::pitch $length]}]
     set high [expr {$rows * ($finger_width + $row_gap)}]
-    set reach [expr {min($across, $high) / 2.0 + 0.90}]
+    set reach [expr {round((min($across, $high) / 2.0 + 0.90) * 1000) / 1000.0}]
     if {$reach > $ranger::mos::latchup} {
         ranger::geometry::fail $path fingers \
             "the array centre lies [format %.2f $reach] um from the n-well tie" "LU.a, at most 20 um"
     }
 }
 
-# Draw an array cell with ports VARG, VVAR and VDD
+# Draw an array cell with ports VARG, VVAR, VW and VSS
 #
 # Each row is a strip of P+ diffusion crossed by the gate fingers. Poly
 # bars above and below every row contact each finger at both ends and
 # carry VARG on metal1 to a spine on each side, lifted to metal3. Every
-# source and drain strip is VVAR and rises to one metal2 sheet.
+# source and drain strip is VVAR and rises to one metal2 sheet. The
+# n-well tie ring is the port VW, which the user ties to a bias of its
+# own, and a substrate tie ring round the well is VSS.
 proc ranger::varactor::draw {geometry} {
     variable spine
     variable spine_gap
     variable ring_gap
     variable tap
     variable row_gap
+    variable well_enclosure
+    variable substrate_gap
     dict with geometry {}
     set_frame 0 0 0
 
@@ -113,11 +124,23 @@ proc ranger::varactor::draw {geometry} {
     ring nsd $x0 $y0 $x1 $y1 $tap
     ring nsc [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] 0.16
     ring metal1 $x0 $y0 $x1 $y1 $tap
-    rect nwell [expr {$x0 - $tap - 0.24}] [expr {$y0 - $tap - 0.24}] [expr {$x1 + $tap + 0.24}] [expr {$y1 + $tap + 0.24}]
+    set edge [expr {$tap + $well_enclosure}]
+    rect nwell [expr {$x0 - $edge}] [expr {$y0 - $edge}] [expr {$x1 + $edge}] [expr {$y1 + $edge}]
+
+    # Surround the well with a substrate tie ring
+    set gap [expr {$edge + $substrate_gap}]
+    set sx0 [expr {$x0 - $gap}]
+    set sy0 [expr {$y0 - $gap}]
+    set sx1 [expr {$x1 + $gap}]
+    set sy1 [expr {$y1 + $gap}]
+    ring psd $sx0 $sy0 $sx1 $sy1 $tap
+    ring psc [expr {$sx0 - 0.07}] [expr {$sy0 - 0.07}] [expr {$sx1 + 0.07}] [expr {$sy1 + 0.07}] 0.16
+    ring metal1 $sx0 $sy0 $sx1 $sy1 $tap
 
     # Label the ports
-    lassign $left_spine sx0 sx1
-    pin VARG metal3 $sx0 $low $sx1 $high 1
+    lassign $left_spine lx0 lx1
+    pin VARG metal3 $lx0 $low $lx1 $high 1
     pin VVAR metal2 0.04 0.02 [expr {$right - 0.04}] [expr {$top - $row_gap - 0.02}] 2
-    pin VDD metal1 [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] $y0 3 power
+    pin VW metal1 [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] $y0 3
+    pin VSS metal1 [expr {$sx0 - $tap}] [expr {$sy0 - $tap}] [expr {$sx1 + $tap}] $sy0 4 ground
 }

@@ -13,14 +13,14 @@ The library is built in steps. This release holds the MOS, varactor, spiral and 
 | nmos_8x2 | mos | D, G, S | sg13_lv_nmos, 8 fingers of 2 um by 0.13 um, a dummy at each end |
 | pmos_8x4 | mos | D, G, S | sg13_lv_pmos, 8 fingers of 4 um by 0.13 um, a dummy at each end |
 | inv_2x1 | inverter | A, Y, VDD, VSS | unit inverter of the clock buffer and the ring oscillator, 2 fingers of 1 um (N) and 2 um (P) |
-| varactor_c3 | varactor | VARG, VVAR, VDD | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
+| varactor_c3 | varactor | VARG, VVAR, VW, VSS | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
 | spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 265 um across, 12 um wide, 2.5 turns |
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 175 um across, 18 um wide, 2.5 turns |
 | spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 260 um across, 12 um wide, 2.5 turns |
 | spiral_lout | spiral | LA, LB, VSS | Lout of the output tank, near 1.1 nH: 200 um across, 20 um wide, 2.5 turns |
 | pfd_floorplan | floorplan | VSS | the four spirals in 480 um quadrants with the project's fill, a finished area for density |
 
-Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. In nmos_8x2 and pmos_8x4 the port S joins the sources, the body, the tie ring and both dummies. In inv_2x1 the NMOS ring is on VSS and the PMOS ring on VDD. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the ring ties the n-well to VDD. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
+Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. In nmos_8x2 and pmos_8x4 the port S joins the sources, the body, the tie ring and both dummies. In inv_2x1 the NMOS ring is on VSS and the PMOS ring on VDD. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the n-well tie ring is the port VW, so that you choose the well's bias. A substrate tie ring on VSS surrounds the well. The divider ties VW to VVAR. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
 
 ## Tools
 
@@ -159,23 +159,39 @@ These figures come from `signoff run signoff/primitives.toml` at commit 9d87efe,
 
 The lowest Q at 2.4 GHz is 15.70 (spiral_l2) at tt, 16.29 at ss_cold and 16.63 at ff_hot. The inductance at 2.4 GHz lies above the series inductance, by 13 % for spiral_l1, because of the spiral's own capacitance, and the rise is larger at 4.8 GHz. Size a tank from the model's impedance at its frequency, not from the series value. The model's cox lies 9 % to 20 % under Magic's extraction. The model leaves out the fringe of the edges that face the next turn, which is the likely part of that difference.
 
-## Varactor oxide bench
-
-The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V and VVAR at 0.45 V, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-bulk or gate-to-channel voltage. In the run at commit 9d87efe, with the n-well at VDD, it reads 1.79 V at tt, ss_cold and ff_hot, over the 1.65 V rating, so the row stays open until the varactor gets its own well port.
-
 ## Varactor C-V bench
 
-The bench cv (benches/cv.sp) sweeps VVAR from 0 to 1.2 V in 10 mV steps with the gate at 0 V DC and the n-well at VDD, and measures the capacitance at VARG at 2.4 GHz. benches/cv.tcl then prints the tuning ratio, the largest and smallest capacitance, and the chosen bias. The chosen bias is the point of largest capacitance change over a pump swing of 0.1 V peak about it.
+The bench cv (benches/cv.sp) measures the capacitance at VARG of two copies of the extracted varactor_c3 at 2.4 GHz. One has its well VW at VVAR, as the divider ties it, and the other at VDD, for comparison. Both gates sit at 0 V DC while VVAR sweeps from 0 to 1.2 V in 10 mV steps. A second sweep holds VVAR at 0.6 V and moves the gate from 0.6 V below to 0.6 V above it, with the well at VVAR, to show the accumulation side of the curve. benches/cv.tcl then prints the figures below.
 
-These figures come from `signoff run signoff/primitives.toml` at commit 9d87efe, run by .ci/run on a clean clone, on the extracted varactor_c3.
+| figure | what it is |
+|---|---|
+| tuning_ratio | largest over smallest capacitance over the bias sweep |
+| bias_v | the chosen bias, the VVAR of largest capacitance change over a pump swing of 0.1 V peak about it |
+| c_bias_pf | the capacitance at the chosen bias |
+| cmax_pf, cmin_pf | the largest and smallest capacitance of the bias sweep |
+| change_pf | the capacitance change over the swing at the chosen bias |
+| accum_pct | the rise of the capacitance above its smallest value with the gate 0.3 V above VVAR |
 
-| corner | tuning ratio | chosen bias | capacitance at the bias | largest capacitance |
-|---|---|---|---|---|
-| tt | 3.58 | 0.48 V | 1.13 pF | 1.79 pF |
-| ss_cold | 3.58 | 0.56 V | 1.24 pF | 1.76 pF |
-| ff_hot | 3.59 | 0.41 V | 1.14 pF | 1.82 pF |
+The plain names are for the well at VVAR. The same figures for the well at VDD carry the prefix vdd_well_. The later steps of the divider use the figures with the well at VVAR.
 
-The bias moves by 150 mV over the corners. This is why the plan takes VVAR from a replica that tracks the PMOS threshold rather than from a fixed divider.
+These figures come from `signoff run signoff/primitives.toml` at commit COMMIT, run by .ci/run on a clean clone.
+
+| corner | well | tuning ratio | chosen bias | capacitance at the bias | accum_pct |
+|---|---|---|---|---|---|
+| tt | VVAR | 3.14 | 0.37 V | 1.14 pF | 10.4 % |
+| ss_cold | VVAR | 3.21 | 0.45 V | 1.15 pF | 10.5 % |
+| ff_hot | VVAR | 3.06 | 0.28 V | 1.13 pF | 9.9 % |
+| tt | VDD | 3.58 | 0.48 V | 1.13 pF | |
+| ss_cold | VDD | 3.58 | 0.56 V | 1.24 pF | |
+| ff_hot | VDD | 3.59 | 0.41 V | 1.14 pF | |
+
+With the well at VVAR the channel inverts once VVAR exceeds the PMOS threshold, with no body effect, so the chosen bias sits near the threshold's size. At tt it lies 10 mV above the 0.36 V long-channel target of the SG13G2 Process Specification, section 2.2, and `make test` holds it within 0.1 V of that. The well at VDD adds 1.2 V of reverse bulk bias at low VVAR, which raises the threshold and the chosen bias by about 0.11 V. The bias moves by 170 mV over the corners with the well at VVAR. This is why the plan takes VVAR from a replica that tracks the PMOS threshold rather than from a fixed divider.
+
+In the gate sweep at tt the capacitance stays within 4 % of its smallest value, 0.57 pF, from 0.2 V below VVAR to 0.1 V above it. Further below, the channel inverts. Above, the surface starts to accumulate, and at 0.3 V above VVAR the capacitance has risen by accum_pct. The sizing code uses that figure to bound VARG's positive peak.
+
+## Varactor oxide bench
+
+The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V, VVAR at 0.45 V and VW at VVAR, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-well or gate-to-channel voltage, against the 1.65 V rating. In the run at commit COMMIT it reads 1.04 V at tt, ss_cold and ff_hot. With the well at VDD the same drive gave 1.79 V in the run at commit 9d87efe, which is why the well has its own port.
 
 ## MOS and inverter benches
 
