@@ -21,7 +21,7 @@ This table keeps the ten findings of the design review of the plan and the three
      - A trim bank at CORE moves f_out by about 10 MHz per 100 fF but moves Z2's 4.8 GHz opening by 200 MHz, and cannot recentre the 9 % corner shift of C3.
      - high
      - The bank sits at VARG, in parallel with the varactor. VVAR comes from a replica that tracks the PMOS threshold. The switches' resistance is counted in the Z3 loss, and strapsweep runs with the bank in place.
-     - The cv bench shows the need on the extracted varactor_c3: its chosen bias is 0.48 V at tt, 0.56 V at ss_cold and 0.41 V at ff_hot. The sizing test that each corner has a recentring code and the core bench at codes 0, 4 and 7 come with step 3.
+     - The cv bench shows the need on the extracted varactor_c3 with its well at VVAR: in the run of .ci/run at commit 38e0c3f its chosen bias is 0.37 V at tt, 0.45 V at ss_cold and 0.28 V at ff_hot. The sizing test that each corner has a recentring code and the core bench at codes 0, 4 and 7 come with step 3.
    * - R3
      - Fed from CORE, M3's gate sees more 4.8 GHz than 2.4 GHz, and the residue is 17 to 19 dB at tt and 12 to 18 dB at ff.
      - high
@@ -66,7 +66,7 @@ This table keeps the ten findings of the design review of the plan and the three
      - The varactor's gates sit at 0 V DC and its n-well at VDD, so 1.2 V stands from gate to bulk before any signal. With 0.59 V of negative peak at VARG, which 1 V of pump at CORE gives, the gate-to-bulk voltage reaches 1.79 V against the 1.65 V rating.
      - high
      - The varactor gets its own well port VW, which the divider ties to VVAR, so that gate to bulk equals gate to channel. The sizing code closes an oxide budget at every corner before layout.
-     - varactor_c3 has the well port VW, with a substrate tie ring on VSS round its well. The bench varactor_oxide drives the extracted cell with that swing, VVAR at 0.45 V and VW at VVAR, and reads 1.04 V at tt, ss_cold and ff_hot, so the row varactor_oxide passes. With the well at VDD it read 1.79 V. The oxide budget over VVAR and VARG's positive peak stays with the sizing code (step 3).
+     - varactor_c3 has the well port VW, with a substrate tie ring on VSS round its well. The bench varactor_oxide drives the extracted cell with that swing, VVAR at 0.45 V and VW at VVAR. In the run of .ci/run at commit 38e0c3f it reads 1.04 V at tt, ss_cold and ff_hot, so the row varactor_oxide passes. With the well at VDD it read 1.79 V at commit 9d87efe. The oxide budget over VVAR and VARG's positive peak stays with the sizing code (step 3).
    * - R12
      - A code can pass the scan on the oscillation left by its neighbour. If only code 4 divides and code 3 sits at 0.9 of its threshold, code 3 still counts W/2 edges for about 120 pump cycles, the longest run becomes 3 and 4, and a controller that takes 3 raises FAIL after its final count, although code 4 divides.
      - medium

@@ -174,7 +174,7 @@ The bench cv (benches/cv.sp) measures the capacitance at VARG of two copies of t
 
 The plain names are for the well at VVAR. The same figures for the well at VDD carry the prefix vdd_well_. The later steps of the divider use the figures with the well at VVAR.
 
-These figures come from `signoff run signoff/primitives.toml` at commit COMMIT, run by .ci/run on a clean clone.
+These figures come from `signoff run signoff/primitives.toml` at commit 38e0c3f, run by .ci/run on a clean clone.
 
 | corner | well | tuning ratio | chosen bias | capacitance at the bias | accum_pct |
 |---|---|---|---|---|---|
@@ -191,13 +191,13 @@ In the gate sweep at tt the capacitance stays within 4 % of its smallest value, 
 
 ## Varactor oxide bench
 
-The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V, VVAR at 0.45 V and VW at VVAR, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-well or gate-to-channel voltage, against the 1.65 V rating. In the run at commit COMMIT it reads 1.04 V at tt, ss_cold and ff_hot. With the well at VDD the same drive gave 1.79 V in the run at commit 9d87efe, which is why the well has its own port.
+The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V, VVAR at 0.45 V and VW at VVAR, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-well or gate-to-channel voltage, against the 1.65 V rating. In the run at commit 38e0c3f it reads 1.04 V at tt, ss_cold and ff_hot. With the well at VDD the same drive gave 1.79 V in the run at commit 9d87efe, which is why the well has its own port.
 
 ## MOS and inverter benches
 
 The bench mos (benches/mos.sp) measures the on-resistance of nmos_8x2 and pmos_8x4 fully on with 50 mV across them. The bench inverter (benches/inverter.sp) drives inv_2x1 at 4.8 GHz with 20 ps edges into four copies of itself, measures both delays at half the supply, and finds the switching point from a DC sweep. These rows are the project's own and carry no limit.
 
-These figures come from the same run, on the extracted cells.
+These figures come from the same run at commit 38e0c3f, on the extracted cells. They are unchanged from the run at commit 9d87efe.
 
 | corner | nmos_8x2 on-resistance | pmos_8x4 on-resistance | inv_2x1 fall delay | inv_2x1 rise delay | inv_2x1 switching point |
 |---|---|---|---|---|---|
