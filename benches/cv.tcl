@@ -35,23 +35,25 @@ proc cv::read_table {path names} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[catch {llength $line} count] || $count != [llength $names]} {
-            error "$path: line $number: not [llength $names] numbers: '$line'"
-        }
-        foreach value $line {
+        set values [regexp -all -inline {\S+} $line]
+        set garbled [expr {[llength $values] != [llength $names]}]
+        foreach value $values {
             if {![string is double -strict $value]} {
-                error "$path: line $number: not [llength $names] numbers: '$line'"
+                set garbled 1
             }
         }
-        foreach farads [lrange $line 1 end] {
+        if {$garbled} {
+            error "$path: line $number: not [llength $names] numbers: '$line'"
+        }
+        foreach farads [lrange $values 1 end] {
             if {$farads <= 0} {
                 error "$path: line $number: capacitance $farads is not positive"
             }
         }
-        if {[llength $table] && [lindex $line 0] <= [lindex $table end 0]} {
-            error "$path: line $number: [lindex $names 0] [lindex $line 0] does not rise"
+        if {[llength $table] && [lindex $values 0] <= [lindex $table end 0]} {
+            error "$path: line $number: [lindex $names 0] [lindex $values 0] does not rise"
         }
-        lappend table $line
+        lappend table $values
     }
     if {[llength $table] < 3} {
         error "$path: [llength $table] points, too few for a sweep"
@@ -89,12 +91,9 @@ proc cv::figures {curve swing} {
     }
 
     # Find the largest and smallest capacitance
-    set largest [lindex $curve 0 1]
-    set smallest $largest
-    foreach point $curve {
-        set largest [expr {max($largest, [lindex $point 1])}]
-        set smallest [expr {min($smallest, [lindex $point 1])}]
-    }
+    set farads [lmap point $curve {lindex $point 1}]
+    set largest [tcl::mathfunc::max {*}$farads]
+    set smallest [tcl::mathfunc::min {*}$farads]
 
     # Find the bias of largest change over the swing
     set best -1.0
@@ -124,10 +123,7 @@ proc cv::figures {curve swing} {
 # The curve is the gate sweep about VVAR with the well at VVAR. The
 # result is in percent of the smallest capacitance of the sweep.
 proc cv::accumulation {curve offset} {
-    set smallest [lindex $curve 0 1]
-    foreach point $curve {
-        set smallest [expr {min($smallest, [lindex $point 1])}]
-    }
+    set smallest [tcl::mathfunc::min {*}[lmap point $curve {lindex $point 1}]]
     return [expr {100.0 * ([at $curve $offset] / $smallest - 1.0)}]
 }
 

@@ -13,17 +13,22 @@ def read_shapes(path):
             words = line.split()
             if not words or words[0].startswith("#"):
                 continue
-            if words[0] == "box" and len(words) == 7:
-                layer, datatype = int(words[1]), int(words[2])
-                shapes.append(("box", layer, datatype, [float(value) for value in words[3:]]))
-            elif words[0] == "text" and len(words) == 6:
-                layer, datatype = int(words[1]), int(words[2])
-                shapes.append(("text", layer, datatype, [words[3], float(words[4]), float(words[5])]))
-            elif words[0] == "drop" and len(words) == 3:
-                shapes.append(("drop", int(words[1]), int(words[2]), []))
-            else:
+            try:
+                shapes.append(read_shape(words))
+            except ValueError:
                 raise SystemExit(f"{path}: line {number}: not a box, text or drop: '{line.strip()}'")
     return shapes
+
+
+# Read one line's words as a shape, or raise ValueError
+def read_shape(words):
+    if words[0] == "box" and len(words) == 7:
+        return ("box", int(words[1]), int(words[2]), [float(value) for value in words[3:]])
+    if words[0] == "text" and len(words) == 6:
+        return ("text", int(words[1]), int(words[2]), [words[3], float(words[4]), float(words[5])])
+    if words[0] == "drop" and len(words) == 3:
+        return ("drop", int(words[1]), int(words[2]), [])
+    raise ValueError(words[0])
 
 
 # Add the shapes to the top cell, drop the layers, and write the GDS back

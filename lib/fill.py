@@ -4,6 +4,13 @@ import sys
 
 import klayout.db as db
 
+
+# Make a metal pattern, one filler square per unit, clear of the drawn metal
+def metal(name, layer, pitch, size, space):
+    return {"name": name, "pitch": pitch, "keep": "metal", "pieces": [(layer, 22, size, size)],
+            "clear": [((layer, 0), space), ((layer, 23), 0.0)]}
+
+
 # Filler patterns, each a list of (layer, datatype, width, height) pieces
 # centred in a square unit of the given pitch, with the drawn layers it
 # keeps clear of and the distance (SG13G2 Layout Rules, sections 5.6,
@@ -11,20 +18,13 @@ import klayout.db as db
 # under the 75 % window limit of MFil.k. Each Activ:filler square carries
 # a GatPoly:filler bar across it with the 0.18 um end cap of GFil.j.
 PATTERNS = [
-    {"name": "metal1", "pitch": 5.0, "keep": "metal", "pieces": [(8, 22, 4.2, 4.2)],
-     "clear": [((8, 0), 1.0), ((8, 23), 0.0)]},
-    {"name": "metal2", "pitch": 5.0, "keep": "metal", "pieces": [(10, 22, 4.2, 4.2)],
-     "clear": [((10, 0), 1.0), ((10, 23), 0.0)]},
-    {"name": "metal3", "pitch": 5.0, "keep": "metal", "pieces": [(30, 22, 4.2, 4.2)],
-     "clear": [((30, 0), 1.0), ((30, 23), 0.0)]},
-    {"name": "metal4", "pitch": 5.0, "keep": "metal", "pieces": [(50, 22, 4.2, 4.2)],
-     "clear": [((50, 0), 1.0), ((50, 23), 0.0)]},
-    {"name": "metal5", "pitch": 5.0, "keep": "metal", "pieces": [(67, 22, 4.2, 4.2)],
-     "clear": [((67, 0), 1.0), ((67, 23), 0.0)]},
-    {"name": "topmetal1", "pitch": 10.0, "keep": "metal", "pieces": [(126, 22, 7.0, 7.0)],
-     "clear": [((126, 0), 3.0), ((126, 23), 0.0)]},
-    {"name": "topmetal2", "pitch": 10.0, "keep": "metal", "pieces": [(134, 22, 7.0, 7.0)],
-     "clear": [((134, 0), 3.0), ((134, 23), 0.0)]},
+    metal("metal1", 8, 5.0, 4.2, 1.0),
+    metal("metal2", 10, 5.0, 4.2, 1.0),
+    metal("metal3", 30, 5.0, 4.2, 1.0),
+    metal("metal4", 50, 5.0, 4.2, 1.0),
+    metal("metal5", 67, 5.0, 4.2, 1.0),
+    metal("topmetal1", 126, 10.0, 7.0, 3.0),
+    metal("topmetal2", 134, 10.0, 7.0, 3.0),
     {"name": "activ", "pitch": 5.0, "keep": "base", "pieces": [(1, 22, 3.4, 3.4), (5, 22, 1.5, 3.76)],
      "clear": [((1, 0), 1.1), ((5, 0), 1.1), ((6, 0), 1.1), ((31, 0), 1.1), ((1, 23), 0.0), ((5, 23), 0.0)]},
 ]

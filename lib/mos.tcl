@@ -164,10 +164,7 @@ proc ranger::mos::device {type fingers width length dummies} {
     set y0 [expr {-$ring_below}]
     set x1 [expr {$right + $ring_side}]
     set y1 [expr {$width + $ring_above}]
-    ring $tie_layer $x0 $y0 $x1 $y1 $tap
-    ring $tie_contact [expr {$x0 - $contact_enclosure}] [expr {$y0 - $contact_enclosure}] \
-        [expr {$x1 + $contact_enclosure}] [expr {$y1 + $contact_enclosure}] $contact
-    ring metal1 $x0 $y0 $x1 $y1 $tap
+    tie_ring $tie_layer $tie_contact $x0 $y0 $x1 $y1 $tap
     rect metal1 $x0 $y0 $x1 -0.24
 
     # Return the anchors that callers route to

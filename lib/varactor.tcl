@@ -121,9 +121,7 @@ proc ranger::varactor::draw {geometry} {
     set x1 [expr {[lindex $right_spine 1] + $ring_gap}]
     set y0 [expr {-0.48 - 0.27}]
     set y1 [expr {$top - 0.18 + 0.27}]
-    ring nsd $x0 $y0 $x1 $y1 $tap
-    ring nsc [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] 0.16
-    ring metal1 $x0 $y0 $x1 $y1 $tap
+    tie_ring nsd nsc $x0 $y0 $x1 $y1 $tap
     set edge [expr {$tap + $well_enclosure}]
     rect nwell [expr {$x0 - $edge}] [expr {$y0 - $edge}] [expr {$x1 + $edge}] [expr {$y1 + $edge}]
 
@@ -133,9 +131,7 @@ proc ranger::varactor::draw {geometry} {
     set sy0 [expr {$y0 - $gap}]
     set sx1 [expr {$x1 + $gap}]
     set sy1 [expr {$y1 + $gap}]
-    ring psd $sx0 $sy0 $sx1 $sy1 $tap
-    ring psc [expr {$sx0 - 0.07}] [expr {$sy0 - 0.07}] [expr {$sx1 + 0.07}] [expr {$sy1 + 0.07}] 0.16
-    ring metal1 $sx0 $sy0 $sx1 $sy1 $tap
+    tie_ring psd psc $sx0 $sy0 $sx1 $sy1 $tap
 
     # Label the ports
     lassign $left_spine lx0 lx1

@@ -84,6 +84,15 @@ class Extra(Case):
         self.assertNotEqual(code, 0)
         self.assertIn("line 1: not a box, text or drop", output)
 
+    def test_garbled_number(self):
+        gds = self.path("cell.gds")
+        write_layout(gds, [(134, 0, (0, 0, 2, 2))])
+        sidecar = self.text("cell.extra", ["box 27 2 0 0 2 x"])
+        code, output = run("extra.py", gds, sidecar)
+        self.assertNotEqual(code, 0)
+        self.assertIn("line 1: not a box, text or drop", output)
+        self.assertNotIn("Traceback", output)
+
     def test_missing_sidecar(self):
         gds = self.path("cell.gds")
         write_layout(gds, [(134, 0, (0, 0, 2, 2))])

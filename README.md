@@ -187,11 +187,11 @@ These figures come from `signoff run signoff/primitives.toml` at commit 38e0c3f,
 
 With the well at VVAR the channel inverts once VVAR exceeds the PMOS threshold, with no body effect, so the chosen bias sits near the threshold's size. At tt it lies 10 mV above the 0.36 V long-channel target of the SG13G2 Process Specification, section 2.2, and `make test` holds it within 0.1 V of that. The well at VDD adds 1.2 V of reverse bulk bias at low VVAR, which raises the threshold and the chosen bias by about 0.11 V. The bias moves by 170 mV over the corners with the well at VVAR. This is why the plan takes VVAR from a replica that tracks the PMOS threshold rather than from a fixed divider.
 
-In the gate sweep at tt the capacitance stays within 4 % of its smallest value, 0.57 pF, from 0.2 V below VVAR to 0.1 V above it. Further below, the channel inverts. Above, the surface starts to accumulate, and at 0.3 V above VVAR the capacitance has risen by accum_pct. The sizing code uses that figure to bound VARG's positive peak.
+In the gate sweep of that run at tt, the capacitance stays within 4 % of its smallest value, 0.57 pF, from 0.2 V below VVAR to 0.1 V above it. Further below, the channel inverts. Above, the surface starts to accumulate, and at 0.3 V above VVAR the capacitance has risen by accum_pct. The sizing code uses that figure to bound VARG's positive peak.
 
 ## Varactor oxide bench
 
-The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V, VVAR at 0.45 V and VW at VVAR, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-well or gate-to-channel voltage, against the 1.65 V rating. In the run at commit 38e0c3f it reads 1.04 V at tt, ss_cold and ff_hot. With the well at VDD the same drive gave 1.79 V in the run at commit 9d87efe, which is why the well has its own port.
+The bench varactor_oxide (benches/varactor_oxide.sp) drives the extracted varactor_c3 with 0.59 V peak at 4.8 GHz on VARG about 0 V, VVAR at 0.45 V and VW at VVAR, the case of finding R11 of the design review. It prints oxide_v, the largest gate-to-well or gate-to-channel voltage, against the 1.65 V rating. In `signoff run signoff/primitives.toml` at commit 38e0c3f, run by .ci/run on a clean clone, it reads 1.04 V at tt, ss_cold and ff_hot. With the well at VDD the same drive gave 1.79 V in the same command at commit 9d87efe, which is why the well has its own port.
 
 ## MOS and inverter benches
 
