@@ -17,19 +17,22 @@ TILES := $(sort $(basename $(notdir $(shell grep -l '^family *floorplan' tests/c
 BLOCKS := $(filter-out $(TILES),$(CELLS))
 GEOMETRY := $(wildcard tests/cases/*.geom)
 LIBRARY := $(wildcard lib/*.tcl)
-CONFIGS := primitives
+CONFIGS := primitives pfd
 
-.PHONY: all views models test rules signoff lef commit-models clean
+.PHONY: all views models sizes budgets test rules signoff lef commit-models commit-sizes clean
 .SECONDARY:
 
 # Build every view
-all: views models
+all: views models sizes
 	@echo "make: built $(words $(CELLS)) cells: $(CELLS)"
 	@echo "make: built $(words $(SPIRALS)) inductor models: $(SPIRALS)"
+	@echo "make: sized the divider into build/sizing/sizes.spice"
 
 views: $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/lef/%.lef)
 
 models: $(SPIRALS:%=build/models/%.spice)
+
+sizes: build/sizing/sizes.spice
 
 # Draw a cell from its geometry file
 #
@@ -55,8 +58,23 @@ build/models/%.spice: tests/cases/%.geom sizing/inductor.tcl $(LIBRARY)
 	@echo "make: modelling $*"
 	@tclsh sizing/inductor.tcl build/models $< >build/log/$*.model.log 2>&1 || { cat build/log/$*.model.log; exit 1; }
 
+# Size the divider's capacitors from the committed spiral models
+build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl $(wildcard models/*.spice)
+	@mkdir -p build/sizing build/log
+	@echo "make: sizing the divider"
+	@tclsh sizing/size.tcl build/sizing >build/log/sizes.log 2>&1 || { cat build/log/sizes.log; exit 1; }
+
+# Run the trim, residue, drive and oxide budgets
+#
+# The drive and oxide budgets read the threshold and divide runs
+# recorded in runs/. The trim and residue budgets simulate, for a few
+# minutes.
+budgets: sizes
+	@mkdir -p build/sizing
+	@tclsh sizing/budgets.tcl build/sizing
+
 # Run the project's own tests, on the built views
-test: views models
+test: views models sizes
 	@tclsh tests/all.tcl
 
 # Run the project's layout rules on the built spirals and tiles
@@ -65,7 +83,7 @@ rules: views
 	@$(PYTHON) checks/inductor.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
 
 # Sign off every configuration
-signoff: views
+signoff: views sizes
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # Copy the built LEF views and inductor models over the committed ones
@@ -74,6 +92,9 @@ lef: views
 
 commit-models: models
 	cp $(SPIRALS:%=build/models/%.spice) models/
+
+commit-sizes: sizes
+	cp build/sizing/sizes.spice sizing/out/
 
 clean:
 	rm -rf build

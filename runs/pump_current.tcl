@@ -1,0 +1,15 @@
+# Pump current check
+
+source [file join [file dirname [file normalize [info script]]] study.tcl]
+
+# Put a 0 V source in series with Cdc1 in the study's netlist
+set run [study::folder pump_current]
+study::edit $run cap_cdc1.spice \
+    "XC1 PLUS MINUS cap_cmim" \
+    "Vsense PLUS SENSE 0\nXC1 SENSE MINUS cap_cmim"
+
+# Run the tile at tt and compare the two currents
+set output [study::run $run runs/pump_current.sp tt]
+foreach name {from_voltage_ma from_source_ma difference_pct} {
+    puts [format "%s = %.4g" $name [study::figure $output $name]]
+}

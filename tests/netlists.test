@@ -1,0 +1,133 @@
+# Netlists against the sizing output
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib ranger.tcl]
+
+set root [ranger::root]
+set scratch [file join $root build tests netlists]
+file delete -force $scratch
+file mkdir $scratch
+
+# Read the .param lines of a sizes file into a dict
+proc read_sizes {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set sizes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$path: $name is '$value', not a number"
+            }
+            dict set sizes $name $value
+        } elseif {[regexp {^\.param} $line]} {
+            error "$path: cannot read '$line'"
+        }
+    }
+    return $sizes
+}
+
+# Read the MIM plates of a capacitor netlist as a list of sides in um
+proc read_plates {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set sides {}
+    foreach line [split $text \n] {
+        if {![string match -nocase X* $line] || ![string match *cap_cmim* $line]} {
+            continue
+        }
+        if {![regexp {\sw=([0-9.]+)u\s+l=([0-9.]+)u\s*$} $line -> width length]} {
+            error "$path: cannot read the plate in '$line'"
+        }
+        if {$width != $length} {
+            error "$path: the plate in '$line' is not square"
+        }
+        lappend sides $width
+    }
+    if {[llength $sides] == 0} {
+        error "$path: no cap_cmim plate"
+    }
+    return $sides
+}
+
+# Compare a capacitor netlist with its sized side and plate count
+proc compare {sizes name path} {
+    set sides [read_plates $path]
+    set side [dict get $sizes ${name}_side_um]
+    set plates [dict get $sizes ${name}_plates]
+    if {[llength $sides] != $plates} {
+        return "$name has [llength $sides] plates, the sizing [format %.0f $plates]"
+    }
+    foreach drawn $sides {
+        if {abs($drawn - $side) > 1e-6} {
+            return "$name has a side of $drawn um, the sizing $side um"
+        }
+    }
+    return ok
+}
+
+# Write a file in the scratch folder
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set sizes [read_sizes [file join $root sizing out sizes.spice]]
+
+puts "netlists: capacitors against sizing/out/sizes.spice"
+foreach {name cell} {c1 cap_c1 c2 cap_c2 cdc1 cap_cdc1 cout cap_cout} {
+    test size-$name "netlists/$cell.spice has the sized plates of $name" -body {
+        compare $sizes $name [file join $root netlists $cell.spice]
+    } -result ok
+}
+
+puts "netlists: Cdc1's side in the benches"
+foreach bench {divide threshold core} {
+    test bench-$bench "benches/$bench.sp takes Cdc1's sized side" -body {
+        set handle [open [file join $root benches $bench.sp]]
+        set text [read $handle]
+        close $handle
+        if {![regexp {\n\.param cdc1_side = ([0-9.]+)\n} $text -> side]} {
+            error "benches/$bench.sp has no cdc1_side"
+        }
+        expr {abs($side - [dict get $sizes cdc1_side_um]) < 1e-6}
+    } -result 1
+}
+
+puts "netlists: the comparison itself"
+test side-off "a plate 5 nm off its sized side is found" -body {
+    set path [write_file off.spice "* off\n.subckt cap_c1 PLUS MINUS\nXC1 PLUS MINUS cap_cmim w=32.65u l=32.65u\n.ends cap_c1\n"]
+    compare $sizes c1 $path
+} -result "c1 has a side of 32.65 um, the sizing 32.645 um"
+test plate-count "a second plate is found" -body {
+    set path [write_file two.spice "* two\n.subckt cap_c1 PLUS MINUS\nXC1 PLUS MINUS cap_cmim w=32.645u l=32.645u\nXC2 PLUS MINUS cap_cmim w=32.645u l=32.645u\n.ends cap_c1\n"]
+    compare $sizes c1 $path
+} -result "c1 has 2 plates, the sizing 1"
+test not-square "a plate that is not square fails" -body {
+    set path [write_file oblong.spice "* oblong\nXC1 PLUS MINUS cap_cmim w=32.645u l=32.64u\n"]
+    compare $sizes c1 $path
+} -returnCodes error -match glob -result "*is not square"
+test garbled-plate "a plate without lengths fails" -body {
+    set path [write_file garbled.spice "* garbled\nXC1 PLUS MINUS cap_cmim w=32.645\n"]
+    compare $sizes c1 $path
+} -returnCodes error -match glob -result "*cannot read the plate*"
+test no-plate "a netlist without a plate fails" -body {
+    set path [write_file empty.spice "* empty\n.subckt cap_c1 PLUS MINUS\n.ends cap_c1\n"]
+    compare $sizes c1 $path
+} -returnCodes error -match glob -result "*no cap_cmim plate"
+test missing-netlist "a missing netlist fails" -body {
+    compare $sizes c1 [file join $scratch nothing.spice]
+} -returnCodes error -match glob -result "*no such file*"
+test missing-size "a sizes file without the capacitor fails" -body {
+    compare [dict create c2_side_um 23.06 c2_plates 1] c1 [file join $root netlists cap_c1.spice]
+} -returnCodes error -match glob -result "*c1_side_um*"
+test garbled-size "a sizes file with a garbled value fails" -body {
+    read_sizes [write_file sizes.spice "* sizes\n.param c1_side_um=32,645\n"]
+} -returnCodes error -match glob -result "*not a number"
+
+cleanupTests
