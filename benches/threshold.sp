@@ -210,12 +210,14 @@ else
   *
   * Once the core divides, the oscillation draws on the pump and the
   * core's input impedance rises, so the current then says little of the
-  * driver. The bench takes the current over pump cycles 16 to 48, after
+  * driver. The bench takes the current over pump cycles 8 to 24, after
   * the pump loop has settled and before the subharmonic has grown from
-  * the seed, and holds OUT's 2.4 GHz component there under -60 dBV. If
-  * it is not, drive_ratio reads 0.
-  let early_start = 16 * period
-  let early_stop = 48 * period
+  * the seed. It holds OUT's 2.4 GHz component there under -40 dBV, a
+  * tenth of the output when dividing, where the subharmonic carries
+  * about 1 % of its final energy. If it is not, drive_ratio reads 0.
+  let early_start = 8 * period
+  let early_stop = 24 * period
+  let early_dbv_limit = -40
   alter vdcin dc = $&supply
   tran 4p $&early_stop 0 4p
   let pump_current = cdc1_farads * deriv(v(xdut.drv) - v(xdut.cin))
@@ -229,9 +231,9 @@ else
   let early_dbv = 20 * log10(2 * sqrt(cos_integral^2 + sin_integral^2) / (early_stop - early_start) + 1e-30)
   let drive_ma = pump_rms * 1e3
   let drive_ratio = drive_ma / high_ma
-  echo "threshold: at VDCIN = vdd, pump $&drive_ma mA, OUT $&early_dbv dBV over cycles 16 to 48"
-  if early_dbv ge level_dbv
-    echo "threshold: the subharmonic had grown before cycle 48, so the current is not the driver's alone"
+  echo "threshold: at VDCIN = vdd, pump $&drive_ma mA, OUT $&early_dbv dBV over cycles 8 to 24"
+  if early_dbv ge early_dbv_limit
+    echo "threshold: the subharmonic had grown before cycle 24, so the current is not the driver's alone"
     let drive_ratio = 0
   end
   echo "drive_ma = $&drive_ma"
