@@ -38,7 +38,7 @@ namespace eval budgets {
     variable corner_keys {name {} process {} vdd {} temp {} res typ cap typ}
 
     # Column formats of the budget table
-    variable columns {%-8s %-16s %-11s %10s %-4s %-14s %8s %-5s}
+    variable columns {%-10s %-16s %-11s %10s %-4s %-14s %8s %-5s}
 }
 
 # Error unless a file exists
@@ -690,7 +690,7 @@ proc budgets::main {arguments} {
                 [expr {$frequency / 1e9}] [expr {$target / 1e9}] $offset [expr {[dict get $result pass] ? "pass" : "FAIL"}]]
             lappend rows [row conditions tt condition$condition [format %.4f [expr {$frequency / 1e9}]] GHz \
                 [format "%.2f..%.2f" [expr {0.95 * $target / 1e9}] [expr {1.05 * $target / 1e9}]] \
-                [format %.2f [expr {5.0 - abs($offset)}]] [dict get $result pass]]
+                [format %.4f [expr {(0.05 * $target - abs($frequency - $target)) / 1e9}]] [dict get $result pass]]
             set held [expr {$held && [dict get $result pass]}]
         }
     }

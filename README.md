@@ -6,7 +6,7 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, varactor, spiral and shield families, the spirals' lumped models and a density floorplan of the four spirals. The straps, guard rings, capacitors, resistors, the sizing code and the divider tile follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, varactor, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, guard rings, capacitor and resistor cells, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -50,9 +50,9 @@ Run these two commands in a fresh clone.
 
 ## Sign-off
 
-`make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is signed off. CI (.ci/run) installs what it uses, runs `make`, `make test` and `make signoff`, prints signoff/pending and the time of each stage, and fails when signoff fails.
+`make signoff` runs `signoff run signoff/primitives.toml` and then `signoff run signoff/pfd.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is signed off. CI (.ci/run) installs what it uses, runs `make`, `make test`, `make budgets` and `make signoff`, prints signoff/pending and the time of each stage, and fails when any of them fails.
 
-The committed LEF views under lef/ and the inductor models under models/ must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to a spiral or to sizing/inductor.tcl, run `make commit-models` and commit the result.
+The committed LEF views under lef/, the inductor models under models/ and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to a spiral or to sizing/inductor.tcl, run `make commit-models` and commit the result.
 
 signoff cannot judge a spiral. Its LVS refuses the lumped model as a schematic of ideal elements, its extraction refuses the model in place of the metal, Magic's own extraction sees LA and LB shorted through the turns, and its benches must read the extraction of the cell they measure, which rules out a script that reads the GDS. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
@@ -220,12 +220,13 @@ checks/inductor.py stands in for the LVS of a spiral, which signoff cannot do.
 
 ## Faults
 
-Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, with a [[fault]] entry in signoff/primitives.toml.
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, with a [[fault]] entry in signoff/primitives.toml or signoff/pfd.toml.
 
-| fault | what it plants | must fail |
-|---|---|---|
-| spiral_spacing | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
-| shield_removed | the spiral primitive draws no shield | `make rules`, which prints "no shield: no GatPoly in IND" |
+| fault | configuration | what it plants | must fail |
+|---|---|---|---|
+| spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
+| shield_removed | primitives | the spiral primitive draws no shield | `make rules`, which prints "no shield: no GatPoly in IND" |
+| varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
 
 ## Layout of the repository
 
@@ -233,15 +234,18 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|
 | lib/ | the Magic Tcl library, namespace ranger, one family a file, and the export step's GDS edits and fill in KLayout Python |
 | cells/ | one Tcl script a cell |
-| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/ and the models' tests under inductor/ |
+| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, the models' tests under inductor/, the sizing tests under sizing/ and the budgets' tests under budgets/ |
 | tests/checks/ | Python tests of the layout rules and the export step |
 | tests/faults/ | the planted faults |
 | tests/fixtures/ | an extracted floorplan netlist for the benches' tests |
-| netlists/ | schematic subcircuits, written apart from the layout |
+| netlists/ | schematic subcircuits, written apart from the layout, one a cell or block |
 | models/ | the spirals' lumped models, generated by sizing/inductor.tcl |
-| sizing/ | the model generator |
-| benches/ | ngspice decks and their figure scripts |
+| sizing/ | the spiral model generator, the divider's sizing code and budgets, and their output under out/ |
+| runs/ | the runs that the budgets read and the studies made outside CI, each with the script that makes it |
+| benches/ | ngspice decks and their figure scripts, for the primitives and for the tile |
 | checks/ | the project's layout rules |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | lef/ | committed LEF views |
 | doc/ | the design review table |
+
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice (tests/netlists.test), and the divide bench's choice of trim code on planted verdicts (tests/divide.test).
