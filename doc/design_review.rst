@@ -16,17 +16,17 @@ This table keeps the ten findings of the design review of the plan and the three
      - A 0 to 1.2 V square wave gives at most 0.54 V RMS at its fundamental, while the divider paper's core needs 0.35 to 0.46 V RMS at its input at Q 16 to 12.5. With the paper's 60 Ohm loop the driver delivers about 9 mA against a threshold of 10 to 12 mA.
      - high
      - The sizing code closes a drive budget before any tile layout. The fundamental delivered at 1.14 V, ss_hot, with the switches' real on-resistance must be at least 1.2 times the need found by a schematic threshold run with the real varactor and inductor models. The threshold search stops at vdd.
-     - Not built yet. The sizing test of the drive budget and the schematic threshold run at ss_hot come with the sizing code and the schematic divider (step 3).
+     - The threshold bench at ss_hot and vdd = 1.14 V on the schematic tile, recorded in runs/threshold_ss_hot_1v14.txt at commit 2250201, finds the threshold at 1.52 mA with VDCIN = 0.8625 V. The driver delivers 3.63 mA at VDCIN = 1.14 V before the subharmonic grows, 2.38 times the threshold. sizing/budgets.tcl holds that ratio to at least 1.2, and .ci/run runs it. The threshold search stops at vdd.
    * - R2
      - A trim bank at CORE moves f_out by about 10 MHz per 100 fF but moves Z2's 4.8 GHz opening by 200 MHz, and cannot recentre the 9 % corner shift of C3.
      - high
      - The bank sits at VARG, in parallel with the varactor. VVAR comes from a replica that tracks the PMOS threshold. The switches' resistance is counted in the Z3 loss, and strapsweep runs with the bank in place.
-     - The cv bench shows the need on the extracted varactor_c3 with its well at VVAR: in the run of .ci/run at commit 38e0c3f its chosen bias is 0.37 V at tt, 0.45 V at ss_cold and 0.28 V at ff_hot. The sizing test that each corner has a recentring code and the core bench at codes 0, 4 and 7 come with step 3.
+     - The trim budget of sizing/budgets.tcl finds at every locked corner a code whose f_out lies within half a step of 2.4 GHz, with the pump path's dip from 4.607 to 4.934 GHz. VVAR comes from a diode-connected sg13_lv_pmos replica and reads 0.211 V at ff_hot to 0.400 V at ss_cold. The core bench prints f_out at codes 0, 4 and 7, and strapsweep runs with the bank in place. The cv bench's chosen bias on the extracted varactor_c3 is 0.37 V at tt, 0.45 V at ss_cold and 0.28 V at ff_hot, in the run of .ci/run at commit 38e0c3f.
    * - R3
      - Fed from CORE, M3's gate sees more 4.8 GHz than 2.4 GHz, and the residue is 17 to 19 dB at tt and 12 to 18 dB at ff.
      - high
      - M3 is fed from VARG, which gains 14 dB, and its gate load is counted in C3. The residue is budgeted from a two-tone simulation of M3 with the output tank at each cap corner. Cout gets switched units only if that budget fails.
-     - Not built yet. The two-tone residue test and the divide bench's residue at five corners come with step 3.
+     - The residue budget of sizing/budgets.tcl drives the output stage alone with the two tones and their phase that the divide bench measured at VARG at each corner, and finds 23.4 dB at ff_cold, the least. The divide bench's residue_db on the schematic tile is 22.8 dB at ff_cold, the least of the five corners (runs/divide.txt, commit 2250201). Cout has no switched units.
    * - R4
      - With the spirals' IND areas and keep-outs left empty, a finished tile reaches about 29 % Activ against the 35 % global minimum, and the kit's fill macros fill only inside a seal ring.
      - high
@@ -36,12 +36,12 @@ This table keeps the ten findings of the design review of the plan and the three
      - With M3 at 0.45 V bias and 1 to 1.2 V of pump, its gate reaches 1.7 to 1.9 V against the 1.65 V rating, and the varactor gate swings to about -1.3 V against VVAR.
      - medium
      - The locked row oxide holds divide.oxide_v to 1.65 V at every corner over every thin-oxide device. VVAR is chosen within it and M3 is fed from VARG.
-     - Not built yet. The divide bench figure oxide_v comes with step 3.
+     - The divide bench's oxide_v over all sixteen MOS devices of the schematic tile is 1.323 V at ss_cold, the largest of the five corners, and 1.327 V at ff_cold with vdd = 1.26 V, the largest drive, which sizing/budgets.tcl holds to 1.65 V (runs/divide.txt and runs/divide_ff_cold_1v26.txt, commit 2250201).
    * - R6
      - Below threshold the core amplifies the noise seed by 1/(1 - I/Ith), and a pumped M3 adds gain, so a single Fourier amplitude crosses -60 dBV about 20 % below the true threshold.
      - medium
      - The threshold bench takes the pump-referenced vector average over K windows together with the edge count. OUT at 0.9 times the threshold must read -70 dBV or less, in the locked row threshold_below. The seed is stated.
-     - Not built yet. The threshold bench figure below_dbv comes with step 3.
+     - The threshold bench takes the vector average over 8 windows of 32 pump cycles together with the edge count in each window, and prints below_dbv at 0.9 times the threshold current, found by a secant search on VDCIN. At ss_hot and 1.14 V it reads -75.7 dBV at 0.895 times the threshold (runs/threshold_ss_hot_1v14.txt). A run with twice the settle count at tt moved the threshold by 0.0012 mA (runs/settle.txt).
    * - R7
      - The controller's scan ends on a non-dividing code and raises DONE while the oscillation restarts, so division reads 0 at tt. With no dividing code DONE never rises and the failed measure voids the run.
      - medium
@@ -61,12 +61,12 @@ This table keeps the ten findings of the design review of the plan and the three
      - nopump's lone maximum of -60 dBV is met only by negative values, which signoff fails unless as_printed lists them. A TopMetal2 spacing fault written into a geometry file is refused by the reader, so no GDS is built and the catch is a crash.
      - medium
      - as_printed on the nopump and threshold benches. The spacing and strap faults are planted below the reader, in the drawing code or as an edit of the built GDS.
-     - The reader's refusal is covered by tests/geometry.test, which feeds it a value just past each rule. The spacing fault, tests/faults/spiral_spacing.patch, narrows a gap in the drawing code and must fail signoff's DRC. The as_printed lists come with step 3.
+     - The reader's refusal is covered by tests/geometry.test, which feeds it a value just past each rule. The spacing fault, tests/faults/spiral_spacing.patch, narrows a gap in the drawing code and must fail signoff's DRC. signoff/pfd.toml gives the nopump bench as_printed for vout_dbv and the threshold bench for below_dbv.
    * - R11
      - The varactor's gates sit at 0 V DC and its n-well at VDD, so 1.2 V stands from gate to bulk before any signal. With 0.59 V of negative peak at VARG, which 1 V of pump at CORE gives, the gate-to-bulk voltage reaches 1.79 V against the 1.65 V rating.
      - high
      - The varactor gets its own well port VW, which the divider ties to VVAR, so that gate to bulk equals gate to channel. The sizing code closes an oxide budget at every corner before layout.
-     - varactor_c3 has the well port VW, with a substrate tie ring on VSS round its well. The bench varactor_oxide drives the extracted cell with that swing, VVAR at 0.45 V and VW at VVAR. In the run of .ci/run at commit 38e0c3f it reads 1.04 V at tt, ss_cold and ff_hot, so the row varactor_oxide passes. With the well at VDD it read 1.79 V at commit 9d87efe. The oxide budget over VVAR and VARG's positive peak stays with the sizing code (step 3).
+     - varactor_c3 has the well port VW, with a substrate tie ring on VSS round its well. The bench varactor_oxide drives the extracted cell with that swing, VVAR at 0.45 V and VW at VVAR. In the run of .ci/run at commit 38e0c3f it reads 1.04 V at tt, ss_cold and ff_hot, so the row varactor_oxide passes. With the well at VDD it read 1.79 V at commit 9d87efe. The oxide budget of sizing/budgets.tcl holds the divide bench's oxide_v at ff_cold and 1.26 V, 1.327 V, to 1.65 V.
    * - R12
      - A code can pass the scan on the oscillation left by its neighbour. If only code 4 divides and code 3 sits at 0.9 of its threshold, code 3 still counts W/2 edges for about 120 pump cycles, the longest run becomes 3 and 4, and a controller that takes 3 raises FAIL after its final count, although code 4 divides.
      - medium

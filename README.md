@@ -187,7 +187,7 @@ These figures come from `signoff run signoff/primitives.toml` at commit 38e0c3f,
 
 With the well at VVAR the channel inverts once VVAR exceeds the PMOS threshold, with no body effect, so the chosen bias sits near the threshold's size. At tt it lies 10 mV above the 0.36 V long-channel target of the SG13G2 Process Specification, section 2.2, and `make test` holds it within 0.1 V of that. The well at VDD adds 1.2 V of reverse bulk bias at low VVAR, which raises the threshold and the chosen bias by about 0.11 V. The bias moves by 170 mV over the corners with the well at VVAR. This is why the plan takes VVAR from a replica that tracks the PMOS threshold rather than from a fixed divider.
 
-In the gate sweep of that run at tt, the capacitance stays within 4 % of its smallest value, 0.57 pF, from 0.2 V below VVAR to 0.1 V above it. Further below, the channel inverts. Above, the surface starts to accumulate, and at 0.3 V above VVAR the capacitance has risen by accum_pct. The sizing code uses that figure to bound VARG's positive peak.
+In the gate sweep of that run at tt, the capacitance stays within 4 % of its smallest value, 0.57 pF, from 0.2 V below VVAR to 0.1 V above it. Further below, the channel inverts. Above, the surface starts to accumulate, and at 0.3 V above VVAR the capacitance has risen by accum_pct. In the divider tile at tt, VARG carries 0.36 V at 2.4 GHz and 0.25 V at 4.8 GHz (runs/divide.txt), so its positive peak reaches at most 0.31 V above VVAR, into the start of that rise, and the tile divides with it.
 
 ## Varactor oxide bench
 
@@ -206,6 +206,167 @@ These figures come from the same run at commit 38e0c3f, on the extracted cells. 
 | ff_hot | 47.3 Ohm | 54.4 Ohm | 33.4 ps | 29.6 ps | 0.623 V |
 
 At full gate drive the NMOS on-resistance is lowest at ss_cold and highest at ff_hot, because at -40 C the mobility gain outweighs both the slow process and the higher threshold.
+
+## The divider tile
+
+The tile pfd is the whole divider. It is held to its schematic until it is laid out, so every figure below comes from the schematic netlists with the kit's device models and the spirals' lumped models.
+
+### Ports
+
+| pin | kind | function |
+|---|---|---|
+| CLK | input | 4.8 GHz pump, rail-to-rail square or sine about VDD/2 |
+| VDD | supply, 1.2 V | clock buffer, varactor bias and M3's gate bias |
+| VDCIN | supply, 1.2 V | driver, which the threshold bench sweeps |
+| VDDO | supply, 1.2 V | output stage |
+| VSS | ground | the only ground |
+| TRIM0, TRIM1, TRIM2 | input | trim code, TRIM0 the least significant bit, at VSS or VDD |
+| OUT | output | 2.4 GHz output, loaded in every bench by 50 fF |
+
+DRV, CIN, CORE and VARG are nets of the top cell, so that the benches can probe them.
+
+### Blocks
+
+Each block is a netlist under netlists/ with the name of its subcircuit. The tile's netlist pfd.spice includes its blocks, and each block includes its parts.
+
+| block | netlist | devices |
+|---|---|---|
+| clock buffer | clock_buffer | four inverters of sg13_lv_nmos and sg13_lv_pmos, 0.13 um long. NMOS 2, 6, 16 and 32 um, PMOS twice that, so the first stage is inv_2x1 |
+| driver | driver | M1, sg13_lv_pmos 40 um in 16 fingers from DRV to VDCIN. M2, sg13_lv_nmos 16 um in 8 fingers from DRV to VSS |
+| Cdc1 | cap_cdc1 | one cap_cmim of 29.235 um square, 1.287 pF, from DRV to CIN |
+| core | core | spiral_l1 with cap_c1 (32.645 um, 1.604 pF) from CIN to CORE, spiral_l2 with cap_c2 (23.06 um, 0.801 pF) from CORE to VSS, spiral_l3 from CORE to VARG, varactor_c3 from VARG to VVAR with its well at VVAR, and the trim bank |
+| trim bank | trim_bank | seven cap_cmim units of 5.72 um square, 50 fF each, from VARG in groups of 1, 2 and 4, each group to VSS through an sg13_lv_nmos switch of 20 um a unit (20, 40 and 80 um) with its gate on TRIM0, TRIM1 or TRIM2 |
+| varactor bias | varactor_bias | a diode-connected sg13_lv_pmos of 120 um by 0.5 um in 60 fingers, its well at its source VVAR, fed from VDD by six rppd segments of 0.5 um by 57.5 um in series (res_replica, about 180 kOhm), and three cap_cmim of 70 um square (22 pF, cap_bypass) from VVAR to VSS |
+| output stage | output_stage | cap_cdc2 (8.11 um, 0.1 pF) from VARG to M3's gate, res_rbias (rppd 0.5 um by 19.2 um, 10 kOhm) from the gate bias VBG, res_gate_divider (rppd 76.6 um and 41.2 um long) from VDD, M3 (sg13_lv_nmos 16 um by 0.13 um in 8 fingers) from OUT to VSS, and spiral_lout with cap_cout (49.655 um, 3.71 pF) from OUT to VDDO |
+
+The switches of the driver are small, because the core's threshold is low. The clock buffer's last stage is larger than the switches, so that VG still swings rail to rail at ss_hot and 1.14 V. With a last stage of half that size, VG reached only 1.05 V there and the pump current stopped rising above VDCIN = 0.9 V.
+
+The replica runs at a low current density, about 5 uA in 120 um, where its VSG follows the varactor's threshold. VVAR is 0.307 V at tt, 0.400 V at ss_cold, 0.298 V at ss_hot, 0.313 V at ff_cold and 0.211 V at ff_hot. It sits 50 to 70 mV under the bias that the cv bench chooses at each corner. VBG is 0.42 V at every corner.
+
+The trim switch's width follows from the loss it adds to Z3. An on switch of resistance R in series with the trim capacitance Ct adds R (Ct / C3)^2 to the series resistance of the varactor branch. With all seven units on, 20 um a unit keeps that near 0.5 Ohm, a tenth of the 5.28 Ohm that strapsweep finds.
+
+## Sizing
+
+sizing/size.tcl computes the core's capacitors from the spirals' models and writes sizing/out/sizes.spice, which the capacitor netlists follow. `make` runs it into build/sizing, and signoff's rebuilt check holds the committed file equal to it. After a change to a spiral model, run `make commit-sizes` and set the capacitor netlists to the new sides. `make test` compares each capacitor netlist with sizing/out/sizes.spice.
+
+### The divider paper's output tank
+
+The script first reproduces equations (5) and (7) of the divider paper for its output tank (L = 1.1 nH, C = 4 pF, QL = 19.23, QC = 431.7).
+
+| figure | sizing code | paper |
+|---|---|---|
+| centre | 2.401 GHz | 2.40 GHz |
+| 3 dB band | 2.3367 to 2.4670 GHz | 2.337 to 2.467 GHz |
+| F of equation (7) | 28.82 dB | 28.91 dB |
+
+Equation (7) itself gives 28.82 dB for those Q values, and `make test` holds F to that hand calculation.
+
+### Core capacitors
+
+Each spiral is its model's pi network. The conditions of the divider paper give the capacitors in turn.
+
+| capacitor | condition | value | MIM plate |
+|---|---|---|---|
+| C1 | Z1 open at 2.4 GHz | 1.604 pF | 32.645 um |
+| C2 | Z2 open at 4.8 GHz, counting the spirals' shunts at CORE | 0.801 pF | 23.06 um |
+| C3 at VARG | Z2 + Z3 in series resonance at 2.4 GHz | 0.993 pF | the varactor, the trim bank and M3's input |
+| Cdc1 | Cdc1 + Z1 + Z3 in series resonance at 4.8 GHz | 1.287 pF | 29.235 um |
+| Cout | the output tank at 2.4 GHz, less the 50 fF load and M3's drain (8.7 fF) | 3.706 pF | 49.655 um |
+
+A value over 5625 um2 of plate, the largest MIM device (SG13G2 Layout Rules, MIM.g), becomes an array of equal plates. None of these needs one.
+
+### Budgets
+
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/, and the trim and residue budgets simulate for a few seconds. sizing/out/budgets.txt is its output at commit 53891d6, from the records in runs/. Every budget holds there. The least margins are the residue at ff_cold, 23.4 dB against 20 dB, and the trim at ff_hot, 9 MHz off 2.4 GHz against half a step of 15 MHz.
+
+| budget | what it holds |
+|---|---|
+| conditions | the four resonance conditions at trim code 4, with the capacitance that an AC run at tt finds at VARG, each within 5 % of its frequency |
+| trim | at each locked corner, the code whose f_out, the peak of CORE's impedance, lies nearest 2.4 GHz is within half a step of it, and the pump path's dip at that code lies from 4.56 to 5.04 GHz, so that Z2 is still open at 4.8 GHz |
+| residue | at each corner, the output stage alone, driven at VARG by the two tones that the divide bench measured there, with their measured phase, gives at least 20 dB of 2.4 GHz over 4.8 GHz at OUT |
+| drive | at ss_hot and 1.14 V, the pump current that the driver delivers at VDCIN = vdd is at least 1.2 times the threshold current |
+| oxide | at ff_cold and 1.26 V, the largest drive, oxide_v of the divide bench is at most 1.65 V |
+
+The residue budget's sources are ideal, since it is a study of the output stage outside the tile.
+
+## Divider benches
+
+signoff/pfd.toml signs off the tile. Its rows are the specification's, and until the tile is laid out signoff holds each to the schematic. Every bench loads OUT with 50 fF, drives CLK with a 0 to vdd square of 20 ps edges at 4.8 GHz, and scales the spirals' metal resistance to the corner (rscale of the models, from the kit's sheet corner and the temperature). The transient benches seed the core with white noise of 4.5 pA/sqrt(Hz) up to 50 GHz, a trnoise current of 1 uA RMS at 10 ps steps into CORE. They count time in pump cycles and measure a Fourier component by integrating OUT times a sine and a cosine over whole output cycles.
+
+| bench | what it does | figures |
+|---|---|---|
+| divide | runs each trim code from the seed, in the order 4, 3, 5, 2, 6, 1, 7, 0, for 192 pump cycles of settle and a window of 96. A code divides when OUT has 48 rising edges, plus or minus 1, in the window and its 2.4 GHz component is at least -60 dBV. The bench takes the middle code of the longest run of dividing codes, the lower run on a tie and on an even run the middle code nearer code 4, then runs that code again from the seed and measures the window | division, vout_dbv, residue_db, power_mw, oxide_v, trim_code, pump_rms_ma, varg_2g4_v, varg_4g8_v, varg_phase_deg |
+| threshold | at trim code 4, searches VDCIN from 0.3 V in steps of 0.15 V up to vdd, then halves the bracket until the pump currents on its two sides lie within 0.25 mA, in at most 16 runs. Each run settles 384 pump cycles, then needs 16 rising edges, plus or minus 1, in each of 8 windows of 32 pump cycles, and a 2.4 GHz component of at least -60 dBV averaged as a vector over the 8 windows with its phase referred to the pump | ith_rms_ma, vdcin_th, below_dbv, below_ratio, drive_ma, drive_ratio |
+| nopump | holds CLK low at trim code 4 with the same seed and counts | vout_dbv |
+| core | holds CLK low, so that M1 ties DRV to VDCIN, and runs AC at codes 0, 7 and 4. It takes f_out as the peak of the impedance at CORE and the pump path's resonance as the dip of V(DRV) over the current through Cdc1 | out_peak_ghz, in_dip_ghz, and both at each code |
+| strapsweep | at tt and code 4, raises L3's series resistance through its model's rscale, doubling from 2 and then halving the bracket to 5 %, in at most 12 runs, until division stops | r_stop_ohm |
+
+The pump current is Cdc1's capacitance from the kit's model, at the corner's cap value, times the derivative of the voltage across it, RMS over the window. power_mw is vdd times the mean current of VDD and VDCIN, which feed the clock buffer, the driver and the two bias dividers. oxide_v is the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of all sixteen MOS devices of the tile over the window.
+
+Below threshold the core amplifies the seed with a random sign from window to window, which the vector average takes away, while a divided tone keeps its phase. below_dbv is that average at a VDCIN set, by a secant search of at most four runs, to within 1 % of 0.9 times the threshold current. below_ratio gives the current reached. drive_ratio is the pump current at VDCIN = vdd over the threshold current. Once the core divides, the oscillation draws on the pump and the current no longer shows what the driver can deliver, so the bench takes drive_ma over pump cycles 8 to 24, before the subharmonic has grown, and reads 0 when OUT's 2.4 GHz component there has already passed -40 dBV.
+
+The trim controller is not built yet. The divide bench's own sweep stands in for it, and signoff/pending says so. It runs each code from the seed, so a code cannot pass on the oscillation of its neighbour as it can under the controller.
+
+strapsweep cannot add a resistor inside the tile. It raises L3's own resistance and prints the resistance added at 2.4 GHz, from the model's ladder, which is the study of section III-C of the divider paper.
+
+### Results
+
+These figures come from `signoff run signoff/pfd.toml` at commit 53891d6, run by .ci/run on a clean clone, and from the runs recorded in runs/ at commit 2250201, whose tile and benches are the same. All are on the schematic.
+
+| corner | dividing codes | chosen code | vout_dbv | residue_db | power_mw | oxide_v | pump current |
+|---|---|---|---|---|---|---|---|
+| tt | 0 to 6 | 3 | -10.51 dBV | 30.30 dB | 6.35 mW | 1.276 V | 5.59 mA |
+| ss_cold | 0 to 5 | 3 | -18.78 dBV | 25.23 dB | 5.65 mW | 1.323 V | 5.00 mA |
+| ss_hot | 0 to 5 | 3 | -20.29 dBV | 24.44 dB | 5.17 mW | 1.285 V | 4.25 mA |
+| ff_cold | 0 to 7 | 4 | -15.43 dBV | 22.81 dB | 7.58 mW | 1.270 V | 7.11 mA |
+| ff_hot | 0 to 7 | 4 | -14.68 dBV | 23.76 dB | 7.07 mW | 1.253 V | 6.14 mA |
+
+The five mismatch samples at tt all divide at code 3, with vout_dbv from -10.61 to -10.42 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -12.60 and -8.71 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.82 mW (runs/divide_ff_cold_1v26.txt).
+
+Every code from 0 up divides, and the output grows towards code 0, so the division window reaches below the trim range. The bench takes the middle of the dividing run, which is code 3 or 4. At tt, ss_cold and ss_hot the highest codes fail, at ff none does.
+
+| bench | corner | figure |
+|---|---|---|
+| threshold | tt | 0.979 mA RMS at VDCIN = 0.675 V, limit 12 mA |
+| threshold | tt | below_dbv -86.8 dBV at 0.903 times the threshold current |
+| threshold | tt | drive_ratio 5.77, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
+| threshold | ss_hot, vdd 1.14 V | 1.52 mA at VDCIN = 0.8625 V, below_dbv -75.7 dBV at 0.895 times it, drive_ratio 2.38 (runs/threshold_ss_hot_1v14.txt) |
+| core | tt | f_out 2.5625, 2.4075 and 2.31 GHz at codes 0, 4 and 7, pump path dip 4.832, 4.766 and 4.73 GHz |
+| nopump | all | -107.6 dBV at ff_hot, the highest, to -130.4 dBV at ss_hot |
+| strapsweep | tt | r_stop_ohm 5.28 Ohm, against 0.8 Ohm in the divider paper |
+
+The pump current is nearly proportional to VDCIN only once M1 is well on. Below about 0.6 V at tt the current stays near 0.5 mA, which M2 and the crowbar current of the switches carry, so 0.9 times the threshold current lies at 0.97 times its VDCIN, not 0.9 times.
+
+The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold of 0.98 mA is a twelfth of the limit, and the driver reaches 2.38 times the threshold even at ss_hot and 1.14 V.
+
+### Bench run times
+
+The run times are the time from a run's deck to the end of its log in the run of .ci/run at commit 53891d6, on a machine with eight cores, one ngspice thread a run. The tile holds 16 MOS devices, 15 MIM capacitors, 9 rppd resistors and the four spiral models, and its netlist is not merged.
+
+| bench | runs | simulated time a run | time a run |
+|---|---|---|---|
+| divide | 12 (five corners, five mismatch samples, two supplies) | 9 transients of 288 pump cycles, 540 ns | 44 to 46 s |
+| threshold | 1 | 10 transients of 640 pump cycles and one of 24, 1.34 us | 97 s |
+| nopump | 5 | 60 ns | 2 to 3 s |
+| core | 1 | 6 AC sweeps | 1 s |
+| strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 41 s |
+| fault varactor_quarter | divide on the patched copy | as divide | 46 s for the faults check |
+
+signoff's spec check took 141 s and the whole pfd run about 3.5 minutes there.
+
+## Studies in runs/
+
+runs/ holds what the budgets read and two studies made outside CI. Each record's first line names the command and the commit.
+
+| file | what it is |
+|---|---|
+| divide.txt | `signoff sim signoff/pfd.toml divide` at every corner, with mismatch and supply |
+| divide_ff_cold_1v26.txt | the same at ff_cold and vdd = 1.26 V, for the oxide budget |
+| threshold_ss_hot_1v14.txt | `signoff sim signoff/pfd.toml threshold` at ss_hot and vdd = 1.14 V, for the drive budget |
+| settle.txt | `tclsh runs/settle.tcl`, the threshold at tt with 384 and with 768 pump cycles of settle: 0.9795 and 0.9782 mA, a move of 0.0012 mA, within the 0.25 mA resolution |
+| pump_current.txt | `tclsh runs/pump_current.tcl`, the tile at tt and code 3 with a 0 V source in series with Cdc1 in a copy of its netlist. The current from Cdc1's voltage reads 5.589 mA RMS and the source's 5.618 mA, 0.51 % less |
+
+runs/study.tcl puts the kit's corner libraries and the tile's netlists in front of a bench deck, as signoff does, and runs it in build/study. Run a study again after a change to the tile, and record a bench again with the command on its first line.
 
 ## Layout rules of the project
 
