@@ -335,6 +335,8 @@ Every code from 0 up divides, and the output grows towards code 0, so the divisi
 | nopump | all | -107.6 dBV at ff_hot, the highest, to -130.4 dBV at ss_hot |
 | strapsweep | tt | r_stop_ohm 5.28 Ohm, against 0.8 Ohm in the divider paper |
 
+The seed's trnoise differs from run to run, so the noise-bound figures move between runs. In the two-core run at commit ed1a459, nopump read -111.3 dBV at ff_hot and below_dbv -85.8 dBV at tt. The other figures were the same.
+
 The pump current is nearly proportional to VDCIN only once M1 is well on. Below about 0.6 V at tt the current stays near 0.5 mA, which M2 and the crowbar current of the switches carry, so 0.9 times the threshold current lies at 0.97 times its VDCIN, not 0.9 times.
 
 The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold of 0.98 mA is a twelfth of the limit, and the driver reaches 2.38 times the threshold even at ss_hot and 1.14 V.
@@ -352,7 +354,7 @@ The run times are the time from a run's deck to the end of its log in the run of
 | strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 41 s |
 | fault varactor_quarter | divide on the patched copy | as divide | 46 s for the faults check |
 
-signoff's spec check took 141 s and the whole pfd run about 3.5 minutes there.
+signoff's spec check took 141 s and the whole pfd run about 3.5 minutes there. With .ci/run held to two cores by `taskset -c 0,1` at commit ed1a459, the spec check of pfd took 364 s, its faults check 143 s, and the whole of .ci/run 631 s.
 
 ## Studies in runs/
 
