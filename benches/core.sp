@@ -1,4 +1,4 @@
-* Core resonances at trim codes 0, 4 and 7
+* Core resonances at every trim code
 
 * Hold the pump low, so that M1 ties DRV to VDCIN as in half of each
 * pump cycle, and drive the core with AC current.
@@ -35,18 +35,22 @@ alterparam spiral_l2 rscale = $&rscale
 alterparam spiral_l3 rscale = $&rscale
 alterparam spiral_lout rscale = $&rscale
 reset
-echo "core: spiral resistance scale $&rscale"
+echo "spiral_rscale = $&rscale"
 destroy all
 
 setplot const
 let supply = @vdd[dc]
-compose codes values 0 7 4
+compose codes values 0 1 2 3 5 6 7 4
 let peak_ghz = vector(1)
 let dip_ghz = vector(1)
 
 * Find both resonances at each code, code 4 last
+*
+* The sizing's trim budget reads every code, and the rows code 4. The
+* f_out sweep has 1 MHz steps, since half a trim step is some tens of
+* MHz.
 let step = 0
-while step < 3
+while step < 8
   let code = codes[step]
   let bit0 = code - 2 * floor(code / 2)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
@@ -61,7 +65,7 @@ while step < 3
   * Take the impedance at CORE, whose peak is the f_out resonance
   alter icore ac = 1
   alter idrv ac = 0
-  ac lin 801 1.5g 3.5g
+  ac lin 2001 1.5g 3.5g
   meas ac out_peak max_at vm(xdut.core) from=1.5g to=3.5g
   let peak_ghz[0] = out_peak / 1e9
   destroy all

@@ -9,7 +9,8 @@ study::edit $run cap_cdc1.spice \
     "Vsense PLUS SENSE 0\nXC1 SENSE MINUS cap_cmim"
 
 # Run the tile at tt and compare the two currents
-set output [study::run $run runs/pump_current.sp tt]
-foreach name {from_voltage_ma from_source_ma difference_pct} {
-    puts [format "%s = %.4g" $name [study::figure $output $name]]
+set names {from_voltage_ma from_source_ma difference_pct}
+set figures [study::run $run runs/pump_current.sp tt $names]
+foreach name $names {
+    puts [format "%s = %.4g" $name [dict get $figures $name]]
 }

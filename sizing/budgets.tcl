@@ -24,13 +24,6 @@ namespace eval budgets {
     variable residue_settle 10e-9
     variable residue_window 20e-9
 
-    # Points of the AC sweeps of the trim run
-    #
-    # The output sweep has 1 MHz steps, finer than core.sp's 2.5 MHz,
-    # because half a trim step is some tens of MHz.
-    variable peak_points 2001
-    variable dip_points 1001
-
     # Longest ngspice run, in seconds
     variable time_limit 1200
 
@@ -50,10 +43,7 @@ proc budgets::need_file {path what} {
 
 # Lines of a text file
 proc budgets::read_lines {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [split $text \n]
+    return [split [sizing::read_text $path file] \n]
 }
 
 # Value of a limits-file key, a quoted string or a number
@@ -354,62 +344,26 @@ proc budgets::sheet_line {} {
     return ".csparam sheet_ratio = {rsh_rppd < 250 ? 0.755 : (rsh_rppd > 270 ? 1.24 : 1)}"
 }
 
-# Deck of the trim run of one corner, codes 0 to 7
+# Deck of a bench at a corner, with the kit's models and the tile
 #
-# The circuit is that of benches/core.sp. Each code sets the trim
-# sources by alter and runs both AC sweeps.
-proc budgets::trim_deck {corner} {
-    variable peak_points
-    variable dip_points
-    set root [ranger::root]
-    set lines [list "* Trim sweep at corner [dict get $corner name], written by sizing/budgets.tcl"]
-    lappend lines {*}[corner_lines $corner [dict get $corner vdd]]
-    lappend lines ".include [file join $root netlists pfd.spice]" ""
-    lappend lines \
-        "* Hold the pump low and drive the core with AC current" \
-        "Vdd vdd 0 {vdd}" "Vdcin vdcin 0 {vdd}" "Vddo vddo 0 {vdd}" "Vclk clk 0 0" \
-        "Vtrim0 trim0 0 0" "Vtrim1 trim1 0 0" "Vtrim2 trim2 0 0" \
-        "Xdut clk vdd vdcin vddo 0 trim0 trim1 trim2 out pfd" \
-        "Cload out 0 50f" \
-        "Icore 0 xdut.core dc 0 ac 0" \
-        "Idrv 0 xdut.drv dc 0 ac 0" "" \
-        "* Cdc1's side in netlists/cap_cdc1.spice and its value from the kit's model" \
-        ".param cdc1_side = 29.235" \
-        ".csparam cdc1_farads = {cap_carea * cdc1_side * cdc1_side + 40e-18 * 4 * cdc1_side}" \
-        [sheet_line] "" ".control"
-    lappend lines {*}[scale_lines trim {spiral_l1 spiral_l2 spiral_l3 spiral_lout} cload]
-    lappend lines \
-        "setplot const" \
-        "let supply = @vdd\[dc\]" \
-        "let code = 0" \
-        "while code < 8" \
-        "  let bit0 = code - 2 * floor(code / 2)" \
-        "  let bit1 = floor(code / 2) - 2 * floor(code / 4)" \
-        "  let bit2 = floor(code / 4)" \
-        "  let trim0_volts = bit0 * supply" \
-        "  let trim1_volts = bit1 * supply" \
-        "  let trim2_volts = bit2 * supply" \
-        "  alter vtrim0 dc = \$&trim0_volts" \
-        "  alter vtrim1 dc = \$&trim1_volts" \
-        "  alter vtrim2 dc = \$&trim2_volts" \
-        "  alter icore ac = 1" \
-        "  alter idrv ac = 0" \
-        "  ac lin $peak_points 1.5g 3.5g" \
-        "  meas ac out_peak max_at vm(xdut.core) from=1.5g to=3.5g" \
-        "  echo \"f_out_code\$&code = \$&out_peak\"" \
-        "  destroy all" \
-        "  alter icore ac = 0" \
-        "  alter idrv ac = 1" \
-        "  ac lin $dip_points 3.5g 6.5g" \
-        "  let through = j(2 * pi * frequency * cdc1_farads) * (v(xdut.drv) - v(xdut.cin))" \
-        "  let path = mag(v(xdut.drv) / through)" \
-        "  meas ac in_dip min_at path from=3.5g to=6.5g" \
-        "  echo \"dip_code\$&code = \$&in_dip\"" \
-        "  destroy all" \
-        "  let code = code + 1" \
-        "end" \
-        ".endc" ".end"
-    return [join $lines \n]\n
+# The header is what signoff puts in front of a bench deck: the supply,
+# the corner's libraries and temperature, and the tile's netlist from a
+# netlist folder. The deck's edits are pairs of exact text and its
+# replacement, each of which must be found.
+proc budgets::bench_deck {corner vdd deck netlists {edits {}}} {
+    set path [file join [ranger::root] $deck]
+    need_file $path "bench deck"
+    set text [join [read_lines $path] \n]
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} {
+            error "$deck has no '$old'"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set lines [split $text \n]
+    set header [corner_lines $corner $vdd]
+    lappend header ".include [file join $netlists pfd.spice]"
+    return [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
 }
 
 # Deck of the residue run of one corner, one output stage for each phase
@@ -550,20 +504,21 @@ proc budgets::run_deck {folder name deck expected} {
     return $figures
 }
 
-# Run the trim sweep of one corner and return f_out, the dips and the run time
+# Run benches/core.sp at one corner and return f_out, the dips and the run time, in hertz
 proc budgets::run_trim {folder corner} {
-    set expected {}
+    set expected spiral_rscale
     for {set code 0} {$code < 8} {incr code} {
-        lappend expected f_out_code$code dip_code$code
+        lappend expected out_peak_ghz_code$code in_dip_ghz_code$code
     }
-    set figures [run_deck [file join $folder trim_[dict get $corner name]] trim [trim_deck $corner] $expected]
+    set deck [bench_deck $corner [dict get $corner vdd] benches/core.sp [file join [ranger::root] netlists]]
+    set figures [run_deck [file join $folder trim_[dict get $corner name]] core $deck $expected]
     set peaks {}
     set dips {}
     for {set code 0} {$code < 8} {incr code} {
-        lappend peaks [dict get $figures f_out_code$code]
-        lappend dips [dict get $figures dip_code$code]
+        lappend peaks [expr {[dict get $figures out_peak_ghz_code$code] * 1e9}]
+        lappend dips [expr {[dict get $figures in_dip_ghz_code$code] * 1e9}]
     }
-    return [dict create peaks $peaks dips $dips rscale [dict get $figures rscale] seconds [dict get $figures seconds]]
+    return [dict create peaks $peaks dips $dips rscale [dict get $figures spiral_rscale] seconds [dict get $figures seconds]]
 }
 
 # Run the residue of one corner and return each phase's residue and amplitudes

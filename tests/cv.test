@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. lib ranger.tcl]
 source [file join [ranger::root] benches cv.tcl]
+source [file join [ranger::root] sizing budgets.tcl]
 
 set scratch [file join [ranger::root] build tests cv]
 file delete -force $scratch
@@ -140,41 +141,24 @@ test read-missing "a missing curve fails" -body {
 } -returnCodes error -match glob -result "*absent.txt: no C-V curve"
 
 # Run the bench deck once on the schematic at the typical corner
+#
+# budgets::bench_deck puts the kit's tt libraries and the netlists in
+# front of the deck, as signoff does, and budgets::run_deck runs it.
 proc run_bench {} {
-    global env scratch
+    global scratch
     set run [file join $scratch run]
     if {[file isfile [file join $run cv.txt]]} {
         return $run
     }
-    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set env(PDK_ROOT) $pdk_root
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
-
-    # Add the models and the cell to the deck
-    file mkdir $run
-    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-    set handle [open [file join [ranger::root] benches cv.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [list [lindex $lines 0] \
-        ".param vdd=1.2" \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".include [file join [ranger::root] netlists varactor_c3.spice]" \
-        {*}[lrange $lines 1 end]]
-    set handle [open [file join $run cv.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-
-    # Run it
+    set corner [lindex [budgets::read_corners [file join [ranger::root] signoff pfd.limits.toml]] 0]
+    if {[dict get $corner name] ne "tt"} {
+        error "the first locked corner is [dict get $corner name], not tt"
+    }
     puts "    running benches/cv.sp on the schematic at tt in $run"
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b cv.sp >& run.log}]
-    cd $here
-    if {$failed || ![file isfile [file join $run cv.txt]]} {
-        error "ngspice failed, see [file join $run run.log]"
+    set deck [budgets::bench_deck $corner 1.2 benches/cv.sp [file join [ranger::root] netlists]]
+    budgets::run_deck $run cv $deck {}
+    if {![file isfile [file join $run cv.txt]]} {
+        error "ngspice wrote no cv.txt, see [file join $run cv.log]"
     }
     return $run
 }

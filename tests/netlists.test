@@ -130,4 +130,58 @@ test garbled-size "a sizes file with a garbled value fails" -body {
     read_sizes [write_file sizes.spice "* sizes\n.param c1_side_um=32,645\n"]
 } -returnCodes error -match glob -result "*not a number"
 
+# Count the MOS devices of a subcircuit through its hierarchy
+#
+# Each instance names its subcircuit after its nodes. A kit device
+# counts one, a subcircuit of the netlists or models the devices it
+# holds, and a MIM or rppd none.
+proc read_subcircuits {folders} {
+    set bodies [dict create]
+    foreach path [glob {*}[lmap folder $folders {file join $folder *.spice}]] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {whole name body} [regexp -all -inline -nocase {\n\.subckt\s+(\S+)[^\n]*\n(.*?)\n\.ends} "\n$text"] {
+            dict set bodies $name $body
+        }
+    }
+    return $bodies
+}
+proc mos_count {bodies name} {
+    if {![dict exists $bodies $name]} {
+        error "no subcircuit $name"
+    }
+    set count 0
+    foreach line [split [dict get $bodies $name] \n] {
+        if {![string match -nocase X* $line]} {
+            continue
+        }
+        set kind [lindex [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*] end]
+        if {$kind in {sg13_lv_nmos sg13_lv_pmos}} {
+            incr count
+        } elseif {[dict exists $bodies $kind]} {
+            incr count [mos_count $bodies $kind]
+        } elseif {$kind ni {cap_cmim rppd}} {
+            error "$name: '$line' names no known subcircuit"
+        }
+    }
+    return $count
+}
+
+# Hold the tile to the devices that divide.sp's oxide_v covers
+#
+# benches/divide.sp lists each MOS device's gate, source, drain and
+# bulk by hand, sixteen devices. A device added to the tile must be
+# added there too, and this count fails until it is.
+puts "netlists: the tile's MOS devices against divide.sp's oxide list"
+test oxide-devices "the tile holds the sixteen MOS devices of the oxide list" -body {
+    mos_count [read_subcircuits [list [file join $root netlists] [file join $root models]]] pfd
+} -result 16
+test repeated-instance "a subcircuit placed twice counts its device twice" -body {
+    mos_count [dict create top "XB a b sub\nXC a b sub" sub "XM d g s b sg13_lv_nmos w=1u l=0.13u ng=2"] top
+} -result 2
+test unknown-subcircuit "an instance of an unknown subcircuit fails" -body {
+    mos_count [dict create top "XA a b nothing_here"] top
+} -returnCodes error -match glob -result "*names no known subcircuit"
+
 cleanupTests

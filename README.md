@@ -277,7 +277,7 @@ A value over 5625 um2 of plate, the largest MIM device (SG13G2 Layout Rules, MIM
 
 ### Budgets
 
-sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/, and the trim and residue budgets simulate for a few seconds. sizing/out/budgets.txt is its output at commit 53891d6, from the records in runs/. Every budget holds there. The least margins are the residue at ff_cold, 23.4 dB against 20 dB, and the trim at ff_hot, 9 MHz off 2.4 GHz against half a step of 15 MHz.
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 53891d6, from the records in runs/. Every budget holds there. The least margins are the residue at ff_cold, 23.4 dB against 20 dB, and the trim at ff_hot, 9 MHz off 2.4 GHz against half a step of 15 MHz.
 
 | budget | what it holds |
 |---|---|
@@ -298,7 +298,7 @@ signoff/pfd.toml signs off the tile. Its rows are the specification's, and until
 | divide | runs each trim code from the seed, in the order 4, 3, 5, 2, 6, 1, 7, 0, for 192 pump cycles of settle and a window of 96. A code divides when OUT has 48 rising edges, plus or minus 1, in the window and its 2.4 GHz component is at least -60 dBV. The bench takes the middle code of the longest run of dividing codes, the lower run on a tie and on an even run the middle code nearer code 4, then runs that code again from the seed and measures the window | division, vout_dbv, residue_db, power_mw, oxide_v, trim_code, pump_rms_ma, varg_2g4_v, varg_4g8_v, varg_phase_deg |
 | threshold | at trim code 4, searches VDCIN from 0.3 V in steps of 0.15 V up to vdd, then halves the bracket until the pump currents on its two sides lie within 0.25 mA, in at most 16 runs. Each run settles 384 pump cycles, then needs 16 rising edges, plus or minus 1, in each of 8 windows of 32 pump cycles, and a 2.4 GHz component of at least -60 dBV averaged as a vector over the 8 windows with its phase referred to the pump | ith_rms_ma, vdcin_th, below_dbv, below_ratio, drive_ma, drive_ratio |
 | nopump | holds CLK low at trim code 4 with the same seed and counts | vout_dbv |
-| core | holds CLK low, so that M1 ties DRV to VDCIN, and runs AC at codes 0, 7 and 4. It takes f_out as the peak of the impedance at CORE and the pump path's resonance as the dip of V(DRV) over the current through Cdc1 | out_peak_ghz, in_dip_ghz, and both at each code |
+| core | holds CLK low, so that M1 ties DRV to VDCIN, and runs AC at every code, code 4 last. It takes f_out as the peak of the impedance at CORE, in 1 MHz steps, and the pump path's resonance as the dip of V(DRV) over the current through Cdc1 | out_peak_ghz, in_dip_ghz, and both at each code |
 | strapsweep | at tt and code 4, raises L3's series resistance through its model's rscale, doubling from 2 and then halving the bracket to 5 %, in at most 12 runs, until division stops | r_stop_ohm |
 
 The pump current is Cdc1's capacitance from the kit's model, at the corner's cap value, times the derivative of the voltage across it, RMS over the window. power_mw is vdd times the mean current of VDD and VDCIN, which feed the clock buffer, the driver and the two bias dividers. oxide_v is the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of all sixteen MOS devices of the tile over the window.
@@ -368,7 +368,7 @@ runs/ holds what the budgets read and two studies made outside CI. Each record's
 | settle.txt | `tclsh runs/settle.tcl`, the threshold at tt with 384 and with 768 pump cycles of settle: 0.9795 and 0.9782 mA, a move of 0.0012 mA, within the 0.25 mA resolution |
 | pump_current.txt | `tclsh runs/pump_current.tcl`, the tile at tt and code 3 with a 0 V source in series with Cdc1 in a copy of its netlist. The current from Cdc1's voltage reads 5.589 mA RMS and the source's 5.618 mA, 0.51 % less |
 
-runs/study.tcl puts the kit's corner libraries and the tile's netlists in front of a bench deck, as signoff does, and runs it in build/study. Run a study again after a change to the tile, and record a bench again with the command on its first line.
+runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limits.toml and the tile's netlists in front of a bench deck, as signoff does, with the same procedures as sizing/budgets.tcl, and runs it in build/study. Run a study again after a change to the tile, and record a bench again with the command on its first line.
 
 ## Layout rules of the project
 
@@ -411,4 +411,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice (tests/netlists.test), and the divide bench's choice of trim code on planted verdicts (tests/divide.test).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice and the tile's sixteen MOS devices that the divide bench lists (tests/netlists.test), and the divide bench's choice of trim code on planted verdicts (tests/divide.test).
