@@ -311,7 +311,7 @@ strapsweep cannot add a resistor inside the tile. It raises L3's own resistance 
 
 ### Results
 
-These figures come from `signoff run signoff/pfd.toml` at commit 53891d6, run by .ci/run on a clean clone, and from the runs recorded in runs/ at commit 2250201, whose tile and benches are the same. All are on the schematic.
+These figures come from `signoff run signoff/pfd.toml` at commit 53891d6, run by .ci/run on a clean clone, and from the runs recorded in runs/ at commits 2250201 and e1026db, whose tile and benches are the same. All are on the schematic.
 
 | corner | dividing codes | chosen code | vout_dbv | residue_db | power_mw | oxide_v | pump current |
 |---|---|---|---|---|---|---|---|
@@ -331,7 +331,7 @@ Every code from 0 up divides, and the output grows towards code 0, so the divisi
 | threshold | tt | below_dbv -86.8 dBV at 0.903 times the threshold current |
 | threshold | tt | drive_ratio 5.77, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
 | threshold | ss_hot, vdd 1.14 V | 1.52 mA at VDCIN = 0.8625 V, below_dbv -75.7 dBV at 0.895 times it, drive_ratio 2.38 (runs/threshold_ss_hot_1v14.txt) |
-| core | tt | f_out 2.5625, 2.4075 and 2.31 GHz at codes 0, 4 and 7, pump path dip 4.832, 4.766 and 4.73 GHz |
+| core | tt | f_out 2.561, 2.521, 2.481, 2.443, 2.407, 2.373, 2.341 and 2.31 GHz at codes 0 to 7, pump path dip 4.832 GHz at code 0 to 4.73 GHz at code 7, in the run of .ci/run at commit e1026db |
 | nopump | all | -107.6 dBV at ff_hot, the highest, to -130.4 dBV at ss_hot |
 | strapsweep | tt | r_stop_ohm 5.28 Ohm, against 0.8 Ohm in the divider paper |
 
@@ -350,7 +350,7 @@ The run times are the time from a run's deck to the end of its log in the run of
 | divide | 12 (five corners, five mismatch samples, two supplies) | 9 transients of 288 pump cycles, 540 ns | 44 to 46 s |
 | threshold | 1 | 10 transients of 640 pump cycles and one of 24, 1.34 us | 97 s |
 | nopump | 5 | 60 ns | 2 to 3 s |
-| core | 1 | 6 AC sweeps | 1 s |
+| core | 1 | 16 AC sweeps | 1.3 s at commit e1026db |
 | strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 41 s |
 | fault varactor_quarter | divide on the patched copy | as divide | 46 s for the faults check |
 
