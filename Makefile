@@ -19,7 +19,7 @@ GEOMETRY := $(wildcard tests/cases/*.geom)
 LIBRARY := $(wildcard lib/*.tcl)
 CONFIGS := primitives pfd
 
-.PHONY: all views models sizes budgets test rules signoff lef commit-models commit-sizes clean
+.PHONY: all views models sizes budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
 .SECONDARY:
 
 # Build every view
@@ -68,7 +68,7 @@ build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl $(wildcard models/*.sp
 #
 # The drive and oxide budgets read the threshold and divide runs
 # recorded in runs/. The trim and residue budgets simulate, for a few
-# minutes.
+# seconds.
 budgets: sizes
 	@mkdir -p build/sizing
 	@tclsh sizing/budgets.tcl build/sizing
@@ -95,6 +95,10 @@ commit-models: models
 
 commit-sizes: sizes
 	cp build/sizing/sizes.spice sizing/out/
+
+# Copy the budgets table only, since its ngspice run folders stay in build
+commit-budgets: budgets
+	cp build/sizing/budgets.txt sizing/out/
 
 clean:
 	rm -rf build

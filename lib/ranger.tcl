@@ -15,6 +15,17 @@ foreach part {paint geometry mos varactor shield spiral floorplan} {
     source [file join $ranger::here $part.tcl]
 }
 
+# Text of a file, or an error that names it and what it should hold
+proc ranger::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: no $what"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Run a build step and leave Magic with status 1 on any error
 #
 # Magic reports an error in a script it was started with and then

@@ -43,7 +43,7 @@ proc budgets::need_file {path what} {
 
 # Lines of a text file
 proc budgets::read_lines {path} {
-    return [split [sizing::read_text $path file] \n]
+    return [split [ranger::read_text $path file] \n]
 }
 
 # Value of a limits-file key, a quoted string or a number

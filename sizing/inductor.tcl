@@ -996,12 +996,7 @@ proc inductor::spice_number {text} {
 # Every capacitor with one end on the net counts, whatever the other
 # end is. A net with no capacitor fails, as does any garbled capacitor.
 proc inductor::extracted_capacitance {path nets} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: cannot be read"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [ranger::read_text $path "extracted netlist"]
 
     # Join continuation lines, keeping the number of each line's start
     set lines {}
@@ -1050,12 +1045,7 @@ proc inductor::extracted_capacitance {path nets} {
 
 # Capacitance to ground that a model file sets, its cox
 proc inductor::model_cox {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: cannot be read"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [ranger::read_text $path "spiral model"]
     if {![regexp -nocase -line {^\.subckt\s.*\scox=(\S+)} $text -> value]} {
         error "$path: no .subckt line with cox"
     }
@@ -1163,12 +1153,7 @@ proc inductor::ac_run {folder cell model header rscale cox} {
 proc inductor::read_impedance {path} {
     variable frequencies
     variable pi
-    if {![file isfile $path]} {
-        error "$path: no impedance data"
-    }
-    set handle [open $path r]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
+    set rows [split [string trim [ranger::read_text $path "impedance data"]] \n]
 
     # Check every row
     set table {}

@@ -157,17 +157,6 @@ proc sizing::bandwidth {inductance capacitance ql qc} {
     return [dict create centre $centre low $low high $high width [expr {$high - $low}]]
 }
 
-# Text of a file, or an error that names it and what it should hold
-proc sizing::read_text {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no $what"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Read one element value of a spiral model
 #
 # A value is a plain number, or a number times rscale in braces, read
@@ -191,7 +180,7 @@ proc sizing::element_value {path name text} {
 # appear once with its value, and both shunt capacitors must be cox/2.
 proc sizing::read_spiral {path} {
     variable spiral_elements
-    set lines [split [read_text $path "spiral model"] \n]
+    set lines [split [ranger::read_text $path "spiral model"] \n]
 
     # Collect the subcircuit's cox and the element lines
     set model [dict create]
@@ -536,7 +525,7 @@ proc sizing::mim_value {folder name text} {
         return $text
     }
     set path [file join $folder cornerCAP.lib]
-    set content [read_text $path "corner library for $name = $text"]
+    set content [ranger::read_text $path "corner library for $name = $text"]
     if {![regexp -nocase {\.LIB\s+cap_typ\s*\n(.*?)\.ENDL\s+cap_typ} $content -> section]
             || ![regexp -nocase "\\.param\\s+$text\\s*=\\s*(\\S+)" $section -> value]
             || ![string is double -strict $value]} {
@@ -548,7 +537,7 @@ proc sizing::mim_value {folder name text} {
 # Area and edge capacitance of the kit's MIM model, in F per um2 and F per um
 proc sizing::read_mim {folder} {
     set path [file join $folder capacitors_mod.lib]
-    set content [read_text $path "MIM model"]
+    set content [ranger::read_text $path "MIM model"]
     if {![regexp -nocase {\.model\s+cmim_core\s+C\s*\(([^)]*)\)} $content -> body]} {
         error "$path: no model cmim_core"
     }

@@ -346,7 +346,7 @@ test extracted-fixture "capacitance on each net of the fixture" -body {
 } -result {0.32661 0.21797 0.31826 0.26398}
 test extracted-missing "a missing netlist fails" -body {
     inductor::extracted_capacitance [file join $scratch absent.spice] {L1}
-} -returnCodes error -match glob -result "*absent.spice: cannot be read"
+} -returnCodes error -match glob -result "*absent.spice: no extracted netlist"
 test extracted-garbled "a garbled capacitor value fails with its line" -body {
     set path [write_file garbled.spice "* garbled\n.subckt pfd_floorplan VSS\nC0 L1 VSS 0.2x5p\n.ends\n"]
     inductor::extracted_capacitance $path {L1}
@@ -373,7 +373,7 @@ test cox-missing "a model without cox fails" -body {
 } -returnCodes error -match glob -result "*nocox.spice: no .subckt line with cox"
 test cox-absent "a missing model fails" -body {
     inductor::model_cox [file join $scratch absent.spice]
-} -returnCodes error -match glob -result "*absent.spice: cannot be read"
+} -returnCodes error -match glob -result "*absent.spice: no spiral model"
 
 # Scale the resistance for each corner and temperature
 #
@@ -410,7 +410,7 @@ test bench-inductors "the inductors bench prints its figures" -body {
 test bench-inductors-missing "the inductors bench fails on a missing netlist" -body {
     lassign [run_script [file join $root benches inductors.tcl] {} \
         [list SIGNOFF_NETLIST [file join $scratch absent.spice]]] status output
-    list $status [string match "*absent.spice: cannot be read*" $output]
+    list $status [string match "*absent.spice: no extracted netlist*" $output]
 } -result {1 1}
 test bench-spiral "the spiral bench prints its figures" -body {
     set folder [file join $scratch bench]

@@ -76,22 +76,17 @@ class Extra(Case):
         self.assertTrue(read_layer(gds, 126, 23)[0].is_empty())
         self.assertFalse(read_layer(gds, 134, 0)[0].is_empty())
 
-    def test_garbled_line(self):
-        gds = self.path("cell.gds")
-        write_layout(gds, [(134, 0, (0, 0, 2, 2))])
-        sidecar = self.text("cell.extra", ["box 27 2 0 0 2"])
-        code, output = run("extra.py", gds, sidecar)
-        self.assertNotEqual(code, 0)
-        self.assertIn("line 1: not a box, text or drop", output)
-
-    def test_garbled_number(self):
-        gds = self.path("cell.gds")
-        write_layout(gds, [(134, 0, (0, 0, 2, 2))])
-        sidecar = self.text("cell.extra", ["box 27 2 0 0 2 x"])
-        code, output = run("extra.py", gds, sidecar)
-        self.assertNotEqual(code, 0)
-        self.assertIn("line 1: not a box, text or drop", output)
-        self.assertNotIn("Traceback", output)
+    def test_garbled_lines(self):
+        # Try a box short of a corner and a box with a word for a number
+        for line in ["box 27 2 0 0 2", "box 27 2 0 0 2 x"]:
+            with self.subTest(line=line):
+                gds = self.path("cell.gds")
+                write_layout(gds, [(134, 0, (0, 0, 2, 2))])
+                sidecar = self.text("cell.extra", [line])
+                code, output = run("extra.py", gds, sidecar)
+                self.assertNotEqual(code, 0)
+                self.assertIn("line 1: not a box, text or drop", output)
+                self.assertNotIn("Traceback", output)
 
     def test_missing_sidecar(self):
         gds = self.path("cell.gds")

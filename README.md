@@ -277,7 +277,7 @@ A value over 5625 um2 of plate, the largest MIM device (SG13G2 Layout Rules, MIM
 
 ### Budgets
 
-sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 53891d6, from the records in runs/. Every budget holds there. The least margins are the residue at ff_cold, 23.4 dB against 20 dB, and the trim at ff_hot, 9 MHz off 2.4 GHz against half a step of 15 MHz.
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 53891d6, from the records in runs/, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the residue at ff_cold, 23.4 dB against 20 dB, and the trim at ff_hot, 9 MHz off 2.4 GHz against half a step of 15 MHz.
 
 | budget | what it holds |
 |---|---|
