@@ -3,7 +3,10 @@
 * The trim controller is not built yet, so the control script below
 * stands in for it. It runs each code from the seed, keeps the codes that
 * divide, and takes the middle code of their longest run by the
-* controller's rule.
+* controller's rule. benches/threshold.sp repeats the scan and the
+* choice word for word, from the comment "Run each code from the seed"
+* to the echo of the chosen code, and tests/divide.test holds the two
+* copies equal.
 
 * Supplies, pump and trim inputs
 Vdd vdd 0 {vdd}
@@ -92,7 +95,7 @@ while step < 8
   let edges_ok = abs(edges - window / 2) le 1
   let divides[code] = edges_ok and (dbv ge level_dbv)
   let scan_dbv[code] = dbv
-  echo "divide: code $&code edges $&edges out $&dbv dBV"
+  echo "scan: code $&code edges $&edges out $&dbv dBV"
   destroy all
   let step = step + 1
 end
@@ -106,7 +109,7 @@ let run_length = 0
 let start = 0
 let verdicts = length(divides)
 if verdicts ne 8
-  echo "divide: the scan gave $&verdicts verdicts, not 8"
+  echo "scan: the scan gave $&verdicts verdicts, not 8"
   let start = 8
 end
 while start < 8
@@ -134,7 +137,11 @@ if run_length gt 0
     let chosen = upper_middle
   end
 end
-echo "divide: chosen code $&chosen from a run of $&run_length"
+let dividing_codes = 0
+if verdicts eq 8
+  let dividing_codes = mean(divides) * 8
+end
+echo "scan: chosen code $&chosen from a run of $&run_length, $&dividing_codes codes divide"
 
 * Run the chosen code from the seed, with the same counts
 let bit0 = chosen - 2 * floor(chosen / 2)
@@ -248,6 +255,7 @@ echo "residue_db = $&residue_db"
 echo "power_mw = $&power_mw"
 echo "oxide_v = $&oxide_v"
 echo "trim_code = $&chosen"
+echo "dividing_codes = $&dividing_codes"
 echo "pump_rms_ma = $&pump_rms_ma"
 echo "edges = $&edges"
 echo "varg_2g4_v = $&varg_2g4_v"

@@ -1,11 +1,17 @@
 * Threshold pump current
 
-* The search moves VDCIN, which sets the pump current, at trim code 4.
-* At each step it waits a settle count, then judges division by OUT's
-* rising edges and by the 2.4 GHz component of OUT averaged as a vector
-* over K windows, its phase referred to the pump. Amplified noise takes a
-* random sign from window to window and averages away, a divided tone
-* keeps its phase.
+* The bench first chooses the trim code as benches/divide.sp does, with
+* VDCIN at vdd, until the trim controller chooses it. It runs each code
+* from the seed, keeps the codes that divide and takes the middle code
+* of their longest run, with the scan and the choice copied word for
+* word from that bench.
+*
+* The search then moves VDCIN, which sets the pump current, at that
+* code. At each step it waits a settle count, then judges division by
+* OUT's rising edges and by the 2.4 GHz component of OUT averaged as a
+* vector over K windows, its phase referred to the pump. Amplified noise
+* takes a random sign from window to window and averages away, a divided
+* tone keeps its phase.
 
 * Supplies, pump and trim inputs
 Vdd vdd 0 {vdd}
@@ -14,7 +20,7 @@ Vddo vddo 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 20p 20p 84.17p 208.33p)
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
-Vtrim2 trim2 0 {vdd}
+Vtrim2 trim2 0 0
 Xdut clk vdd vdcin vddo 0 trim0 trim1 trim2 out pfd
 Cload out 0 50f
 
@@ -26,8 +32,10 @@ Iseed 0 xdut.core dc 0 trnoise(1u 10p 0 0)
 .param cdc1_side = 29.235
 .csparam cdc1_farads = {cap_carea * cdc1_side * cdc1_side + 40e-18 * 4 * cdc1_side}
 
-* Settle count, in pump cycles, which the study in runs/ doubles
-.csparam settle = 384
+* Settle and window counts of the search, in pump cycles, which the
+* studies in runs/ double
+.csparam search_settle = 384
+.csparam search_windows = 8
 
 * Spiral metal at the corner, from the kit's rppd sheet, which tells the
 * resistance corner. The ratios and the temperature coefficient are
@@ -53,15 +61,132 @@ destroy all
 setplot const
 let supply = @vdd[dc]
 let period = 1 / 4.8e9
-let window = 32
-let windows = 8
-let window_start = settle * period
-let stop = (settle + window * windows) * period
 let level_dbv = -60
+
+* Scan the codes with the divide bench's counts
+let settle = 192
+let window = 96
+let scan_stop = (settle + window) * period
+let window_start = settle * period
+let window_stop = scan_stop
+compose order values 4 3 5 2 6 1 7 0
+let divides = vector(8) * 0
+let scan_dbv = vector(8) * 0
+
+* Run each code from the seed and judge it over the window
+let step = 0
+while step < 8
+  let code = order[step]
+  let bit0 = code - 2 * floor(code / 2)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit2 = floor(code / 4)
+  let trim0_volts = bit0 * supply
+  let trim1_volts = bit1 * supply
+  let trim2_volts = bit2 * supply
+  alter vtrim0 dc = $&trim0_volts
+  alter vtrim1 dc = $&trim1_volts
+  alter vtrim2 dc = $&trim2_volts
+  tran 4p $&scan_stop 0 4p
+
+  * Take the 2.4 GHz component of OUT over whole output cycles
+  let phase = 2 * pi * 2.4e9 * time
+  meas tran out_mean avg v(out) from=$&window_start to=$&window_stop
+  let out_cos = (v(out) - out_mean) * cos(phase)
+  let out_sin = (v(out) - out_mean) * sin(phase)
+  meas tran cos_integral integ out_cos from=$&window_start to=$&window_stop
+  meas tran sin_integral integ out_sin from=$&window_start to=$&window_stop
+  let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (window * period)
+  let dbv = 20 * log10(amplitude + 1e-30)
+
+  * Count OUT's rising crossings of its mean inside the window
+  let points = length(time)
+  let above = v(out) gt out_mean
+  let inside = (time ge window_start) and (time le window_stop)
+  let rising = (above[1,points-1] gt above[0,points-2]) * inside[1,points-1]
+  let edges = mean(rising) * length(rising)
+  let edges_ok = abs(edges - window / 2) le 1
+  let divides[code] = edges_ok and (dbv ge level_dbv)
+  let scan_dbv[code] = dbv
+  echo "scan: code $&code edges $&edges out $&dbv dBV"
+  destroy all
+  let step = step + 1
+end
+
+* Find the longest run of dividing codes, the lower on a tie
+*
+* A scan that gave other than eight verdicts leaves no run, so that
+* division reads 0.
+let run_start = -1
+let run_length = 0
+let start = 0
+let verdicts = length(divides)
+if verdicts ne 8
+  echo "scan: the scan gave $&verdicts verdicts, not 8"
+  let start = 8
+end
+while start < 8
+  let length_here = 0
+  while (start + length_here < 8)
+    if divides[start + length_here] = 0
+      break
+    end
+    let length_here = length_here + 1
+  end
+  if length_here gt run_length
+    let run_start = start
+    let run_length = length_here
+  end
+  let start = start + length_here + 1
+end
+
+* Take its middle code, on an even run the one nearer code 4, lower on a tie
+let chosen = 4
+if run_length gt 0
+  let lower_middle = run_start + floor((run_length - 1) / 2)
+  let upper_middle = run_start + floor(run_length / 2)
+  let chosen = lower_middle
+  if abs(upper_middle - 4) lt abs(lower_middle - 4)
+    let chosen = upper_middle
+  end
+end
+let dividing_codes = 0
+if verdicts eq 8
+  let dividing_codes = mean(divides) * 8
+end
+echo "scan: chosen code $&chosen from a run of $&run_length, $&dividing_codes codes divide"
+
+* Hold the chosen code for the search
+let bit0 = chosen - 2 * floor(chosen / 2)
+let bit1 = floor(chosen / 2) - 2 * floor(chosen / 4)
+let bit2 = floor(chosen / 4)
+let trim0_volts = bit0 * supply
+let trim1_volts = bit1 * supply
+let trim2_volts = bit2 * supply
+alter vtrim0 dc = $&trim0_volts
+alter vtrim1 dc = $&trim1_volts
+alter vtrim2 dc = $&trim2_volts
+echo "trim_code = $&chosen"
+echo "dividing_codes = $&dividing_codes"
+
+* Count the search in windows of 32 pump cycles after its settle
+let search_window = 32
+let search_start = search_settle * period
+let search_stop = (search_settle + search_window * search_windows) * period
+let first_to = search_start + search_window * period
+let last_from = search_stop - search_window * period
+
+* Close the bracket to 0.25 mA or 2 % of its upper current, the less
+*
+* The relative bound keeps the current at 0.9 times the threshold below
+* the core's onset. With 0.25 mA alone, a threshold near 0.6 mA was
+* found 40 % above the onset, and the run at 0.9 times it divided.
 let resolution_ma = 0.25
+let resolution_fraction = 0.02
 
 * Keep each step's VDCIN, pump current, averaged OUT and verdict
 let step_ma = vector(2)
+let step_first = vector(2)
+let step_last = vector(2)
 let step_dbv = vector(2)
 let step_divides = vector(2)
 
@@ -78,23 +203,34 @@ let searching = 1
 let runs = 0
 while searching
   alter vdcin dc = $&drive_volts
-  tran 4p $&stop 0 4p
+  tran 4p $&search_stop 0 4p
   let runs = runs + 1
 
   * Take the pump current through Cdc1 over all windows
   let pump_current = cdc1_farads * deriv(v(xdut.drv) - v(xdut.cin))
-  meas tran pump_rms rms pump_current from=$&window_start to=$&stop
+  meas tran pump_rms rms pump_current from=$&search_start to=$&search_stop
   let step_ma[0] = pump_rms * 1e3
 
   * Average the 2.4 GHz component over the windows as a vector
-  meas tran out_mean avg v(out) from=$&window_start to=$&stop
+  meas tran out_mean avg v(out) from=$&search_start to=$&search_stop
   let phase = 2 * pi * 2.4e9 * time
   let out_cos = (v(out) - out_mean) * cos(phase)
   let out_sin = (v(out) - out_mean) * sin(phase)
-  meas tran cos_integral integ out_cos from=$&window_start to=$&stop
-  meas tran sin_integral integ out_sin from=$&window_start to=$&stop
-  let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (window * windows * period)
+  meas tran cos_integral integ out_cos from=$&search_start to=$&search_stop
+  meas tran sin_integral integ out_sin from=$&search_start to=$&search_stop
+  let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (search_window * search_windows * period)
   let step_dbv[0] = 20 * log10(amplitude + 1e-30)
+
+  * Take the first and the last window alone
+  *
+  * A subharmonic that still grows at the end of the settle reads
+  * higher in the last window than in the first.
+  meas tran first_cos integ out_cos from=$&search_start to=$&first_to
+  meas tran first_sin integ out_sin from=$&search_start to=$&first_to
+  meas tran last_cos integ out_cos from=$&last_from to=$&search_stop
+  meas tran last_sin integ out_sin from=$&last_from to=$&search_stop
+  let step_first[0] = 20 * log10(2 * sqrt(first_cos^2 + first_sin^2) / (search_window * period) + 1e-30)
+  let step_last[0] = 20 * log10(2 * sqrt(last_cos^2 + last_sin^2) / (search_window * period) + 1e-30)
 
   * Count OUT's rising edges in each window
   let points = length(time)
@@ -103,19 +239,21 @@ while searching
   let later = time[1,points-1]
   let edges_ok = 1
   let index = 0
-  while index < windows
-    let window_from = window_start + index * window * period
-    let window_to = window_from + window * period
+  while index < search_windows
+    let window_from = search_start + index * search_window * period
+    let window_to = window_from + search_window * period
     let inside = (later gt window_from) and (later le window_to)
     let edges = mean(rising * inside) * length(rising)
-    let edges_ok = edges_ok and (abs(edges - window / 2) le 1)
+    let edges_ok = edges_ok and (abs(edges - search_window / 2) le 1)
     let index = index + 1
   end
   let step_divides[0] = edges_ok and (step_dbv[0] ge level_dbv)
   let shown_ma = step_ma[0]
   let shown_dbv = step_dbv[0]
   let shown_divides = step_divides[0]
-  echo "threshold: VDCIN $&drive_volts V, pump $&shown_ma mA, OUT $&shown_dbv dBV, divides $&shown_divides"
+  let first_dbv = step_first[0]
+  let last_dbv = step_last[0]
+  echo "threshold: VDCIN $&drive_volts V, pump $&shown_ma mA, OUT $&shown_dbv dBV, first window $&first_dbv dBV, last window $&last_dbv dBV, divides $&shown_divides"
   destroy all
 
   * Move the bracket
@@ -137,7 +275,7 @@ while searching
       end
     end
   else
-    if (high_ma - low_ma) le resolution_ma
+    if (high_ma - low_ma) le min(resolution_ma, resolution_fraction * high_ma)
       let searching = 0
     else
       let drive_volts = (low_vdcin + high_vdcin) / 2
@@ -173,24 +311,32 @@ else
   let below_ratio = 0
   while below_runs < 4
     alter vdcin dc = $&drive_volts
-    tran 4p $&stop 0 4p
+    tran 4p $&search_stop 0 4p
     let below_runs = below_runs + 1
     let pump_current = cdc1_farads * deriv(v(xdut.drv) - v(xdut.cin))
-    meas tran pump_rms rms pump_current from=$&window_start to=$&stop
-    meas tran out_mean avg v(out) from=$&window_start to=$&stop
+    meas tran pump_rms rms pump_current from=$&search_start to=$&search_stop
+    meas tran out_mean avg v(out) from=$&search_start to=$&search_stop
     let phase = 2 * pi * 2.4e9 * time
     let out_cos = (v(out) - out_mean) * cos(phase)
     let out_sin = (v(out) - out_mean) * sin(phase)
-    meas tran cos_integral integ out_cos from=$&window_start to=$&stop
-    meas tran sin_integral integ out_sin from=$&window_start to=$&stop
-    let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (window * windows * period)
+    meas tran cos_integral integ out_cos from=$&search_start to=$&search_stop
+    meas tran sin_integral integ out_sin from=$&search_start to=$&search_stop
+    let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (search_window * search_windows * period)
     let step_dbv[0] = 20 * log10(amplitude + 1e-30)
     let step_ma[0] = pump_rms * 1e3
+    meas tran first_cos integ out_cos from=$&search_start to=$&first_to
+    meas tran first_sin integ out_sin from=$&search_start to=$&first_to
+    meas tran last_cos integ out_cos from=$&last_from to=$&search_stop
+    meas tran last_sin integ out_sin from=$&last_from to=$&search_stop
+    let step_first[0] = 20 * log10(2 * sqrt(first_cos^2 + first_sin^2) / (search_window * period) + 1e-30)
+    let step_last[0] = 20 * log10(2 * sqrt(last_cos^2 + last_sin^2) / (search_window * period) + 1e-30)
     destroy all
     let below_dbv = step_dbv[0]
     let below_ma = step_ma[0]
     let below_ratio = below_ma / high_ma
-    echo "threshold: below at VDCIN $&drive_volts V, pump $&below_ma mA, ratio $&below_ratio, OUT $&below_dbv dBV"
+    let first_dbv = step_first[0]
+    let last_dbv = step_last[0]
+    echo "threshold: below at VDCIN $&drive_volts V, pump $&below_ma mA, ratio $&below_ratio, OUT $&below_dbv dBV, first window $&first_dbv dBV, last window $&last_dbv dBV"
     if abs(below_ma - target_ma) le 0.01 * target_ma
       break
     end
