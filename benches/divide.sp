@@ -247,6 +247,7 @@ let oxide = max(oxide, abs(v(xdut.vvar)))
 let g = v(xdut.xoutput.g3)
 let oxide = max(oxide, abs(g - v(out)))
 let oxide = max(oxide, abs(g))
+let oxide = max(oxide, abs(v(xdut.xoutput.vbg)))
 let oxide_v = vecmax(oxide * inside)
 
 echo "division = $&division"

@@ -171,12 +171,12 @@ proc mos_count {bodies name} {
 # Hold the tile to the devices that divide.sp's oxide_v covers
 #
 # benches/divide.sp lists each MOS device's gate, source, drain and
-# bulk by hand, sixteen devices. A device added to the tile must be
+# bulk by hand, seventeen devices. A device added to the tile must be
 # added there too, and this count fails until it is.
 puts "netlists: the tile's MOS devices against divide.sp's oxide list"
-test oxide-devices "the tile holds the sixteen MOS devices of the oxide list" -body {
+test oxide-devices "the tile holds the seventeen MOS devices of the oxide list" -body {
     mos_count [read_subcircuits [list [file join $root netlists] [file join $root models]]] pfd
-} -result 16
+} -result 17
 test repeated-instance "a subcircuit placed twice counts its device twice" -body {
     mos_count [dict create top "XB a b sub\nXC a b sub" sub "XM d g s b sg13_lv_nmos w=1u l=0.13u ng=2"] top
 } -result 2
