@@ -29,7 +29,7 @@ def pins(gds, inductor, top_metal):
     """The sound IND:pin rectangles of an IND region by name, and what is wrong."""
     labels = gds.texts("IND:text")
     interior = inductor.sized(-1)
-    found = [polygon for polygon in gds.region("IND:pin").each()
+    found = [polygon for polygon in gds.region("IND:pin", optional=True).each()
              if not layout.db.Region(polygon).overlapping(inductor).is_empty()]
     problems = []
     if len(found) != 2:
@@ -79,7 +79,10 @@ def check(gds):
     everywhere = layout.db.Region()
     for inductor in inductors:
         everywhere += inductor
-    regions = {name: gds.region(name) for name in STACK}
+
+    # Take TopMetal2, the turns, as required and the rest of the stack as
+    # optional, since a layer that nothing uses joins nothing
+    regions = {name: gds.region(name, optional=name != "TopMetal2") for name in STACK}
 
     # Join the spiral's own conductor, every conductor, and every
     # conductor cut at the IND edges but for the pins
@@ -89,7 +92,7 @@ def check(gds):
     cut_regions = dict(regions)
     for name in OWN:
         cut_regions[name] = regions[name] - everywhere
-    cut_regions["TopMetal2"] += gds.region("IND:pin") & regions["TopMetal2"]
+    cut_regions["TopMetal2"] += gds.region("IND:pin", optional=True) & regions["TopMetal2"]
     cut = layout.Nets(gds.dbu, cut_regions, PAIRS)
 
     # Find each label's net

@@ -7,6 +7,9 @@ import sys
 import klayout.db as db
 
 # GDS layers as layer and datatype (SG13G2 Layout Rules, section 2)
+#
+# tests/checks/test_layout.py holds each entry to the kit's layer
+# properties file, sg13g2.lyp under $PDK_ROOT.
 LAYERS = {
     "Activ": (1, 0),
     "Activ:filler": (1, 22),
@@ -83,11 +86,25 @@ class Layout:
         self.top.flatten(True)
         self.dbu = self.layout.dbu
 
-    def region(self, name):
-        """Merged shapes of a layer, empty where the file lacks it."""
+    def has(self, name):
+        """Whether the top cell holds any shape of a layer."""
         index = self.layout.find_layer(*LAYERS[name])
-        if index is None:
+        return index is not None and not self.top.shapes(index).is_empty()
+
+    def region(self, name, optional=False):
+        """Merged shapes of a layer.
+
+        A layer that the file lacks stops the check, so that a missing
+        layer never reads as a clean count. A caller passes optional=True
+        only where the layer's absence means nothing is drawn on it, as
+        for a metal that a connectivity walk may find unused.
+        """
+        if not self.has(name):
+            if not optional:
+                layer, datatype = LAYERS[name]
+                raise CheckError(f"{self.path}: no {name} layer ({layer}/{datatype}) in the GDS")
             return db.Region()
+        index = self.layout.find_layer(*LAYERS[name])
         return db.Region(self.top.shapes(index)).merged()
 
     def texts(self, name):
@@ -104,7 +121,7 @@ class Layout:
 
     def inductors(self):
         """Each IND region as a region of its own."""
-        regions = [db.Region(polygon) for polygon in self.region("IND").each()]
+        regions = [db.Region(polygon) for polygon in self.region("IND", optional=True).each()]
         if not regions:
             raise CheckError(f"{self.path}: no IND region ({LAYERS['IND'][0]}/{LAYERS['IND'][1]})")
         return regions

@@ -5,9 +5,11 @@ import sys
 import layout
 
 ABOUT = ("Count, in each IND region, a missing shield, each part of IND that the shield "
-         "leaves open outside the spiral's centre hole, each closed loop of shield conductors "
-         "and each net of shield GatPoly not tied to VSS. Prints one line a violation, then "
-         "shield_violations = N.")
+         "leaves open outside the spiral's centre hole, each closed loop of shield conductors, "
+         "each net of shield GatPoly not tied to VSS and each tie contact on Activ outside pSD. "
+         "Prints one line a violation, then shield_violations = N. A file without GatPoly "
+         "counts every IND as unshielded; one with GatPoly but without Activ, Cont, Metal1, "
+         "pSD or TopMetal2 stops the check.")
 
 # Half the widest slot that the geometry reader allows, 7.2 um (AFil.a
 # and AFil.c), so that every slot it accepts closes and any wider gap,
@@ -37,7 +39,7 @@ def conductors(gds):
 def centre_hole(gds, inductor):
     """The largest hole of the turns in an IND region once merged."""
     top_metal = gds.region("TopMetal2") & inductor
-    turns = ((top_metal + gds.region("TopMetal1")) & inductor).merged()
+    turns = ((top_metal + gds.region("TopMetal1", optional=True)) & inductor).merged()
 
     # Close the gaps between turns by a little more than half their spacing
     spaces = top_metal.space_check(gds.units(SPACING_SEARCH))
@@ -118,19 +120,36 @@ def ties(gds, inductor, nets, vss):
     return found
 
 
+def taps(gds, inductor):
+    """Violations for tie contacts on Activ outside pSD, which make n+ taps."""
+    contacts = gds.region("Cont") & gds.region("Activ") & inductor
+    n_plus = (contacts - gds.region("pSD")).merged()
+    if n_plus.is_empty():
+        return []
+    return [gds.violation(inductor, f"{n_plus.count()} tie contact(s) on Activ outside pSD in "
+                                    f"{gds.box(n_plus.bbox())}, an n+ tap in the substrate, not a p+ tie")]
+
+
 def check(gds):
+    inductors = gds.inductors()
+
+    # Count every IND as unshielded in a file without GatPoly
+    if not gds.has("GatPoly"):
+        return [gds.violation(inductor, "no shield: no GatPoly in IND") for inductor in inductors]
+
     shield = conductors(gds)
     nets, vss = tie_nets(gds)
     found = []
-    for inductor in gds.inductors():
+    for inductor in inductors:
 
-        # Require GatPoly, and judge the rest only where it is
+        # Require GatPoly in this IND, and judge the rest only where it is
         if (gds.region("GatPoly") & inductor).is_empty():
             found.append(gds.violation(inductor, "no shield: no GatPoly in IND"))
             continue
         found.extend(coverage(gds, inductor, shield))
         found.extend(loops(gds, inductor, shield))
         found.extend(ties(gds, inductor, nets, vss))
+        found.extend(taps(gds, inductor))
     return found
 
 

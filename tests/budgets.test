@@ -70,6 +70,18 @@ test trim-end-outside "code 7 at 20.1 MHz high fails" -body {
     }
     trim $list [list 4.8e9 4.8e9 4.8e9 4.8e9 4.8e9 4.8e9 4.8e9 4.8e9]
 } -result {7 20.1 20.0 0}
+# Judge code 1, whose step takes both neighbours, code 0 among them
+#
+# Code 0 lies 40 MHz above code 1 and code 2 10 MHz below it, or 10
+# above and 40 below, so that the step is 25 MHz either way. A step from
+# code 2 alone would give half a step of 5 MHz in the first case and
+# 20 MHz in the second, and turn each verdict.
+test trim-code-one-far-above "code 1 7 MHz low, code 0 40 MHz above and code 2 10 MHz below, passes" -body {
+    trim {2.433e9 2.393e9 2.383e9 2.343e9 2.303e9 2.263e9 2.223e9 2.183e9} [dips 4.8e9]
+} -result {1 -7.0 12.5 1}
+test trim-code-one-near-above "code 1 13 MHz high, code 0 10 MHz above and code 2 40 MHz below, fails" -body {
+    trim {2.423e9 2.413e9 2.373e9 2.333e9 2.293e9 2.253e9 2.213e9 2.173e9} [dips 4.8e9]
+} -result {1 13.0 12.5 0}
 test trim-tie "a tie between two codes takes the lower code" -body {
     lindex [trim {2.52e9 2.48e9 2.46e9 2.42e9 2.38e9 2.34e9 2.30e9 2.26e9} [dips 4.8e9]] 0
 } -result 3

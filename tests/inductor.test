@@ -407,6 +407,21 @@ test bench-inductors "the inductors bench prints its figures" -body {
     lassign [run_script [file join $root benches inductors.tcl] {} [list SIGNOFF_NETLIST $fixture]] status output
     list $status [regexp -all -line {^(agreement_pct_spiral_\w+|agreement_pct|cap_agreement_pct) = [0-9.e+-]+$} $output]
 } -result {0 6}
+
+# Hold the worst capacitance difference to a hand value on the fixture
+#
+# L1 carries 0.29511 pF to VSS, 30 fF to the untied substrate and 1.5 fF
+# to L2, 0.32661 pF in all. spiral_l1's committed model has cox 0.2683147
+# pF, so the difference is (0.32661 - 0.2683147) / 0.32661 = 17.849 % of
+# the extracted value. spiral_l3's 0.31826 pF against 0.2626227 pF gives
+# 17.48 %, spiral_l2's and spiral_lout's less, so L1's is the worst.
+test bench-inductors-cap-hand "the inductors bench's cap_agreement_pct is the hand value, 17.85 %" -body {
+    lassign [run_script [file join $root benches inductors.tcl] {} [list SIGNOFF_NETLIST $fixture]] status output
+    if {![regexp -line {^cap_agreement_pct = (\S+)$} $output -> value]} {
+        error "no cap_agreement_pct in: $output"
+    }
+    list $status [expr {abs($value - 17.849) < 0.05}]
+} -result {0 1}
 test bench-inductors-missing "the inductors bench fails on a missing netlist" -body {
     lassign [run_script [file join $root benches inductors.tcl] {} \
         [list SIGNOFF_NETLIST [file join $scratch absent.spice]]] status output

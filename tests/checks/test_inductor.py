@@ -160,6 +160,10 @@ class Inputs(InductorCase):
         self.spiral.drop("ind")
         self.refuse(write(self.path("noind"), self.spiral), "no IND region")
 
+    def test_no_top_metal(self):
+        self.spiral.shapes = [entry for entry in self.spiral.shapes if entry[0] != "TopMetal2"]
+        self.refuse(write(self.path("notopmetal"), self.spiral), "no TopMetal2 layer (134/0) in the GDS")
+
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)

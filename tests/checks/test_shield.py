@@ -317,6 +317,16 @@ class Shield(Case):
                 self.spiral.finger(sector, k, 3 * k - 0.5, 3 * k + 0.5, inner, self.spiral.depth(sector) - 1.6)
         self.assertEqual(self.count(expect_lines=["outside the centre hole"]), 1)
 
+    def drop_bottom_psd(self):
+        """Take pSD off the bottom strip, where the tie contacts sit."""
+        bottom = Planted.IND[1] + Planted.TAP[1]
+        self.spiral.shapes = [entry for entry in self.spiral.shapes
+                              if not (entry[0] == "pSD" and entry[2].bbox().top <= bottom + 1e-6)]
+
+    def test_tap_outside_psd(self):
+        self.drop_bottom_psd()
+        self.assertEqual(self.count(expect_lines=["tie contact(s) on Activ outside pSD"]), 1)
+
     def test_strict(self):
         clean = write(self.path("clean"), self.spiral)
         self.spiral.drop(("contact", "bottom", 2))
@@ -394,6 +404,19 @@ class Inputs(Case):
     def test_no_ind(self):
         self.spiral.drop("ind")
         self.refuse(write(self.path("noind"), self.spiral), "no IND region")
+
+    def test_no_psd_layer(self):
+        # A shielded spiral without any pSD cannot be judged, so the check stops
+        self.spiral.shapes = [entry for entry in self.spiral.shapes if entry[0] != "pSD"]
+        self.refuse(write(self.path("nopsd"), self.spiral), "no pSD layer (14/0) in the GDS")
+
+    def test_no_cont_layer(self):
+        self.spiral.shapes = [entry for entry in self.spiral.shapes if entry[0] != "Cont"]
+        self.refuse(write(self.path("nocont"), self.spiral), "no Cont layer (6/0) in the GDS")
+
+    def test_no_top_metal(self):
+        self.spiral.shapes = [entry for entry in self.spiral.shapes if entry[0] != "TopMetal2"]
+        self.refuse(write(self.path("notopmetal"), self.spiral), "no TopMetal2 layer (134/0) in the GDS")
 
     def test_one_bad_file_of_several(self):
         clean = write(self.path("clean"), self.spiral)

@@ -1,0 +1,82 @@
+# Layer table tests
+
+import os
+import sys
+import unittest
+import xml.etree.ElementTree as tree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import layout  # noqa: E402
+import test_shield  # noqa: E402
+
+
+def kit_layers():
+    """The kit's layer names and their GDS layer and datatype, from sg13g2.lyp."""
+    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no layer properties file of the kit")
+    found = {}
+    for entry in tree.parse(path).iter("properties"):
+        name, source = entry.find("name"), entry.find("source")
+        if name is None or source is None or not name.text or not source.text:
+            continue
+        layer, datatype = source.text.strip().split("@")[0].split("/")
+        found[name.text.strip()] = (int(layer), int(datatype))
+    if not found:
+        raise ValueError(f"{path}: no layer with a name and a source")
+    return found
+
+
+def kit_name(name):
+    """The kit's name of a layer of ours: Metal1 is Metal1.drawing, Metal1:pin is Metal1.pin."""
+    return name.replace(":", ".") if ":" in name else f"{name}.drawing"
+
+
+class LayerTable(unittest.TestCase):
+    """Hold each layer table to the kit's, layer by layer."""
+
+    def hold(self, table):
+        kit = kit_layers()
+        for name, numbers in table.items():
+            with self.subTest(layer=name):
+                self.assertIn(kit_name(name), kit)
+                self.assertEqual(numbers, kit[kit_name(name)])
+
+    def test_checks_table(self):
+        self.assertIn("pSD", layout.LAYERS)
+        self.hold(layout.LAYERS)
+
+    def test_planted_table(self):
+        self.hold(test_shield.LAYERS)
+
+    def test_wrong_number_caught(self):
+        # Hold a copy with pSD on layer 15 to the kit, which must fail
+        table = dict(layout.LAYERS, pSD=(15, 0))
+        with self.assertRaises(AssertionError):
+            kit = kit_layers()
+            for name, numbers in table.items():
+                self.assertEqual(numbers, kit[kit_name(name)], name)
+
+    def test_missing_kit_file(self):
+        saved = os.environ.get("PDK_ROOT")
+        os.environ["PDK_ROOT"] = str(ROOT / "build" / "nokit")
+        try:
+            with self.assertRaises(FileNotFoundError):
+                kit_layers()
+        finally:
+            if saved is None:
+                del os.environ["PDK_ROOT"]
+            else:
+                os.environ["PDK_ROOT"] = saved
+
+    def test_names(self):
+        self.assertEqual(kit_name("pSD"), "pSD.drawing")
+        self.assertEqual(kit_name("IND:pin"), "IND.pin")
+
+
+if __name__ == "__main__":
+    unittest.main()
