@@ -7,7 +7,7 @@ set figures [dict create]
 foreach settle {384 768} {
     set run [study::folder settle_$settle]
     set output [study::run $run benches/threshold.sp tt {ith_rms_ma vdcin_th} 1.2 \
-        [list ".csparam settle = 384" ".csparam settle = $settle"]]
+        [list ".csparam search_settle = 384" ".csparam search_settle = $settle"]]
     dict set figures $settle [dict get $output ith_rms_ma]
     puts [format "settle %d pump cycles: ith_rms_ma = %.4g, vdcin_th = %.4g" \
         $settle [dict get $figures $settle] [dict get $output vdcin_th]]
