@@ -237,11 +237,13 @@ Each block is a netlist under netlists/ with the name of its subcircuit. The til
 | core | core | spiral_l1 with cap_c1 (32.645 um, 1.604 pF) from CIN to CORE, spiral_l2 with cap_c2 (23.06 um, 0.801 pF) from CORE to VSS, spiral_l3 from CORE to VARG, varactor_c3 from VARG to VVAR with its well at VVAR, and the trim bank |
 | trim bank | trim_bank | seven cap_cmim units of 5.72 um square, 50 fF each, from VARG in groups of 1, 2 and 4, each group to VSS through an sg13_lv_nmos switch of 20 um a unit (20, 40 and 80 um) with its gate on TRIM0, TRIM1 or TRIM2 |
 | varactor bias | varactor_bias | a diode-connected sg13_lv_pmos of 120 um by 0.5 um in 60 fingers, its well at its source VVAR, fed from VDD by six rppd segments of 0.5 um by 57.5 um in series (res_replica, about 180 kOhm), and three cap_cmim of 70 um square (22 pF, cap_bypass) from VVAR to VSS |
-| output stage | output_stage | cap_cdc2 (8.11 um, 0.1 pF) from VARG to M3's gate, res_rbias (rppd 0.5 um by 19.2 um, 10 kOhm) from the gate bias VBG, res_gate_divider (rppd 76.6 um and 41.2 um long) from VDD, M3 (sg13_lv_nmos 16 um by 0.13 um in 8 fingers) from OUT to VSS, and spiral_lout with cap_cout (49.655 um, 3.71 pF) from OUT to VDDO |
+| output stage | output_stage | cap_cdc2 (8.11 um, 0.1 pF) from VARG to M3's gate, res_rbias (rppd 0.5 um by 19.2 um, 10 kOhm) from the gate bias VBG, M4 (sg13_lv_nmos 2 um by 0.13 um, diode-connected) at VBG fed from VDD by res_gate_feed (six rppd segments of 0.5 um by 57.5 um in series), cap_vbg (cap_cmim 26 um square) from VBG to VSS, M3 (sg13_lv_nmos 16 um by 0.13 um in 8 fingers) from OUT to VSS, and spiral_lout with cap_cout (49.655 um, 3.71 pF) from OUT to VDDO |
 
 The switches of the driver are small, because the core's threshold is low. The clock buffer's last stage is larger than the switches, so that VG still swings rail to rail at ss_hot and 1.14 V. With a last stage of half that size, VG reached only 1.05 V there and the pump current stopped rising above VDCIN = 0.9 V.
 
-The replica runs at a low current density, about 5 uA in 120 um, where its VSG follows the varactor's threshold. VVAR is 0.307 V at tt, 0.400 V at ss_cold, 0.298 V at ss_hot, 0.313 V at ff_cold and 0.211 V at ff_hot. It sits 50 to 70 mV under the bias that the cv bench chooses at each corner. VBG is 0.42 V at every corner.
+The replica runs at a low current density, about 5 uA in 120 um, where its VSG follows the varactor's threshold. VVAR is 0.307 V at tt, 0.400 V at ss_cold, 0.298 V at ss_hot, 0.313 V at ff_cold and 0.211 V at ff_hot. It sits 50 to 70 mV under the bias that the cv bench chooses at each corner.
+
+M4 is one of M3's fingers, so M3 mirrors its current eight times over. VBG follows the NMOS threshold, from 0.363 V at ff_hot to 0.533 V at ss_cold at 1.2 V, and M3 idles at 44 uA at ss_cold and 1.14 V up to 95 uA at ff_hot and 1.26 V (runs/gate_bias.txt). An earlier fixed divider held VBG at 0.42 V at every corner, which left M3 at 0.6 uA at ss_cold and 1.14 V. There OUT's divided tone grew only slowly above the core's onset, and OUT read -63.1 dBV at 0.9 times the threshold against the -70 dBV of the row threshold_below_cold (runs/cold_crossing.txt). cap_vbg holds VBG at DC. Without it, the signal current through res_rbias reaches M4, whose diode rectifies it and pulls VBG down at full output.
 
 The trim switch's width follows from the loss it adds to Z3. An on switch of resistance R in series with the trim capacitance Ct adds R (Ct / C3)^2 to the series resistance of the varactor branch. With all seven units on, 20 um a unit keeps that near 0.5 Ohm, a tenth of the 5.28 Ohm that strapsweep finds.
 
@@ -295,17 +297,17 @@ signoff/pfd.toml signs off the tile. Its rows are the specification's, and until
 
 | bench | what it does | figures |
 |---|---|---|
-| divide | runs each trim code from the seed, in the order 4, 3, 5, 2, 6, 1, 7, 0, for 192 pump cycles of settle and a window of 96. A code divides when OUT has 48 rising edges, plus or minus 1, in the window and its 2.4 GHz component is at least -60 dBV. The bench takes the middle code of the longest run of dividing codes, the lower run on a tie and on an even run the middle code nearer code 4, then runs that code again from the seed and measures the window | division, vout_dbv, residue_db, power_mw, oxide_v, trim_code, pump_rms_ma, varg_2g4_v, varg_4g8_v, varg_phase_deg |
-| threshold | at trim code 4, searches VDCIN from 0.3 V in steps of 0.15 V up to vdd, then halves the bracket until the pump currents on its two sides lie within 0.25 mA, in at most 16 runs. Each run settles 384 pump cycles, then needs 16 rising edges, plus or minus 1, in each of 8 windows of 32 pump cycles, and a 2.4 GHz component of at least -60 dBV averaged as a vector over the 8 windows with its phase referred to the pump | ith_rms_ma, vdcin_th, below_dbv, below_ratio, drive_ma, drive_ratio |
+| divide | runs each trim code from the seed, in the order 4, 3, 5, 2, 6, 1, 7, 0, for 192 pump cycles of settle and a window of 96. A code divides when OUT has 48 rising edges, plus or minus 1, in the window and its 2.4 GHz component is at least -60 dBV. The bench takes the middle code of the longest run of dividing codes, the lower run on a tie and on an even run the middle code nearer code 4, then runs that code again from the seed and measures the window | division, vout_dbv, residue_db, power_mw, oxide_v, trim_code, dividing_codes, pump_rms_ma, varg_2g4_v, varg_4g8_v, varg_phase_deg |
+| threshold | first runs the divide bench's scan and choice at VDCIN = vdd and holds the chosen code. It then searches VDCIN from 0.3 V in steps of 0.15 V up to vdd, and halves the bracket until the pump currents on its two sides lie within 0.25 mA or 2 % of the upper one, whichever is less, in at most 16 runs. Each run settles 384 pump cycles, then needs 16 rising edges, plus or minus 1, in each of 8 windows of 32 pump cycles, and a 2.4 GHz component of at least -60 dBV averaged as a vector over the 8 windows with its phase referred to the pump | ith_rms_ma, vdcin_th, below_dbv, below_ratio, drive_ma, drive_ratio, trim_code, dividing_codes |
 | nopump | holds CLK low at trim code 4 with the same seed and counts | vout_dbv |
 | core | holds CLK low, so that M1 ties DRV to VDCIN, and runs AC at every code, code 4 last. It takes f_out as the peak of the impedance at CORE, in 1 MHz steps, and the pump path's resonance as the dip of V(DRV) over the current through Cdc1 | out_peak_ghz, in_dip_ghz, and both at each code |
 | strapsweep | at tt and code 4, raises L3's series resistance through its model's rscale, doubling from 2 and then halving the bracket to 5 %, in at most 12 runs, until division stops | r_stop_ohm |
 
-The pump current is Cdc1's capacitance from the kit's model, at the corner's cap value, times the derivative of the voltage across it, RMS over the window. power_mw is vdd times the mean current of VDD and VDCIN, which feed the clock buffer, the driver and the two bias dividers. oxide_v is the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of all sixteen MOS devices of the tile over the window.
+The pump current is Cdc1's capacitance from the kit's model, at the corner's cap value, times the derivative of the voltage across it, RMS over the window. power_mw is vdd times the mean current of VDD and VDCIN, which feed the clock buffer, the driver and the two bias feeds. oxide_v is the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of all seventeen MOS devices of the tile over the window.
 
 Below threshold the core amplifies the seed with a random sign from window to window, which the vector average takes away, while a divided tone keeps its phase. below_dbv is that average at a VDCIN set, by a secant search of at most four runs, to within 1 % of 0.9 times the threshold current. below_ratio gives the current reached. drive_ratio is the pump current at VDCIN = vdd over the threshold current. Once the core divides, the oscillation draws on the pump and the current no longer shows what the driver can deliver, so the bench takes drive_ma over pump cycles 8 to 24, before the subharmonic has grown, and reads 0 when OUT's 2.4 GHz component there has already passed -40 dBV.
 
-The trim controller is not built yet. The divide bench's own sweep stands in for it, and signoff/pending says so. It runs each code from the seed, so a code cannot pass on the oscillation of its neighbour as it can under the controller.
+The trim controller is not built yet. The divide bench's own sweep stands in for it, and signoff/pending says so. The threshold bench holds a copy of the same scan and choice, word for word, so that it measures the code that division uses, and `make test` holds the two copies equal. Each step of the threshold search prints OUT's 2.4 GHz component in its first and last window, so that you can tell a tone still growing from a steady one. It runs each code from the seed, so a code cannot pass on the oscillation of its neighbour as it can under the controller.
 
 strapsweep cannot add a resistor inside the tile. It raises L3's own resistance and prints the resistance added at 2.4 GHz, from the model's ladder, which is the study of section III-C of the divider paper.
 
@@ -358,15 +360,19 @@ signoff's spec check took 141 s and the whole pfd run about 3.5 minutes there. W
 
 ## Studies in runs/
 
-runs/ holds what the budgets read and two studies made outside CI. Each record's first line names the command and the commit.
+runs/ holds what the budgets read and the studies made outside CI. Each record's first line names the command and the commit.
 
 | file | what it is |
 |---|---|
 | divide.txt | `signoff sim signoff/pfd.toml divide` at every corner, with mismatch and supply |
 | divide_ff_cold_1v26.txt | the same at ff_cold and vdd = 1.26 V, for the oxide budget |
-| threshold_ss_hot_1v14.txt | `signoff sim signoff/pfd.toml threshold` at ss_hot and vdd = 1.14 V, for the drive budget |
-| settle.txt | `tclsh runs/settle.tcl`, the threshold at tt with 384 and with 768 pump cycles of settle: 0.9795 and 0.9782 mA, a move of 0.0012 mA, within the 0.25 mA resolution |
-| pump_current.txt | `tclsh runs/pump_current.tcl`, the tile at tt and code 3 with a 0 V source in series with Cdc1 in a copy of its netlist. The current from Cdc1's voltage reads 5.589 mA RMS and the source's 5.618 mA, 0.51 % less |
+| threshold.txt | `signoff sim signoff/pfd.toml threshold` at tt and at ss_cold with vdd = 1.14 V, the corners of its rows |
+| threshold_ss_hot_1v14.txt | the same at ss_hot and vdd = 1.14 V, for the drive budget |
+| settle.txt | `tclsh runs/settle.tcl`, the threshold at tt with 384 and with 768 pump cycles of settle |
+| pump_current.txt | `tclsh runs/pump_current.tcl`, the tile at tt and code 3 with a 0 V source in series with Cdc1 in a copy of its netlist, which compares the bench's pump current with the source's |
+| gate_bias.txt | `tclsh runs/gate_bias.tcl`, VBG and M3's idle current at every corner and supply, with M4's current against a hand value from the feed's squares |
+| cold_crossing.txt | `tclsh runs/cold_crossing.tcl`, the threshold at ss_cold and vdd = 1.14 V at code 4, with the bench's settle and windows and with twice them, before and after M4 |
+| crossings.txt | `tclsh runs/crossings.tcl`, the divide and core benches at the ten crossings of signoff/crossings.toml and the threshold bench where division is weakest |
 
 runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limits.toml and the tile's netlists in front of a bench deck, as signoff does, with the same procedures as sizing/budgets.tcl, and runs it in build/study. Run a study again after a change to the tile, and record a bench again with the command on its first line.
 
@@ -376,10 +382,12 @@ checks/ holds KLayout Python scripts that read a built GDS and print a count. Ea
 
 | script | figure | what it counts |
 |---|---|---|
-| checks/shield.py | shield_violations | an IND with no shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 7.2 um are closed, a shield that forms a closed loop, a shield finger not tied to a VSS label |
+| checks/shield.py | shield_violations | an IND with no shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 7.2 um are closed, a shield that forms a closed loop, a shield finger not tied to a VSS label, a tie contact on Activ outside pSD, which makes an n+ tap instead of a p+ tie |
 | checks/inductor.py | inductor_violations | an IND without the two IND:pin rectangles with LA and LB on its edge, LA and LB not joined by the turns, the turns joined to anything else, a top-level LA or LB label on another net |
 
 checks/inductor.py stands in for the LVS of a spiral, which signoff cannot do.
+
+Both scripts take the GDS layer numbers from one table in checks/layout.py, and `make test` holds that table to the kit's own layer map, sg13g2.lyp under $PDK_ROOT, layer by layer. A script that needs a layer which the GDS lacks stops with the layer's name and exits 2, so that a missing layer is never counted as zero. The one exception is GatPoly in checks/shield.py, whose absence means that no spiral has a shield, so each IND counts as a violation.
 
 ## Faults
 
@@ -411,4 +419,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice and the tile's sixteen MOS devices that the divide bench lists (tests/netlists.test), and the divide bench's choice of trim code on planted verdicts (tests/divide.test).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
