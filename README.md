@@ -245,7 +245,7 @@ The replica runs at a low current density, about 5 uA in 120 um, where its VSG f
 
 M4 is one of M3's fingers, so M3 mirrors its current eight times over. VBG follows the NMOS threshold, from 0.363 V at ff_hot to 0.533 V at ss_cold at 1.2 V, and M3 idles at 44 uA at ss_cold and 1.14 V up to 95 uA at ff_hot and 1.26 V (runs/gate_bias.txt). An earlier fixed divider held VBG at 0.42 V at every corner, which left M3 at 0.6 uA at ss_cold and 1.14 V. There OUT's divided tone grew only slowly above the core's onset, and OUT read -63.1 dBV at 0.9 times the threshold against the -70 dBV of the row threshold_below_cold (runs/cold_crossing.txt). cap_vbg holds VBG at DC. Without it, the signal current through res_rbias reaches M4, whose diode rectifies it and pulls VBG down at full output.
 
-The trim switch's width follows from the loss it adds to Z3. An on switch of resistance R in series with the trim capacitance Ct adds R (Ct / C3)^2 to the series resistance of the varactor branch. With all seven units on, 20 um a unit keeps that near 0.5 Ohm, a tenth of the 5.28 Ohm that strapsweep finds.
+The trim switch's width follows from the loss it adds to Z3. An on switch of resistance R in series with the trim capacitance Ct adds R (Ct / C3)^2 to the series resistance of the varactor branch. With all seven units on, 20 um a unit keeps that near 0.5 Ohm, a tenth of the 5.13 Ohm that strapsweep finds.
 
 ## Sizing
 
@@ -279,7 +279,7 @@ A value over 5625 um2 of plate, the largest MIM device (SG13G2 Layout Rules, MIM
 
 ### Budgets
 
-sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 53891d6, from the records in runs/, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the residue at ff_cold, 23.4 dB against 20 dB, and the trim at ff_hot, 9 MHz off 2.4 GHz against half a step of 15 MHz.
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit f60453a, from the records in runs/, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the residue at ff_cold, 23.46 dB against 20 dB, and the trim at ff_hot, 10 MHz off 2.4 GHz against half a step of 15 MHz.
 
 | budget | what it holds |
 |---|---|
@@ -313,50 +313,72 @@ strapsweep cannot add a resistor inside the tile. It raises L3's own resistance 
 
 ### Results
 
-These figures come from `signoff run signoff/pfd.toml` at commit 53891d6, run by .ci/run on a clean clone, and from the runs recorded in runs/ at commits 2250201 and e1026db, whose tile and benches are the same. All are on the schematic.
+These figures come from `signoff run signoff/pfd.toml` at commit 94cbea4, run by .ci/run on a clean clone, and from the runs recorded in runs/, whose tile and benches are the same. All are on the schematic.
 
 | corner | dividing codes | chosen code | vout_dbv | residue_db | power_mw | oxide_v | pump current |
 |---|---|---|---|---|---|---|---|
-| tt | 0 to 6 | 3 | -10.51 dBV | 30.30 dB | 6.35 mW | 1.276 V | 5.59 mA |
-| ss_cold | 0 to 5 | 3 | -18.78 dBV | 25.23 dB | 5.65 mW | 1.323 V | 5.00 mA |
-| ss_hot | 0 to 5 | 3 | -20.29 dBV | 24.44 dB | 5.17 mW | 1.285 V | 4.25 mA |
-| ff_cold | 0 to 7 | 4 | -15.43 dBV | 22.81 dB | 7.58 mW | 1.270 V | 7.11 mA |
-| ff_hot | 0 to 7 | 4 | -14.68 dBV | 23.76 dB | 7.07 mW | 1.253 V | 6.14 mA |
+| tt | 0 to 6 | 3 | -9.62 dBV | 30.38 dB | 6.33 mW | 1.276 V | 5.59 mA |
+| ss_cold | 0 to 5 | 3 | -14.57 dBV | 25.58 dB | 5.63 mW | 1.323 V | 5.00 mA |
+| ss_hot | 0 to 5 | 3 | -18.82 dBV | 24.59 dB | 5.15 mW | 1.285 V | 4.25 mA |
+| ff_cold | 0 to 7 | 4 | -14.56 dBV | 22.88 dB | 7.56 mW | 1.270 V | 7.11 mA |
+| ff_hot | 0 to 7 | 4 | -16.47 dBV | 23.61 dB | 7.05 mW | 1.254 V | 6.14 mA |
 
-The five mismatch samples at tt all divide at code 3, with vout_dbv from -10.61 to -10.42 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -12.60 and -8.71 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.82 mW (runs/divide_ff_cold_1v26.txt).
+The five mismatch samples at tt all divide at code 3, with vout_dbv from -9.70 to -9.39 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -10.99 and -8.38 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.80 mW (runs/divide_ff_cold_1v26.txt).
 
 Every code from 0 up divides, and the output grows towards code 0, so the division window reaches below the trim range. The bench takes the middle of the dividing run, which is code 3 or 4. At tt, ss_cold and ss_hot the highest codes fail, at ff none does.
 
 | bench | corner | figure |
 |---|---|---|
-| threshold | tt | 0.979 mA RMS at VDCIN = 0.675 V, limit 12 mA |
-| threshold | tt | below_dbv -86.8 dBV at 0.903 times the threshold current |
-| threshold | tt | drive_ratio 5.77, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
-| threshold | ss_hot, vdd 1.14 V | 1.52 mA at VDCIN = 0.8625 V, below_dbv -75.7 dBV at 0.895 times it, drive_ratio 2.38 (runs/threshold_ss_hot_1v14.txt) |
-| core | tt | f_out 2.561, 2.521, 2.481, 2.443, 2.407, 2.373, 2.341 and 2.31 GHz at codes 0 to 7, pump path dip 4.832 GHz at code 0 to 4.73 GHz at code 7, in the run of .ci/run at commit e1026db |
-| nopump | all | -107.6 dBV at ff_hot, the highest, to -130.4 dBV at ss_hot |
-| strapsweep | tt | r_stop_ohm 5.28 Ohm, against 0.8 Ohm in the divider paper |
+| threshold | tt | 1.025 mA RMS at VDCIN = 0.684 V at code 3, limit 12 mA |
+| threshold | tt | below_dbv -104.1 dBV at 0.903 times the threshold current |
+| threshold | tt | drive_ratio 5.51, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
+| threshold | ss_cold, vdd 1.14 V | 0.621 mA at VDCIN = 0.680 V at code 3, below_dbv -100.1 dBV at 0.908 times it, the row threshold_below_cold |
+| threshold | ss_hot, vdd 1.14 V | 1.380 mA at VDCIN = 0.839 V at code 3, drive_ratio 2.63 (runs/threshold_ss_hot_1v14.txt) |
+| core | tt | f_out 2.562, 2.521, 2.481, 2.443, 2.406, 2.373, 2.341 and 2.31 GHz at codes 0 to 7, pump path dip 4.832 GHz at code 0 to 4.73 GHz at code 7 |
+| nopump | all | -112.1 dBV at tt, the highest, to -121.8 dBV at ff_hot |
+| strapsweep | tt | r_stop_ohm 5.13 Ohm, against 0.8 Ohm in the divider paper |
 
-The seed's trnoise differs from run to run, so the noise-bound figures move between runs. In the two-core run at commit ed1a459, nopump read -111.3 dBV at ff_hot and below_dbv -85.8 dBV at tt. The other figures were the same.
+The seed's trnoise differs from run to run, so the noise-bound figures move between runs. In runs/threshold.txt, at commit d974764, below_dbv read -108.8 dBV at tt and -108.4 dBV at ss_cold and 1.14 V. The divide bench's figures in runs/divide.txt, from the same commit, equal those above.
+
+At ss_cold and 1.14 V the bench reads drive_ratio 0. The subharmonic has passed -40 dBV at OUT before pump cycle 24 there, so the bench cannot take the driver's current alone. The drive budget is judged at ss_hot and 1.14 V, where the ratio is lowest.
 
 The pump current is nearly proportional to VDCIN only once M1 is well on. Below about 0.6 V at tt the current stays near 0.5 mA, which M2 and the crowbar current of the switches carry, so 0.9 times the threshold current lies at 0.97 times its VDCIN, not 0.9 times.
 
-The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold of 0.98 mA is a twelfth of the limit, and the driver reaches 2.38 times the threshold even at ss_hot and 1.14 V.
+The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold is a twelfth of the limit at tt, and the driver reaches 2.63 times the threshold even at ss_hot and 1.14 V.
+
+### Crossings
+
+runs/crossings.txt runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies. f_out and the dip are at code 4.
+
+| crossing | process, temperature, vdd, passives | chosen code | dividing codes | vout_dbv | residue_db | power_mw | oxide_v | f_out | dip | threshold | below_dbv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v14 | ss, -40 C, 1.14 V, wcs | 3 | 6 | -16.87 | 25.66 | 4.45 | 1.266 | 2.380 | 4.622 | | |
+| ss_hot_1v14 | ss, 85 C, 1.14 V, wcs | 3 | 6 | -20.82 | 24.76 | 4.14 | 1.227 | 2.406 | 4.610 | 1.380 mA | -104.6 |
+| ff_hot_1v14 | ff, 85 C, 1.14 V, bcs | 4 | 8 | -17.83 | 23.73 | 6.02 | 1.192 | 2.450 | 4.940 | | |
+| ff_cold_1v26 | ff, -40 C, 1.26 V, bcs | 4 | 8 | -12.97 | 22.83 | 8.80 | 1.327 | 2.386 | 4.931 | | |
+| ss_cold_bcs | ss, -40 C, 1.2 V, bcs | 4 | 8 | -17.13 | 23.23 | 5.70 | 1.310 | 2.438 | 4.949 | | |
+| ss_hot_bcs | ss, 85 C, 1.2 V, bcs | 4 | 8 | -18.80 | 24.16 | 5.23 | 1.276 | 2.477 | 4.952 | | |
+| ff_cold_wcs | ff, -40 C, 1.2 V, wcs | 2 | 5 | -9.98 | 25.43 | 7.24 | 1.279 | 2.330 | 4.601 | 0.648 mA | -107.0 |
+| ff_hot_wcs | ff, 85 C, 1.2 V, wcs | 2 | 5 | -14.53 | 24.34 | 6.75 | 1.261 | 2.365 | 4.592 | 1.290 mA | -99.7 |
+| sf | sf, 27 C, 1.2 V, typical | 3 | 7 | -11.41 | 30.43 | 6.04 | 1.276 | 2.397 | 4.763 | | |
+| fs | fs, 27 C, 1.2 V, typical | 3 | 7 | -9.29 | 30.44 | 6.14 | 1.283 | 2.415 | 4.769 | | |
+
+The tightest are the pump path's dip at ff_hot_wcs, 4.592 GHz against the lower limit of 4.56 GHz, and the oxide at ff_cold_wcs with vdd at 1.26 V, 1.398 V against 1.65 V. With wcs passives at ff only codes 0 to 4 divide, and the bench chooses code 2, which still has two dividing codes on each side.
 
 ### Bench run times
 
-The run times are the time from a run's deck to the end of its log in the run of .ci/run at commit 53891d6, on a machine with eight cores, one ngspice thread a run. The tile holds 16 MOS devices, 15 MIM capacitors, 9 rppd resistors and the four spiral models, and its netlist is not merged.
+The run times are the time from a run's deck to the end of its log in the run of .ci/run at commit 94cbea4, on a machine with eight cores, one ngspice thread a run. The tile holds 17 MOS devices, 16 MIM capacitors, 13 rppd resistors and the four spiral models, and its netlist is not merged.
 
 | bench | runs | simulated time a run | time a run |
 |---|---|---|---|
-| divide | 12 (five corners, five mismatch samples, two supplies) | 9 transients of 288 pump cycles, 540 ns | 44 to 46 s |
-| threshold | 1 | 10 transients of 640 pump cycles and one of 24, 1.34 us | 97 s |
-| nopump | 5 | 60 ns | 2 to 3 s |
-| core | 1 | 16 AC sweeps | 1.3 s at commit e1026db |
-| strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 41 s |
-| fault varactor_quarter | divide on the patched copy | as divide | 46 s for the faults check |
+| divide | 12 (five corners, five mismatch samples, two supplies) | 9 transients of 288 pump cycles, 540 ns | 42 to 45 s |
+| threshold | 2 (tt, ss_cold at 1.14 V) | 8 transients of 288 pump cycles for the code, 13 of 640 and one of 24, 2.22 us | 166 to 178 s |
+| nopump | 5 | 60 ns | 2.6 to 2.8 s |
+| core | 1 | 16 AC sweeps | 0.7 s |
+| strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 40 s |
+| fault varactor_quarter | divide on the patched copy | as divide | 43 s for the faults check |
 
-signoff's spec check took 141 s and the whole pfd run about 3.5 minutes there. With .ci/run held to two cores by `taskset -c 0,1` at commit ed1a459, the spec check of pfd took 364 s, its faults check 143 s, and the whole of .ci/run 631 s.
+signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows.
 
 ## Studies in runs/
 
