@@ -6,37 +6,26 @@ set root [ranger::root]
 set config signoff/crossings.toml
 set crossings {ss_cold_1v14 ss_hot_1v14 ff_hot_1v14 ff_cold_1v26 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs sf fs}
 
+# Rows that signoff sim did not find met, and the benches that it could not run
+set misses {}
+set failures {}
+
 # Run one bench at some crossings and return its figures by crossing
-#
-# signoff sim prints one line a corner, "BENCH CORNER: name=value, ...".
-# Every crossing asked for must have its line, or the study stops.
 proc crossings_run {bench corners} {
-    global config root
+    global config root misses failures
     puts "crossings: signoff sim $config $bench --corner [join $corners ,]"
     set here [pwd]
     cd $root
     set failed [catch {exec signoff sim $config $bench --corner [join $corners ,] 2>@1} output]
     cd $here
     puts $output
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {![regexp "^$bench (\\S+): (.*)$" $line -> corner fields]} {
-            continue
-        }
-        set values [dict create]
-        foreach field [split $fields ,] {
-            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $field -> name value]} {
-                dict set values $name $value
-            }
-        }
-        dict set figures $corner $values
+
+    # Keep a failed run and every row line that is not met
+    if {$failed} {
+        lappend failures $bench
     }
-    foreach corner $corners {
-        if {![dict exists $figures $corner]} {
-            error "signoff sim printed no line for $bench at $corner"
-        }
-    }
-    return $figures
+    lappend misses {*}[study::sim_misses $output]
+    return [study::sim_figures $bench $output $corners]
 }
 
 # Take a figure of a crossing, or a dash where it was not run
@@ -55,28 +44,9 @@ set core [crossings_run core $crossings]
 #
 # That is the crossing with the lowest output and every crossing with
 # the fewest dividing codes.
-set weakest {}
-set lowest ""
-set fewest ""
-foreach corner $crossings {
-    set output [dict get $divide $corner vout_dbv]
-    set count [dict get $divide $corner dividing_codes]
-    if {$lowest eq "" || $output < [dict get $divide $lowest vout_dbv]} {
-        set lowest $corner
-    }
-    if {$fewest eq "" || $count < $fewest} {
-        set fewest $count
-    }
-}
-lappend weakest $lowest
-foreach corner $crossings {
-    if {[dict get $divide $corner dividing_codes] == $fewest && $corner ni $weakest} {
-        lappend weakest $corner
-    }
-}
-set threshold [crossings_run threshold $weakest]
+set threshold [crossings_run threshold [study::weakest $divide $crossings]]
 
-# Print one line a crossing, with the rows' limits
+# Print one line a crossing
 puts "crossings: summary"
 puts [format "%-13s %5s %8s %8s %9s %9s %8s %8s %9s %9s %9s %9s" crossing code dividing division \
     vout_dbv residue_db power_mw oxide_v out_ghz in_ghz ith_ma below_dbv]
@@ -88,4 +58,14 @@ foreach corner $crossings {
         [figure $divide $corner oxide_v] [figure $core $corner out_peak_ghz] \
         [figure $core $corner in_dip_ghz] [figure $threshold $corner ith_rms_ma] \
         [figure $threshold $corner below_dbv]]
+}
+
+# Print the misses, and stop with an error after a failed run
+puts "crossings: [llength $misses] rows missed"
+foreach line $misses {
+    puts "crossings: miss: $line"
+}
+if {[llength $failures] > 0} {
+    puts "crossings: signoff sim exited with an error for [join $failures {, }]"
+    exit 1
 }

@@ -48,3 +48,82 @@ proc study::run {run deck corner expected {vdd 1.2} {edits {}}} {
     set text [budgets::bench_deck $found $vdd $deck [file join $run netlists] $edits]
     return [budgets::run_deck $run deck $text $expected]
 }
+
+# Figures of a signoff sim output by corner
+#
+# signoff sim prints one line a corner, "BENCH CORNER: name=value, ...".
+# Every corner asked for must have its line, or the study stops.
+proc study::sim_figures {bench output corners} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {![regexp "^$bench (\\S+): (.*)$" $line -> corner fields]} {
+            continue
+        }
+        set values [dict create]
+        foreach field [split $fields ,] {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $field -> name value]} {
+                dict set values $name $value
+            }
+        }
+        dict set figures $corner $values
+    }
+    foreach corner $corners {
+        if {![dict exists $figures $corner]} {
+            error "signoff sim printed no line for $bench at $corner"
+        }
+    }
+    return $figures
+}
+
+# Row lines of a signoff sim output that are not met
+#
+# signoff sim prints one line a row, "row NAME, met on the schematic: ...".
+proc study::sim_misses {output} {
+    set misses {}
+    foreach line [split $output \n] {
+        if {[string match "row *" $line] && ![string match "row *, met on the schematic:*" $line]} {
+            lappend misses $line
+        }
+    }
+    return $misses
+}
+
+# A number of a corner's figures, or an error that names it
+proc study::number {figures corner name} {
+    if {![dict exists $figures $corner $name]} {
+        error "no $name at $corner"
+    }
+    set value [dict get $figures $corner $name]
+
+    # Take plain decimal numbers only, since Tcl reads "nan" and "inf" as doubles
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$name at $corner is not a number: $value"
+    }
+    return $value
+}
+
+# Corners where division is weakest
+#
+# That is the corner of lowest vout_dbv, the first on a tie, and every
+# corner with the fewest dividing codes, in the order given.
+proc study::weakest {divide corners} {
+    set lowest ""
+    set fewest ""
+    foreach corner $corners {
+        set output [study::number $divide $corner vout_dbv]
+        set count [study::number $divide $corner dividing_codes]
+        if {$lowest eq "" || $output < [study::number $divide $lowest vout_dbv]} {
+            set lowest $corner
+        }
+        if {$fewest eq "" || $count < $fewest} {
+            set fewest $count
+        }
+    }
+    set weakest [list $lowest]
+    foreach corner $corners {
+        if {[study::number $divide $corner dividing_codes] == $fewest && $corner ni $weakest} {
+            lappend weakest $corner
+        }
+    }
+    return $weakest
+}

@@ -11,9 +11,7 @@ file mkdir $scratch
 
 # Take a block of a bench deck, from a comment line to the end of an echo
 proc deck_block {deck first_text last_text} {
-    set handle [open [file join $::root benches $deck]]
-    set text [read $handle]
-    close $handle
+    set text [ranger::read_text [file join $::root benches $deck] "bench deck"]
     set first [string first $first_text $text]
     set last [string first $last_text $text]
     if {$first < 0 || $last < $first} {

@@ -36,15 +36,17 @@ def kit_name(name):
     return name.replace(":", ".") if ":" in name else f"{name}.drawing"
 
 
+def mismatches(table):
+    """Names of a table's layers that the kit lacks or numbers otherwise."""
+    kit = kit_layers()
+    return [name for name, numbers in table.items() if kit.get(kit_name(name)) != numbers]
+
+
 class LayerTable(unittest.TestCase):
     """Hold each layer table to the kit's, layer by layer."""
 
     def hold(self, table):
-        kit = kit_layers()
-        for name, numbers in table.items():
-            with self.subTest(layer=name):
-                self.assertIn(kit_name(name), kit)
-                self.assertEqual(numbers, kit[kit_name(name)])
+        self.assertEqual(mismatches(table), [])
 
     def test_checks_table(self):
         self.assertIn("pSD", layout.LAYERS)
@@ -54,12 +56,11 @@ class LayerTable(unittest.TestCase):
         self.hold(test_shield.LAYERS)
 
     def test_wrong_number_caught(self):
-        # Hold a copy with pSD on layer 15 to the kit, which must fail
-        table = dict(layout.LAYERS, pSD=(15, 0))
-        with self.assertRaises(AssertionError):
-            kit = kit_layers()
-            for name, numbers in table.items():
-                self.assertEqual(numbers, kit[kit_name(name)], name)
+        # Hold a copy with pSD on layer 15 to the kit, which must find pSD alone
+        self.assertEqual(mismatches(dict(layout.LAYERS, pSD=(15, 0))), ["pSD"])
+
+    def test_unknown_name_caught(self):
+        self.assertEqual(mismatches({"Activ": (1, 0), "Nolayer": (1, 0)}), ["Nolayer"])
 
     def test_missing_kit_file(self):
         saved = os.environ.get("PDK_ROOT")
