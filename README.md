@@ -348,22 +348,22 @@ The MOS varactor makes the threshold low and r_stop high, since its capacitance 
 
 ### Crossings
 
-runs/crossings.txt runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies. f_out and the dip are at code 4.
+runs/crossings.txt, at commit 97e7849, runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies, and the study lists no miss. f_out and the dip in the table are at code 4, as the rows core_out and core_in take them.
 
 | crossing | process, temperature, vdd, passives | chosen code | dividing codes | vout_dbv | residue_db | power_mw | oxide_v | f_out | dip | threshold | below_dbv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold_1v14 | ss, -40 C, 1.14 V, wcs | 3 | 6 | -16.87 | 25.66 | 4.45 | 1.266 | 2.380 | 4.622 | | |
-| ss_hot_1v14 | ss, 85 C, 1.14 V, wcs | 3 | 6 | -20.82 | 24.76 | 4.14 | 1.227 | 2.406 | 4.610 | 1.380 mA | -104.6 |
+| ss_hot_1v14 | ss, 85 C, 1.14 V, wcs | 3 | 6 | -20.82 | 24.76 | 4.14 | 1.227 | 2.406 | 4.610 | 1.407 mA | -104.4 |
 | ff_hot_1v14 | ff, 85 C, 1.14 V, bcs | 4 | 8 | -17.83 | 23.73 | 6.02 | 1.192 | 2.450 | 4.940 | | |
 | ff_cold_1v26 | ff, -40 C, 1.26 V, bcs | 4 | 8 | -12.97 | 22.83 | 8.80 | 1.327 | 2.386 | 4.931 | | |
 | ss_cold_bcs | ss, -40 C, 1.2 V, bcs | 4 | 8 | -17.13 | 23.23 | 5.70 | 1.310 | 2.438 | 4.949 | | |
 | ss_hot_bcs | ss, 85 C, 1.2 V, bcs | 4 | 8 | -18.80 | 24.16 | 5.23 | 1.276 | 2.477 | 4.952 | | |
-| ff_cold_wcs | ff, -40 C, 1.2 V, wcs | 2 | 5 | -9.98 | 25.43 | 7.24 | 1.279 | 2.330 | 4.601 | 0.648 mA | -107.0 |
-| ff_hot_wcs | ff, 85 C, 1.2 V, wcs | 2 | 5 | -14.53 | 24.34 | 6.75 | 1.261 | 2.365 | 4.592 | 1.290 mA | -99.7 |
+| ff_cold_wcs | ff, -40 C, 1.2 V, wcs | 2 | 5 | -9.98 | 25.43 | 7.24 | 1.279 | 2.330 | 4.601 | 0.648 mA | -103.5 |
+| ff_hot_wcs | ff, 85 C, 1.2 V, wcs | 2 | 5 | -14.53 | 24.34 | 6.75 | 1.261 | 2.365 | 4.592 | 1.290 mA | -148.1 |
 | sf | sf, 27 C, 1.2 V, typical | 3 | 7 | -11.41 | 30.43 | 6.04 | 1.276 | 2.397 | 4.763 | | |
 | fs | fs, 27 C, 1.2 V, typical | 3 | 7 | -9.29 | 30.44 | 6.14 | 1.283 | 2.415 | 4.769 | | |
 
-The tightest are the pump path's dip at ff_hot_wcs, 4.592 GHz against the lower limit of 4.56 GHz, and the oxide at ff_cold_wcs with vdd at 1.26 V, 1.398 V against 1.65 V. With wcs passives at ff only codes 0 to 4 divide, and the bench chooses code 2, which still has two dividing codes on each side.
+The tightest are the pump path's dip at ff_hot_wcs, 4.592 GHz against the lower limit of 4.56 GHz, and the oxide at ff_cold_wcs with vdd at 1.26 V, 1.398 V against 1.65 V. With wcs passives at ff only codes 0 to 4 divide, and the bench chooses code 2, which still has two dividing codes on each side. At the chosen code the dip lies from 4.628 GHz at ff_hot_wcs to 4.952 GHz at ss_hot_bcs. At ff_hot_wcs and code 7, which does not divide there, the dip falls to 4.55 GHz, below the 4.56 GHz of the row core_in.
 
 ### Bench run times
 
@@ -394,7 +394,7 @@ runs/ holds what the budgets read and the studies made outside CI. Each record's
 | pump_current.txt | `tclsh runs/pump_current.tcl`, the tile at tt and code 3 with a 0 V source in series with Cdc1 in a copy of its netlist, which compares the bench's pump current with the source's |
 | gate_bias.txt | `tclsh runs/gate_bias.tcl`, VBG and M3's idle current at every corner and supply, with M4's current against a hand value from the feed's squares |
 | cold_crossing.txt | `tclsh runs/cold_crossing.tcl`, the threshold at ss_cold and vdd = 1.14 V at code 4, with the bench's settle and windows and with twice them, before and after M4 |
-| crossings.txt | `tclsh runs/crossings.tcl`, the divide and core benches at the ten crossings of signoff/crossings.toml and the threshold bench where division is weakest |
+| crossings.txt | `tclsh runs/crossings.tcl`, the divide and core benches at the ten crossings of signoff/crossings.toml and the threshold bench where division is weakest, with a summary line a crossing and every row that is not met |
 
 runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limits.toml and the tile's netlists in front of a bench deck, as signoff does, with the same procedures as sizing/budgets.tcl, and runs it in build/study. Run a study again after a change to the tile, and record a bench again with the command on its first line.
 
@@ -441,4 +441,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
