@@ -59,7 +59,7 @@ build/models/%.spice: tests/cases/%.geom sizing/inductor.tcl $(LIBRARY)
 	@tclsh sizing/inductor.tcl build/models $< >build/log/$*.model.log 2>&1 || { cat build/log/$*.model.log; exit 1; }
 
 # Size the divider's capacitors from the committed spiral models
-build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl $(wildcard models/*.spice)
+build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/passives.tcl $(wildcard models/*.spice)
 	@mkdir -p build/sizing build/log
 	@echo "make: sizing the divider"
 	@tclsh sizing/size.tcl build/sizing >build/log/sizes.log 2>&1 || { cat build/log/sizes.log; exit 1; }

@@ -1,9 +1,10 @@
 * VVAR bypass capacitor
 
-* Three units of the largest MIM area hold at least ten times the
-* varactor's largest capacitance at the low cap corner.
+* Four equal plates hold at least ten times the varactor's largest
+* capacitance at the low cap corner (sizing/out/sizes.spice).
 .subckt cap_bypass PLUS MINUS
-XC1 PLUS MINUS cap_cmim w=70u l=70u
-XC2 PLUS MINUS cap_cmim w=70u l=70u
-XC3 PLUS MINUS cap_cmim w=70u l=70u
+XC1 PLUS MINUS cap_cmim w=71.16u l=71.16u
+XC2 PLUS MINUS cap_cmim w=71.16u l=71.16u
+XC3 PLUS MINUS cap_cmim w=71.16u l=71.16u
+XC4 PLUS MINUS cap_cmim w=71.16u l=71.16u
 .ends cap_bypass

@@ -564,8 +564,9 @@ proc sizing::plate {mim side} {
 #
 # One plate takes the capacitance when its side stays within the
 # largest area, and otherwise the capacitance splits over equal squares.
-# The side is rounded to the 5 nm grid.
-proc sizing::mim_side {mim capacitance} {
+# The side is rounded to the nearest point of the 5 nm grid, or up to
+# the next one for a capacitance that is a least value.
+proc sizing::mim_side {mim capacitance {rounding nearest}} {
     variable mim_largest
     variable mim_smallest
     set grid $ranger::geometry::grid
@@ -582,7 +583,11 @@ proc sizing::mim_side {mim capacitance} {
         # Solve area s^2 + 4 edge s = C / count
         set share [expr {$capacitance / $count}]
         set exact [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $share)) / (2.0 * $area)}]
-        set side [expr {round($exact / $grid) * $grid}]
+        if {$rounding eq "up"} {
+            set side [expr {ceil($exact / $grid - 1e-9) * $grid}]
+        } else {
+            set side [expr {round($exact / $grid) * $grid}]
+        }
         if {$side * $side <= $mim_largest} {
             break
         }

@@ -80,11 +80,121 @@ proc write_file {name text} {
 set sizes [read_sizes [file join $root sizing out sizes.spice]]
 
 puts "netlists: capacitors against sizing/out/sizes.spice"
-foreach {name cell} {c1 cap_c1 c2 cap_c2 cdc1 cap_cdc1 cout cap_cout} {
+foreach {name cell} {c1 cap_c1 c2 cap_c2 cdc1 cap_cdc1 cout cap_cout cdc2 cap_cdc2 cvbg cap_vbg bypass cap_bypass} {
     test size-$name "netlists/$cell.spice has the sized plates of $name" -body {
         compare $sizes $name [file join $root netlists $cell.spice]
     } -result ok
 }
+
+# Read the rppd bars of a resistor netlist as width, length and count
+proc read_bars {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set bars {}
+    foreach line [split $text \n] {
+        if {![string match -nocase X* $line] || ![string match *rppd* $line]} {
+            continue
+        }
+        if {![regexp {\srppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+b=0\s*$} $line -> width length]} {
+            error "$path: cannot read the bar in '$line'"
+        }
+        lappend bars [list $width $length]
+    }
+    if {[llength $bars] == 0} {
+        error "$path: no rppd bar"
+    }
+    return $bars
+}
+
+# Compare a resistor netlist with its sized bars
+proc compare_bars {sizes name path} {
+    set bars [read_bars $path]
+    set segments [dict get $sizes ${name}_segments]
+    if {[llength $bars] != $segments} {
+        return "$name has [llength $bars] bars, the sizing [format %.0f $segments]"
+    }
+    foreach bar $bars {
+        lassign $bar width length
+        if {abs($width - [dict get $sizes ${name}_width_um]) > 1e-6 || abs($length - [dict get $sizes ${name}_length_um]) > 1e-6} {
+            return "$name has a bar of $width um by $length um, the sizing [dict get $sizes ${name}_width_um] um by [dict get $sizes ${name}_length_um] um"
+        }
+    }
+    return ok
+}
+
+puts "netlists: resistors against sizing/out/sizes.spice"
+foreach {name cell} {rbias res_rbias feed res_replica feed res_gate_feed} {
+    test bars-$cell "netlists/$cell.spice has the sized bars of $name" -body {
+        compare_bars $sizes $name [file join $root netlists $cell.spice]
+    } -result ok
+}
+test bars-off "a bar 5 nm longer than sized is found" -body {
+    set path [write_file long.spice "* long\nXR1 PLUS MINUS VSS rppd w=0.5u l=19.42u b=0\n"]
+    compare_bars $sizes rbias $path
+} -result "rbias has a bar of 0.5 um by 19.42 um, the sizing 0.5 um by 19.415 um"
+test bars-count "a missing bar is found" -body {
+    set path [write_file five.spice "* five\n[string repeat "XR PLUS MINUS VSS rppd w=0.5u l=58.145u b=0\n" 5]"]
+    compare_bars $sizes feed $path
+} -result "feed has 5 bars, the sizing 6"
+test bars-bent "a bar with bends fails" -body {
+    set path [write_file bent.spice "* bent\nXR1 PLUS MINUS VSS rppd w=0.5u l=19.415u b=1\n"]
+    compare_bars $sizes rbias $path
+} -returnCodes error -match glob -result "*cannot read the bar*"
+
+# Read the trim bank's units and switches
+#
+# Each switch's width must be its units times the sized fingers of one
+# unit, in fingers of the sized width.
+proc compare_trim {sizes path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set side [dict get $sizes trim_unit_side_um]
+    set finger [dict get $sizes trim_switch_finger_um]
+    set fingers [dict get $sizes trim_switch_fingers]
+    foreach bit {0 1 2} {
+        set units 0
+        foreach {whole width length} [regexp -all -line -inline "^XC$bit\\S* VARG S$bit cap_cmim w=(\\S+)u l=(\\S+)u\\s*\$" $text] {
+            if {abs($width - $side) > 1e-6 || abs($length - $side) > 1e-6} {
+                return "bit $bit has a unit of $width um by $length um, the sizing $side um"
+            }
+            incr units
+        }
+        if {$units != 1 << $bit} {
+            return "bit $bit has $units units, not [expr {1 << $bit}]"
+        }
+        if {![regexp -line "^XM$bit S$bit TRIM$bit VSS VSS sg13_lv_nmos w=(\\S+)u l=0.13u ng=(\\d+)\\s*\$" $text -> width count]} {
+            return "bit $bit has no switch XM$bit"
+        }
+        set want [expr {(1 << $bit) * $fingers}]
+        if {$count != $want || abs($width - $want * $finger) > 1e-6} {
+            return "bit $bit's switch is $width um in $count fingers, the sizing [expr {$want * $finger}] um in $want"
+        }
+    }
+    return ok
+}
+
+# Read a committed netlist's text
+proc netlist_text {name} {
+    set handle [open [file join $::root netlists $name.spice]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+puts "netlists: the trim bank against sizing/out/sizes.spice"
+test trim-bank "netlists/trim_bank.spice has the sized units and switches" -body {
+    compare_trim $sizes [file join $root netlists trim_bank.spice]
+} -result ok
+test trim-narrow "a switch one finger short is found" -body {
+    set text [string map {"w=40u l=0.13u ng=16" "w=37.5u l=0.13u ng=15"} [netlist_text trim_bank]]
+    compare_trim $sizes [write_file narrow.spice $text]
+} -result "bit 1's switch is 37.5 um in 15 fingers, the sizing 40.0 um in 16"
+test trim-unit "a missing unit is found" -body {
+    set text [string map {"XC2D VARG S2 cap_cmim w=5.72u l=5.72u\n" ""} [netlist_text trim_bank]]
+    compare_trim $sizes [write_file three.spice $text]
+} -result "bit 2 has 3 units, not 4"
 
 puts "netlists: Cdc1's side in the benches"
 foreach bench {divide threshold core} {
