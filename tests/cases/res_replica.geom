@@ -1,5 +1,5 @@
-# Replica feed resistor, six segments of 0.5 um by 57.5 um
+# Replica feed resistor, six segments of 0.5 um by 58.145 um
 family   res
 width    0.5
-length   57.5
+length   58.145
 segments 6
