@@ -1,0 +1,6 @@
+# Tank capacitor C1 of Z1, one MIM unit
+family      cap
+unit_width  32.645
+unit_length 32.645
+rows        1
+columns     1

@@ -6,7 +6,7 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, varactor, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, guard rings, capacitor and resistor cells, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, varactor, capacitor, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, guard rings, resistor cells, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -14,6 +14,13 @@ The library is built in steps. This release holds the MOS, varactor, spiral and 
 | pmos_8x4 | mos | D, G, S | sg13_lv_pmos, 8 fingers of 4 um by 0.13 um, a dummy at each end |
 | inv_2x1 | inverter | A, Y, VDD, VSS | unit inverter of the clock buffer and the ring oscillator, 2 fingers of 1 um (N) and 2 um (P) |
 | varactor_c3 | varactor | VARG, VVAR, VW, VSS | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
+| cap_c1 | cap | PLUS, MINUS | C1 of Z1, one cap_cmim unit |
+| cap_c2 | cap | PLUS, MINUS | C2 of Z2, one cap_cmim unit |
+| cap_cdc1 | cap | PLUS, MINUS | the pump coupling capacitor Cdc1, one cap_cmim unit |
+| cap_cdc2 | cap | PLUS, MINUS | the output coupling capacitor Cdc2, one cap_cmim unit |
+| cap_cout | cap | PLUS, MINUS | Cout of the output tank, one cap_cmim unit |
+| cap_vbg | cap | PLUS, MINUS | the bypass of M3's gate bias VBG, one cap_cmim unit |
+| cap_bypass | cap | PLUS, MINUS | the bypass of VVAR, a 2 by 2 array of cap_cmim units |
 | spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 265 um across, 12 um wide, 2.5 turns |
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 175 um across, 18 um wide, 2.5 turns |
 | spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 260 um across, 12 um wide, 2.5 turns |
@@ -84,8 +91,14 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | floorplan | quadrant | side of each of the four quadrants | at least 20 um, a tile of at most 1.0 mm2 |
 | floorplan | keepout | keep-out round each IND box, free of metal fill | at least 3.0 um |
 | floorplan | lower_left, lower_right, upper_left, upper_right | the spiral cell in each quadrant | a spiral that fits its quadrant with its keep-out |
+| cap | unit_width, unit_length | sides of one MIM unit | at least 1.14 um (MIM.a), an area of 1.30 um2 (MIM.f) to 5625 um2 (MIM.g) |
+| cap | rows, columns | units in the array | at least 1 |
 
 Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. The 0.34 um finger is the smallest that holds a contact and a Via1 with their endcaps, and the upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
+
+## Capacitors
+
+A cap cell is an array of rows by columns equal cap_cmim units, each one MIM device, with PLUS the top plate and MINUS the bottom plate. A value that needs more than MIM.g's 5625 um2 is an array of smaller units, and the reader refuses a larger unit. All units sit on one Metal5 sheet, the common bottom plate, which encloses every MIM by 0.6 um (MIM.c). Each unit's TopMetal1 plate lies 0.2 um inside its MIM over a TopVia1 array (Magic's mimcc), as in the kit's own cap_cmim, and 1.64 um TopMetal1 straps cross each gap to join the plates into one top plate. The gap leaves 1.64 um between plates (TM1.b), so it is 1.24 um between wide units, above MIM.b's 0.6 um. A unit too narrow for a 1.64 um plate inside it gets a plate of 1.64 um that reaches past its MIM, and a wider gap. The kit's KLayout deck was run on straps across the gap and on such narrow units, and MIM.e (TopMetal1 space to MIM) does not fire on a strap that joins two plates. PLUS is labelled on the first unit's TopMetal1 plate and MINUS on the Metal5 margin below the first row. ranger::cap::draw_array draws an array inside another cell and returns its plates and outline.
 
 ## Spirals and their shields
 
@@ -236,7 +249,7 @@ Each block is a netlist under netlists/ with the name of its subcircuit. The til
 | Cdc1 | cap_cdc1 | one cap_cmim of 29.235 um square, 1.287 pF, from DRV to CIN |
 | core | core | spiral_l1 with cap_c1 (32.645 um, 1.604 pF) from CIN to CORE, spiral_l2 with cap_c2 (23.06 um, 0.801 pF) from CORE to VSS, spiral_l3 from CORE to VARG, varactor_c3 from VARG to VVAR with its well at VVAR, and the trim bank |
 | trim bank | trim_bank | seven cap_cmim units of 5.72 um square, 50 fF each, from VARG in groups of 1, 2 and 4, each group to VSS through an sg13_lv_nmos switch of 20 um a unit (20, 40 and 80 um) with its gate on TRIM0, TRIM1 or TRIM2 |
-| varactor bias | varactor_bias | a diode-connected sg13_lv_pmos of 120 um by 0.5 um in 60 fingers, its well at its source VVAR, fed from VDD by six rppd segments of 0.5 um by 57.5 um in series (res_replica, about 180 kOhm), and three cap_cmim of 70 um square (22 pF, cap_bypass) from VVAR to VSS |
+| varactor bias | varactor_bias | a diode-connected sg13_lv_pmos of 120 um by 0.5 um in 60 fingers, its well at its source VVAR, fed from VDD by six rppd segments of 0.5 um by 57.5 um in series (res_replica, about 180 kOhm), and four cap_cmim of 70 um square in a 2 by 2 array (cap_bypass) from VVAR to VSS |
 | output stage | output_stage | cap_cdc2 (8.11 um, 0.1 pF) from VARG to M3's gate, res_rbias (rppd 0.5 um by 19.2 um, 10 kOhm) from the gate bias VBG, M4 (sg13_lv_nmos 2 um by 0.13 um, diode-connected) at VBG fed from VDD by res_gate_feed (six rppd segments of 0.5 um by 57.5 um in series), cap_vbg (cap_cmim 26 um square) from VBG to VSS, M3 (sg13_lv_nmos 16 um by 0.13 um in 8 fingers) from OUT to VSS, and spiral_lout with cap_cout (49.655 um, 3.71 pF) from OUT to VDDO |
 
 The switches of the driver are small, because the core's threshold is low. The clock buffer's last stage is larger than the switches, so that VG still swings rail to rail at ss_hot and 1.14 V. With a last stage of half that size, VG reached only 1.05 V there and the pump current stopped rising above VDCIN = 0.9 V.
