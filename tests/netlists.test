@@ -86,6 +86,38 @@ foreach {name cell} {c1 cap_c1 c2 cap_c2 cdc1 cap_cdc1 cout cap_cout cdc2 cap_cd
     } -result ok
 }
 
+# Compare a capacitor cell's geometry file with its sized plates
+proc compare_geometry {sizes name path} {
+    set geometry [ranger::geometry::read $path]
+    set side [dict get $sizes ${name}_side_um]
+    set plates [dict get $sizes ${name}_plates]
+    set units [expr {[dict get $geometry rows] * [dict get $geometry columns]}]
+    if {$units != $plates} {
+        return "$name is drawn as $units units, the sizing [format %.0f $plates]"
+    }
+    foreach key {unit_width unit_length} {
+        if {abs([dict get $geometry $key] - $side) > 1e-6} {
+            return "$name has a $key of [dict get $geometry $key] um, the sizing $side um"
+        }
+    }
+    return ok
+}
+
+puts "netlists: capacitor cells' geometry files against sizing/out/sizes.spice"
+foreach {name cell} {c1 cap_c1 c2 cap_c2 cdc1 cap_cdc1 cout cap_cout cdc2 cap_cdc2 cvbg cap_vbg bypass cap_bypass} {
+    test geometry-$name "tests/cases/$cell.geom has the sized plates of $name" -body {
+        compare_geometry $sizes $name [file join $root tests cases $cell.geom]
+    } -result ok
+}
+test geometry-units "a cell of three units where four are sized is found" -body {
+    set path [write_file cap_three.geom "family cap\nunit_width 71.16\nunit_length 71.16\nrows 1\ncolumns 3\n"]
+    compare_geometry $sizes bypass $path
+} -result "bypass is drawn as 3 units, the sizing 4"
+test geometry-side "a unit 5 nm short is found" -body {
+    set path [write_file cap_short.geom "family cap\nunit_width 8.105\nunit_length 8.11\nrows 1\ncolumns 1\n"]
+    compare_geometry $sizes cdc2 $path
+} -result "cdc2 has a unit_width of 8.105 um, the sizing 8.110 um"
+
 # Read the rppd bars of a resistor netlist as width, length and count
 proc read_bars {path} {
     set handle [open $path]
