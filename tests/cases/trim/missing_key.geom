@@ -1,0 +1,7 @@
+# A trim bank without its switch gate length
+family              trim_bank
+unit_width          5.72
+unit_length         5.72
+switch_finger_width 2.5
+switch_fingers      8
+dummies             1

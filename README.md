@@ -21,6 +21,7 @@ The library is built in steps. This release holds the MOS, varactor, capacitor, 
 | cap_cout | cap | PLUS, MINUS | Cout of the output tank, one cap_cmim unit |
 | cap_vbg | cap | PLUS, MINUS | the bypass of M3's gate bias VBG, one cap_cmim unit |
 | cap_bypass | cap | PLUS, MINUS | the bypass of VVAR, a 2 by 2 array of cap_cmim units |
+| trim_bank | trim_bank | VARG, TRIM0, TRIM1, TRIM2, VSS | the trim bank at VARG: 1, 2 and 4 cap_cmim units, each group switched to VSS by an sg13_lv_nmos |
 | spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 265 um across, 12 um wide, 2.5 turns |
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 175 um across, 18 um wide, 2.5 turns |
 | spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 260 um across, 12 um wide, 2.5 turns |
@@ -93,12 +94,18 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | floorplan | lower_left, lower_right, upper_left, upper_right | the spiral cell in each quadrant | a spiral that fits its quadrant with its keep-out |
 | cap | unit_width, unit_length | sides of one MIM unit | at least 1.14 um (MIM.a), an area of 1.30 um2 (MIM.f) to 5625 um2 (MIM.g) |
 | cap | rows, columns | units in the array | at least 1 |
+| trim_bank | unit_width, unit_length | sides of one MIM unit | as for cap |
+| trim_bank | switch_finger_width | width of one switch finger | 0.45 um to 38 um |
+| trim_bank | switch_fingers | switch fingers for one unit, even; bit b has 2^b times as many | at least 2 |
+| trim_bank | length, dummies | the switches' gate length and dummy fingers, as for mos | |
 
 Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. The 0.34 um finger is the smallest that holds a contact and a Via1 with their endcaps, and the upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
 
 ## Capacitors
 
 A cap cell is an array of rows by columns equal cap_cmim units, each one MIM device, with PLUS the top plate and MINUS the bottom plate. A value that needs more than MIM.g's 5625 um2 is an array of smaller units, and the reader refuses a larger unit. All units sit on one Metal5 sheet, the common bottom plate, which encloses every MIM by 0.6 um (MIM.c). Each unit's TopMetal1 plate lies 0.2 um inside its MIM over a TopVia1 array (Magic's mimcc), as in the kit's own cap_cmim, and 1.64 um TopMetal1 straps cross each gap to join the plates into one top plate. The gap leaves 1.64 um between plates (TM1.b), so it is 1.24 um between wide units, above MIM.b's 0.6 um. A unit too narrow for a 1.64 um plate inside it gets a plate of 1.64 um that reaches past its MIM, and a wider gap. The kit's KLayout deck was run on straps across the gap and on such narrow units, and MIM.e (TopMetal1 space to MIM) does not fire on a strap that joins two plates. PLUS is labelled on the first unit's TopMetal1 plate and MINUS on the Metal5 margin below the first row. ranger::cap::draw_array draws an array inside another cell and returns its plates and outline.
+
+The trim bank draws each bit b as a column: an sg13_lv_nmos switch of 2^b times switch_fingers, drawn by the mos family's device procedure in its own substrate tie ring, under one row of 2^b cap units drawn by ranger::cap::draw_array. The switch's Metal2 drain bus rises through Via2, Via3 and Via4 bars to a Metal5 sheet that joins the array's bottom plate, 0.5 um above the tie ring, which keeps the Via4s more than 0.81 um from the MIM (the kit's Magic rule for Via4 under a MIM). TopMetal1 straps join the top plates of the three arrays into VARG, a Metal1 bar joins the source rails, which carry the sources, bodies and dummies, into VSS, and each gate's Metal3 pad is its TRIM port. The smallest switch finger is 0.45 um, not the mos family's 0.34 um, because the mos family's drain strip of Metal1 misses M1.d's 0.09 um2 below 0.45 um.
 
 ## Spirals and their shields
 
