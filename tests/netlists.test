@@ -219,6 +219,13 @@ puts "netlists: the trim bank against sizing/out/sizes.spice"
 test trim-bank "netlists/trim_bank.spice has the sized units and switches" -body {
     compare_trim $sizes [file join $root netlists trim_bank.spice]
 } -result ok
+test trim-geometry "tests/cases/trim_bank.geom has the sized unit and switch" -body {
+    set geometry [ranger::geometry::read [file join $root tests cases trim_bank.geom]]
+    list [expr {abs([dict get $geometry unit_width] - [dict get $sizes trim_unit_side_um]) < 1e-6}] \
+        [expr {abs([dict get $geometry unit_length] - [dict get $sizes trim_unit_side_um]) < 1e-6}] \
+        [expr {abs([dict get $geometry switch_finger_width] - [dict get $sizes trim_switch_finger_um]) < 1e-6}] \
+        [expr {[dict get $geometry switch_fingers] == [dict get $sizes trim_switch_fingers]}]
+} -result {1 1 1 1}
 test trim-narrow "a switch one finger short is found" -body {
     set text [string map {"w=40u l=0.13u ng=16" "w=37.5u l=0.13u ng=15"} [netlist_text trim_bank]]
     compare_trim $sizes [write_file narrow.spice $text]
