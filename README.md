@@ -6,7 +6,7 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, varactor, capacitor, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, guard rings, resistor cells, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, varactor, capacitor, resistor, trim bank, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, guard rings, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -14,14 +14,17 @@ The library is built in steps. This release holds the MOS, varactor, capacitor, 
 | pmos_8x4 | mos | D, G, S | sg13_lv_pmos, 8 fingers of 4 um by 0.13 um, a dummy at each end |
 | inv_2x1 | inverter | A, Y, VDD, VSS | unit inverter of the clock buffer and the ring oscillator, 2 fingers of 1 um (N) and 2 um (P) |
 | varactor_c3 | varactor | VARG, VVAR, VW, VSS | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
-| cap_c1 | cap | PLUS, MINUS | C1 of Z1, one cap_cmim unit |
-| cap_c2 | cap | PLUS, MINUS | C2 of Z2, one cap_cmim unit |
-| cap_cdc1 | cap | PLUS, MINUS | the pump coupling capacitor Cdc1, one cap_cmim unit |
-| cap_cdc2 | cap | PLUS, MINUS | the output coupling capacitor Cdc2, one cap_cmim unit |
-| cap_cout | cap | PLUS, MINUS | Cout of the output tank, one cap_cmim unit |
-| cap_vbg | cap | PLUS, MINUS | the bypass of M3's gate bias VBG, one cap_cmim unit |
-| cap_bypass | cap | PLUS, MINUS | the bypass of VVAR, a 2 by 2 array of cap_cmim units |
-| trim_bank | trim_bank | VARG, TRIM0, TRIM1, TRIM2, VSS | the trim bank at VARG: 1, 2 and 4 cap_cmim units, each group switched to VSS by an sg13_lv_nmos |
+| cap_c1 | cap | PLUS, MINUS | C1 of Z1, one cap_cmim unit of 32.645 um square |
+| cap_c2 | cap | PLUS, MINUS | C2 of Z2, one unit of 23.06 um |
+| cap_cdc1 | cap | PLUS, MINUS | the pump coupling capacitor Cdc1, one unit of 29.235 um |
+| cap_cdc2 | cap | PLUS, MINUS | the output coupling capacitor Cdc2, one unit of 8.11 um |
+| cap_cout | cap | PLUS, MINUS | Cout of the output tank, one unit of 49.655 um |
+| cap_vbg | cap | PLUS, MINUS | the bypass of M3's gate bias VBG, one unit of 25.765 um |
+| cap_bypass | cap | PLUS, MINUS | the bypass of VVAR, a 2 by 2 array of units of 71.16 um |
+| res_rbias | res | PLUS, MINUS, VSS | Rbias of the output stage, one rppd bar of 0.5 um by 19.415 um |
+| res_replica | res | PLUS, MINUS, VSS | the feed of the varactor bias replica, six bars of 0.5 um by 58.145 um in series |
+| res_gate_feed | res | PLUS, MINUS, VSS | the feed of M3's gate bias, drawn as res_replica |
+| trim_bank | trim_bank | VARG, TRIM0, TRIM1, TRIM2, VSS | the trim bank at VARG, 1, 2 and 4 units of 5.72 um, each group switched to VSS by an sg13_lv_nmos of 8 fingers of 2.5 um a unit |
 | spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 265 um across, 12 um wide, 2.5 turns |
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 175 um across, 18 um wide, 2.5 turns |
 | spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 260 um across, 12 um wide, 2.5 turns |
@@ -94,6 +97,9 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | floorplan | lower_left, lower_right, upper_left, upper_right | the spiral cell in each quadrant | a spiral that fits its quadrant with its keep-out |
 | cap | unit_width, unit_length | sides of one MIM unit | at least 1.14 um (MIM.a), an area of 1.30 um2 (MIM.f) to 5625 um2 (MIM.g) |
 | cap | rows, columns | units in the array | at least 1 |
+| res | width | width of one rppd bar | at least 0.50 um (Rppd.a) |
+| res | length | length of one bar's body, between its heads | at least 0.50 um (Rppd.e) |
+| res | segments | bars in series | at least 1 |
 | trim_bank | unit_width, unit_length | sides of one MIM unit | as for cap |
 | trim_bank | switch_finger_width | width of one switch finger | 0.45 um to 38 um |
 | trim_bank | switch_fingers | switch fingers for one unit, even; bit b has 2^b times as many | at least 2 |
@@ -101,11 +107,15 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 
 Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. The 0.34 um finger is the smallest that holds a contact and a Via1 with their endcaps, and the upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
 
-## Capacitors
+## Capacitors, resistors and the trim bank
+
+The values of these cells come from the sizing code (see Sizing), and `make test` holds every geometry file and schematic to sizing/out/sizes.spice.
 
 A cap cell is an array of rows by columns equal cap_cmim units, each one MIM device, with PLUS the top plate and MINUS the bottom plate. A value that needs more than MIM.g's 5625 um2 is an array of smaller units, and the reader refuses a larger unit. All units sit on one Metal5 sheet, the common bottom plate, which encloses every MIM by 0.6 um (MIM.c). Each unit's TopMetal1 plate lies 0.2 um inside its MIM over a TopVia1 array (Magic's mimcc), as in the kit's own cap_cmim, and 1.64 um TopMetal1 straps cross each gap to join the plates into one top plate. The gap leaves 1.64 um between plates (TM1.b), so it is 1.24 um between wide units, above MIM.b's 0.6 um. A unit too narrow for a 1.64 um plate inside it gets a plate of 1.64 um that reaches past its MIM, and a wider gap. The kit's KLayout deck was run on straps across the gap and on such narrow units, and MIM.e (TopMetal1 space to MIM) does not fire on a strap that joins two plates. PLUS is labelled on the first unit's TopMetal1 plate and MINUS on the Metal5 margin below the first row. ranger::cap::draw_array draws an array inside another cell and returns its plates and outline.
 
 The trim bank draws each bit b as a column: an sg13_lv_nmos switch of 2^b times switch_fingers, drawn by the mos family's device procedure in its own substrate tie ring, under one row of 2^b cap units drawn by ranger::cap::draw_array. The switch's Metal2 drain bus rises through Via2, Via3 and Via4 bars to a Metal5 sheet that joins the array's bottom plate, 0.5 um above the tie ring, which keeps the Via4s more than 0.81 um from the MIM (the kit's Magic rule for Via4 under a MIM). TopMetal1 straps join the top plates of the three arrays into VARG, a Metal1 bar joins the source rails, which carry the sources, bodies and dummies, into VSS, and each gate's Metal3 pad is its TRIM port. The smallest switch finger is 0.45 um, not the mos family's 0.34 um, because the mos family's drain strip of Metal1 misses M1.d's 0.09 um2 below 0.45 um.
+
+A res cell is a row of straight rppd bars, with no bend ('bar 0'), 1.0 um apart and joined in series at alternate ends on Metal1. PLUS and MINUS are lifted to Metal2 pads at the free ends. Each head carries one row of contacts exactly 0.20 um from the body's SalBlock (Rppd.c). Magic writes the pSD round the bar itself (Rppd.b), and the export step adds EXTBlock 0.18 um round each bar and its heads (Rppd.d), which Magic does not write. A closed p+ substrate tie ring 0.80 um from the poly is VSS, the resistor's body terminal.
 
 ## Spirals and their shields
 
@@ -227,6 +237,44 @@ These figures come from the same run at commit 38e0c3f, on the extracted cells. 
 
 At full gate drive the NMOS on-resistance is lowest at ss_cold and highest at ff_hot, because at -40 C the mobility gain outweighs both the slow process and the higher threshold.
 
+## Capacitor, resistor and trim benches
+
+Three benches measure the extracted passive cells at the library's three corners. Their rows are the project's own and carry no limit.
+
+| bench | what it does | figures |
+|---|---|---|
+| cap (benches/cap.sp) | drives each capacitor cell's PLUS with 1 V AC at 2.4 GHz, MINUS at VSS, and takes C = Im(Y) / w and Q = Im(Y) / Re(Y) | NAME_pf and NAME_q for c1, c2, cdc1, cdc2, cout, bypass and vbg |
+| res (benches/res.sp) | puts 0.1 V across each resistor cell, its body at VSS, and divides by the current | rbias_kohm, replica_kohm, gate_feed_kohm |
+| trim (benches/trim.sp) | holds VARG at 0 V DC with 1 V AC at 2.4 GHz and sets each code 0 to 7 on TRIM0 to TRIM2 | c0_pf to c7_pf, q0 to q7, step_largest_ff and step_smallest_ff between neighbouring codes, and steps_monotonic, 1 when every code lies above the one before |
+
+These figures come from `signoff sim signoff/primitives.toml` at commit 6b0e000 (runs/passives.txt).
+
+| cell | sized | tt | ss_cold | ff_hot | Q at tt |
+|---|---|---|---|---|---|
+| cap_c1 | 1.604 pF | 1.611 pF | 1.770 pF | 1.451 pF | 755 |
+| cap_c2 | 0.801 pF | 0.806 pF | 0.886 pF | 0.727 pF | 1514 |
+| cap_cdc1 | 1.287 pF | 1.293 pF | 1.421 pF | 1.165 pF | 942 |
+| cap_cdc2 | 0.100 pF | 0.102 pF | 0.111 pF | 0.092 pF | 12263 |
+| cap_cout | 3.706 pF | 3.717 pF | 4.086 pF | 3.348 pF | 326 |
+| cap_vbg | 1.000 pF | 1.005 pF | 1.105 pF | 0.906 pF | 1212 |
+| cap_bypass | 30.43 pF | 30.48 pF | 33.51 pF | 27.44 pF | 159 |
+| res_rbias | 10.0 kOhm | 10.00 kOhm | 10.89 kOhm | 9.11 kOhm | |
+| res_replica, res_gate_feed | 178 kOhm | 178.0 kOhm | 193.9 kOhm | 162.0 kOhm | |
+
+The extracted capacitors lie 0.2 % to 1.6 % above their sized values, by the wiring that Magic adds. A capacitor's Q comes from the 55 mOhm that the kit's cap_cmim model puts in series with each device, so a larger device has the lower Q. The corners take the kit's wcs and bcs libraries, 10 % on the MIM capacitance and an rppd sheet of 286 and 234 Ohm, at the corner's temperature.
+
+| trim_bank | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code 0 | 0.101 pF | 0.104 pF | 0.098 pF |
+| code 7 | 0.358 pF | 0.392 pF | 0.324 pF |
+| step, smallest to largest | 36.4 to 37.3 fF | 40.9 to 41.8 fF | 31.9 to 32.8 fF |
+| Q at code 1 and code 7 | 107 and 40.6 | 98.6 and 39.0 | 106 and 40.5 |
+| steps_monotonic | 1 | 1 | 1 |
+
+With its switch off a unit sits in series with the switch's drain and the bottom plate's capacitance to the substrate, so code 0 is not zero and a step is less than the unit's 50 fF. The extracted bank reads 30 fF more than the schematic at code 0 and 9 fF more at code 7, because the bottom plates' capacitance to the substrate adds to each off switch's. Its steps at tt lie 6 % to 8 % below the schematic's 39.6 to 40.2 fF. The schematic tile simulates the schematic bank until the tile is laid out. The switches' on-resistance sets Q, 40.6 at code 7 at tt against the 31.9 that the sizing code's budget takes at ss, 85 C and 1.14 V.
+
+`make test` holds one figure of each bench to a hand calculation on the schematic at tt (tests/passive_benches.test). cap_bypass is held within 2 % to the area and perimeter of its four units with the specific capacitances of the SG13G2 Process Specification, section 2.12 (1.5 fF/um2 and 40 aF/um), 30.428 pF by hand against 30.427 pF. res_replica is held within 3 % to its squares, the sheet of 260 Ohm, the 6 nm width offset and the 35 Ohm um heads of section 2.8, 180.10 kOhm by hand against 178.00 kOhm, where the kit's model widens the bar by 6 nm more. The trim step from code 0 to code 1 is held within 3 % to Cu^2 / (Cu + Coff), with Cu from its plate and Coff from a second ngspice run of the off switch alone, 13.11 fF, which gives 39.61 fF by hand against 39.57 fF. The same test runs the trim bench on banks of ideal parts, so that its largest and smallest steps and its monotonic flag are checked with the steps in both orders, with a falling step and with a step of zero.
+
 ## The divider tile
 
 The tile pfd is the whole divider. It is held to its schematic until it is laid out, so every figure below comes from the schematic netlists with the kit's device models and the spirals' lumped models.
@@ -256,8 +304,8 @@ Each block is a netlist under netlists/ with the name of its subcircuit. The til
 | Cdc1 | cap_cdc1 | one cap_cmim of 29.235 um square, 1.287 pF, from DRV to CIN |
 | core | core | spiral_l1 with cap_c1 (32.645 um, 1.604 pF) from CIN to CORE, spiral_l2 with cap_c2 (23.06 um, 0.801 pF) from CORE to VSS, spiral_l3 from CORE to VARG, varactor_c3 from VARG to VVAR with its well at VVAR, and the trim bank |
 | trim bank | trim_bank | seven cap_cmim units of 5.72 um square, 50 fF each, from VARG in groups of 1, 2 and 4, each group to VSS through an sg13_lv_nmos switch of 20 um a unit (20, 40 and 80 um) with its gate on TRIM0, TRIM1 or TRIM2 |
-| varactor bias | varactor_bias | a diode-connected sg13_lv_pmos of 120 um by 0.5 um in 60 fingers, its well at its source VVAR, fed from VDD by six rppd segments of 0.5 um by 57.5 um in series (res_replica, about 180 kOhm), and four cap_cmim of 70 um square in a 2 by 2 array (cap_bypass) from VVAR to VSS |
-| output stage | output_stage | cap_cdc2 (8.11 um, 0.1 pF) from VARG to M3's gate, res_rbias (rppd 0.5 um by 19.2 um, 10 kOhm) from the gate bias VBG, M4 (sg13_lv_nmos 2 um by 0.13 um, diode-connected) at VBG fed from VDD by res_gate_feed (six rppd segments of 0.5 um by 57.5 um in series), cap_vbg (cap_cmim 26 um square) from VBG to VSS, M3 (sg13_lv_nmos 16 um by 0.13 um in 8 fingers) from OUT to VSS, and spiral_lout with cap_cout (49.655 um, 3.71 pF) from OUT to VDDO |
+| varactor bias | varactor_bias | a diode-connected sg13_lv_pmos of 120 um by 0.5 um in 60 fingers, its well at its source VVAR, fed from VDD by res_replica (178 kOhm), and cap_bypass (30.4 pF) from VVAR to VSS |
+| output stage | output_stage | cap_cdc2 (0.1 pF) from VARG to M3's gate, res_rbias (10 kOhm) from the gate bias VBG, M4 (sg13_lv_nmos 2 um by 0.13 um, diode-connected) at VBG fed from VDD by res_gate_feed (178 kOhm), cap_vbg (1.0 pF) from VBG to VSS, M3 (sg13_lv_nmos 16 um by 0.13 um in 8 fingers) from OUT to VSS, and spiral_lout with cap_cout (3.71 pF) from OUT to VDDO |
 
 The switches of the driver are small, because the core's threshold is low. The clock buffer's last stage is larger than the switches, so that VG still swings rail to rail at ss_hot and 1.14 V. With a last stage of half that size, VG reached only 1.05 V there and the pump current stopped rising above VDCIN = 0.9 V.
 
@@ -265,11 +313,11 @@ The replica runs at a low current density, about 5 uA in 120 um, where its VSG f
 
 M4 is one of M3's fingers, so M3 mirrors its current eight times over. VBG follows the NMOS threshold, from 0.363 V at ff_hot to 0.533 V at ss_cold at 1.2 V, and M3 idles at 44 uA at ss_cold and 1.14 V up to 95 uA at ff_hot and 1.26 V (runs/gate_bias.txt). An earlier fixed divider held VBG at 0.42 V at every corner, which left M3 at 0.6 uA at ss_cold and 1.14 V. There OUT's divided tone grew only slowly above the core's onset, and OUT read -63.1 dBV at 0.9 times the threshold against the -70 dBV of the row threshold_below_cold (runs/cold_crossing.txt). cap_vbg holds VBG at DC. Without it, the signal current through res_rbias reaches M4, whose diode rectifies it and pulls VBG down at full output.
 
-The trim switch's width follows from the loss it adds to Z3. An on switch of resistance R in series with the trim capacitance Ct adds R (Ct / C3)^2 to the series resistance of the varactor branch. With all seven units on, 20 um a unit keeps that near 0.5 Ohm, a tenth of the 5.13 Ohm that strapsweep finds.
+The trim switch's width follows from the loss that it adds to Z3, a budget of the sizing code (see Sizing).
 
 ## Sizing
 
-sizing/size.tcl computes the core's capacitors from the spirals' models and writes sizing/out/sizes.spice, which the capacitor netlists follow. `make` runs it into build/sizing, and signoff's rebuilt check holds the committed file equal to it. After a change to a spiral model, run `make commit-sizes` and set the capacitor netlists to the new sides. `make test` compares each capacitor netlist with sizing/out/sizes.spice.
+sizing/size.tcl computes the core's capacitors from the spirals' models, sizes the other capacitors, the bias resistors and the trim switch, and writes sizing/out/sizes.spice, which the netlists and the geometry files of those cells follow. `make` runs it into build/sizing, and signoff's rebuilt check holds the committed file equal to it. After a change to a spiral model or to sizing/passives.tcl, run `make commit-sizes` and set the netlists and geometry files to the new sizes. `make test` compares each of them with sizing/out/sizes.spice.
 
 ### The divider paper's output tank
 
@@ -296,6 +344,23 @@ Each spiral is its model's pi network. The conditions of the divider paper give 
 | Cout | the output tank at 2.4 GHz, less the 50 fF load and M3's drain (8.7 fF) | 3.706 pF | 49.655 um |
 
 A value over 5625 um2 of plate, the largest MIM device (SG13G2 Layout Rules, MIM.g), becomes an array of equal plates. None of these needs one.
+
+### Other passive parts
+
+sizing/passives.tcl sizes the parts that the four conditions do not set. Each MIM value becomes square plates as above, and each resistor becomes the fewest rppd bars of 0.5 um, the narrowest (Rppd.a), that are at most 60 um long. The resistance of a bar is the kit's typical sheet of 260 Ohm over its squares plus 35 Ohm um over its width at each head. The kit's model widens a bar by 12 nm, 6 nm in its subcircuit and 6 nm in its model card, and the sizing takes both.
+
+| part | value | why | drawn |
+|---|---|---|---|
+| Cdc2 | 0.1 pF | with Rbias it passes everything above 159 MHz | one plate of 8.11 um |
+| cap_vbg | 1.0 pF | 66 Ohm at 2.4 GHz, under 1 % of Rbias | one plate of 25.765 um |
+| VVAR bypass | 30.43 pF | ten times the varactor's largest capacitance at the low cap corner (0.9 times typical), taking the varactor as its gate area of 150 um2 times the oxide capacitance of the thinnest PMOS corner, 2.738 pF | four plates of 71.16 um, the side rounded up |
+| trim unit | 50 fF | one step moves C3 by about 5 % | a plate of 5.72 um |
+| Rbias | 10 kOhm | the divider paper, Table III | one bar of 19.415 um |
+| replica and gate bias feeds | 178 kOhm | about 4 uA from VDD into each diode at 1.2 V | six bars of 58.145 um |
+
+The kit's own MOS model reaches about 0.7 of the varactor's gate area times its oxide capacitance (the cv bench), so the bypass holds more than ten times with margin.
+
+The trim switch is sized by its loss. With all seven units on, the bank carries the share x = 7 Cu / (C3 + 3 Cu) of the capacitive current at VARG, 0.306 with C3 from condition 4. A unit whose switch has resistance R has Q = 1 / (w R Cu), and adds x / Q to the tank's loss, against 1 / Q of L3. The sizing code allows the switches 20 % of L3's loss, with L3's Q of 18.07 at 2.4 GHz from its model and the switch's on-resistance at ss, 85 C and 1.14 V, its highest at the locked corners, 41.63 Ohm for 20 um (an ngspice operating point at 10 mV, which `make test` runs again). That needs 17.36 um a unit, and the fewest even fingers of 2.5 um that give it are 8, 20 um, for a loss of 0.174 of L3's. A wider switch would add off capacitance, which holds the smallest code above zero and shrinks the steps.
 
 ### Budgets
 
@@ -414,6 +479,7 @@ runs/ holds what the budgets read and the studies made outside CI. Each record's
 | pump_current.txt | `tclsh runs/pump_current.tcl`, the tile at tt and code 3 with a 0 V source in series with Cdc1 in a copy of its netlist, which compares the bench's pump current with the source's |
 | gate_bias.txt | `tclsh runs/gate_bias.tcl`, VBG and M3's idle current at every corner and supply, with M4's current against a hand value from the feed's squares |
 | cold_crossing.txt | `tclsh runs/cold_crossing.tcl`, the threshold at ss_cold and vdd = 1.14 V at code 4, with the bench's settle and windows and with twice them, before and after M4 |
+| passives.txt | `signoff sim signoff/primitives.toml` of the benches cap, res and trim at their three corners |
 | crossings.txt | `tclsh runs/crossings.tcl`, the divide and core benches at the ten crossings of signoff/crossings.toml and the threshold bench where division is weakest, with a summary line a crossing and every row that is not met |
 
 runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limits.toml and the tile's netlists in front of a bench deck, as signoff does, with the same procedures as sizing/budgets.tcl, and runs it in build/study. Run a study again after a change to the tile, and record a bench again with the command on its first line.
@@ -447,7 +513,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|
 | lib/ | the Magic Tcl library, namespace ranger, one family a file, and the export step's GDS edits and fill in KLayout Python |
 | cells/ | one Tcl script a cell |
-| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, the models' tests under inductor/, the sizing tests under sizing/ and the budgets' tests under budgets/ |
+| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests under inductor/, the sizing tests under sizing/ and the budgets' tests under budgets/ |
 | tests/checks/ | Python tests of the layout rules and the export step |
 | tests/faults/ | the planted faults |
 | tests/fixtures/ | an extracted floorplan netlist for the benches' tests |
@@ -461,4 +527,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the capacitor netlists and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor and trim bank netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
