@@ -23,7 +23,7 @@ namespace eval ranger::mos {
 ranger::geometry::family mos {
     device       {kind choice choices {{sg13_lv_nmos sg13_lv_pmos} {thin-oxide devices of the plan}}}
     fingers      {kind count min {2 {one finger each side of a drain}}}
-    finger_width {kind um min {0.34 {Cnt.c and V1.c1: a contact and a Via1 with endcaps}} max {38.0 {LU.a and LU.b with the tie ring on both sides}}}
+    finger_width {kind um min {0.45 {M1.d: 0.09 um2 of Metal1 on a drain strip}} max {38.0 {LU.a and LU.b with the tie ring on both sides}}}
     length       {kind um min {0.13 {Gat.a1 and Gat.a2}}}
     dummies      {kind count min {1 {a dummy finger at each end}}}
 } ranger::mos::check
@@ -31,9 +31,9 @@ ranger::geometry::family mos {
 # Keys of an inverter
 ranger::geometry::family inverter {
     nmos_fingers {kind count min {2 {one finger each side of a drain}}}
-    nmos_width   {kind um min {0.34 {Cnt.c and V1.c1: a contact and a Via1 with endcaps}} max {38.0 {LU.b with the tie ring on both sides}}}
+    nmos_width   {kind um min {0.45 {M1.d: 0.09 um2 of Metal1 on a drain strip}} max {38.0 {LU.b with the tie ring on both sides}}}
     pmos_fingers {kind count min {2 {one finger each side of a drain}}}
-    pmos_width   {kind um min {0.34 {Cnt.c and V1.c1: a contact and a Via1 with endcaps}} max {38.0 {LU.a with the tie ring on both sides}}}
+    pmos_width   {kind um min {0.45 {M1.d: 0.09 um2 of Metal1 on a drain strip}} max {38.0 {LU.a with the tie ring on both sides}}}
     length       {kind um min {0.13 {Gat.a1 and Gat.a2}}}
     dummies      {kind count min {1 {a dummy finger at each end}}}
 } ranger::mos::check_inverter

@@ -75,11 +75,11 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 |---|---|---|---|
 | mos | device | sg13_lv_nmos or sg13_lv_pmos | |
 | mos | fingers | active fingers, even so that both ends are sources | at least 2 |
-| mos | finger_width | width of one finger | 0.34 um to 38 um |
+| mos | finger_width | width of one finger | 0.45 um to 38 um |
 | mos | length | gate length | at least 0.13 um |
 | mos | dummies | dummy fingers at each end | at least 1 |
 | inverter | nmos_fingers, pmos_fingers | fingers of each device, even | at least 2 |
-| inverter | nmos_width, pmos_width | width of one finger | 0.34 um to 38 um |
+| inverter | nmos_width, pmos_width | width of one finger | 0.45 um to 38 um |
 | inverter | length, dummies | as for mos | |
 | varactor | rows | rows of fingers | at least 1 |
 | varactor | fingers | fingers in a row | at least 1, with the array centre within 20 um of the ring |
@@ -105,7 +105,7 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | trim_bank | switch_fingers | switch fingers for one unit, even; bit b has 2^b times as many | at least 2 |
 | trim_bank | length, dummies | the switches' gate length and dummy fingers, as for mos | |
 
-Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. The 0.34 um finger is the smallest that holds a contact and a Via1 with their endcaps, and the upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
+Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. A MOS finger of 0.45 um is the smallest whose drain strip of Metal1 meets the 0.09 um2 of M1.d, and a varactor finger of 0.34 um the smallest that holds a contact and a Via1 with their endcaps. The upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
 
 ## Capacitors, resistors and the trim bank
 
@@ -113,7 +113,7 @@ The values of these cells come from the sizing code (see Sizing), and `make test
 
 A cap cell is an array of rows by columns equal cap_cmim units, each one MIM device, with PLUS the top plate and MINUS the bottom plate. A value that needs more than MIM.g's 5625 um2 is an array of smaller units, and the reader refuses a larger unit. All units sit on one Metal5 sheet, the common bottom plate, which encloses every MIM by 0.6 um (MIM.c). Each unit's TopMetal1 plate lies 0.2 um inside its MIM over a TopVia1 array (Magic's mimcc), as in the kit's own cap_cmim, and 1.64 um TopMetal1 straps cross each gap to join the plates into one top plate. The gap leaves 1.64 um between plates (TM1.b), so it is 1.24 um between wide units, above MIM.b's 0.6 um. A unit too narrow for a 1.64 um plate inside it gets a plate of 1.64 um that reaches past its MIM, and a wider gap. The kit's KLayout deck was run on straps across the gap and on such narrow units, and MIM.e (TopMetal1 space to MIM) does not fire on a strap that joins two plates. PLUS is labelled on the first unit's TopMetal1 plate and MINUS on the Metal5 margin below the first row. ranger::cap::draw_array draws an array inside another cell and returns its plates and outline.
 
-The trim bank draws each bit b as a column: an sg13_lv_nmos switch of 2^b times switch_fingers, drawn by the mos family's device procedure in its own substrate tie ring, under one row of 2^b cap units drawn by ranger::cap::draw_array. The switch's Metal2 drain bus rises through Via2, Via3 and Via4 bars to a Metal5 sheet that joins the array's bottom plate, 0.5 um above the tie ring, which keeps the Via4s more than 0.81 um from the MIM (the kit's Magic rule for Via4 under a MIM). TopMetal1 straps join the top plates of the three arrays into VARG, a Metal1 bar joins the source rails, which carry the sources, bodies and dummies, into VSS, and each gate's Metal3 pad is its TRIM port. The smallest switch finger is 0.45 um, not the mos family's 0.34 um, because the mos family's drain strip of Metal1 misses M1.d's 0.09 um2 below 0.45 um.
+The trim bank draws each bit b as a column: an sg13_lv_nmos switch of 2^b times switch_fingers, drawn by the mos family's device procedure in its own substrate tie ring, under one row of 2^b cap units drawn by ranger::cap::draw_array. The switch's Metal2 drain bus rises through Via2, Via3 and Via4 bars to a Metal5 sheet that joins the array's bottom plate, 0.5 um above the tie ring, which keeps the Via4s more than 0.81 um from the MIM (the kit's Magic rule for Via4 under a MIM). TopMetal1 straps join the top plates of the three arrays into VARG, a Metal1 bar joins the source rails, which carry the sources, bodies and dummies, into VSS, and each gate's Metal3 pad is its TRIM port. The smallest switch finger is 0.45 um, as in the mos family.
 
 A res cell is a row of straight rppd bars, with no bend ('bar 0'), 1.0 um apart and joined in series at alternate ends on Metal1. PLUS and MINUS are lifted to Metal2 pads at the free ends. Each head carries one row of contacts exactly 0.20 um from the body's SalBlock (Rppd.c). Magic writes the pSD round the bar itself (Rppd.b), and the export step adds EXTBlock 0.18 um round each bar and its heads (Rppd.d), which Magic does not write. A closed p+ substrate tie ring 0.80 um from the poly is VSS, the resistor's body terminal.
 
