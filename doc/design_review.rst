@@ -16,7 +16,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - A 0 to 1.2 V square wave gives at most 0.54 V RMS at its fundamental, while the divider paper's core needs 0.35 to 0.46 V RMS at its input at Q 16 to 12.5. With the paper's 60 Ohm loop the driver delivers about 9 mA against a threshold of 10 to 12 mA.
      - high
      - The sizing code closes a drive budget before any tile layout. The fundamental delivered at 1.14 V, ss_hot, with the switches' real on-resistance must be at least 1.2 times the need found by a schematic threshold run with the real varactor and inductor models. The threshold search stops at vdd.
-     - The threshold bench at ss_hot and vdd = 1.14 V on the schematic tile, recorded in runs/threshold_ss_hot_1v14.txt at commit d974764, finds the threshold at 1.380 mA with VDCIN = 0.839 V at the chosen code 3. The driver delivers 3.63 mA at VDCIN = 1.14 V before the subharmonic grows, 2.63 times the threshold. sizing/budgets.tcl holds that ratio to at least 1.2, and .ci/run runs it. The threshold search stops at vdd.
+     - The threshold bench at ss_hot and vdd = 1.14 V on the schematic tile, recorded in runs/threshold_ss_hot_1v14.txt at commit 6abd954, finds the threshold at 1.353 mA with VDCIN = 0.834 V at the chosen code 3. The driver delivers 3.63 mA at VDCIN = 1.14 V before the subharmonic grows, 2.68 times the threshold. sizing/budgets.tcl holds that ratio to at least 1.2, and .ci/run runs it. The threshold search stops at vdd.
    * - R2
      - A trim bank at CORE moves f_out by about 10 MHz per 100 fF but moves Z2's 4.8 GHz opening by 200 MHz, and cannot recentre the 9 % corner shift of C3.
      - high
@@ -26,7 +26,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - Fed from CORE, M3's gate sees more 4.8 GHz than 2.4 GHz, and the residue is 17 to 19 dB at tt and 12 to 18 dB at ff.
      - high
      - M3 is fed from VARG, which gains 14 dB, and its gate load is counted in C3. The residue is budgeted from a two-tone simulation of M3 with the output tank at each cap corner. Cout gets switched units only if that budget fails.
-     - The residue budget of sizing/budgets.tcl drives the output stage alone with the two tones and their phase that the divide bench measured at VARG at each corner, and finds 23.46 dB at ff_cold, the least. The divide bench's residue_db on the schematic tile is 22.88 dB at ff_cold, the least of the five corners (runs/divide.txt, commit d974764). Cout has no switched units.
+     - The residue budget of sizing/budgets.tcl drives the output stage alone with the two tones and their phase that the divide bench measured at VARG at each corner, and finds 23.42 dB at ff_cold, the least. The divide bench's residue_db on the schematic tile is 22.84 dB at ff_cold, the least of the five corners (runs/divide.txt, commit 6abd954). Cout has no switched units.
    * - R4
      - With the spirals' IND areas and keep-outs left empty, a finished tile reaches about 29 % Activ against the 35 % global minimum, and the kit's fill macros fill only inside a seal ring.
      - high
@@ -36,7 +36,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - With M3 at 0.45 V bias and 1 to 1.2 V of pump, its gate reaches 1.7 to 1.9 V against the 1.65 V rating, and the varactor gate swings to about -1.3 V against VVAR.
      - medium
      - The locked row oxide holds divide.oxide_v to 1.65 V at every corner over every thin-oxide device. VVAR is chosen within it and M3 is fed from VARG.
-     - The divide bench's oxide_v over all seventeen MOS devices of the schematic tile is 1.323 V at ss_cold, the largest of the five corners, and 1.327 V at ff_cold with vdd = 1.26 V, the largest drive, which sizing/budgets.tcl holds to 1.65 V (runs/divide.txt and runs/divide_ff_cold_1v26.txt, commit d974764).
+     - The divide bench's oxide_v over all seventeen MOS devices of the schematic tile is 1.323 V at ss_cold, the largest of the five corners, and 1.327 V at ff_cold with vdd = 1.26 V, the largest drive, which sizing/budgets.tcl holds to 1.65 V (runs/divide.txt and runs/divide_ff_cold_1v26.txt, commit 6abd954).
    * - R6
      - Below threshold the core amplifies the noise seed by 1/(1 - I/Ith), and a pumped M3 adds gain, so a single Fourier amplitude crosses -60 dBV about 20 % below the true threshold.
      - medium
@@ -81,4 +81,4 @@ This table keeps the ten findings of the design review of the plan, the three of
      - In the review's run of the threshold bench on the schematic at ss, -40 C, vdd 1.14 V, res and cap wcs, code 4, with the bench's earlier bracket of 0.25 mA, below_dbv read -59.8 dBV at 0.905 times the threshold against the -70 dBV of the row threshold_below. M3's gate sat at a fixed 0.40 V from an rppd divider, so M3 idled at 0.6 uA there against 42 uA at tt, and OUT's divided tone rose slowly above the core's onset.
      - high
      - A run with twice the settle and windows moved the threshold by 0.0001 mA and below_dbv by 0.02 dB, and each window's tone equalled the first, so the tone was steady and the onset at OUT soft, not still building up. M3's gate bias now comes from M4, a diode-connected copy of one of M3's fingers, so that M3 idles at 44 to 95 uA over every corner and supply. The row threshold_below_cold holds the same figure at ss_cold and vdd = 1.14 V.
-     - runs/cold_crossing.txt, at commit aa2f6ba before the mend and at 52d1565 after, at code 4: -63.09 dBV at 0.904 times 0.794 mA before, -92.24 dBV at 0.907 times 0.667 mA after. runs/gate_bias.txt gives VBG and M3's idle current at every corner and supply. The threshold bench at the chosen code 3 reads -108.4 dBV at 0.908 times 0.621 mA (runs/threshold.txt, commit d974764). runs/crossings.txt, at commit 97e7849, runs the divide and core benches at the ten crossings of the specification's ranges and the threshold bench where division is weakest, and every row that they feed is met there.
+     - runs/cold_crossing.txt, at commit aa2f6ba before the mend and at 52d1565 after, at code 4: -63.09 dBV at 0.904 times 0.794 mA before, -92.24 dBV at 0.907 times 0.667 mA after. runs/gate_bias.txt gives VBG and M3's idle current at every corner and supply. The threshold bench at the chosen code 3 reads -118.9 dBV at 0.907 times 0.608 mA (runs/threshold.txt, commit 6abd954). runs/crossings.txt, at commit 97e7849, runs the divide and core benches at the ten crossings of the specification's ranges and the threshold bench where division is weakest, and every row that they feed is met there.

@@ -364,7 +364,7 @@ The trim switch is sized by its loss. With all seven units on, the bank carries 
 
 ### Budgets
 
-sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit f60453a, from the records in runs/, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the residue at ff_cold, 23.46 dB against 20 dB, and the trim at ff_hot, 10 MHz off 2.4 GHz against half a step of 15 MHz.
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 6abd954, from the records in runs/ made at that commit, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the residue at ff_cold, 23.42 dB against 20 dB, and the trim at ff_cold, 9 MHz off 2.4 GHz against half a step of 14.5 MHz.
 
 | budget | what it holds |
 |---|---|
@@ -398,38 +398,38 @@ strapsweep cannot add a resistor inside the tile. It raises L3's own resistance 
 
 ### Results
 
-These figures come from `signoff run signoff/pfd.toml` at commit 94cbea4, run by .ci/run on a clean clone, and from the runs recorded in runs/, whose tile and benches are the same. All are on the schematic.
+These figures come from `signoff run signoff/pfd.toml` at commit 6abd954, run by .ci/run on a clean clone, and from the runs recorded in runs/ at the same commit. All are on the schematic.
 
 | corner | dividing codes | chosen code | vout_dbv | residue_db | power_mw | oxide_v | pump current |
 |---|---|---|---|---|---|---|---|
-| tt | 0 to 6 | 3 | -9.62 dBV | 30.38 dB | 6.33 mW | 1.276 V | 5.59 mA |
-| ss_cold | 0 to 5 | 3 | -14.57 dBV | 25.58 dB | 5.63 mW | 1.323 V | 5.00 mA |
-| ss_hot | 0 to 5 | 3 | -18.82 dBV | 24.59 dB | 5.15 mW | 1.285 V | 4.25 mA |
-| ff_cold | 0 to 7 | 4 | -14.56 dBV | 22.88 dB | 7.56 mW | 1.270 V | 7.11 mA |
-| ff_hot | 0 to 7 | 4 | -16.47 dBV | 23.61 dB | 7.05 mW | 1.254 V | 6.14 mA |
+| tt | 0 to 6 | 3 | -10.00 dBV | 30.34 dB | 6.33 mW | 1.276 V | 5.59 mA |
+| ss_cold | 0 to 5 | 3 | -14.89 dBV | 25.55 dB | 5.63 mW | 1.323 V | 5.00 mA |
+| ss_hot | 0 to 5 | 3 | -19.10 dBV | 24.55 dB | 5.15 mW | 1.285 V | 4.25 mA |
+| ff_cold | 0 to 7 | 4 | -15.09 dBV | 22.84 dB | 7.56 mW | 1.270 V | 7.11 mA |
+| ff_hot | 0 to 7 | 4 | -16.94 dBV | 23.56 dB | 7.05 mW | 1.253 V | 6.15 mA |
 
-The five mismatch samples at tt all divide at code 3, with vout_dbv from -9.70 to -9.39 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -10.99 and -8.38 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.80 mW (runs/divide_ff_cold_1v26.txt).
+The five mismatch samples at tt all divide at code 3, with vout_dbv from -10.41 to -9.59 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -11.39 and -8.76 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.80 mW (runs/divide_ff_cold_1v26.txt).
 
 Every code from 0 up divides, and the output grows towards code 0, so the division window reaches below the trim range. The bench takes the middle of the dividing run, which is code 3 or 4. At tt, ss_cold and ss_hot the highest codes fail, at ff none does.
 
 | bench | corner | figure |
 |---|---|---|
-| threshold | tt | 1.025 mA RMS at VDCIN = 0.684 V at code 3, limit 12 mA |
-| threshold | tt | below_dbv -104.1 dBV at 0.903 times the threshold current |
-| threshold | tt | drive_ratio 5.51, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
-| threshold | ss_cold, vdd 1.14 V | 0.621 mA at VDCIN = 0.680 V at code 3, below_dbv -100.1 dBV at 0.908 times it, the row threshold_below_cold |
-| threshold | ss_hot, vdd 1.14 V | 1.380 mA at VDCIN = 0.839 V at code 3, drive_ratio 2.63 (runs/threshold_ss_hot_1v14.txt) |
-| core | tt | f_out 2.562, 2.521, 2.481, 2.443, 2.406, 2.373, 2.341 and 2.31 GHz at codes 0 to 7, pump path dip 4.832 GHz at code 0 to 4.73 GHz at code 7 |
-| nopump | all | -112.1 dBV at tt, the highest, to -121.8 dBV at ff_hot |
+| threshold | tt | 0.989 mA RMS at VDCIN = 0.677 V at code 3, limit 12 mA |
+| threshold | tt | below_dbv -124.2 dBV at 0.903 times the threshold current |
+| threshold | tt | drive_ratio 5.71, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
+| threshold | ss_cold, vdd 1.14 V | 0.608 mA at VDCIN = 0.675 V at code 3, below_dbv -98.8 dBV at 0.907 times it, the row threshold_below_cold |
+| threshold | ss_hot, vdd 1.14 V | 1.353 mA at VDCIN = 0.834 V at code 3, drive_ratio 2.68 (runs/threshold_ss_hot_1v14.txt) |
+| core | tt | f_out 2.557, 2.516, 2.477, 2.439, 2.402, 2.369, 2.338 and 2.307 GHz at codes 0 to 7, pump path dip 4.829 GHz at code 0 to 4.73 GHz at code 7 |
+| nopump | all | -111.0 dBV at ff_cold, the highest, to -135.3 dBV at ss_hot |
 | strapsweep | tt | r_stop_ohm 5.13 Ohm, against 0.8 Ohm in the divider paper |
 
-The seed's trnoise differs from run to run, so the noise-bound figures move between runs. In runs/threshold.txt, at commit d974764, below_dbv read -108.8 dBV at tt and -108.4 dBV at ss_cold and 1.14 V. The divide bench's figures in runs/divide.txt, from the same commit, equal those above.
+The seed's trnoise differs from run to run, so the noise-bound figures move between runs. In runs/threshold.txt, at commit 6abd954, below_dbv read -99.6 dBV at tt and -118.9 dBV at ss_cold and 1.14 V. The divide bench's figures in runs/divide.txt, from the same commit, equal those above.
 
 At ss_cold and 1.14 V the bench reads drive_ratio 0. The subharmonic has passed -40 dBV at OUT before pump cycle 24 there, so the bench cannot take the driver's current alone. The drive budget is judged at ss_hot and 1.14 V, where the ratio is lowest.
 
 The pump current is nearly proportional to VDCIN only once M1 is well on. Below about 0.6 V at tt the current stays near 0.5 mA, which M2 and the crowbar current of the switches carry, so 0.9 times the threshold current lies at 0.97 times its VDCIN, not 0.9 times.
 
-The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold is a twelfth of the limit at tt, and the driver reaches 2.63 times the threshold even at ss_hot and 1.14 V.
+The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold is a twelfth of the limit at tt, and the driver reaches 2.68 times the threshold even at ss_hot and 1.14 V.
 
 ### Crossings
 
