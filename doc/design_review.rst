@@ -81,4 +81,4 @@ This table keeps the ten findings of the design review of the plan, the three of
      - In the review's run of the threshold bench on the schematic at ss, -40 C, vdd 1.14 V, res and cap wcs, code 4, with the bench's earlier bracket of 0.25 mA, below_dbv read -59.8 dBV at 0.905 times the threshold against the -70 dBV of the row threshold_below. M3's gate sat at a fixed 0.40 V from an rppd divider, so M3 idled at 0.6 uA there against 42 uA at tt, and OUT's divided tone rose slowly above the core's onset.
      - high
      - A run with twice the settle and windows moved the threshold by 0.0001 mA and below_dbv by 0.02 dB, and each window's tone equalled the first, so the tone was steady and the onset at OUT soft, not still building up. M3's gate bias now comes from M4, a diode-connected copy of one of M3's fingers, so that M3 idles at 44 to 95 uA over every corner and supply. The row threshold_below_cold holds the same figure at ss_cold and vdd = 1.14 V.
-     - runs/cold_crossing.txt, at commit aa2f6ba before the mend and at 52d1565 after, at code 4: -63.09 dBV at 0.904 times 0.794 mA before, -92.24 dBV at 0.907 times 0.667 mA after. runs/gate_bias.txt gives VBG and M3's idle current at every corner and supply. The threshold bench at the chosen code 3 reads -118.9 dBV at 0.907 times 0.608 mA (runs/threshold.txt, commit 6abd954). runs/crossings.txt, at commit 97e7849, runs the divide and core benches at the ten crossings of the specification's ranges and the threshold bench where division is weakest, and every row that they feed is met there.
+     - runs/cold_crossing.txt, at commit aa2f6ba before the mend and at 52d1565 after, at code 4: -63.09 dBV at 0.904 times 0.794 mA before, -92.24 dBV at 0.907 times 0.667 mA after. runs/gate_bias.txt gives VBG and M3's idle current at every corner and supply. The threshold bench at the chosen code 3 reads -118.9 dBV at 0.907 times 0.608 mA (runs/threshold.txt, commit 6abd954). runs/crossings.txt, at commit 1cf4b51, runs the divide and core benches at the ten crossings of the specification's ranges and the threshold bench where division is weakest, and every row that they feed is met there.

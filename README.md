@@ -433,22 +433,22 @@ The MOS varactor makes the threshold low and r_stop high, since its capacitance 
 
 ### Crossings
 
-runs/crossings.txt, at commit 97e7849, runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies, and the study lists no miss. f_out and the dip in the table are at code 4, as the rows core_out and core_in take them.
+runs/crossings.txt, at commit 1cf4b51, runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies, and the study lists no miss. f_out and the dip in the table are at code 4, as the rows core_out and core_in take them.
 
 | crossing | process, temperature, vdd, passives | chosen code | dividing codes | vout_dbv | residue_db | power_mw | oxide_v | f_out | dip | threshold | below_dbv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v14 | ss, -40 C, 1.14 V, wcs | 3 | 6 | -16.87 | 25.66 | 4.45 | 1.266 | 2.380 | 4.622 | | |
-| ss_hot_1v14 | ss, 85 C, 1.14 V, wcs | 3 | 6 | -20.82 | 24.76 | 4.14 | 1.227 | 2.406 | 4.610 | 1.407 mA | -104.4 |
-| ff_hot_1v14 | ff, 85 C, 1.14 V, bcs | 4 | 8 | -17.83 | 23.73 | 6.02 | 1.192 | 2.450 | 4.940 | | |
-| ff_cold_1v26 | ff, -40 C, 1.26 V, bcs | 4 | 8 | -12.97 | 22.83 | 8.80 | 1.327 | 2.386 | 4.931 | | |
-| ss_cold_bcs | ss, -40 C, 1.2 V, bcs | 4 | 8 | -17.13 | 23.23 | 5.70 | 1.310 | 2.438 | 4.949 | | |
-| ss_hot_bcs | ss, 85 C, 1.2 V, bcs | 4 | 8 | -18.80 | 24.16 | 5.23 | 1.276 | 2.477 | 4.952 | | |
-| ff_cold_wcs | ff, -40 C, 1.2 V, wcs | 2 | 5 | -9.98 | 25.43 | 7.24 | 1.279 | 2.330 | 4.601 | 0.648 mA | -103.5 |
-| ff_hot_wcs | ff, 85 C, 1.2 V, wcs | 2 | 5 | -14.53 | 24.34 | 6.75 | 1.261 | 2.365 | 4.592 | 1.290 mA | -148.1 |
-| sf | sf, 27 C, 1.2 V, typical | 3 | 7 | -11.41 | 30.43 | 6.04 | 1.276 | 2.397 | 4.763 | | |
-| fs | fs, 27 C, 1.2 V, typical | 3 | 7 | -9.29 | 30.44 | 6.14 | 1.283 | 2.415 | 4.769 | | |
+| ss_cold_1v14 | ss, -40 C, 1.14 V, wcs | 3 | 6 | -17.21 | 25.63 | 4.45 | 1.266 | 2.377 | 4.619 |  |  |
+| ss_hot_1v14 | ss, 85 C, 1.14 V, wcs | 3 | 6 | -21.10 | 24.72 | 4.14 | 1.227 | 2.403 | 4.610 | 1.353 mA | -106.2 |
+| ff_hot_1v14 | ff, 85 C, 1.14 V, bcs | 4 | 8 | -18.30 | 23.68 | 6.02 | 1.192 | 2.445 | 4.940 |  |  |
+| ff_cold_1v26 | ff, -40 C, 1.26 V, bcs | 4 | 8 | -13.47 | 22.79 | 8.80 | 1.327 | 2.380 | 4.928 |  |  |
+| ss_cold_bcs | ss, -40 C, 1.2 V, bcs | 4 | 8 | -17.69 | 23.19 | 5.70 | 1.310 | 2.433 | 4.946 |  |  |
+| ss_hot_bcs | ss, 85 C, 1.2 V, bcs | 4 | 8 | -19.24 | 24.10 | 5.23 | 1.276 | 2.472 | 4.949 |  |  |
+| ff_cold_wcs | ff, -40 C, 1.2 V, wcs | 2 | 5 | -10.33 | 25.39 | 7.23 | 1.279 | 2.327 | 4.601 | 0.647 mA | -104.1 |
+| ff_hot_wcs | ff, 85 C, 1.2 V, wcs | 2 | 5 | -14.85 | 24.31 | 6.75 | 1.261 | 2.361 | 4.592 | 1.246 mA | -115.0 |
+| sf | sf, 27 C, 1.2 V, typical | 3 | 7 | -11.80 | 30.39 | 6.04 | 1.276 | 2.393 | 4.760 |  |  |
+| fs | fs, 27 C, 1.2 V, typical | 3 | 7 | -9.69 | 30.40 | 6.14 | 1.275 | 2.411 | 4.769 |  |  |
 
-The tightest are the pump path's dip at ff_hot_wcs, 4.592 GHz against the lower limit of 4.56 GHz, and the oxide at ff_cold_wcs with vdd at 1.26 V, 1.398 V against 1.65 V. With wcs passives at ff only codes 0 to 4 divide, and the bench chooses code 2, which still has two dividing codes on each side. At the chosen code the dip lies from 4.628 GHz at ff_hot_wcs to 4.952 GHz at ss_hot_bcs. At ff_hot_wcs and code 7, which does not divide there, the dip falls to 4.55 GHz, below the 4.56 GHz of the row core_in.
+The tightest are the pump path's dip at ff_hot_wcs, 4.592 GHz against the lower limit of 4.56 GHz, and the oxide at ff_cold_wcs with vdd at 1.26 V, 1.384 V against 1.65 V. With wcs passives at ff only codes 0 to 4 divide, and the bench chooses code 2, which still has two dividing codes on each side. At the chosen code the dip lies from 4.628 GHz at ss_hot_1v14 and ff_hot_wcs to 4.949 GHz at ss_hot_bcs. At ff_hot_wcs and code 7, which does not divide there, the dip falls to 4.55 GHz, below the 4.56 GHz of the row core_in.
 
 ### Bench run times
 
@@ -463,7 +463,7 @@ The run times are the time from a run's deck to the end of its log in the run of
 | strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 40 s |
 | fault varactor_quarter | divide on the patched copy | as divide | 43 s for the faults check |
 
-signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows.
+signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows. At commit 1cf4b51, with the capacitor, resistor and trim bank cells and their benches added, the same two-core run took 787 s in all, with 509 s for the spec check of pfd and 129 s for its faults check.
 
 ## Studies in runs/
 
