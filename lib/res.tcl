@@ -81,13 +81,11 @@ proc ranger::res::contacts {width} {
 # 1 and downwards for side -1.
 proc ranger::res::head {x width y0 side} {
     variable contact
-    variable poly_enclosure
     variable salblock_to_contact
     variable metal_enclosure
-    set near [expr {$salblock_to_contact}]
+    set near $salblock_to_contact
     set far [expr {$salblock_to_contact + $contact}]
-    set end [expr {$far + $poly_enclosure}]
-    rect poly $x $y0 [expr {$x + $width}] [expr {$y0 + $side * $end}]
+    rect poly $x $y0 [expr {$x + $width}] [expr {$y0 + $side * [head_length]}]
     foreach edge [contacts $width] {
         set cx [expr {$x + $edge}]
         rect pc $cx [expr {$y0 + $side * $near}] [expr {$cx + $contact}] [expr {$y0 + $side * $far}]

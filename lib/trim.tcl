@@ -25,14 +25,16 @@ namespace eval ranger::trim {
 # Keys of a binary-weighted bank of MIM arrays with NMOS switches
 #
 # Bit b has 2^b cap units and a switch of 2^b times switch_fingers.
-ranger::geometry::family trim_bank {
-    unit_width          {kind um min {1.14 {MIM.a, smallest MIM width}}}
-    unit_length         {kind um min {1.14 {MIM.a, smallest MIM width}}}
-    switch_finger_width {kind um min {0.45 {M1.d: 0.09 um2 of Metal1 on a drain strip of the mos family}} max {38.0 {LU.a and LU.b with the tie ring on both sides}}}
-    switch_fingers      {kind count min {2 {one finger each side of a drain}}}
-    length              {kind um min {0.13 {Gat.a1 and Gat.a2}}}
-    dummies             {kind count min {1 {a dummy finger at each end}}}
-} ranger::trim::check
+# Each key takes its rules from the cap or mos family's key of the same
+# meaning, so that the bank's units and switches follow those families.
+ranger::geometry::family trim_bank [dict create \
+    unit_width          [dict get $ranger::geometry::families cap keys unit_width] \
+    unit_length         [dict get $ranger::geometry::families cap keys unit_length] \
+    switch_finger_width [dict get $ranger::geometry::families mos keys finger_width] \
+    switch_fingers      [dict get $ranger::geometry::families mos keys fingers] \
+    length              [dict get $ranger::geometry::families mos keys length] \
+    dummies             [dict get $ranger::geometry::families mos keys dummies] \
+] ranger::trim::check
 
 # Hold each unit to the cap family's area rules and the switch to even fingers
 proc ranger::trim::check {path geometry} {

@@ -351,6 +351,11 @@ proc budgets::sheet_line {} {
 # netlist folder. The deck's edits are pairs of exact text and its
 # replacement, each of which must be found.
 proc budgets::bench_deck {corner vdd deck netlists {edits {}}} {
+    return [deck_with $corner $vdd $deck [list [file join $netlists pfd.spice]] $edits]
+}
+
+# Deck of a bench at a corner, with the kit's models and the named netlists
+proc budgets::deck_with {corner vdd deck includes {edits {}}} {
     set path [file join [ranger::root] $deck]
     need_file $path "bench deck"
     set text [join [read_lines $path] \n]
@@ -362,7 +367,10 @@ proc budgets::bench_deck {corner vdd deck netlists {edits {}}} {
     }
     set lines [split $text \n]
     set header [corner_lines $corner $vdd]
-    lappend header ".include [file join $netlists pfd.spice]"
+    foreach include $includes {
+        need_file $include "netlist"
+        lappend header ".include $include"
+    }
     return [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
 }
 

@@ -132,16 +132,26 @@ proc sizing::read_oxide {folder} {
     return [expr {3.9 * 8.8541878e-12 / ([lindex $found 0] * $thinnest) * 1e-12}]
 }
 
-# Low cap corner's factor on the MIM area capacitance, from section cap_bcs
+# Low cap corner's factor on the MIM area capacitance
+#
+# The corner library gives cap_carea in sections cap_typ and cap_bcs,
+# each a number or a product of numbers such as 0.9*1.5E-15.
 proc sizing::read_mim_low {folder} {
     set path [file join $folder cornerCAP.lib]
     set content [ranger::read_text $path "capacitor corner library"]
-    if {![regexp -nocase {\.LIB\s+cap_bcs\s*\n(.*?)\.ENDL\s+cap_bcs} $content -> section]
-            || ![regexp -nocase {\.param\s+cap_cpara\s*=\s*(\S+)} $section -> factor]
-            || ![string is double -strict $factor] || $factor <= 0} {
-        error "$path: no number for cap_cpara in section cap_bcs"
+    set number {[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?}
+    foreach corner {typ bcs} {
+        if {![regexp -nocase "\\.LIB\\s+cap_$corner\\s*\n(.*?)\\.ENDL\\s+cap_$corner" $content -> section]
+                || ![regexp -nocase {\.param\s+cap_carea\s*=\s*(\S+)} $section -> text]
+                || ![regexp "^($number)(?:\\*($number))?\$" $text -> first second]} {
+            error "$path: no number for cap_carea in section cap_$corner"
+        }
+        set area($corner) [expr {$second eq "" ? double($first) : $first * $second}]
     }
-    return $factor
+    if {$area(typ) <= 0} {
+        error "$path: cap_carea of section cap_typ is not positive"
+    }
+    return [expr {$area(bcs) / $area(typ)}]
 }
 
 # Switch fingers of one trim unit that hold its share of L3's loss

@@ -1,4 +1,4 @@
-# Divider capacitor sizing
+# Divider sizing
 
 source [file join [file dirname [file normalize [info script]]] passives.tcl]
 
@@ -57,7 +57,7 @@ proc size::values {values plates} {
 proc size::passives {passives} {
     puts "size: VVAR bypass"
     row "varactor_c3 at the thinnest oxide, gate area times Cox" [format %.4f [expr {[dict get $passives varactor_max] * 1e12}]] pF
-    row "low cap corner's MIM factor" [dict get $passives bypass_low] {}
+    row "low cap corner's MIM factor" [format %.4f [dict get $passives bypass_low]] {}
     puts "size: MIM plates of the other capacitors, square, on the 5 nm grid"
     dict for {name plate} [dict get $passives capacitors] {
         row "$name needed" [format %.4f [expr {[dict get $plate need] * 1e12}]] pF

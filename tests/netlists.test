@@ -174,6 +174,31 @@ test bars-bent "a bar with bends fails" -body {
     compare_bars $sizes rbias $path
 } -returnCodes error -match glob -result "*cannot read the bar*"
 
+# Compare a resistor cell's geometry file with its sized bars
+proc compare_res_geometry {sizes name path} {
+    set geometry [ranger::geometry::read $path]
+    foreach {key sized} [list width ${name}_width_um length ${name}_length_um segments ${name}_segments] {
+        if {abs([dict get $geometry $key] - [dict get $sizes $sized]) > 1e-6} {
+            return "$name has $key [dict get $geometry $key], the sizing [dict get $sizes $sized]"
+        }
+    }
+    return ok
+}
+
+puts "netlists: resistor cells' geometry files against sizing/out/sizes.spice"
+foreach {name cell} {rbias res_rbias feed res_replica feed res_gate_feed} {
+    test geometry-$cell "tests/cases/$cell.geom has the sized bars of $name" -body {
+        compare_res_geometry $sizes $name [file join $root tests cases $cell.geom]
+    } -result ok
+}
+test geometry-bars "a resistor of five bars where six are sized is found" -body {
+    set path [write_file res_five.geom "family res\nwidth 0.5\nlength 58.145\nsegments 5\n"]
+    compare_res_geometry $sizes feed $path
+} -result "feed has segments 5, the sizing 6"
+test geometry-missing-size "a resistor the sizing does not name fails" -body {
+    compare_res_geometry $sizes nothing [file join $root tests cases res_rbias.geom]
+} -returnCodes error -match glob -result "*nothing_width_um*"
+
 # Read the trim bank's units and switches
 #
 # Each switch's width must be its units times the sized fingers of one

@@ -19,29 +19,18 @@ set rppd_sheet 260.0
 set rppd_offset 0.006
 set rppd_head 35.0
 
-# Deck of a bench at the typical corner of the primitive library
-#
-# signoff puts the corner's libraries and the cells in front of a bench
-# deck. Here the cells are the schematic netlists, or the test's own.
-proc deck_at_tt {bench includes} {
-    set corner [lindex [budgets::read_corners [file join [ranger::root] signoff primitives.limits.toml]] 0]
-    if {[dict get $corner name] ne "tt"} {
-        error "the first locked corner is [dict get $corner name], not tt"
-    }
-    set lines [budgets::read_lines [file join [ranger::root] benches $bench.sp]]
-    set header [budgets::corner_lines $corner [dict get $corner vdd]]
-    foreach path $includes {
-        budgets::need_file $path "netlist"
-        lappend header ".include $path"
-    }
-    return [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
+# Take the typical corner of the primitive library
+set typical [lindex [budgets::read_corners [file join $root signoff primitives.limits.toml]] 0]
+if {[dict get $typical name] ne "tt"} {
+    error "the first locked corner is [dict get $typical name], not tt"
 }
 
 # Run a bench once and return its figures
 proc run_bench {bench includes run {expected {}}} {
     set folder [file join $::scratch $run]
     puts "    running benches/$bench.sp at tt in $folder"
-    return [budgets::run_deck $folder $bench [deck_at_tt $bench $includes] $expected]
+    set deck [budgets::deck_with $::typical [dict get $::typical vdd] benches/$bench.sp $includes]
+    return [budgets::run_deck $folder $bench $deck $expected]
 }
 
 # Schematic netlists of a bench's cells
@@ -97,8 +86,7 @@ test hand-trim "trim step at code 1 against the unit and the switch's off capaci
     dict with geometry {}
     set unit [expr {$mim_area * $unit_width * $unit_length + $mim_edge * 2 * ($unit_width + $unit_length)}]
     set width [expr {$switch_fingers * $switch_finger_width}]
-    set corner [lindex [budgets::read_corners [file join $root signoff primitives.limits.toml]] 0]
-    set deck [join [list "* Off capacitance of one trim switch" {*}[budgets::corner_lines $corner 1.2] \
+    set deck [join [list "* Off capacitance of one trim switch" {*}[budgets::corner_lines $typical [dict get $typical vdd]] \
         "Vdrain drain 0 dc 0 ac 1" \
         "XM drain 0 0 0 sg13_lv_nmos w=${width}u l=${length}u ng=$switch_fingers" \
         ".control" "ac lin 1 2.4e9 2.4e9" \

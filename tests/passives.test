@@ -104,13 +104,21 @@ test oxide-twice "two PMOS oxide thicknesses fail" -body {
     write_file twice/sg13g2_moslv_parm.lib "+ toxo = '1.97e-09*sg13g2_lv_pmos_toxo'\n+ toxo = '1.98e-09*sg13g2_lv_pmos_toxo'\n"
     sizing::read_oxide [file join $scratch twice]
 } -returnCodes error -match glob -result "*is not given once*"
-test mim-low-kit "the kit's low cap corner is 0.9" -body {
-    sizing::read_mim_low $kit
-} -result 0.9
+test mim-low-kit "the kit's low cap corner is 0.9 of typical area capacitance" -body {
+    format %.6f [sizing::read_mim_low $kit]
+} -result 0.900000
+test mim-low-product "a product in either section is read" -body {
+    write_file product/cornerCAP.lib ".LIB cap_typ\n.param cap_carea = 2E-15\n.ENDL cap_typ\n.LIB cap_bcs\n.param cap_carea = 0.8*2E-15\n.param cap_cpara = 0.5\n.ENDL cap_bcs\n"
+    format %.6f [sizing::read_mim_low [file join $scratch product]]
+} -result 0.800000
 test mim-low-garbled "a garbled low corner fails" -body {
-    write_file low/cornerCAP.lib ".LIB cap_bcs\n.param cap_cpara = 0,9\n.ENDL cap_bcs\n"
+    write_file low/cornerCAP.lib ".LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n.LIB cap_bcs\n.param cap_carea = 0,9*1.5E-15\n.ENDL cap_bcs\n"
     sizing::read_mim_low [file join $scratch low]
-} -returnCodes error -match glob -result "*low/cornerCAP.lib: no number for cap_cpara in section cap_bcs"
+} -returnCodes error -match glob -result "*low/cornerCAP.lib: no number for cap_carea in section cap_bcs"
+test mim-low-missing "a library without the typical section fails" -body {
+    write_file typless/cornerCAP.lib ".LIB cap_bcs\n.param cap_carea = 0.9*1.5E-15\n.ENDL cap_bcs\n"
+    sizing::read_mim_low [file join $scratch typless]
+} -returnCodes error -match glob -result "*typless/cornerCAP.lib: no number for cap_carea in section cap_typ"
 
 # Hold the bypass to ten times the varactor at the low corner
 #
