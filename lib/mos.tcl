@@ -8,7 +8,9 @@ namespace eval ranger::mos {
     variable contact_enclosure 0.07
     variable contact_to_gate 0.11
     variable strip 0.11
-    variable tap 0.30
+
+    # Tie ring width, the guard family's
+    variable tap $::ranger::guard::width
 
     # Ring inner edges, measured from the device diffusion
     variable ring_below 0.65
@@ -63,6 +65,13 @@ proc ranger::mos::pitch {length} {
     return [expr {$length + $contact + 2 * $contact_to_gate}]
 }
 
+# Length of a device's diffusion, across its fingers and dummies
+proc ranger::mos::span {fingers length dummies} {
+    variable contact
+    variable contact_enclosure
+    return [expr {2 * $contact_enclosure + $contact + ($fingers + 2 * $dummies) * [pitch $length]}]
+}
+
 # Centre of source or drain strip k
 proc ranger::mos::strip_x {k length} {
     variable contact
@@ -85,18 +94,18 @@ proc ranger::mos::device {type fingers width length dummies} {
     variable ring_side
     variable ring_above
 
-    # Choose layers by type
+    # Choose layers and tie by type
     if {$type eq "sg13_lv_nmos"} {
-        lassign {nmos ndiff ndc psd psc} gate_layer diff_layer diff_contact tie_layer tie_contact
+        lassign {nmos ndiff ndc p} gate_layer diff_layer diff_contact tie
     } else {
-        lassign {pmos pdiff pdc nsd nsc} gate_layer diff_layer diff_contact tie_layer tie_contact
+        lassign {pmos pdiff pdc n} gate_layer diff_layer diff_contact tie
     }
 
     # Place gates and diffusion
     set pitch [pitch $length]
     set gates [expr {$fingers + 2 * $dummies}]
     set first 0.34
-    set right [expr {2 * $contact_enclosure + $contact + $gates * $pitch}]
+    set right [span $fingers $length $dummies]
     rect $diff_layer 0 0 $right $width
     for {set g 0} {$g < $gates} {incr g} {
         set x0 [expr {$first + $g * $pitch}]
@@ -160,11 +169,13 @@ proc ranger::mos::device {type fingers width length dummies} {
     rect metal2 $drain_left [expr {$width + $ring_above}] $drain_right [expr {$width + $ring_above + $tap}]
 
     # Surround the device with a tie ring and fill the rail side with metal1
+    #
+    # A PMOS's n+ ring brings the n-well with it.
     set x0 [expr {-$ring_side}]
     set y0 [expr {-$ring_below}]
     set x1 [expr {$right + $ring_side}]
     set y1 [expr {$width + $ring_above}]
-    tie_ring $tie_layer $tie_contact $x0 $y0 $x1 $y1 $tap
+    set outline [ranger::guard::ring $tie $x0 $y0 $x1 $y1]
     rect metal1 $x0 $y0 $x1 -0.24
 
     # Return the anchors that callers route to
@@ -173,30 +184,28 @@ proc ranger::mos::device {type fingers width length dummies} {
         drain [list $drain_left [expr {$width + $ring_above}] $drain_right [expr {$width + $ring_above + $tap}]] \
         first_drain [lindex $drains 0] \
         rail [list [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] $y0] \
-        outline [list [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] [expr {$y1 + $tap}]]]
+        outline $outline]
 }
 
-# Cover a drawn outline with n-well
-proc ranger::mos::well {outline} {
-    lassign $outline x0 y0 x1 y1
-    rect nwell [expr {$x0 - 0.24}] [expr {$y0 - 0.24}] [expr {$x1 + 0.24}] [expr {$y1 + 0.24}]
-}
-
-# Draw a multi-finger device cell with ports D, G and S
+# Draw a multi-finger device cell with ports D, G and VSS or VDD
+#
+# The ring port joins the sources, the body, the tie ring and both
+# dummies. It is VSS on an NMOS and VDD on a PMOS.
 proc ranger::mos::draw {geometry} {
     dict with geometry {}
     set mirror [expr {$device eq "sg13_lv_pmos"}]
     set_frame 0 0 $mirror
     set anchors [device $device $fingers $finger_width $length $dummies]
-    if {$mirror} {
-        well [dict get $anchors outline]
-    }
 
     # Label the ports
     lassign [dict get $anchors gate] gx gy
     pin D metal2 {*}[dict get $anchors drain] 1
     pin G metal3 [expr {$gx - 0.19}] [expr {$gy - 0.19}] [expr {$gx + 0.19}] [expr {$gy + 0.19}] 2
-    pin S metal1 {*}[dict get $anchors rail] 3 [expr {$mirror ? "power" : "ground"}]
+    if {$mirror} {
+        pin VDD metal1 {*}[dict get $anchors rail] 3 power
+    } else {
+        pin VSS metal1 {*}[dict get $anchors rail] 3 ground
+    }
     set_frame 0 0 0
 }
 
@@ -218,7 +227,6 @@ proc ranger::mos::draw_inverter {geometry} {
     set top [expr {$nmos_width + $ring_above + $tap + $gap + $pmos_width + $ring_above + $tap}]
     set_frame 0 $top 1
     set upper [device sg13_lv_pmos $pmos_fingers $pmos_width $length $dummies]
-    well [dict get $upper outline]
 
     # Join the gates on metal3
     set_frame 0 0 0

@@ -78,24 +78,6 @@ proc ranger::extra_text {layer datatype text x y} {
     lappend extra [list text $layer $datatype $text $px $py]
 }
 
-# Paint a closed ring of the given width outside an inner box
-proc ranger::ring {layer x0 y0 x1 y1 width} {
-    rect $layer [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] $y0
-    rect $layer [expr {$x0 - $width}] $y1 [expr {$x1 + $width}] [expr {$y1 + $width}]
-    rect $layer [expr {$x0 - $width}] $y0 $x0 $y1
-    rect $layer $x1 $y0 [expr {$x1 + $width}] $y1
-}
-
-# Paint a tie ring of diffusion, contacts and metal1 outside an inner box
-#
-# The contacts are 0.16 um squares in a row 0.07 um inside each edge of
-# the diffusion, so the ring must be 0.30 um wide or more.
-proc ranger::tie_ring {diffusion contact x0 y0 x1 y1 width} {
-    ring $diffusion $x0 $y0 $x1 $y1 $width
-    ring $contact [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] 0.16
-    ring metal1 $x0 $y0 $x1 $y1 $width
-}
-
 # Paint a via stack from metal1 up to the named top metal, centred on a point
 #
 # The metal1 pad is only the via's own landing, so the caller's bar must

@@ -37,7 +37,6 @@ namespace eval ranger::res {
     # 0.37 um), and the ring's diffusion lies 0.60 um from the SalBlock
     # (Sal.d, 0.20) and 0.80 um from the body (Magic's own 0.40 um).
     variable ring_gap 0.80
-    variable tap 0.30
 
     # EXTBlock on GDS layer 111, datatype 0, which Magic does not write
     variable extblock {111 0}
@@ -138,7 +137,6 @@ proc ranger::res::head_length {} {
 proc ranger::res::draw {geometry} {
     variable gap
     variable ring_gap
-    variable tap
     variable extblock
     variable extblock_enclosure
     dict with geometry {}
@@ -181,10 +179,10 @@ proc ranger::res::draw {geometry} {
     set y0 [expr {-$reach - $ring_gap}]
     set x1 [expr {$last * $pitch + $width + $ring_gap}]
     set y1 [expr {$length + $reach + $ring_gap}]
-    tie_ring psd psc $x0 $y0 $x1 $y1 $tap
+    lassign [ranger::guard::ring p $x0 $y0 $x1 $y1] rx0 ry0 rx1
 
     # Label the ports
     pin PLUS metal2 {*}$plus 1
     pin MINUS metal2 {*}$minus 2
-    pin VSS metal1 [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] $y0 3 ground
+    pin VSS metal1 $rx0 $ry0 $rx1 $y0 3 ground
 }

@@ -7,10 +7,8 @@ namespace eval ranger::varactor {
     variable spine 0.40
     variable spine_gap 0.20
     variable ring_gap 0.25
-    variable tap 0.30
 
-    # N-well enclosure of its tie (NW.e) and space to the substrate tie (NW.f)
-    variable well_enclosure 0.24
+    # Space from the n-well to the substrate tie (NW.f)
     variable substrate_gap 0.30
 
     # Row pitch beyond the finger width, set by the gate bars between rows
@@ -53,9 +51,7 @@ proc ranger::varactor::draw {geometry} {
     variable spine
     variable spine_gap
     variable ring_gap
-    variable tap
     variable row_gap
-    variable well_enclosure
     variable substrate_gap
     dict with geometry {}
     set_frame 0 0 0
@@ -116,27 +112,25 @@ proc ranger::varactor::draw {geometry} {
     # Cover the source and drain strips with one metal2 sheet
     rect metal2 0.04 0.02 [expr {$right - 0.04}] [expr {$top - $row_gap - 0.02}]
 
-    # Surround the array with an n-well tie ring
+    # Surround the array with an n-well tie ring and its well
     set x0 [expr {[lindex $left_spine 0] - $ring_gap}]
     set x1 [expr {[lindex $right_spine 1] + $ring_gap}]
     set y0 [expr {-0.48 - 0.27}]
     set y1 [expr {$top - 0.18 + 0.27}]
-    tie_ring nsd nsc $x0 $y0 $x1 $y1 $tap
-    set edge [expr {$tap + $well_enclosure}]
-    rect nwell [expr {$x0 - $edge}] [expr {$y0 - $edge}] [expr {$x1 + $edge}] [expr {$y1 + $edge}]
+    lassign [ranger::guard::ring n $x0 $y0 $x1 $y1] wx0 wy0 wx1 wy1
 
     # Surround the well with a substrate tie ring
-    set gap [expr {$edge + $substrate_gap}]
-    set sx0 [expr {$x0 - $gap}]
-    set sy0 [expr {$y0 - $gap}]
-    set sx1 [expr {$x1 + $gap}]
-    set sy1 [expr {$y1 + $gap}]
-    tie_ring psd psc $sx0 $sy0 $sx1 $sy1 $tap
+    set gap [expr {$ranger::guard::well_enclosure + $substrate_gap}]
+    set sx0 [expr {$wx0 - $gap}]
+    set sy0 [expr {$wy0 - $gap}]
+    set sx1 [expr {$wx1 + $gap}]
+    set sy1 [expr {$wy1 + $gap}]
+    lassign [ranger::guard::ring p $sx0 $sy0 $sx1 $sy1] px0 py0 px1 py1
 
     # Label the ports
     lassign $left_spine lx0 lx1
     pin VARG metal3 $lx0 $low $lx1 $high 1
     pin VVAR metal2 0.04 0.02 [expr {$right - 0.04}] [expr {$top - $row_gap - 0.02}] 2
-    pin VW metal1 [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] $y0 3
-    pin VSS metal1 [expr {$sx0 - $tap}] [expr {$sy0 - $tap}] [expr {$sx1 + $tap}] $sy0 4 ground
+    pin VW metal1 $wx0 $wy0 $wx1 $y0 3
+    pin VSS metal1 $px0 $py0 $px1 $sy0 4 ground
 }

@@ -260,6 +260,67 @@ test trim-unit "a missing unit is found" -body {
     compare_trim $sizes [write_file three.spice $text]
 } -result "bit 2 has 3 units, not 4"
 
+# Compare a guarded group's netlist with its geometry file
+#
+# The netlist holds one instance a device, XMk from Dk and Gk to the
+# ring's net, which is also its body. The ring is VSS round NMOS and VDD
+# round PMOS.
+proc compare_guard {geometry_path netlist_path} {
+    # Read the group and its device
+    set group [ranger::geometry::read $geometry_path]
+    set device [ranger::guard::unit $geometry_path $group]
+    set type [dict get $device device]
+    set net [expr {$type eq "sg13_lv_pmos" ? "VDD" : "VSS"}]
+    set count [dict get $group count]
+    set fingers [dict get $device fingers]
+    set width [expr {$fingers * [dict get $device finger_width]}]
+    set length [dict get $device length]
+
+    # Read the instances
+    set handle [open $netlist_path]
+    set text [read $handle]
+    close $handle
+    set instances [regexp -all -line -inline {^X.*$} $text]
+    if {[llength $instances] != $count} {
+        return "[llength $instances] devices, the geometry $count"
+    }
+
+    # Hold each device to its terminals and size
+    for {set k 1} {$k <= $count} {incr k} {
+        set line [lindex $instances [expr {$k - 1}]]
+        if {![regexp "^XM$k D$k G$k $net $net $type w=(\\S+)u l=(\\S+)u ng=(\\d+)\\s*\$" $line -> w l ng]} {
+            return "'$line' is not XM$k from D$k and G$k to $net, an $type"
+        }
+        if {abs($w - $width) > 1e-6 || abs($l - $length) > 1e-6 || $ng != $fingers} {
+            return "XM$k is $w um by $l um in $ng fingers, the geometry $width um by $length um in $fingers"
+        }
+    }
+    return ok
+}
+
+puts "netlists: the guarded groups against their geometry files"
+foreach name {guard_nmos guard_pmos} {
+    test guard-$name "netlists/$name.spice has the devices of tests/cases/$name.geom" -body {
+        compare_guard [file join $root tests cases $name.geom] [file join $root netlists $name.spice]
+    } -result ok
+}
+test guard-missing "a group one device short is found" -body {
+    set text [string map {"XM4 D4 G4 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8\n" ""} [netlist_text guard_nmos]]
+    compare_guard [file join $root tests cases guard_nmos.geom] [write_file guard_three.spice $text]
+} -result "3 devices, the geometry 4"
+test guard-narrow "a device a finger short is found" -body {
+    set text [string map {"XM2 D2 G2 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8" "XM2 D2 G2 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7"} [netlist_text guard_pmos]]
+    compare_guard [file join $root tests cases guard_pmos.geom] [write_file guard_narrow.spice $text]
+} -result "XM2 is 28 um by 0.13 um in 7 fingers, the geometry 32.0 um by 0.13 um in 8"
+test guard-multiplier "a device with m= is refused" -body {
+    set text [string map {"XM1 D1 G1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8" "XM1 D1 G1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=2"} [netlist_text guard_nmos]]
+    compare_guard [file join $root tests cases guard_nmos.geom] [write_file guard_multiplier.spice $text]
+} -match glob -result "'XM1 * m=2' is not XM1 from D1 and G1 to VSS, an sg13_lv_nmos"
+test guard-body "a device with its body off the ring is refused" -body {
+    set text [string map {"XM3 D3 G3 VSS VSS" "XM3 D3 G3 VSS D3"} [netlist_text guard_nmos]]
+    compare_guard [file join $root tests cases guard_nmos.geom] [write_file guard_body.spice $text]
+} -match glob -result "'XM3 D3 G3 VSS D3 *' is not XM3 from D3 and G3 to VSS, an sg13_lv_nmos"
+
 puts "netlists: Cdc1's side in the benches"
 foreach bench {divide threshold core} {
     test bench-$bench "benches/$bench.sp takes Cdc1's sized side" -body {

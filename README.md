@@ -6,12 +6,14 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, varactor, capacitor, resistor, trim bank, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, guard rings, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, guard, varactor, capacitor, resistor, trim bank, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
-| nmos_8x2 | mos | D, G, S | sg13_lv_nmos, 8 fingers of 2 um by 0.13 um, a dummy at each end |
-| pmos_8x4 | mos | D, G, S | sg13_lv_pmos, 8 fingers of 4 um by 0.13 um, a dummy at each end |
+| nmos_8x2 | mos | D, G, VSS | sg13_lv_nmos, 8 fingers of 2 um by 0.13 um, a dummy at each end |
+| pmos_8x4 | mos | D, G, VDD | sg13_lv_pmos, 8 fingers of 4 um by 0.13 um, a dummy at each end |
+| guard_nmos | guard | D1 to D4, G1 to G4, VSS | four devices of nmos_8x2 side by side in one p+ ring |
+| guard_pmos | guard | D1 to D4, G1 to G4, VDD | four devices of pmos_8x4 side by side in one n+ ring |
 | inv_2x1 | inverter | A, Y, VDD, VSS | unit inverter of the clock buffer and the ring oscillator, 2 fingers of 1 um (N) and 2 um (P) |
 | varactor_c3 | varactor | VARG, VVAR, VW, VSS | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
 | cap_c1 | cap | PLUS, MINUS | C1 of Z1, one cap_cmim unit of 32.645 um square |
@@ -31,7 +33,7 @@ The library is built in steps. This release holds the MOS, varactor, capacitor, 
 | spiral_lout | spiral | LA, LB, VSS | Lout of the output tank, near 1.1 nH: 200 um across, 20 um wide, 2.5 turns |
 | pfd_floorplan | floorplan | VSS | the four spirals in 480 um quadrants with the project's fill, a finished area for density |
 
-Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. In nmos_8x2 and pmos_8x4 the port S joins the sources, the body, the tie ring and both dummies. In inv_2x1 the NMOS ring is on VSS and the PMOS ring on VDD. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the n-well tie ring is the port VW, so that you choose the well's bias. A substrate tie ring on VSS surrounds the well. The divider ties VW to VVAR. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
+Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. A p+ ring is always on VSS. An n+ ring is on VDD around PMOS devices and on the well port VW in varactor_c3. In nmos_8x2, pmos_8x4, guard_nmos, guard_pmos and inv_2x1 the ring port joins the sources, the bodies, the tie ring and the dummies. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the n-well tie ring is the port VW, so that you choose the well's bias. A substrate tie ring on VSS surrounds the well. The divider ties VW to VVAR. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
 
 ## Tools
 
@@ -78,6 +80,8 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | mos | finger_width | width of one finger | 0.45 um to 38 um |
 | mos | length | gate length | at least 0.13 um |
 | mos | dummies | dummy fingers at each end | at least 1 |
+| guard | device | the mos cell whose geometry file each device of the group takes | a mos cell under tests/cases |
+| guard | count | devices in the group | at least 2 |
 | inverter | nmos_fingers, pmos_fingers | fingers of each device, even | at least 2 |
 | inverter | nmos_width, pmos_width | width of one finger | 0.45 um to 38 um |
 | inverter | length, dummies | as for mos | |
@@ -106,6 +110,16 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | trim_bank | length, dummies | the switches' gate length and dummy fingers, as for mos | |
 
 Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. A MOS finger of 0.45 um is the smallest whose drain strip of Metal1 meets the 0.09 um2 of M1.d, and a varactor finger of 0.34 um the smallest that holds a contact and a Via1 with their endcaps. The upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
+
+## Guard rings
+
+Every tie ring in the library is painted by ranger::guard::ring, which takes the tie type and the ring's inner box and returns its outer box. The ring is 0.30 um of diffusion under Metal1, with one row of contacts 0.07 um inside each edge. Type p is a p+ substrate tie. Type n is an n+ well tie, and it brings an n-well that covers the ring and everything inside it with 0.24 um to spare (NW.e). The mos, inverter, varactor, res and trim bank families all draw their rings with it, so a change to the ring reaches every cell.
+
+A guard cell is a group of count devices of one mos cell, drawn side by side so that each device's ring shares its right side with the next one's left. One closed ring then surrounds the group, with a shared side between each pair of devices. A group of sg13_lv_nmos gets a p+ ring on VSS, and a group of sg13_lv_pmos an n+ ring on VDD, mirrored in y as pmos_8x4 is. Device k has its drain bus on Metal2 as the port Dk and its gate pad on Metal3 as Gk. The ring port runs on Metal1 along the joined source rails.
+
+The reader holds every diffusion point of a group within 20 um of the ring (LU.a in the n-well, LU.b in the substrate). A device's farthest point lies half the shorter side of its ring's inner box from the ring. The mos family's finger width of at most 38 um already keeps that within 19.675 um, so the guard's own check refuses a device only if that limit is ever raised.
+
+In varactor_c3 the n+ ring on VW lies inside a p+ ring on VSS, both drawn by the same procedure.
 
 ## Capacitors, resistors and the trim bank
 
@@ -527,4 +541,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor and trim bank netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor and trim bank netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice, the guarded groups' netlists against their geometry files and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the guard family's reader, ring and drawn groups (tests/guard.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
