@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -16,6 +17,11 @@ LAYERS = {
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
+    "nSD": (7, 0),
+    "nSD:block": (7, 21),
+    "NWell": (31, 0),
+    "PWell": (46, 0),
+    "PWell:block": (46, 21),
     "Metal1": (8, 0),
     "Metal1:pin": (8, 2),
     "Metal1:text": (8, 25),
@@ -57,9 +63,9 @@ class CheckError(Exception):
 
 
 class Layout:
-    """The flattened top cell of one GDS file."""
+    """The top cell of one GDS file, flattened unless a check needs its cells."""
 
-    def __init__(self, path):
+    def __init__(self, path, flatten=True):
         self.path = path
 
         # Refuse a missing file and a file that is not GDS
@@ -83,29 +89,30 @@ class Layout:
             names = ", ".join(cell.name for cell in tops)
             raise CheckError(f"{path}: {len(tops)} top cells ({names}), not one")
         self.top = tops[0]
-        self.top.flatten(True)
+        if flatten:
+            self.top.flatten(True)
         self.dbu = self.layout.dbu
 
-    def has(self, name):
-        """Whether the top cell holds any shape of a layer."""
+    def has(self, name, cell=None):
+        """Whether a cell, the top one unless given, holds any shape of a layer."""
         index = self.layout.find_layer(*LAYERS[name])
-        return index is not None and not self.top.shapes(index).is_empty()
+        return index is not None and not (self.top if cell is None else cell).begin_shapes_rec(index).at_end()
 
-    def region(self, name, optional=False):
-        """Merged shapes of a layer.
+    def region(self, name, optional=False, cell=None):
+        """Merged shapes of a layer in a cell, the top one unless given, and below it.
 
         A layer that the file lacks stops the check, so that a missing
         layer never reads as a clean count. A caller passes optional=True
         only where the layer's absence means nothing is drawn on it, as
         for a metal that a connectivity walk may find unused.
         """
-        if not self.has(name):
+        if not self.has(name, cell):
             if not optional:
                 layer, datatype = LAYERS[name]
                 raise CheckError(f"{self.path}: no {name} layer ({layer}/{datatype}) in the GDS")
             return db.Region()
         index = self.layout.find_layer(*LAYERS[name])
-        return db.Region(self.top.shapes(index)).merged()
+        return db.Region((self.top if cell is None else cell).begin_shapes_rec(index)).merged()
 
     def texts(self, name):
         """Labels of a layer as (string, point in database units)."""
@@ -190,28 +197,163 @@ class Nets:
         return self.extractor.shapes_of_net(self.nets[net], self.layers[name], True)
 
 
-def main(figure, check, about):
-    """Run a check on each GDS file and print its violations and figure."""
-    parser = argparse.ArgumentParser(description=about)
-    parser.add_argument("gds", nargs="+", help="GDS file to check")
-    parser.add_argument("--strict", action="store_true", help="exit 1 when the figure is not 0")
-    arguments = parser.parse_args()
+# SPICE scale suffixes, with any unit letters after them ignored as SPICE does
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix, or None for a word that is not one."""
+    match = NUMBER.fullmatch(text)
+    if match is None:
+        return None
+    value, suffix = match.group(1), (match.group(2) or "").lower()
+    return float(value) * SCALES[suffix]
+
+
+class Element:
+    """One element line of a netlist, its name and its other words."""
+
+    def __init__(self, name, words, line):
+        self.name = name
+        self.words = words
+        self.line = line
+
+    def positional(self):
+        """Its nodes and model or value, without the name=value parameters."""
+        return [word for word in self.words if "=" not in word]
+
+
+class Netlist:
+    """The one .subckt of a flat SPICE netlist.
+
+    SPICE reads names in any case, so ports and nodes are compared in
+    lower case through same().
+    """
+
+    def __init__(self, path):
+        self.path = path
+        self.name = None
+        self.ports = []
+        self.elements = []
+
+        # Refuse a missing or unreadable file
+        if not os.path.isfile(path):
+            raise CheckError(f"{path}: no such netlist")
+        try:
+            with open(path, encoding="utf-8") as handle:
+                text = handle.read()
+        except (OSError, UnicodeDecodeError) as error:
+            raise CheckError(f"{path}: unreadable netlist: {error}") from error
+
+        # Drop comments and join continuation lines to the line they continue
+        lines = []
+        for line_number, line in enumerate(text.splitlines(), 1):
+            stripped = line.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            stripped = re.split(r";|\s\$", stripped, maxsplit=1)[0].strip()
+            if stripped.startswith("+"):
+                if not lines:
+                    self.fail(line_number, "a continuation line with no line to continue")
+                lines[-1][1].extend(stripped[1:].split())
+            elif stripped:
+                lines.append((line_number, stripped.split()))
+
+        # Take the one .subckt and its elements
+        inside = False
+        for line_number, words in lines:
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if self.name is not None:
+                    self.fail(line_number, "a second .subckt, in a netlist that must be flat")
+                if len(words) < 2:
+                    self.fail(line_number, ".subckt without a name")
+                self.name = words[1]
+                self.ports = [word for word in words[2:] if "=" not in word]
+                inside = True
+            elif keyword == ".ends":
+                if not inside:
+                    self.fail(line_number, ".ends outside a .subckt")
+                inside = False
+            elif keyword.startswith("."):
+                continue
+            elif not inside:
+                self.fail(line_number, f"element {words[0]} outside the .subckt")
+            else:
+                self.elements.append(Element(words[0], words[1:], line_number))
+        if self.name is None:
+            raise CheckError(f"{path}: no .subckt in the netlist")
+        if inside:
+            raise CheckError(f"{path}: .subckt {self.name} has no .ends")
+
+    def fail(self, line_number, message):
+        raise CheckError(f"{self.path}: line {line_number}: {message}")
+
+    def has_port(self, node):
+        return any(same(node, port) for port in self.ports)
+
+    def top(self, tops):
+        """The GDS file whose top cell is this netlist's .subckt."""
+        for name, path in tops.items():
+            if same(name, self.name):
+                return name, path
+        raise CheckError(f"{self.path}: .subckt {self.name} is the top cell of none of the GDS files given "
+                         f"({', '.join(sorted(tops))})")
+
+
+def same(one, other):
+    return one.lower() == other.lower()
+
+
+def parser(about):
+    """The command line that every check takes."""
+    arguments = argparse.ArgumentParser(description=about)
+    arguments.add_argument("gds", nargs="+", help="GDS file to check")
+    arguments.add_argument("--strict", action="store_true", help="exit 1 when the figure is not 0")
+    return arguments
+
+
+def run(figure, arguments, check, finish=None, flatten=True):
+    """Run a check on each GDS file and a last step, then print the violations and figures.
+
+    finish takes the files' top cell names, each with its path, and
+    returns more violations and the lines of any further figures.
+    """
+    violations = []
+    figures = []
+    tops = {}
+    where = None
 
     # Check every file before printing, so that a failed run prints no figure
-    violations = []
-    path = None
     try:
         for path in arguments.gds:
+            where = path
             print(f"{figure}: checking {path}", file=sys.stderr)
-            violations.extend(check(Layout(path)))
+            gds = Layout(path, flatten)
+            tops[gds.top.name] = path
+            violations.extend(check(gds))
+        where = None
+        if finish is not None:
+            more, figures = finish(tops)
+            violations.extend(more)
     except CheckError as error:
         print(f"{figure}: {error}", file=sys.stderr)
         return 2
     except Exception as error:
-        print(f"{figure}: {path}: check failed: {type(error).__name__}: {error}", file=sys.stderr)
+        place = f"{where}: " if where else ""
+        print(f"{figure}: {place}check failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
     for line in violations:
         print(line)
     print(f"{figure} = {len(violations)}")
+    for line in figures:
+        print(line)
     return 1 if arguments.strict and violations else 0
+
+
+def main(figure, check, about):
+    """Run a check that takes no options beyond the GDS files."""
+    return run(figure, parser(about).parse_args(), check)

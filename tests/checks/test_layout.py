@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "checks"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import layout  # noqa: E402
+import planted  # noqa: E402
 import test_shield  # noqa: E402
 
 
@@ -49,11 +50,13 @@ class LayerTable(unittest.TestCase):
         self.assertEqual(mismatches(table), [])
 
     def test_checks_table(self):
-        self.assertIn("pSD", layout.LAYERS)
+        for name in ("pSD", "nSD", "nSD:block", "NWell", "PWell", "PWell:block", "TopVia2"):
+            self.assertIn(name, layout.LAYERS)
         self.hold(layout.LAYERS)
 
-    def test_planted_table(self):
+    def test_planted_tables(self):
         self.hold(test_shield.LAYERS)
+        self.hold(planted.LAYERS)
 
     def test_wrong_number_caught(self):
         # Hold a copy with pSD on layer 15 to the kit, which must find pSD alone
