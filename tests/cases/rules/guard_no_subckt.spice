@@ -1,0 +1,2 @@
+* Guard rule netlist with no subcircuit
+.end
