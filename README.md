@@ -486,16 +486,56 @@ runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limi
 
 ## Layout rules of the project
 
-checks/ holds KLayout Python scripts that read a built GDS and print a count. Each exits 0 when it ran, 2 when it could not, and with --strict 1 when the count is not 0. `make rules` runs both on every spiral and on the floorplan, and `make test` fails when either finds anything there.
+checks/ holds KLayout Python scripts that read built GDS files and print a count. Each exits 0 when it ran, 2 when it could not, and with --strict 1 when the count is not 0. `make rules` runs the shield and inductor rules on every spiral and on the floorplan, and `make test` fails when either finds anything there.
 
 | script | figure | what it counts |
 |---|---|---|
 | checks/shield.py | shield_violations | an IND with no shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 7.2 um are closed, a shield that forms a closed loop, a shield finger not tied to a VSS label, a tie contact on Activ outside pSD, which makes an n+ tap instead of a p+ tie |
 | checks/inductor.py | inductor_violations | an IND without the two IND:pin rectangles with LA and LB on its edge, LA and LB not joined by the turns, the turns joined to anything else, a top-level LA or LB label on another net |
+| checks/guard.py | guard_violations | an NMOS gate in no closed p+ tie ring, such a ring whose net carries no VSS label, a PMOS gate in no closed n+ tie ring of its own NWell, an n+ ring whose net carries no label, an NWell whose n+ rings are on a net other than VDD and that lies in no closed p+ ring on VSS, and with a netlist each NMOS whose body is not VSS and each PMOS whose body is not a port |
+| checks/strap.py | strap_violations | each via layer of each placed strap with fewer cuts than the strap's geometry file asks for |
 
 checks/inductor.py stands in for the LVS of a spiral, which signoff cannot do.
 
-Both scripts take the GDS layer numbers from one table in checks/layout.py, and `make test` holds that table to the kit's own layer map, sg13g2.lyp under $PDK_ROOT, layer by layer. A script that needs a layer which the GDS lacks stops with the layer's name and exits 2, so that a missing layer is never counted as zero. The one exception is GatPoly in checks/shield.py, whose absence means that no spiral has a shield, so each IND counts as a violation.
+All four scripts take the GDS layer numbers from one table in checks/layout.py, and `make test` holds that table to the kit's own layer map, sg13g2.lyp under $PDK_ROOT, layer by layer. A script that needs a layer which the GDS lacks stops with the layer's name and exits 2, so that a missing layer is never counted as zero. Two rules treat a missing layer as nothing drawn on it. In checks/shield.py a file without GatPoly has no shield, so each IND counts as a violation. In checks/guard.py a file without GatPoly or Activ holds no device, and a device without the layers of its tie counts as outside a ring.
+
+### Guard rings
+
+You run the guard rule on any set of cells, optionally with the extracted netlist of one of them:
+
+    python3 checks/guard.py [--strict] [--netlist NETLIST] GDS...
+
+A device is a gate, GatPoly over Activ. A gate inside an NWell is a PMOS and any other gate an NMOS. The rule derives the ties as the SG13G2 Layout Rules do in section 4.2. A substrate tie is Activ under pSD in PWell, and a well tie is Activ in the NWell under the n+ implant, which is everywhere outside pSD and nSD:block. A ring is a tie polygon with a hole and at least one contact, and it holds the gates in its hole. The rule traces each ring's net from the diffusion through the contacts and vias up to TopMetal2, and reads the text and pin labels of every metal on that net. Where no closed ring holds a gate, the message says whether a tie round the gate is open or has no contact.
+
+The netlist is a flat extraction whose one .subckt is named after the top cell of one of the GDS files. The rule reads the body, the fourth node, of each sg13_lv_nmos, sg13_hv_nmos, sg13_lv_pmos and sg13_hv_pmos in it. A netlist that names none of the files' top cells, that has no .subckt or that cannot be parsed stops the rule, as a missing or unreadable GDS file does.
+
+### Straps
+
+You run the strap rule on the files that hold straps:
+
+    python3 checks/strap.py [--strict] [--cases FOLDER] [--netlist NETLIST] GDS...
+
+A strap is any cell of the files, the top cell or one placed in it, whose name has a geometry file of family strap in FOLDER, tests/cases unless you give one. The rule counts the cuts of each via layer in each placement, and adds up the straps' resistance over every placement in every file. It prints these lines after the violations.
+
+| line | figure |
+|---|---|
+| strap_violations = N | via layers of all placements with fewer cuts than the geometry file asks for |
+| strap_ohm = R | the straps' summed resistance at the maximum values, in ohm |
+| strap_extracted_ohm = R | with a netlist, the resistance between its ports A and B |
+| strap_typical_ohm = R | with a netlist, the resistance of the same strap from its drawn cuts at the typical values |
+
+A strap's resistance is, for each via layer, one cut's resistance over the number of cuts drawn, plus TopMetal2's sheet resistance times the squares of the run. The run is the TopMetal2 beyond the TopVia2 cuts on the side where it reaches farthest, and its squares are its length over its mean width. The values come from the SG13G2 Process Specification, sections 2.13 and 2.14.
+
+| resistance | typical | maximum |
+|---|---|---|
+| one cut of Via1, Via2, Via3 or Via4 | 9 ohm | 20 ohm |
+| one cut of TopVia1 | 2.2 ohm | 4 ohm |
+| one cut of TopVia2 | 1.1 ohm | 2.2 ohm |
+| a square of TopMetal2 | 11 mohm | 14.5 mohm |
+
+A strap with no cut drawn on a layer where its geometry file asks for cuts is open, and the rule stops without a resistance. It also stops when it finds no strap in any file.
+
+The netlist is the strap cell's own extraction with parasitics rc, one .subckt with the ports A and B, named after the top cell of one of the files. The rule joins the nodes of zero-ohm resistors and solves the network of all R elements, with ground as a node like any other. Where A and B are one node or have no resistive path between them, the netlist is no rc extraction, and the rule stops.
 
 ## Faults
 
@@ -513,10 +553,10 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|
 | lib/ | the Magic Tcl library, namespace ranger, one family a file, and the export step's GDS edits and fill in KLayout Python |
 | cells/ | one Tcl script a cell |
-| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests under inductor/, the sizing tests under sizing/ and the budgets' tests under budgets/ |
+| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests under inductor/, the sizing tests under sizing/ and the budgets' tests under budgets/, and hand-made netlists for the layout rules' tests under rules/ |
 | tests/checks/ | Python tests of the layout rules and the export step |
 | tests/faults/ | the planted faults |
-| tests/fixtures/ | an extracted floorplan netlist for the benches' tests |
+| tests/fixtures/ | an extracted floorplan netlist for the benches' tests, and inv_2x1's netlist as Magic extracted it for the guard rule's tests |
 | netlists/ | schematic subcircuits, written apart from the layout, one a cell or block |
 | models/ | the spirals' lumped models, generated by sizing/inductor.tcl |
 | sizing/ | the spiral model generator, the divider's sizing code and budgets, and their output under out/ |
