@@ -11,7 +11,7 @@ proc ranger::root {} {
 }
 
 # Load the families
-foreach part {paint geometry mos varactor cap trim res shield spiral floorplan} {
+foreach part {paint geometry mos varactor cap trim res strap shield spiral floorplan} {
     source [file join $ranger::here $part.tcl]
 }
 
