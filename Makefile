@@ -58,8 +58,8 @@ build/models/%.spice: tests/cases/%.geom sizing/inductor.tcl $(LIBRARY)
 	@echo "make: modelling $*"
 	@tclsh sizing/inductor.tcl build/models $< >build/log/$*.model.log 2>&1 || { cat build/log/$*.model.log; exit 1; }
 
-# Size the divider's capacitors from the committed spiral models
-build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/passives.tcl $(wildcard models/*.spice)
+# Size the divider from the committed spiral models and the strap sweep
+build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/passives.tcl sizing/straps.tcl runs/strapsweep.txt tests/cases/spiral_l3.geom $(LIBRARY) $(wildcard models/*.spice)
 	@mkdir -p build/sizing build/log
 	@echo "make: sizing the divider"
 	@tclsh sizing/size.tcl build/sizing >build/log/sizes.log 2>&1 || { cat build/log/sizes.log; exit 1; }
