@@ -199,6 +199,58 @@ test geometry-missing-size "a resistor the sizing does not name fails" -body {
     compare_res_geometry $sizes nothing [file join $root tests cases res_rbias.geom]
 } -returnCodes error -match glob -result "*nothing_width_um*"
 
+# Compare a strap cell's geometry file with the sized straps
+proc compare_strap {sizes cell path} {
+    set geometry [ranger::geometry::read $path]
+    foreach {key sized} {width strap_width_um height strap_height_um length strap_length_um} {
+        if {abs([dict get $geometry $key] - [dict get $sizes $sized]) > 1e-6} {
+            return "$cell has $key [dict get $geometry $key], the sizing [dict get $sizes $sized]"
+        }
+    }
+    foreach key {via1 via2 via3 via4 topvia1 topvia2} {
+        if {[dict get $geometry $key] != [dict get $sizes ${cell}_$key]} {
+            return "$cell has $key [dict get $geometry $key], the sizing [format %.0f [dict get $sizes ${cell}_$key]]"
+        }
+    }
+    return ok
+}
+
+# Hold a strap's schematic to a wire: ports A and B and no element
+proc compare_wire {cell path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt $cell A B\\s*\$" $text]} {
+        return "$path has no subcircuit $cell with ports A and B"
+    }
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {[*]*} $line] || [regexp -nocase {^\.(subckt|ends)\M} $line]} {
+            continue
+        }
+        return "$path holds '$line'"
+    }
+    return ok
+}
+
+puts "netlists: strap cells against sizing/out/sizes.spice"
+foreach cell {strap_z3_core strap_z3_varg} {
+    test geometry-$cell "tests/cases/$cell.geom has the sized strap" -body {
+        compare_strap $sizes $cell [file join $root tests cases $cell.geom]
+    } -result ok
+    test wire-$cell "netlists/$cell.spice is a wire from A to B" -body {
+        compare_wire $cell [file join $root netlists $cell.spice]
+    } -result ok
+}
+test strap-short "a strap one TopVia2 short is found" -body {
+    set path [write_file strap_short.geom "family strap\nbottom metal3\nwidth 12.0\nheight 5.82\nlength 20.0\nvia1 0\nvia2 0\nvia3 300\nvia4 300\ntopvia1 78\ntopvia2 17\n"]
+    compare_strap $sizes strap_z3_varg $path
+} -result "strap_z3_varg has topvia2 17, the sizing 18"
+test strap-element "a strap netlist with a resistor is found" -body {
+    set path [write_file strap_resistor.spice "* resistor\n.subckt strap_z3_core A B\nR1 A B 0.2\n.ends strap_z3_core\n"]
+    compare_wire strap_z3_core $path
+} -result "[file join $scratch strap_resistor.spice] holds 'R1 A B 0.2'"
+
 # Read the trim bank's units and switches
 #
 # Each switch's width must be its units times the sized fingers of one

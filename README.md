@@ -6,7 +6,7 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, varactor, capacitor, resistor, trim bank, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The straps, guard rings, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, varactor, capacitor, resistor, trim bank, strap, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The guard rings, the trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -25,6 +25,8 @@ The library is built in steps. This release holds the MOS, varactor, capacitor, 
 | res_replica | res | PLUS, MINUS, VSS | the feed of the varactor bias replica, six bars of 0.5 um by 58.145 um in series |
 | res_gate_feed | res | PLUS, MINUS, VSS | the feed of M3's gate bias, drawn as res_replica |
 | trim_bank | trim_bank | VARG, TRIM0, TRIM1, TRIM2, VSS | the trim bank at VARG, 1, 2 and 4 units of 5.72 um, each group switched to VSS by an sg13_lv_nmos of 8 fingers of 2.5 um a unit |
+| strap_z3_core | strap | A, B | the strap of Z3 from CORE on Metal1 up to L3's LA, a 12 um by 5.82 um via stack under a 20 um TopMetal2 run |
+| strap_z3_varg | strap | A, B | the strap of Z3 from L3's LB down to the varactor's gate spine VARG, drawn as strap_z3_core from Metal3 up |
 | spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 265 um across, 12 um wide, 2.5 turns |
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 175 um across, 18 um wide, 2.5 turns |
 | spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 260 um across, 12 um wide, 2.5 turns |
@@ -104,6 +106,11 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | trim_bank | switch_finger_width | width of one switch finger | 0.45 um to 38 um |
 | trim_bank | switch_fingers | switch fingers for one unit, even; bit b has 2^b times as many | at least 2 |
 | trim_bank | length, dummies | the switches' gate length and dummy fingers, as for mos | |
+| strap | bottom | metal1, or metal3 for the varactor's gate spine | |
+| strap | width | the footprint across the run, and the run's width | at least 2.0 um (TM2.a) |
+| strap | height | the footprint along the run | at least 1.90 um, room for one TopVia2 |
+| strap | length | the TopMetal2 run beyond the footprint | 0 or more |
+| strap | via1, via2, via3, via4, topvia1, topvia2 | cuts of each via layer | 0 below the bottom metal, at least 1 above it, and no more than fit the footprint |
 
 Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. A MOS finger of 0.45 um is the smallest whose drain strip of Metal1 meets the 0.09 um2 of M1.d, and a varactor finger of 0.34 um the smallest that holds a contact and a Via1 with their endcaps. The upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
 
@@ -116,6 +123,22 @@ A cap cell is an array of rows by columns equal cap_cmim units, each one MIM dev
 The trim bank draws each bit b as a column: an sg13_lv_nmos switch of 2^b times switch_fingers, drawn by the mos family's device procedure in its own substrate tie ring, under one row of 2^b cap units drawn by ranger::cap::draw_array. The switch's Metal2 drain bus rises through Via2, Via3 and Via4 bars to a Metal5 sheet that joins the array's bottom plate, 0.5 um above the tie ring, which keeps the Via4s more than 0.81 um from the MIM (the kit's Magic rule for Via4 under a MIM). TopMetal1 straps join the top plates of the three arrays into VARG, a Metal1 bar joins the source rails, which carry the sources, bodies and dummies, into VSS, and each gate's Metal3 pad is its TRIM port. The smallest switch finger is 0.45 um, as in the mos family.
 
 A res cell is a row of straight rppd bars, with no bend ('bar 0'), 1.0 um apart and joined in series at alternate ends on Metal1. PLUS and MINUS are lifted to Metal2 pads at the free ends. Each head carries one row of contacts exactly 0.20 um from the body's SalBlock (Rppd.c). Magic writes the pSD round the bar itself (Rppd.b), and the export step adds EXTBlock 0.18 um round each bar and its heads (Rppd.d), which Magic does not write. A closed p+ substrate tie ring 0.80 um from the poly is VSS, the resistor's body terminal.
+
+## Straps
+
+A strap is a via stack from a bottom metal up to TopMetal2, followed by a TopMetal2 run. Every metal from the bottom one up covers the footprint, and TopMetal2 runs on from the footprint's top edge for the run's length. Port A is the bottom metal over the footprint, and port B is the last 2 um of the run. A strap is a wire, so its schematic is a subcircuit with ports A and B and no element. The sizes of both straps of Z3 come from the sizing code (see Sizing), and `make test` holds their geometry files to sizing/out/sizes.spice.
+
+Each via layer is an array of exactly its count of cuts. The drawing paints one Magic contact region a cut, which the kit's cif output turns into one cut, so the GDS holds the count of the geometry file, and `make test` counts the cuts in the built GDS. The cuts fill rows across the footprint from the bottom up, the last row may be partial, and the array is centred in the footprint.
+
+| via layer | cut | space | enclosure on every side |
+|---|---|---|---|
+| Via1 to Via4 | 0.19 um | 0.29 um (Vn.b1) | 0.05 um (Vn.c1) |
+| TopVia1 | 0.42 um | 0.42 um (TV1.b) | 0.42 um (TV1.d) |
+| TopVia2 | 0.90 um | 1.06 um (TV2.b) | 0.50 um (TV2.c and TV2.d) |
+
+Via1 to Via4 keep Vn.b1 in both directions, although the rule asks for it in one only. A footprint tall enough for one TopVia2 holds at least four rows at that space, and three rows at Vn.b's 0.22 um never hold more cuts, which `make test` checks for every width from 2 um to 40 um.
+
+Both strap cells pass the kit's DRC and signoff's LEF check. signoff cannot judge their connectivity. Its LVS refuses the schematic ('the schematic holds no device'), and its extraction refuses the cell, because A and B are one net ('the ports A and B are shorted').
 
 ## Spirals and their shields
 
@@ -317,7 +340,7 @@ The trim switch's width follows from the loss that it adds to Z3, a budget of th
 
 ## Sizing
 
-sizing/size.tcl computes the core's capacitors from the spirals' models, sizes the other capacitors, the bias resistors and the trim switch, and writes sizing/out/sizes.spice, which the netlists and the geometry files of those cells follow. `make` runs it into build/sizing, and signoff's rebuilt check holds the committed file equal to it. After a change to a spiral model or to sizing/passives.tcl, run `make commit-sizes` and set the netlists and geometry files to the new sizes. `make test` compares each of them with sizing/out/sizes.spice.
+sizing/size.tcl computes the core's capacitors from the spirals' models, sizes the other capacitors, the bias resistors, the trim switch and the straps of Z3, and writes sizing/out/sizes.spice, which the netlists and the geometry files of those cells follow. `make` runs it into build/sizing, and signoff's rebuilt check holds the committed file equal to it. After a change to a spiral model, to sizing/passives.tcl, to sizing/straps.tcl or to runs/strapsweep.txt, run `make commit-sizes` and set the netlists and geometry files to the new sizes. `make test` compares each of them with sizing/out/sizes.spice.
 
 ### The divider paper's output tank
 
@@ -361,6 +384,29 @@ sizing/passives.tcl sizes the parts that the four conditions do not set. Each MI
 The kit's own MOS model reaches about 0.7 of the varactor's gate area times its oxide capacitance (the cv bench), so the bypass holds more than ten times with margin.
 
 The trim switch is sized by its loss. With all seven units on, the bank carries the share x = 7 Cu / (C3 + 3 Cu) of the capacitive current at VARG, 0.306 with C3 from condition 4. A unit whose switch has resistance R has Q = 1 / (w R Cu), and adds x / Q to the tank's loss, against 1 / Q of L3. The sizing code allows the switches 20 % of L3's loss, with L3's Q of 18.07 at 2.4 GHz from its model and the switch's on-resistance at ss, 85 C and 1.14 V, its highest at the locked corners, 41.63 Ohm for 20 um (an ngspice operating point at 10 mV, which `make test` runs again). That needs 17.36 um a unit, and the fewest even fingers of 2.5 um that give it are 8, 20 um, for a loss of 0.174 of L3's. A wider switch would add off capacitance, which holds the smallest code above zero and shrinks the steps.
+
+### Straps of Z3
+
+Z3 holds two straps in series with L3, strap_z3_core at CORE and strap_z3_varg at the varactor's gate spine. Division stops once the varactor branch carries r_stop of added series resistance, which the strapsweep bench measures at each corner. sizing/straps.tcl reads r_stop of every corner that runs/strapsweep.txt holds, and refuses a record with no corner or with a line that it cannot read. It sizes the pair to at most a quarter of the least r_stop at the maximum resistances. The maximum via resistances are about twice the typical ones, so a pair sized at typical values would keep only about half of that margin (finding R9 of the design review).
+
+The resistance of a strap is the sum over its via layers of one cut's resistance over the count of cuts, plus TopMetal2's sheet resistance times the run's length over its width.
+
+| value | typical | maximum |
+|---|---|---|
+| Via1 to Via4, one cut | 9 Ohm | 20 Ohm |
+| TopVia1, one cut | 2.2 Ohm | 4 Ohm |
+| TopVia2, one cut | 1.1 Ohm | 2.2 Ohm |
+| TopMetal2 sheet | 11 mOhm | 14.5 mOhm |
+
+The cut resistances come from the SG13G2 Process Specification, section 2.14, and the sheet from section 2.13. Both straps take L3's trace width, 12 um, and a 20 um run. The height is the smallest in whole rows of TopVia2, the coarsest array, at which the pair meets the limit with every via layer filled to the footprint. The record holds tt, ss_cold and ss_hot, and the least r_stop is 3.9975 Ohm at ss_hot, so the pair may take 0.9994 Ohm. Two rows of TopVia2 give 1.169 Ohm, and three rows, a height of 5.82 um, give this.
+
+| strap | Via1 | Via2 | Via3 | Via4 | TopVia1 | TopVia2 | typical | maximum |
+|---|---|---|---|---|---|---|---|---|
+| strap_z3_core | 300 | 300 | 300 | 300 | 78 | 18 | 0.228 Ohm | 0.464 Ohm |
+| strap_z3_varg | 0 | 0 | 300 | 300 | 78 | 18 | 0.168 Ohm | 0.331 Ohm |
+| pair | | | | | | | 0.395 Ohm | 0.795 Ohm |
+
+At the maximum values the least r_stop is 5.03 times the pair.
 
 ### Budgets
 
@@ -480,6 +526,7 @@ runs/ holds what the budgets read and the studies made outside CI. Each record's
 | gate_bias.txt | `tclsh runs/gate_bias.tcl`, VBG and M3's idle current at every corner and supply, with M4's current against a hand value from the feed's squares |
 | cold_crossing.txt | `tclsh runs/cold_crossing.tcl`, the threshold at ss_cold and vdd = 1.14 V at code 4, with the bench's settle and windows and with twice them, before and after M4 |
 | passives.txt | `signoff sim signoff/primitives.toml` of the benches cap, res and trim at their three corners |
+| strapsweep.txt | `signoff sim signoff/pfd.toml strapsweep --corner CORNER --schematic` at each corner, the r_stop that the strap sizing reads |
 | crossings.txt | `tclsh runs/crossings.tcl`, the divide and core benches at the ten crossings of signoff/crossings.toml and the threshold bench where division is weakest, with a summary line a crossing and every row that is not met |
 
 runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limits.toml and the tile's netlists in front of a bench deck, as signoff does, with the same procedures as sizing/budgets.tcl, and runs it in build/study. Run a study again after a change to the tile, and record a bench again with the command on its first line.
@@ -527,4 +574,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor and trim bank netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the strap family's reader, the cuts in the built straps, the strap resistance against a hand calculation and the strap sizing against hand values (tests/strap.test), the capacitor, resistor, trim bank and strap netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
