@@ -14,6 +14,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 SPIRALS := $(sort $(basename $(notdir $(shell grep -l '^family *spiral' tests/cases/*.geom))))
 TILES := $(sort $(basename $(notdir $(shell grep -l '^family *floorplan' tests/cases/*.geom))))
+STRAPS := $(sort $(basename $(notdir $(shell grep -l '^family *strap' tests/cases/*.geom))))
 BLOCKS := $(filter-out $(TILES),$(CELLS))
 GEOMETRY := $(wildcard tests/cases/*.geom)
 LIBRARY := $(wildcard lib/*.tcl)
@@ -77,10 +78,12 @@ budgets: sizes
 test: views models sizes
 	@tclsh tests/all.tcl
 
-# Run the project's layout rules on the built spirals and tiles
+# Run the project's layout rules on the built cells
 rules: views
 	@$(PYTHON) checks/shield.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
 	@$(PYTHON) checks/inductor.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
+	@$(PYTHON) checks/guard.py --strict $(CELLS:%=build/gds/%.gds)
+	@$(PYTHON) checks/strap.py --strict $(STRAPS:%=build/gds/%.gds)
 
 # Sign off every configuration
 signoff: views sizes

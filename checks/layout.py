@@ -197,21 +197,6 @@ class Nets:
         return self.extractor.shapes_of_net(self.nets[net], self.layers[name], True)
 
 
-# SPICE scale suffixes, with any unit letters after them ignored as SPICE does
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
-SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def number(text):
-    """A SPICE number with its scale suffix, or None for a word that is not one."""
-    match = NUMBER.fullmatch(text)
-    if match is None:
-        return None
-    value, suffix = match.group(1), (match.group(2) or "").lower()
-    return float(value) * SCALES[suffix]
-
-
 class Element:
     """One element line of a netlist, its name and its other words."""
 

@@ -1,6 +1,5 @@
 # Strap rule
 
-import heapq
 import os
 import re
 import sys
@@ -10,9 +9,7 @@ import layout
 ABOUT = ("Count, in each placement of each strap cell, each via layer with fewer cuts than the "
          "strap's geometry file asks for, and sum the straps' resistance at the maximum via and "
          "TopMetal2 resistances. A strap is a cell whose name has a geometry file of family strap. "
-         "Prints one line a violation, then strap_violations = N and strap_ohm = R. With "
-         "--netlist, the rc extraction of one strap cell, also prints strap_extracted_ohm, the "
-         "resistance between its ports A and B, and strap_typical_ohm from its drawn cuts.")
+         "Prints one line a violation, then strap_violations = N and strap_ohm = R.")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -21,19 +18,17 @@ CASES = os.path.join(ROOT, "tests", "cases")
 VIAS = (("Via1", "via1"), ("Via2", "via2"), ("Via3", "via3"), ("Via4", "via4"),
         ("TopVia1", "topvia1"), ("TopVia2", "topvia2"))
 
-# Resistance of one cut, and TopMetal2's sheet resistance, in ohm, typical
-# and maximum (SG13G2 Process Specification, sections 2.14 and 2.13)
+# Largest resistance of one cut, and TopMetal2's largest sheet
+# resistance, in ohm (SG13G2 Process Specification, sections 2.14 and 2.13)
 RESISTANCE = {
-    "Via1": (9.0, 20.0),
-    "Via2": (9.0, 20.0),
-    "Via3": (9.0, 20.0),
-    "Via4": (9.0, 20.0),
-    "TopVia1": (2.2, 4.0),
-    "TopVia2": (1.1, 2.2),
-    "TopMetal2": (0.011, 0.0145),
+    "Via1": 20.0,
+    "Via2": 20.0,
+    "Via3": 20.0,
+    "Via4": 20.0,
+    "TopVia1": 4.0,
+    "TopVia2": 2.2,
+    "TopMetal2": 0.0145,
 }
-TYPICAL = 0
-MAXIMUM = 1
 
 # Cell names and geometry keys that the Tcl reader accepts
 NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -120,10 +115,10 @@ def squares(gds, cell, cuts):
     return length * length / area
 
 
-def resistance(cuts, run, column):
-    """Resistance of one strap from its drawn cuts and run, at typical or maximum values."""
-    total = sum(RESISTANCE[layer][column] / count for layer, count in cuts.items())
-    return total + RESISTANCE["TopMetal2"][column] * run
+def resistance(cuts, run):
+    """Largest resistance of one strap from its drawn cuts and run."""
+    total = sum(RESISTANCE[layer] / count for layer, count in cuts.items())
+    return total + RESISTANCE["TopMetal2"] * run
 
 
 class Straps:
@@ -133,7 +128,6 @@ class Straps:
         self.cases = cases
         self.placements = 0
         self.ohm = 0.0
-        self.typical = {}
 
     def strap(self, name):
         """The cut counts that a cell's geometry file asks for, or None for a cell that is no strap."""
@@ -165,9 +159,7 @@ class Straps:
                     raise layout.CheckError(f"{gds.path}: strap {cell.name} is open: no {layer} cut drawn, "
                                             f"where its geometry file asks for {count}")
             run = squares(gds, cell, gds.region("TopVia2", cell=cell))
-            ohm = resistance(drawn, run, MAXIMUM)
-            if cell.cell_index() == gds.top.cell_index():
-                self.typical[cell.name] = resistance(drawn, run, TYPICAL)
+            ohm = resistance(drawn, run)
 
             # Judge each placement of the cell
             for origin in self.origins(gds, cell):
@@ -196,105 +188,11 @@ class Straps:
         return found
 
 
-def extracted(netlist):
-    """Resistance between ports A and B of the R elements of a netlist.
-
-    Zero-ohm resistors join their nodes. Every node but A and B is then
-    eliminated in turn, the one with the fewest neighbours first, each
-    replaced by the conductances that it made between its neighbours.
-    """
-    need = "the rules bench needs the strap's extraction with parasitics rc"
-    for port in ("A", "B"):
-        if not netlist.has_port(port):
-            raise layout.CheckError(f"{netlist.path}: .subckt {netlist.name} has no port {port}")
-
-    # Join the nodes of zero-ohm resistors
-    parent = {}
-
-    def root(node):
-        node = node.lower()
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    resistors = []
-    for element in netlist.elements:
-        if element.name[0].lower() != "r":
-            continue
-        words = element.positional()
-        value = layout.number(words[2]) if len(words) >= 3 else None
-        if value is None or value < 0:
-            netlist.fail(element.line, f"{element.name} is not an R element with two nodes and a resistance")
-        if value == 0:
-            parent[root(words[0])] = root(words[1])
-        else:
-            resistors.append((words[0], words[1], value))
-    start, end = root("A"), root("B")
-    if start == end:
-        raise layout.CheckError(f"{netlist.path}: A and B are the same node, so {need}")
-
-    # Add up the conductance between each pair of nodes
-    graph = {}
-    for one, other, value in resistors:
-        one, other = root(one), root(other)
-        if one == other:
-            continue
-        graph.setdefault(one, {}).setdefault(other, 0.0)
-        graph.setdefault(other, {}).setdefault(one, 0.0)
-        graph[one][other] += 1.0 / value
-        graph[other][one] += 1.0 / value
-
-    # Keep the nodes that A reaches
-    reached = {start}
-    waiting = [start]
-    while waiting:
-        for neighbour in graph.get(waiting.pop(), {}):
-            if neighbour not in reached:
-                reached.add(neighbour)
-                waiting.append(neighbour)
-    if end not in reached:
-        raise layout.CheckError(f"{netlist.path}: A and B have no resistive path between them, so {need}")
-
-    # Eliminate the other nodes, the fewest neighbours first
-    queue = [(len(graph[node]), node) for node in reached - {start, end}]
-    heapq.heapify(queue)
-    while queue:
-        degree, node = heapq.heappop(queue)
-        if node not in graph:
-            continue
-        if degree != len(graph[node]):
-            heapq.heappush(queue, (len(graph[node]), node))
-            continue
-        neighbours = graph.pop(node)
-        total = sum(neighbours.values())
-        for one in neighbours:
-            del graph[one][node]
-        items = list(neighbours.items())
-        for place, (one, first) in enumerate(items):
-            for other, second in items[place + 1:]:
-                added = first * second / total
-                graph[one][other] = graph[one].get(other, 0.0) + added
-                graph[other][one] = graph[other].get(one, 0.0) + added
-    return 1.0 / graph[start][end]
-
-
 def main():
     arguments = layout.parser(ABOUT)
     arguments.add_argument("--cases", default=CASES, help="folder of the geometry files (default tests/cases)")
-    arguments.add_argument("--netlist", help="rc extraction of one strap cell, with ports A and B")
     arguments = arguments.parse_args()
 
-    # Read and solve the netlist first, so that a bad one stops the check before any layout is read
-    ohm = None
-    if arguments.netlist:
-        try:
-            netlist = layout.Netlist(arguments.netlist)
-            ohm = extracted(netlist)
-        except layout.CheckError as error:
-            print(f"strap_violations: {error}", file=sys.stderr)
-            return 2
     if not os.path.isdir(arguments.cases):
         print(f"strap_violations: {arguments.cases}: no folder of geometry files", file=sys.stderr)
         return 2
@@ -304,15 +202,7 @@ def main():
         if straps.placements == 0:
             raise layout.CheckError(f"no strap in any file given: no cell has a geometry file of family strap "
                                     f"in {arguments.cases}")
-        figures = [f"strap_ohm = {straps.ohm:#.6g}"]
-        if ohm is not None:
-            name, path = netlist.top(tops)
-            if name not in straps.typical:
-                raise layout.CheckError(f"{netlist.path}: {name}, the top cell of {path}, is no strap")
-            print(f"strap_violations: {netlist.path}: {ohm:.4f} ohm between A and B of {name}", file=sys.stderr)
-            figures.append(f"strap_extracted_ohm = {ohm:#.6g}")
-            figures.append(f"strap_typical_ohm = {straps.typical[name]:#.6g}")
-        return [], figures
+        return [], [f"strap_ohm = {straps.ohm:#.6g}"]
 
     return layout.run("strap_violations", arguments, straps.check, finish, flatten=False)
 

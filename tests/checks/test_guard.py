@@ -1,8 +1,9 @@
 # Guard ring rule tests
 
+import sys
 import unittest
 
-from planted import FIXTURES, RULES, Case, Drawing, run
+from planted import FIXTURES, ROOT, RULES, Case, Drawing, figures, run
 
 # Ring width, the tie ring's 0.30 um
 WIDTH = 0.3
@@ -293,3 +294,20 @@ class Inputs(GuardCase):
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)
+
+
+class BuiltCells(unittest.TestCase):
+    """Run the guard rule on every cell that make builds."""
+
+    def test_built_cells(self):
+        names = sorted(path.stem for path in (ROOT / "tests" / "cases").glob("*.geom"))
+        paths = [ROOT / "build" / "gds" / f"{name}.gds" for name in names]
+        missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
+        self.assertFalse(missing, f"missing {', '.join(missing)}: run make first")
+
+        # Require that the rule ran and found nothing
+        print(f"test_guard: checking {len(paths)} built cells", file=sys.stderr)
+        code, output, messages = run("guard.py", *paths)
+        self.assertEqual(code, 0, messages)
+        count, further = figures(self, output, "guard_violations")
+        self.assertEqual(count, 0, output)

@@ -1,8 +1,9 @@
 # Strap rule tests
 
+import sys
 import unittest
 
-from planted import RULES, Case, Drawing, run
+from planted import ROOT, Case, Drawing, run
 
 # Footprint of a planted strap, square, and the edge distance of its first cuts
 FOOTPRINT = 4.0
@@ -25,13 +26,10 @@ RUN_START = MARGIN + 1.96 + 0.90
 # Two-layer strap by hand. TopMetal1 and TopMetal2 are joined by 4
 # TopVia2 cuts of 2.2 ohm each at most, 0.55 ohm in parallel. TopMetal2
 # runs 20 um beyond them at 4 um wide, 5 squares of 14.5 mohm at most,
-# 0.0725 ohm. At the typical 1.1 ohm and 11 mohm the same strap is
-# 0.275 + 0.055 = 0.33 ohm.
+# 0.0725 ohm, 0.6225 ohm in all. At the typical 1.1 ohm and 11 mohm the
+# same strap is 0.275 + 0.055 = 0.33 ohm, which the 1 % tolerance
+# refuses, as it refuses half or twice the hand value.
 HAND_OHM = 2.2 / 4 + 0.0145 * 20.0 / 4.0
-HAND_TYPICAL_OHM = 1.1 / 4 + 0.011 * 20.0 / 4.0
-
-# Resistance of the network in strap_network.spice, by hand there
-NETWORK_OHM = 1.5
 
 
 class Strap(Drawing):
@@ -92,7 +90,6 @@ class TwoLayers(StrapCase):
         count, further = self.straps(self.gds(self.strap))
         self.assertEqual(count, 0)
         self.near(further["strap_ohm"], HAND_OHM)
-        self.assertNotIn("strap_extracted_ohm", further)
 
     def test_one_cut_fewer(self):
         self.strap.drop(("TopVia2", 3))
@@ -104,13 +101,6 @@ class TwoLayers(StrapCase):
     def test_extra_cut(self):
         self.geometry("strap_hand", {"TopVia2": 3})
         self.assertEqual(self.straps(self.gds(self.strap))[0], 0)
-
-    def test_netlist(self):
-        count, further = self.straps(self.gds(self.strap), "--netlist", RULES / "strap_network.spice")
-        self.assertEqual(count, 0)
-        self.near(further["strap_extracted_ohm"], NETWORK_OHM, 1e-6)
-        self.near(further["strap_typical_ohm"], HAND_TYPICAL_OHM)
-        self.near(further["strap_ohm"], HAND_OHM)
 
     def test_strict(self):
         clean = self.gds(self.strap, "clean")
@@ -201,9 +191,6 @@ class Inputs(StrapCase):
         self.geometry("strap_hand", {"TopVia2": 4})
         self.strap = Strap("strap_hand", {"TopVia2": 4})
 
-    def refuse_netlist(self, name, text, drawing=None):
-        self.refuse([self.gds(drawing or self.strap), "--cases", self.cases, "--netlist", RULES / name], text)
-
     def test_missing_gds(self):
         self.refuse([self.path("nowhere.gds"), "--cases", self.cases], "no such file")
 
@@ -225,23 +212,46 @@ class Inputs(StrapCase):
         self.geometry("strap_hand", {"TopVia2": "4.5"})
         self.refuse([self.gds(self.strap), "--cases", self.cases], "topvia2: '4.5' is not a whole number")
 
-    def test_no_resistive_path(self):
-        self.refuse_netlist("strap_no_path.spice", "A and B have no resistive path between them, so the rules "
-                                                   "bench needs the strap's extraction with parasitics rc")
 
-    def test_ports_one_node(self):
-        self.refuse_netlist("strap_shorted.spice", "A and B are the same node")
+class BuiltStraps(unittest.TestCase):
+    """The built strap cells join A and B through their drawn metal and cuts.
 
-    def test_garbled_netlist(self):
-        self.refuse_netlist("strap_garbled.spice", "line 4: R2 is not an R element with two nodes and a resistance")
+    signoff's LVS cannot judge a cell with no device, so this stands in
+    for it. Each cell of family strap must be built, and its two labels
+    must lie on one net of the metals and vias from Metal1 to TopMetal2.
+    """
 
-    def test_netlist_of_unknown_cell(self):
-        self.geometry("strap_other", {"TopVia2": 4})
-        self.refuse_netlist("strap_network.spice", ".subckt strap_hand is the top cell of none of the GDS files given",
-                            Strap("strap_other", {"TopVia2": 4}))
+    METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+    VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
-    def test_netlist_of_other_cell(self):
-        self.refuse_netlist("guard_clean.spice", ".subckt guarded has no port A")
+    def test_ports_joined(self):
+        sys.path.insert(0, str(ROOT / "checks"))
+        import layout
+        import strap
+
+        names = sorted(path.stem for path in ROOT.joinpath("tests", "cases").glob("*.geom")
+                       if strap.geometry(str(path)).get("family") == "strap")
+        self.assertTrue(names, "no geometry file of family strap")
+        for name in names:
+            with self.subTest(cell=name):
+                print(f"test_strap: joining A and B of build/gds/{name}.gds")
+                gds = layout.Layout(str(ROOT / "build" / "gds" / f"{name}.gds"))
+
+                # Join each via to the metals above and below it
+                regions = {layer: gds.region(layer, optional=True) for layer in self.METALS + self.VIAS}
+                pairs = []
+                for index, via in enumerate(self.VIAS):
+                    pairs += [(self.METALS[index], via), (via, self.METALS[index + 1])]
+                nets = layout.Nets(gds.dbu, regions, pairs)
+
+                # Find the net under each port label
+                found = {}
+                for metal in self.METALS:
+                    for text, point in gds.texts(f"{metal}:text"):
+                        found.setdefault(text, set()).add(nets.probe(metal, point))
+                self.assertEqual(sorted(found), ["A", "B"])
+                self.assertNotIn(None, found["A"] | found["B"])
+                self.assertEqual(len(found["A"] | found["B"]), 1, f"{name}: A and B on different nets")
 
 
 if __name__ == "__main__":
