@@ -69,7 +69,7 @@ Run these two commands in a fresh clone.
 
 The committed LEF views under lef/, the inductor models under models/ and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to a spiral or to sizing/inductor.tcl, run `make commit-models` and commit the result.
 
-signoff cannot judge a spiral. Its LVS refuses the lumped model as a schematic of ideal elements, its extraction refuses the model in place of the metal, Magic's own extraction sees LA and LB shorted through the turns, and its benches must read the extraction of the cell they measure, which rules out a script that reads the GDS. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
+signoff cannot judge a spiral or a strap. Its LVS refuses the spiral's lumped model as a schematic of ideal elements and the strap's schematic as one with no device. Its extraction refuses the model in place of the metal and a strap whose two ports are one net, and Magic's own extraction sees LA and LB shorted through the turns. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
 ## Drawing your own cell
 
@@ -152,7 +152,7 @@ Each via layer is an array of exactly its count of cuts. The drawing paints one 
 
 Via1 to Via4 keep Vn.b1 in both directions, although the rule asks for it in one only. A footprint tall enough for one TopVia2 holds at least four rows at that space, and three rows at Vn.b's 0.22 um never hold more cuts, which `make test` checks for every width from 2 um to 40 um.
 
-Both strap cells pass the kit's DRC and signoff's LEF check. signoff cannot judge their connectivity. Its LVS refuses the schematic ('the schematic holds no device'), and its extraction refuses the cell, because A and B are one net ('the ports A and B are shorted').
+Both strap cells pass the kit's DRC and signoff's LEF check. signoff cannot judge their connectivity. Its LVS refuses the schematic ('the schematic holds no device'), and its extraction refuses the cell, because A and B are one net ('the ports A and B are shorted'). In their place `make test` traces the metals and cuts of each built strap and requires A and B on one net, and the strap rule counts every via layer's cuts against the geometry file.
 
 ## Spirals and their shields
 
@@ -412,7 +412,7 @@ The resistance of a strap is the sum over its via layers of one cut's resistance
 | TopVia2, one cut | 1.1 Ohm | 2.2 Ohm |
 | TopMetal2 sheet | 11 mOhm | 14.5 mOhm |
 
-The cut resistances come from the SG13G2 Process Specification, section 2.14, and the sheet from section 2.13. Both straps take L3's trace width, 12 um, and a 20 um run. The height is the smallest in whole rows of TopVia2, the coarsest array, at which the pair meets the limit with every via layer filled to the footprint. The record holds tt, ss_cold and ss_hot, and the least r_stop is 3.9975 Ohm at ss_hot, so the pair may take 0.9994 Ohm. Two rows of TopVia2 give 1.169 Ohm, and three rows, a height of 5.82 um, give this.
+The cut resistances come from the SG13G2 Process Specification, section 2.14, and the sheet from section 2.13. Both straps take L3's trace width, 12 um, and a 20 um run. The height is the smallest in whole rows of TopVia2, the coarsest array, at which the pair meets the limit with every via layer filled to the footprint. runs/strapsweep.txt holds the strapsweep bench on the schematic at each corner, at commit 8960cba. The least r_stop is 3.9975 Ohm at ss_hot, so the pair may take 0.9994 Ohm. Two rows of TopVia2 give 1.169 Ohm, and three rows, a height of 5.82 um, give the values below, which the sizing log of `make sizes` prints.
 
 | strap | Via1 | Via2 | Via3 | Via4 | TopVia1 | TopVia2 | typical | maximum |
 |---|---|---|---|---|---|---|---|---|
@@ -420,7 +420,17 @@ The cut resistances come from the SG13G2 Process Specification, section 2.14, an
 | strap_z3_varg | 0 | 0 | 300 | 300 | 78 | 18 | 0.168 Ohm | 0.331 Ohm |
 | pair | | | | | | | 0.395 Ohm | 0.795 Ohm |
 
-At the maximum values the least r_stop is 5.03 times the pair.
+At the maximum values the least r_stop is 5.03 times the pair. The strap rule reads 0.797 Ohm on the built pair, a little more than the sizing code, because it measures the run from the edge of the TopVia2 cuts, 20.5 um, where the sizing code takes the 20 um beyond the footprint.
+
+| corner | r_stop | r_stop over 0.797 Ohm |
+|---|---|---|
+| tt | 5.13 Ohm | 6.4 |
+| ss_cold | 4.56 Ohm | 5.7 |
+| ss_hot | 4.00 Ohm | 5.0 |
+| ff_cold | 6.29 Ohm | 7.9 |
+| ff_hot | 5.42 Ohm | 6.8 |
+
+The goal strap_margin of signoff/pfd.toml asks for at least 2 at tt, and it is judged once the tile is laid out with both straps in it.
 
 ### Budgets
 
@@ -547,7 +557,9 @@ runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limi
 
 ## Layout rules of the project
 
-checks/ holds KLayout Python scripts that read built GDS files and print a count. Each exits 0 when it ran, 2 when it could not, and with --strict 1 when the count is not 0. `make rules` runs the shield and inductor rules on every spiral and on the floorplan, and `make test` fails when either finds anything there.
+checks/ holds KLayout Python scripts that read built GDS files and print a count. Each exits 0 when it ran, 2 when it could not, and with --strict 1 when the count is not 0. `make rules` runs the shield and inductor rules on every spiral and on the floorplan, the guard rule on every cell and the strap rule on the straps, and `make test` fails when any of them finds anything there.
+
+The shield, guard and strap rules also run in signoff, as the command bench rules. signoff runs a command bench for one cell and only when the command reads that cell's extracted netlist, so the bench's cell is guard_nmos, and the guard rule reads its netlist for the bodies of its devices. Each rule reads the GDS of every cell that it judges, the shield rule the spirals and the floorplan, the guard rule every built cell and the strap rule both straps. The rows shield, guard and strap_vias of signoff/primitives.limits.toml judge the counts. In signoff/pfd.toml the same bench reads the tile's GDS, so it stops on the missing file and its rows wait for the tile's layout.
 
 | script | figure | what it counts |
 |---|---|---|
@@ -574,7 +586,7 @@ The netlist is a flat extraction whose one .subckt is named after the top cell o
 
 You run the strap rule on the files that hold straps:
 
-    python3 checks/strap.py [--strict] [--cases FOLDER] [--netlist NETLIST] GDS...
+    python3 checks/strap.py [--strict] [--cases FOLDER] GDS...
 
 A strap is any cell of the files, the top cell or one placed in it, whose name has a geometry file of family strap in FOLDER, tests/cases unless you give one. The rule counts the cuts of each via layer in each placement, and adds up the straps' resistance over every placement in every file. It prints these lines after the violations.
 
@@ -582,8 +594,6 @@ A strap is any cell of the files, the top cell or one placed in it, whose name h
 |---|---|
 | strap_violations = N | via layers of all placements with fewer cuts than the geometry file asks for |
 | strap_ohm = R | the straps' summed resistance at the maximum values, in ohm |
-| strap_extracted_ohm = R | with a netlist, the resistance between its ports A and B |
-| strap_typical_ohm = R | with a netlist, the resistance of the same strap from its drawn cuts at the typical values |
 
 A strap's resistance is, for each via layer, one cut's resistance over the number of cuts drawn, plus TopMetal2's sheet resistance times the squares of the run. The run is the TopMetal2 beyond the TopVia2 cuts on the side where it reaches farthest, and its squares are its length over its mean width. The values come from the SG13G2 Process Specification, sections 2.13 and 2.14.
 
@@ -596,7 +606,7 @@ A strap's resistance is, for each via layer, one cut's resistance over the numbe
 
 A strap with no cut drawn on a layer where its geometry file asks for cuts is open, and the rule stops without a resistance. It also stops when it finds no strap in any file.
 
-The netlist is the strap cell's own extraction with parasitics rc, one .subckt with the ports A and B, named after the top cell of one of the files. The rule joins the nodes of zero-ohm resistors and solves the network of all R elements, with ground as a node like any other. Where A and B are one node or have no resistive path between them, the netlist is no rc extraction, and the rule stops.
+The plan of the project set the strap's extracted resistance at typical values beside strap_ohm. No extraction gives it. signoff refuses to extract a strap cell, whose ports share a net, and Magic's own resistance extraction of a strap with both ports labelled ended in a segmentation fault. tests/checks/test_strap.py holds strap_ohm to a hand calculation of a two-layer strap instead.
 
 ## Faults
 
@@ -607,6 +617,8 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
 | shield_removed | primitives | the spiral primitive draws no shield | `make rules`, which prints "no shield: no GatPoly in IND" |
 | varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
+| strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for | spec:strap_vias |
+| strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
 
 ## Layout of the repository
 
