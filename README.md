@@ -420,7 +420,7 @@ The cut resistances come from the SG13G2 Process Specification, section 2.14, an
 | strap_z3_varg | 0 | 0 | 300 | 300 | 78 | 18 | 0.168 Ohm | 0.331 Ohm |
 | pair | | | | | | | 0.395 Ohm | 0.795 Ohm |
 
-At the maximum values the least r_stop is 5.03 times the pair. The strap rule reads 0.797 Ohm on the built pair, a little more than the sizing code, because it measures the run from the edge of the TopVia2 cuts, 20.5 um, where the sizing code takes the 20 um beyond the footprint.
+At the maximum values the least r_stop is 5.03 times the pair. The strap rule reads 0.797 Ohm on the built pair in the rules bench of .ci/run at commit 2662493, a little more than the sizing code, because it measures the run from the edge of the TopVia2 cuts, 20.5 um, where the sizing code takes the 20 um beyond the footprint.
 
 | corner | r_stop | r_stop over 0.797 Ohm |
 |---|---|---|
@@ -533,7 +533,7 @@ The run times are the time from a run's deck to the end of its log in the run of
 | strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 40 s |
 | fault varactor_quarter | divide on the patched copy | as divide | 43 s for the faults check |
 
-signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows. At commit 1cf4b51, with the capacitor, resistor and trim bank cells and their benches added, the same two-core run took 787 s in all, with 509 s for the spec check of pfd and 129 s for its faults check.
+signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows. At commit 1cf4b51, with the capacitor, resistor and trim bank cells and their benches added, the same two-core run took 787 s in all, with 509 s for the spec check of pfd and 129 s for its faults check. At commit 2662493, with the guard and strap cells, the rules bench and the strap faults added, it took 940 s in all, with 575 s for the spec check of pfd and 210 s for its faults check.
 
 ## Studies in runs/
 
