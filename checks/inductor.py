@@ -4,11 +4,14 @@ import sys
 
 import layout
 
-ABOUT = ("Stand in for LVS of each spiral in IND: count IND regions without the kit's LA and "
-         "LB pins, spirals whose LA and LB are not joined by their own conductor, spirals joined "
-         "to another IND or through TopVia1 to another label, and LA or LB port labels on the "
-         "wrong net. "
+ABOUT = ("Check each spiral in IND as the kit's LVS deck reads it: count IND regions without "
+         "the kit's LA and LB pins on one IND edge or without the inductor2 text, spirals whose "
+         "LA and LB are not joined by their own conductor, spirals joined to another IND or "
+         "through TopVia1 to another label, and LA or LB port labels on the wrong net. "
          "Prints one line a violation, then inductor_violations = N.")
+
+# Text on TEXT inside IND that marks a two-port inductor for the kit's LVS deck
+MARKER = "inductor2"
 
 NAMES = ("LA", "LB")
 
@@ -64,6 +67,41 @@ def pins(gds, inductor, top_metal):
     return usable, problems
 
 
+def edges_touched(inductor, pin):
+    """Which sides of an IND region's box a pin rectangle touches."""
+    box = inductor.bbox()
+    pin_box = pin.bbox()
+    sides = {"left": pin_box.left <= box.left, "bottom": pin_box.bottom <= box.bottom,
+             "right": pin_box.right >= box.right, "top": pin_box.top >= box.top}
+    return {side for side, touched in sides.items() if touched}
+
+
+def one_edge(gds, inductor, usable):
+    """Violations for LA and LB pins that do not share one IND edge.
+
+    The deck measures the inner diameter along the edges of the core's
+    box that touch no pin, so pins on two sides leave it too little.
+    """
+    if len(usable) != 2:
+        return []
+    sides = [edges_touched(inductor, pin) for pin in usable.values()]
+    if sides[0] & sides[1]:
+        return []
+    named = ", ".join(f"{name} on the {'/'.join(sorted(side)) or 'no'} edge"
+                      for name, side in zip(usable, sides))
+    return [gds.violation(inductor, f"IND pins on different edges ({named}), not one")]
+
+
+def marker(gds, inductor):
+    """Violations for an IND region without the deck's inductor2 text."""
+    found = [text for text, point in gds.texts("TEXT")
+             if text.lower().startswith(MARKER) and layout.inside(inductor, point)]
+    if found:
+        return []
+    return [gds.violation(inductor, f"no {MARKER} text on TEXT ({layout.LAYERS['TEXT'][0]}/"
+                                    f"{layout.LAYERS['TEXT'][1]}) inside IND")]
+
+
 def nearest(inductors, point):
     """The IND region nearest a point."""
     def distance(region):
@@ -108,6 +146,8 @@ def check(gds):
         named_pins.append(usable)
         if problems:
             found.append(gds.violation(inductor, "kit inductor pins: " + "; ".join(problems)))
+        found.extend(one_edge(gds, inductor, usable))
+        found.extend(marker(gds, inductor))
 
         # Require LA and LB joined through the spiral's own conductor
         own_nets = {name: own.probe("TopMetal2", layout.centre(pin)) for name, pin in usable.items()}

@@ -52,6 +52,21 @@ LAYERS = {
     "IND": (27, 0),
     "IND:pin": (27, 2),
     "IND:text": (27, 25),
+    "TEXT": (63, 0),
+    "Activ:mask": (1, 20),
+    "GatPoly:filler": (5, 22),
+    "nBuLay": (32, 0),
+    "EmWind": (33, 0),
+    "EmWiHV": (156, 0),
+    "ThickGateOx": (44, 0),
+    "SalBlock": (28, 0),
+    "PolyRes": (128, 0),
+    "MIM": (36, 0),
+    "EXTBlock": (111, 0),
+    "RES": (24, 0),
+    "Recog:diode": (99, 31),
+    "Recog:esd": (99, 30),
+    "Substrate": (40, 0),
 }
 
 # First record of every GDS file, a HEADER of six bytes

@@ -4,42 +4,56 @@ import sys
 
 import layout
 
-ABOUT = ("Count, in each IND region, a missing shield, each part of IND that the shield "
+ABOUT = ("Count, in each IND region, a missing Metal1 shield, each part of IND that the shield "
          "leaves open outside the spiral's centre hole, each closed loop of shield conductors, "
-         "each net of shield GatPoly not tied to VSS and each tie contact on Activ outside pSD. "
-         "Prints one line a violation, then shield_violations = N. A file without GatPoly "
-         "counts every IND as unshielded; one with GatPoly but without Activ, Cont, Metal1, "
-         "pSD or TopMetal2 stops the check.")
+         "each layer of the kit's inductor exclusion under the turn metal, each net of shield "
+         "Metal1 not tied to a VSS label and each tie contact on Activ outside pSD. Prints one "
+         "line a violation, then shield_violations = N. A file without Metal1 counts every IND "
+         "as unshielded; one with Metal1 but without Activ, Cont, pSD or TopMetal2 stops the "
+         "check. A layer of the exclusion that the file lacks has nothing drawn on it.")
 
-# Half the widest slot that the geometry reader allows, 7.2 um (AFil.a
-# and AFil.c), so that every slot it accepts closes and any wider gap,
-# such as a missing finger, stays open
-CLOSING = 3.6
+# Half the widest slot that the geometry reader allows, 5 um, so that
+# every slot it accepts closes and any wider gap, such as a missing
+# finger, stays open
+CLOSING = 2.5
 
 # Largest part of the IND area outside the centre hole that is ignored,
 # in square micrometres. The rounding of 45-degree sides to the 5 nm grid
 # and of sizing to the 1 nm database unit leaves strips a few nm wide
 # along a side. A strip one grid step wide along the longest side of
-# these spirals, about 110 um, is 0.55 um2, and one along 200 um is 1 um2.
+# these spirals, about 140 um, is 0.7 um2, and one along 200 um is 1 um2.
 SLIVER = 1.0
 
 # Closing of the turns beyond half their spacing, for the 45-degree gaps
-# that the drawing's rounding widens by up to 7 nm
+# that the drawing's rounding widens by up to 10 nm
 TURN_MARGIN = 0.05
 
 # Farthest turn spacing that is looked for
 SPACING_SEARCH = 20.0
 
+# Layers that the kit's LVS deck takes out of an inductor's metal, from
+# the inductor derivations of its rule deck. Any of them under the turns
+# cuts the inductor's core, so the deck finds no inductor2 or the wrong
+# one.
+EXCLUSION = ("GatPoly", "GatPoly:filler", "nSD", "nBuLay", "ThickGateOx", "EmWind", "EmWiHV",
+             "SalBlock", "PolyRes", "MIM", "EXTBlock", "RES", "Activ:mask", "Recog:diode",
+             "Recog:esd", "Substrate")
+
 
 def conductors(gds):
-    """GatPoly, Metal1 and Activ other than filler, as one region."""
-    return (gds.region("GatPoly") + gds.region("Metal1") + gds.region("Activ")).merged()
+    """Metal1, GatPoly and Activ other than filler, as one region."""
+    return (gds.region("Metal1") + gds.region("GatPoly", optional=True) + gds.region("Activ")).merged()
+
+
+def turn_metal(gds, inductor):
+    """TopMetal2 and TopMetal1 inside an IND region, as the deck takes them."""
+    return ((gds.region("TopMetal2") + gds.region("TopMetal1", optional=True)) & inductor).merged()
 
 
 def centre_hole(gds, inductor):
     """The largest hole of the turns in an IND region once merged."""
     top_metal = gds.region("TopMetal2") & inductor
-    turns = ((top_metal + gds.region("TopMetal1", optional=True)) & inductor).merged()
+    turns = turn_metal(gds, inductor)
 
     # Close the gaps between turns by a little more than half their spacing
     spaces = top_metal.space_check(gds.units(SPACING_SEARCH))
@@ -95,10 +109,26 @@ def loops(gds, inductor, shield):
     return found
 
 
+def excluded(gds, inductor):
+    """Violations for each layer of the deck's exclusion under the turn metal."""
+    turns = turn_metal(gds, inductor)
+    found = []
+    for name in EXCLUSION:
+        under = (gds.region(name, optional=True) & turns).merged()
+        if under.is_empty():
+            continue
+        area = gds.micrometres(gds.micrometres(under.area()))
+        layer, datatype = layout.LAYERS[name]
+        found.append(gds.violation(inductor, f"{name} ({layer}/{datatype}) under the turn metal, "
+                                              f"{area:.2f} um2 in {gds.box(under.bbox())}, which the "
+                                              f"kit's LVS deck cuts out of the inductor"))
+    return found
+
+
 def tie_nets(gds):
     """Connectivity of the shield and the nets of the VSS labels."""
     nets = layout.Nets(gds.dbu, {
-        "GatPoly": gds.region("GatPoly"),
+        "GatPoly": gds.region("GatPoly", optional=True),
         "Activ": gds.region("Activ"),
         "Cont": gds.region("Cont"),
         "Metal1": gds.region("Metal1"),
@@ -109,13 +139,13 @@ def tie_nets(gds):
 
 
 def ties(gds, inductor, nets, vss):
-    """Violations for each net of GatPoly in IND that is not VSS."""
+    """Violations for each net of Metal1 in IND that is not VSS."""
     found = []
     for net in sorted(nets.nets):
-        pieces = (nets.shapes(net, "GatPoly") & inductor).merged()
+        pieces = (nets.shapes(net, "Metal1") & inductor).merged()
         if pieces.is_empty() or net in vss:
             continue
-        found.append(gds.violation(inductor, f"{pieces.count()} GatPoly piece(s) in "
+        found.append(gds.violation(inductor, f"{pieces.count()} Metal1 piece(s) in "
                                               f"{gds.box(pieces.bbox())} not tied to a VSS label on Metal1"))
     return found
 
@@ -133,20 +163,21 @@ def taps(gds, inductor):
 def check(gds):
     inductors = gds.inductors()
 
-    # Count every IND as unshielded in a file without GatPoly
-    if not gds.has("GatPoly"):
-        return [gds.violation(inductor, "no shield: no GatPoly in IND") for inductor in inductors]
+    # Count every IND as unshielded in a file without Metal1
+    if not gds.has("Metal1"):
+        return [gds.violation(inductor, "no shield: no Metal1 in IND") for inductor in inductors]
 
     shield = conductors(gds)
     nets, vss = tie_nets(gds)
     found = []
     for inductor in inductors:
 
-        # Require GatPoly in this IND, and judge the rest only where it is
-        if (gds.region("GatPoly") & inductor).is_empty():
-            found.append(gds.violation(inductor, "no shield: no GatPoly in IND"))
+        # Judge the turns' metal first, then the shield where there is one
+        found.extend(excluded(gds, inductor))
+        if (gds.region("Metal1") & inductor).is_empty():
+            found.append(gds.violation(inductor, "no shield: no Metal1 in IND"))
             continue
-        found.extend(coverage(gds, inductor, shield))
+        found.extend(coverage(gds, inductor, gds.region("Metal1")))
         found.extend(loops(gds, inductor, shield))
         found.extend(ties(gds, inductor, nets, vss))
         found.extend(taps(gds, inductor))

@@ -92,10 +92,10 @@ proc ranger::floorplan::draw {geometry} {
         set_frame $dx $dy 0
         ranger::spiral::draw_spiral $spiral $places
         ranger::shield::draw $x0 $y0 $x1 $y1 [dict get $places opening] \
-            [dict get $spiral shield_finger] [dict get $spiral shield_slot]
+            [dict get $spiral shield_finger] [dict get $spiral shield_slot] [ranger::spiral::leads $places]
 
         # Label the metal and the shield's tie
-        tag [net $name] metal7 {*}[ranger::spiral::lead_pin [dict get $places la] bottom]
+        tag [net $name] metal7 {*}[ranger::spiral::lead_pin [dict get $places la]]
         set pitch [expr {[dict get $spiral shield_finger] + [dict get $spiral shield_slot]}]
         foreach box [ranger::shield::tie_pins $x0 $y0 $x1 $y1 $pitch] {
             pin VSS metal1 {*}$box 1 ground

@@ -9,57 +9,35 @@ namespace eval ranger::shield {
     variable tap_contact_from 0.72
     variable tap_contact_to 0.88
     variable metal_to 2.6
-    variable finger_end 1.6
-    variable finger_contact_from 2.14
-    variable finger_contact_to 2.30
 
     # Cut in the tie strip, so that it forms no loop
     variable gap 1.0
 
-    # PWell:block inset from the IND edge, 0.4 um from the tie (PWB.f)
-    variable block_inset 1.5
-
-    # Activ:filler strips keep 1.1 um from GatPoly and the finger
-    # contacts (AFil.c), and 1.5 um inside PWell:block (AFil.i), which
-    # puts their outer ends 3.5 um inside the IND edge. A strip is at
-    # least 1 um long (AFil.a1).
-    variable fill_to_poly 1.1
-    variable fill_depth 3.5
-    variable fill_min 1.0
+    # Taps keep this far from a lead's edge, and their contact rows stop
+    # this far short of a tap's end, where two taps meet at a corner
+    variable lead_clearance 1.0
+    variable tap_end 1.4
 
     # Fingers end this far beyond the diagonals, which leaves a channel of
-    # 1.41 um between two sectors, well over Gat.b
+    # 1.41 um between two sectors, well over M1.i
     variable diagonal_gap 1.0
-
-    # Activ:filler strips stop this far short of the diagonals, so that
-    # the SalBlock and nSD:block that the kit grows by 0.25 um round
-    # strips of two sectors keep Sal.b apart
-    variable fill_to_diagonal 1.0
 }
 
 # Draw a patterned ground shield under an IND box centred on the origin
 #
 # The box is cut into four sectors by its diagonals. In each sector the
-# GatPoly fingers run towards the centre, across the turns above them,
+# Metal1 fingers run towards the centre, across the turns above them,
 # and stop at the centre opening or on a 45-degree line just beyond the
-# diagonals, so that no two sectors touch. Each finger's outer end is
-# contacted to a Metal1 strip over a p+ substrate tie along the IND
-# edge. The strip runs round all four sides and is cut once, so that
-# the shield holds no closed loop. Each slot between fingers carries an
-# Activ:filler strip under PWell:block, which the kit writes with
-# SalBlock and nSD:block, so that the fill is unsalicided and undoped.
-proc ranger::shield::draw {x0 y0 x1 y1 opening finger slot} {
-    variable block_inset
-
-    # Unlock Activ:filler, which the kit keeps from hand painting
-    tech unlock difffill
-
-    set strips [tie $x0 $y0 $x1 $y1 [expr {$finger + $slot}]]
+# diagonals, so that no two sectors touch. Each finger runs out over a
+# Metal1 strip over a p+ substrate tie along the IND edge. The strip
+# runs round all four sides and is cut once, so that the shield holds no
+# closed loop. The tie leaves out the spans of the leads on the bottom
+# edge, so that no diffusion lies under a lead.
+proc ranger::shield::draw {x0 y0 x1 y1 opening finger slot leads} {
+    set strips [tie $x0 $y0 $x1 $y1 [expr {$finger + $slot}] $leads]
     foreach sector {bottom right top left} {
         fingers $sector $x0 $y0 $x1 $y1 [dict get $strips $sector] $opening $finger $slot
     }
-    rect pblock [expr {$x0 + $block_inset}] [expr {$y0 + $block_inset}] \
-        [expr {$x1 - $block_inset}] [expr {$y1 - $block_inset}]
 }
 
 # Map a sector's local point to cell coordinates
@@ -73,13 +51,6 @@ proc ranger::shield::to_cell {sector u v} {
         top    {return [list $u $v]}
         left   {return [list [expr {-$v}] $u]}
     }
-}
-
-# Paint a layer over a local rectangle of a sector
-proc ranger::shield::local_rect {sector layer u0 v0 u1 v1} {
-    lassign [to_cell $sector $u0 $v0] xa ya
-    lassign [to_cell $sector $u1 $v1] xb yb
-    rect $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
 }
 
 # Depth of a sector's edge from the centre, and its half extent along it
@@ -106,8 +77,8 @@ proc ranger::shield::inner_end {u opening} {
 #
 # Its inner end follows inner_end, with a corner wherever that bends
 # across the finger. Where the 45-degree end would meet a side of the
-# finger at an acute angle, which the kit's GatPoly rules forbid, the
-# end runs flat for the first 0.3 um instead.
+# finger at an acute angle, the end runs flat for the first 0.3 um
+# instead.
 proc ranger::shield::finger_polygon {sector ua ub opening outer} {
     variable diagonal_gap
     set flat 0.3
@@ -142,81 +113,81 @@ proc ranger::shield::finger_polygon {sector ua ub opening outer} {
         lappend points {*}[to_cell $sector {*}$point]
     }
     lappend points {*}[to_cell $sector $ub $outer] {*}[to_cell $sector $ua $outer]
-    polygon poly $points
+    polygon metal1 $points
 }
 
-# Draw the fingers and filler strips of one sector
+# Draw the fingers of one sector
 #
-# A finger is drawn only where its contact lands on the tie strip, whose
-# extent along the edge is given in local coordinates, and where its
-# inner end leaves room for that contact.
+# Each finger runs out over the tie strip, whose extent along the edge
+# is given in local coordinates. A finger is drawn only where it keeps a
+# slot from the strips of the two sides beside it, and where it is at
+# least as long as it is wide.
 proc ranger::shield::fingers {sector x0 y0 x1 y1 strip opening finger slot} {
-    variable finger_end
-    variable finger_contact_from
-    variable finger_contact_to
-    variable diagonal_gap
-    variable fill_to_poly
-    variable fill_depth
-    variable fill_min
-    variable fill_to_diagonal
+    variable tap_from
     variable metal_to
     lassign [reach $sector $x0 $y0 $x1 $y1] depth extent
     lassign $strip strip_from strip_to
     set pitch [expr {$finger + $slot}]
     set half [expr {$finger / 2.0}]
-    set outer [expr {$depth - $finger_end}]
-    set contact_low [expr {$depth - $finger_contact_to - 0.07}]
-    set side_limit [expr {$extent - $metal_to}]
+    set outer [expr {$depth - $tap_from}]
+    set low [expr {$strip_from - $tap_from + $metal_to + $slot}]
+    set high [expr {$strip_to + $tap_from - $metal_to - $slot}]
     set opening [expr {floor($opening / 0.01) * 0.01}]
 
     # Place fingers on the pitch, one on the sector's axis
-    set count [expr {int(floor(($side_limit - $half) / $pitch))}]
+    set count [expr {int(floor(($extent - $half) / $pitch))}]
     for {set k -$count} {$k <= $count} {incr k} {
         set centre [expr {$k * $pitch}]
         set ua [expr {$centre - $half}]
         set ub [expr {$centre + $half}]
-        set landed [expr {$ua >= $strip_from + $metal_to && $ub <= $strip_to - $metal_to}]
-        set room [expr {max([inner_end $ua $opening], [inner_end $ub $opening]) <= $contact_low}]
-        if {$landed && $room} {
+        set clear [expr {$ua >= $low - 1e-9 && $ub <= $high + 1e-9}]
+        set room [expr {max([inner_end $ua $opening], [inner_end $ub $opening]) <= $outer - $finger}]
+        if {$clear && $room} {
             finger_polygon $sector $ua $ub $opening $outer
-
-            # Contact the outer end to the tie strip
-            local_rect $sector pc [expr {$ua + 0.07}] [expr {$depth - $finger_contact_to}] \
-                [expr {$ub - 0.07}] [expr {$depth - $finger_contact_from}]
-        }
-
-        # Fill the slot beyond this finger with an Activ:filler strip
-        #
-        # The strip stays on its own side of the diagonal, and keeps
-        # 1.1 um from the fingers of the next sector, whose ends lie on a
-        # 45-degree line the finger end gap beyond the diagonal.
-        if {$k == $count} {
-            continue
-        }
-        set u0 [expr {$ub + $fill_to_poly}]
-        set u1 [expr {$centre + $pitch - $half - $fill_to_poly}]
-        set far [expr {max(abs($u0), abs($u1))}]
-        set low [expr {max($opening, $far + $fill_to_diagonal, $far - $diagonal_gap + $fill_to_poly * sqrt(2.0))}]
-        set high [expr {$depth - $fill_depth}]
-        if {$high - $low >= $fill_min} {
-            local_rect $sector difffill $u0 $low $u1 $high
         }
     }
+}
+
+# Spans of a range that lie outside a list of spans
+proc ranger::shield::outside {from to spans} {
+    set pieces [list [list $from $to]]
+    foreach span $spans {
+        lassign $span a b
+        set kept {}
+        foreach piece $pieces {
+            lassign $piece p q
+            if {$b <= $p || $a >= $q} {
+                lappend kept $piece
+                continue
+            }
+            if {$a > $p} {
+                lappend kept [list $p $a]
+            }
+            if {$b < $q} {
+                lappend kept [list $b $q]
+            }
+        }
+        set pieces $kept
+    }
+    return $pieces
 }
 
 # Draw the tie strip along the IND edge, cut once on the left side
 #
 # The cut lies half a pitch above the centre, between two fingers of
-# the left sector, so that every finger lands on the strip. Returns
-# each sector's strip extent along its edge, in local coordinates. The
-# contact rows stop short of the corners, where two rows would meet.
-proc ranger::shield::tie {x0 y0 x1 y1 pitch} {
+# the left sector. Returns each sector's strip extent along its edge, in
+# local coordinates. The taps under the strip leave out the leads' spans
+# on the bottom edge, and their contact rows stop short of each tap's
+# ends, where two taps meet at a corner.
+proc ranger::shield::tie {x0 y0 x1 y1 pitch leads} {
     variable tap_from
     variable tap_to
     variable tap_contact_from
     variable tap_contact_to
     variable metal_to
     variable gap
+    variable lead_clearance
+    variable tap_end
 
     # Run a strip along each edge, the left one in two pieces
     set centre [expr {$pitch / 2.0}]
@@ -228,26 +199,44 @@ proc ranger::shield::tie {x0 y0 x1 y1 pitch} {
         top    [expr {$x0 + $tap_from}] [expr {$x1 - $tap_from}] \
         left   [expr {$y0 + $tap_from}] $below \
         left   $above [expr {$y1 - $tap_from}]]
+    set keep {}
+    foreach span $leads {
+        lassign $span a b
+        lappend keep [list [expr {$a - $lead_clearance}] [expr {$b + $lead_clearance}]]
+    }
     foreach {side from to} $pieces {
+        band $side $x0 $y0 $x1 $y1 metal1 $tap_from $metal_to $from $to
 
-        # Draw tap, contacts and metal, with the contacts clear of the ends
-        foreach {layer near far} [list psd $tap_from $tap_to psc $tap_contact_from $tap_contact_to metal1 $tap_from $metal_to] {
-            set low $from
-            set high $to
-            if {$layer eq "psc"} {
-                set low [expr {$from + $tap_to + 0.3}]
-                set high [expr {$to - $tap_to - 0.3}]
+        # Draw the tap and its contacts, clear of the leads on the bottom edge
+        set taps [list [list $from $to]]
+        if {$side eq "bottom"} {
+            set taps [outside $from $to $keep]
+        }
+        foreach tap $taps {
+            lassign $tap low high
+
+            # Skip a tap too short for one contact (Cnt.a)
+            if {$high - $low < 2 * $tap_end + 0.16} {
+                continue
             }
-            switch $side {
-                bottom {rect $layer $low [expr {$y0 + $near}] $high [expr {$y0 + $far}]}
-                top    {rect $layer $low [expr {$y1 - $far}] $high [expr {$y1 - $near}]}
-                right  {rect $layer [expr {$x1 - $far}] $low [expr {$x1 - $near}] $high}
-                left   {rect $layer [expr {$x0 + $near}] $low [expr {$x0 + $far}] $high}
-            }
+
+            band $side $x0 $y0 $x1 $y1 psd $tap_from $tap_to $low $high
+            band $side $x0 $y0 $x1 $y1 psc $tap_contact_from $tap_contact_to \
+                [expr {$low + $tap_end}] [expr {$high - $tap_end}]
         }
         dict set strips $side [list [expr {$side eq "left" ? $y0 + $tap_from : $from}] $to]
     }
     return $strips
+}
+
+# Paint a band of a layer along one IND edge, between two depths from it
+proc ranger::shield::band {side x0 y0 x1 y1 layer near far from to} {
+    switch $side {
+        bottom {rect $layer $from [expr {$y0 + $near}] $to [expr {$y0 + $far}]}
+        top    {rect $layer $from [expr {$y1 - $far}] $to [expr {$y1 - $near}]}
+        right  {rect $layer [expr {$x1 - $far}] $from [expr {$x1 - $near}] $to}
+        left   {rect $layer [expr {$x0 + $near}] $from [expr {$x0 + $far}] $to}
+    }
 }
 
 # Boxes of the VSS pins, one at the middle of each side of the strip

@@ -105,11 +105,15 @@ namespace eval inductor {
 }
 
 # Read a spiral's geometry file
+#
+# The spiral family always draws TopMetal1 in parallel under the turns,
+# so the geometry file no longer says so and the model sets parallel.
 proc inductor::load {path} {
     set geometry [ranger::geometry::read $path]
     if {[dict get $geometry family] ne "spiral"} {
         error "$path: family: '[dict get $geometry family]' is not a spiral"
     }
+    dict set geometry parallel 1
     return $geometry
 }
 
@@ -580,7 +584,9 @@ proc inductor::shield_resistance {geometry} {
     dict with geometry {}
     lassign [dict get [ranger::spiral::frame $outer $width $spacing $turns] ind] x0 y0 x1 y1
     set pitch [expr {$shield_finger + $shield_slot}]
-    set contact_depth [expr {($ranger::shield::finger_contact_from + $ranger::shield::finger_contact_to) / 2.0}]
+
+    # Take the charge out where each finger joins the tie strip
+    set contact_depth $ranger::shield::metal_to
 
     # Count the contacts of a finger, whose row lies 0.07 um inside each finger edge
     lassign $contact_cut size space

@@ -82,16 +82,16 @@ test hand-sheet "current sheet against a hand calculation" -body {
 # Flag a disagreement just over 10 % and pass one just under
 #
 # A search over outer diameters on the 10 nm grid at width 4, spacing 2
-# and 1.5 turns puts the limit between outer 197.9 um (9.9994 %) and
-# 198.0 um (10.0054 %).
+# and 2 turns puts the limit between outer 282.72 um (9.99963 %) and
+# 282.73 um (10.00005 %).
 puts "inductor: agreement limit"
-foreach {name percent verdict} {agreement_over 10.005 1 agreement_under 9.999 0} {
+foreach {name percent verdict} {agreement_over 10.00005 1 agreement_under 9.99963 0} {
     test $name "the agreement of $name is flagged: $verdict" -body {
         set geometry [inductor::load [file join $cases inductor $name.geom]]
         dict with geometry {}
         set figure [inductor::agreement [inductor::wheeler $outer $width $spacing $turns] \
             [inductor::current_sheet $outer $width $spacing $turns]]
-        list [format %.3f $figure] [inductor::flagged $figure]
+        list [format %.5f $figure] [inductor::flagged $figure]
     } -result [list $percent $verdict]
 }
 
@@ -221,30 +221,37 @@ test ladder-negative "an inductance too small for the ladder fails" -body {
 
 # Compare the DC resistance of spiral_l1 with a hand calculation
 #
-# The drawn centre line of the turns is 1879.69 um long
-# (ranger::spiral::lengths, where a regular octagon count would give
-# 1903.6 um and the step diagonals take the difference). TopMetal1 is
-# cut for the underpass over 12 + 2 * 1.64 = 15.28 um at each of the 2
-# crossings, 30.56 um in all.
-#   turns     (1879.69 - 30.56) / 12 = 154.094 sq at 11 || 18 = 6.82759 mOhm = 1.05209 Ohm
-#             30.56 / 12 = 2.54667 sq at 11 mOhm                            = 0.02801 Ohm
-#   underpass 43.5 / 12 = 3.625 sq at 18 mOhm                               = 0.06525 Ohm
-#   leads     24 / 12 = 2 sq at 11 mOhm                                     = 0.02200 Ohm
-#   pads      6 x 6 TopVia2 each, 2 * 1.1 / 36                              = 0.06111 Ohm
-#   total                                                                    = 1.22846 Ohm
+# The centre line of the turns runs round two regular octagons of
+# apothem (336.7 - 12) / 2 = 162.35 um and 162.35 - 14.5 = 147.85 um,
+# each 16 tan(22.5 deg) = 6.62742 apothems round. The gaps of one pitch
+# between LA and the jog and between the jog and the inner end come off,
+# and the jog of one pitch goes on:
+#   6.62742 * (162.35 + 147.85) - 14.5 = 2041.325 um
+# TopMetal1 is cut for the underpass over 12 + 2 * 1.64 = 15.28 um at
+# its one crossing. The underpass runs from the inner turn at -147.85 um
+# to the LB pad's centre at -168.35 - 2.5 - 6 = -176.85 um, 29.0 um.
+# LA runs 26.5 um from the IND edge at -188.85 um to the outer turn and
+# LB 12.0 um to its pad's centre, 38.5 um in all.
+#   turns     (2041.325 - 15.28) / 12 = 168.837 sq at 11 || 18 = 6.82759 mOhm = 1.15275 Ohm
+#             15.28 / 12 = 1.27333 sq at 11 mOhm                              = 0.01401 Ohm
+#   underpass 29.0 / 12 = 2.41667 sq at 18 mOhm                               = 0.04350 Ohm
+#   leads     38.5 / 12 = 3.20833 sq at 11 mOhm                               = 0.03529 Ohm
+#   pads      6 x 6 TopVia2 each, 2 * 1.1 / 36                                = 0.06111 Ohm
+#   total                                                                      = 1.30666 Ohm
 puts "inductor: DC resistance"
 test resistance-hand "DC resistance of spiral_l1 against a hand calculation" -body {
     set geometry [inductor::load [file join $cases spiral_l1.geom]]
     set total [dict get [inductor::resistance $geometry 0] total]
-    puts "    model [format %.5f $total] Ohm, hand 1.22846 Ohm"
-    near $total 1.22846 1e-4
+    puts "    model [format %.5f $total] Ohm, hand 1.30666 Ohm"
+    near $total 1.30666 1e-4
 } -result 1
 
 # Cut a pad just wide enough for one TopVia2, and refuse one just narrower
 #
-# One 0.9 um cut with a 0.5 um border each side needs 1.9 um. A shield
-# finger needs 0.16 um of contact and 0.07 um each side, 0.30 um, and
-# the reader refuses a narrower one, so that case goes in as a dict.
+# One 0.9 um cut with a 0.5 um border each side needs 1.9 um. The
+# generator still takes a shield finger as GatPoly with a contact row,
+# 0.16 um of contact and 0.07 um each side, 0.30 um, although the reader
+# now takes Metal1 fingers from 0.2 um, so both cases go in as a dict.
 puts "inductor: cut limits"
 test pad-one "a pad 1.90 um wide holds one TopVia2" -body {
     inductor::pad_cuts 1.90
@@ -381,22 +388,22 @@ test cox-absent "a missing model fails" -body {
 # pads stay at 0.06111 Ohm.
 #   wcs, 27 C: TopMetal2 14.5 / 11 = 1.31818, TopMetal1 21 / 18 = 1.16667,
 #              the pair 8.57746 / 6.82759 = 1.25630
-#              1.05209 * 1.25630 + (0.02801 + 0.02200) * 1.31818
-#              + 0.06525 * 1.16667 + 0.06111 = 1.52490, over 1.22846 = 1.241
+#              1.15275 * 1.25630 + (0.01401 + 0.03529) * 1.31818
+#              + 0.04350 * 1.16667 + 0.06111 = 1.62504, over 1.30666 = 1.244
 #   bcs, 27 C: 7.5 / 11 = 0.68182, 15 / 18 = 0.83333, the pair 5 / 6.82759 = 0.73232
-#              1.05209 * 0.73232 + 0.05001 * 0.68182 + 0.06525 * 0.83333
-#              + 0.06111 = 0.92006, over 1.22846 = 0.749
+#              1.15275 * 0.73232 + 0.04930 * 0.68182 + 0.04350 * 0.83333
+#              + 0.06111 = 0.97516, over 1.30666 = 0.746
 #   typ, 127 C: TopMetal2 1 + 0.0038 * 100 = 1.38, TopMetal1 1.37,
 #              the pair 15.18 || 24.66 = 9.39612 / 6.82759 = 1.37620
-#              1.05209 * 1.37620 + 0.05001 * 1.38 + 0.06525 * 1.37
-#              + 0.06111 = 1.66740, over 1.22846 = 1.357
+#              1.15275 * 1.37620 + 0.04930 * 1.38 + 0.04350 * 1.37
+#              + 0.06111 = 1.77514, over 1.30666 = 1.359
 puts "inductor: corners"
 test rscale-corners "rscale of spiral_l1 at each corner" -body {
     set geometry [inductor::load [file join $cases spiral_l1.geom]]
     lmap {corner temperature} {typ 27 wcs 27 bcs 27 typ 127} {
         format %.3f [inductor::rscale $geometry $corner $temperature]
     }
-} -result {1.000 1.241 0.749 1.357}
+} -result {1.000 1.244 0.746 1.359}
 test rscale-unknown "an unknown resistance corner fails" -body {
     inductor::rscale [inductor::load [file join $cases spiral_l1.geom]] nokit 27
 } -returnCodes error -result "resistance corner 'nokit' is not one of bcs, typ, wcs"
@@ -446,23 +453,23 @@ test bench-spiral-header "the spiral bench fails on a missing header" -body {
 
 # Hold the tie strip's loss to hand calculations on spiral_l1
 #
-# The strip's centre line lies 1.55 um inside the IND box of -138.5 to
-# 138.5 by -138.5 to 153 um. From the cut's lower end at y = 3.1 it runs
-# 140.05 um down, 273.9 along the bottom, 288.4 up, 273.9 along the top
-# and 147.35 down to the cut's upper end, 1123.6 um in all. The pins lie
-# at 6.0 (left), 277.0 (bottom), 550.9 (right) and 839.3 um (top). The
-# strip is 2.1 um of Metal1 at 0.110 ohm per square, 0.052381 ohm/um.
-#   midway between the bottom and right pins: 0.052381 * 273.9 / 4 = 3.5868
-#   at 1100 um, beyond the top pin:           0.052381 * 260.7     = 13.656
+# The strip's centre line lies 1.55 um inside the IND box of -174.35 to
+# 174.35 by -188.85 to 174.35 um. From the cut's lower end at y = 1.5 it
+# runs 188.8 um down, 345.6 along the bottom, 360.1 up, 345.6 along the
+# top and 170.3 down to the cut's upper end, 1410.4 um in all. The pins
+# lie at 6.0 (left), 361.6 (bottom), 721.7 (right) and 1067.3 um (top).
+# The strip is 2.1 um of Metal1 at 0.110 ohm per square, 0.052381 ohm/um.
+#   midway between the bottom and right pins: 0.052381 * 360.1 / 4 = 4.7156
+#   at 1400 um, beyond the top pin:           0.052381 * 332.7     = 17.427
 #   at the cut's lower end:                   0.052381 * 6.0       = 0.31429
 set strip_geometry [inductor::load [file join [ranger::root] tests cases spiral_l1.geom]]
-foreach {name position expected} {midway 413.95 3.5868 beyond 1100.0 13.656 cut 0.0 0.31429} {
+foreach {name position expected} {midway 541.65 4.7156 beyond 1400.0 17.427 cut 0.0 0.31429} {
     test strip-$name "tie strip loss of an inflow at $position um" -body {
         near [inductor::strip_loss $strip_geometry [list [list $position 1.0]]] $expected 0.002
     } -result 1
 }
 test strip-pin "an inflow at a pin loses nothing" -body {
-    expr {[inductor::strip_loss $strip_geometry {{550.9 1.0}}] < 1e-6}
+    expr {[inductor::strip_loss $strip_geometry {{721.7 1.0}}] < 1e-6}
 } -result 1
 
 cleanupTests

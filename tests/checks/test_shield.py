@@ -26,32 +26,38 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "Metal5:text": (67, 25),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
     "TopMetal2": (134, 0), "TopMetal2:pin": (134, 2), "TopMetal2:text": (134, 25),
-    "IND": (27, 0), "IND:pin": (27, 2), "IND:text": (27, 25),
+    "IND": (27, 0), "IND:pin": (27, 2), "IND:text": (27, 25), "TEXT": (63, 0),
+    "nSD": (7, 0), "SalBlock": (28, 0), "Activ:mask": (1, 20), "GatPoly:filler": (5, 22),
 }
 
 
 class Planted:
     """A small clean spiral with its shield, in micrometres, to plant faults in.
 
-    Two and a half Manhattan turns of TopMetal2, 4 um wide at 2 um
-    spacing, leave LA at the bottom. The inner end drops through TopVia2
-    to a TopMetal1 underpass that rises outside the turns, where LB
-    leaves at the top. The shield has four sectors of 1 um GatPoly
-    fingers at a 3 um pitch, stopped half a slot short of the diagonals
-    and at a 9 um centre opening, each contacted to a Metal1 strip over a
-    p+ tie along the IND edge. The strip is cut once on the left and
-    labelled VSS.
+    Two Manhattan turns of TopMetal2, 4 um wide at 2 um spacing, run
+    clockwise from LA at the bottom, step inward on a jog between LA and
+    the inner end, and end at a pad on the inner turn's bottom side. The
+    pad drops through TopVia2 to a TopMetal1 underpass that rises below
+    the outer turn, where LB leaves at the bottom too. The shield has four
+    sectors of 1 um Metal1 fingers at a 3 um pitch, stopped half a slot
+    short of the diagonals and at a 9 um centre opening, each running out
+    over a Metal1 strip along the IND edge. The strip lies over a p+ tie,
+    contacted along the bottom but under the leads, is cut once on the
+    left and is labelled VSS. The text inductor2 marks IND for the kit's
+    LVS deck.
     """
 
     WIDTH = 4.0
-    CENTRES = (26.0, 20.0, 14.0)
-    EXIT = 32.0
-    IND = (-34.0, -34.0, 34.0, 40.0)
+    CENTRES = (26.0, 20.0)
+    LA_X = -6.0
+    JOG_X = 0.0
+    LB_X = 6.0
+    PAD = (-34.0, -30.0)
+    IND = (-34.0, -40.0, 34.0, 34.0)
     LEAD = 5.0
     FINGER = 1.0
     SLOT = 2.0
     OPENING = 9.0
-    FINGER_END = 1.6
     STRIP = (0.5, 2.6)
     TAP = (0.5, 1.1)
 
@@ -82,35 +88,35 @@ class Planted:
 
     def draw_spiral(self):
         half = self.WIDTH / 2
-        a0, a1, a2 = self.CENTRES
+        a0, a1 = self.CENTRES
         x0, y0, x1, y1 = self.IND
+        pad_bottom, pad_top = self.PAD
 
-        # Walk the centre line anticlockwise from LA to the inner end
-        points = [(0, -a0), (a0, -a0), (a0, a0), (-a0, a0), (-a0, -a1),
-                  (a1, -a1), (a1, a1), (-a1, a1), (-a1, -a2),
-                  (a2, -a2), (a2, a2), (0, a2)]
-        path = db.DPath([db.DPoint(x, y) for x, y in points], self.WIDTH, half, half)
+        # Walk the centre line clockwise from LA to the inner end's pad
+        points = [(self.LA_X, -a0), (-a0, -a0), (-a0, a0), (a0, a0), (a0, -a0),
+                  (self.JOG_X, -a0), (self.JOG_X, -a1), (-a1, -a1), (-a1, a1), (a1, a1),
+                  (a1, -a1), (self.LB_X - half, -a1)]
+        path = db.DPath([db.DPoint(x, y) for x, y in points], self.WIDTH, half, 0)
         self.add("TopMetal2", "turns", path.polygon())
+        self.box("TopMetal2", "pad", self.LB_X - half, -a1 - half, self.LB_X + half, -a1 + half)
 
-        # Drop the inner end to the underpass and lift it outside the turns
-        for y in (a2, self.EXIT):
-            self.box("TopVia2", "via", -half + 0.5, y - half + 0.5, half - 0.5, y + half - 0.5)
-        self.box("TopMetal1", "underpass", -half, a2 - half, half, self.EXIT + half)
+        # Drop the pad to the underpass and lift it below the outer turn
+        for bottom in (-a1 - half, pad_bottom):
+            self.box("TopVia2", "via", self.LB_X - half + 0.5, bottom + 0.5, self.LB_X + half - 0.5, bottom + self.WIDTH - 0.5)
+        self.box("TopMetal1", "underpass", self.LB_X - half, pad_bottom, self.LB_X + half, -a1 + half)
 
         # Run the leads out through the IND edge
-        self.box("TopMetal2", "lead LA", -half, y0 - self.LEAD, half, -a0)
-        self.box("TopMetal2", "lead LB", -half, self.EXIT - half, half, y1 + self.LEAD)
+        self.box("TopMetal2", "lead LA", self.LA_X - half, y0 - self.LEAD, self.LA_X + half, -a0)
+        self.box("TopMetal2", "lead LB", self.LB_X - half, y0 - self.LEAD, self.LB_X + half, pad_top)
 
         # Mark the inductor, its pins and its port labels
         self.box("IND", "ind", x0, y0, x1, y1)
-        self.box("IND:pin", "pin LA", -half, y0, half, y0 + 1)
-        self.box("IND:pin", "pin LB", -half, y1 - 1, half, y1)
-        self.text("IND:text", "ind text LA", "LA", 0, y0 + 0.5)
-        self.text("IND:text", "ind text LB", "LB", 0, y1 - 0.5)
-        self.box("TopMetal2:pin", "port box LA", -half, y0 - self.LEAD, half, y0)
-        self.box("TopMetal2:pin", "port box LB", -half, y1, half, y1 + self.LEAD)
-        self.text("TopMetal2:text", "port LA", "LA", 0, y0 - self.LEAD / 2)
-        self.text("TopMetal2:text", "port LB", "LB", 0, y1 + self.LEAD / 2)
+        self.text("TEXT", "inductor2", "inductor2", 0, 0)
+        for name, x in (("LA", self.LA_X), ("LB", self.LB_X)):
+            self.box("IND:pin", f"pin {name}", x - half, y0, x + half, y0 + 1)
+            self.text("IND:text", f"ind text {name}", name, x, y0 + 0.5)
+            self.box("TopMetal2:pin", f"port box {name}", x - half, y0 - self.LEAD, x + half, y0)
+            self.text("TopMetal2:text", f"port {name}", name, x, y0 - self.LEAD / 2)
 
     def sector_box(self, sector, u0, v0, u1, v1):
         """A box of a sector's local frame, u along its edge and v outwards."""
@@ -142,30 +148,34 @@ class Planted:
             self.box(layer, "strip", x0 + near, y0 + near, x0 + far, cut[0])
             self.box(layer, "strip", x0 + near, cut[1], x0 + far, y1 - near)
 
-        # Contact the tap every 2 um along the bottom strip
+        # Contact the tap every 2 um along the bottom strip, but under the leads
         middle = (tap_from + tap_to) / 2
         for step in range(-15, 16):
-            self.box("Cont", "tap contact", 2 * step - 0.08, y0 + middle - 0.08, 2 * step + 0.08, y0 + middle + 0.08)
+            x = 2 * step
+            if any(abs(x - lead) < self.WIDTH / 2 + 1 for lead in (self.LA_X, self.LB_X)):
+                continue
+            self.box("Cont", "tap contact", x - 0.08, y0 + middle - 0.08, x + 0.08, y0 + middle + 0.08)
 
-        # Draw each sector's fingers, each with a contact to the strip
+        # Draw each sector's fingers out over the strip
         for sector in ("bottom", "right", "top", "left"):
-            depth = self.depth(sector)
-            outer = depth - self.FINGER_END
             count = int((34.0 - strip_to - half) // pitch)
             for k in range(-count, count + 1):
                 u = k * pitch
-                inner = max(self.OPENING, abs(u) + half + self.SLOT / 2)
-                self.finger(sector, k, u - half, u + half, inner, outer)
+                self.finger(sector, k, u - half, u + half, self.inner(k), self.depth(sector) - strip_from)
 
         # Label the strip VSS
         self.text("Metal1:text", "vss", "VSS", x0 + 5, y0 + 1.5)
         self.box("Metal1:pin", "vss box", x0 + strip_from, y0 + strip_from, x0 + 10, y0 + strip_to)
 
     def finger(self, sector, k, u0, u1, inner, outer):
-        depth = self.depth(sector)
+        self.box("Metal1", ("finger", sector, k), *self.sector_box(sector, u0, inner, u1, outer))
+
+    def untie(self, sector, k):
+        """Redraw a finger so that it stops a slot short of the strip."""
+        self.drop(("finger", sector, k))
         u = k * (self.FINGER + self.SLOT)
-        self.box("GatPoly", ("finger", sector, k), *self.sector_box(sector, u0, inner, u1, outer))
-        self.box("Cont", ("contact", sector, k), *self.sector_box(sector, u - 0.08, depth - 2.30, u + 0.08, depth - 2.14))
+        outer = self.depth(sector) - self.STRIP[1] - self.SLOT
+        self.finger(sector, k, u - self.FINGER / 2, u + self.FINGER / 2, self.inner(k), outer)
 
     def inner(self, k):
         """Where finger k of any sector starts, at the opening or the diagonal."""
@@ -243,62 +253,65 @@ class Shield(Case):
         self.assertEqual(self.count(), 0)
 
     def test_no_shield(self):
-        self.spiral.shapes = [entry for entry in self.spiral.shapes if entry[0] != "GatPoly"]
-        self.assertEqual(self.count(expect_lines=["no shield"]), 1)
+        self.spiral.shapes = [entry for entry in self.spiral.shapes if entry[0] != "Metal1"]
+        self.assertEqual(self.count(expect_lines=["no shield: no Metal1 in IND"]), 1)
 
     def test_no_shield_nor_tie(self):
         # Drop every shield layer, as the shield-removed fault does, which leaves nothing to connect
         self.spiral.shapes = [entry for entry in self.spiral.shapes
-                              if entry[0] not in ("GatPoly", "Activ", "Cont", "Metal1")]
-        self.assertEqual(self.count(expect_lines=["no shield"]), 1)
+                              if entry[0] not in ("GatPoly", "Activ", "Cont", "pSD", "Metal1", "Metal1:pin",
+                                                  "Metal1:text")]
+        self.assertEqual(self.count(expect_lines=["no shield: no Metal1 in IND"]), 1)
+
+    def test_no_shield_in_one_of_two(self):
+        left, right = Planted(-40.0), Planted(40.0)
+        right.shapes = [entry for entry in right.shapes if entry[0] != "Metal1"]
+        self.assertEqual(self.count(left, right, expect_lines=["IND (6,-40;74,34): no shield: no Metal1 in IND"]), 1)
 
     def test_hole_under_turn(self):
         for k in (-1, 0, 1):
             self.spiral.drop(("finger", "right", k))
-            self.spiral.drop(("contact", "right", k))
         self.assertEqual(self.count(expect_lines=["outside the centre hole"]), 1)
 
     def test_closed_loop(self):
-        self.spiral.box("GatPoly", "bar", -3.5, -10.0, 0.5, -9.0)
-        self.assertEqual(self.count(expect_lines=["close a loop round 1 hole(s) at (-2.5,-31.4;-0.5,-10)"]), 1)
+        self.spiral.box("Metal1", "bar", -3.5, -10.0, 0.5, -9.0)
+        self.assertEqual(self.count(expect_lines=["close a loop round 1 hole(s) at (-2.5,-37.4;-0.5,-10)"]), 1)
 
     def test_finger_not_tied(self):
-        self.spiral.drop(("contact", "bottom", 2))
-        self.assertEqual(self.count(expect_lines=["1 GatPoly piece(s)", "not tied"]), 1)
+        self.spiral.untie("bottom", 2)
+        self.assertEqual(self.count(expect_lines=["1 Metal1 piece(s)", "not tied"]), 1)
 
     def test_strip_not_labelled_vss(self):
         self.spiral.drop("vss")
-        self.spiral.text("Metal1:text", "vss", "GND", -29.0, -32.5)
+        self.spiral.text("Metal1:text", "vss", "GND", -29.0, -38.5)
         self.assertEqual(self.count(expect_lines=["not tied"]), 1)
 
     def test_vss_label_off_metal(self):
         self.spiral.drop("vss")
-        self.spiral.text("Metal1:text", "vss", "VSS", -29.0, -36.0)
+        self.spiral.text("Metal1:text", "vss", "VSS", -29.0, -42.0)
         self.assertEqual(self.count(expect_lines=["not tied"]), 1)
 
     def widen_slot(self, slot):
         """Widen the slot right of bottom finger -1 to a given width."""
         for k in (0, 1, 2):
             self.spiral.drop(("finger", "bottom", k))
-        for k in (0, 1):
-            self.spiral.drop(("contact", "bottom", k))
         left = -1 * (Planted.FINGER + Planted.SLOT) + Planted.FINGER / 2
         right = 2 * (Planted.FINGER + Planted.SLOT) + Planted.FINGER / 2
-        outer = self.spiral.depth("bottom") - Planted.FINGER_END
-        self.spiral.box("GatPoly", ("finger", "bottom", 2),
+        outer = self.spiral.depth("bottom") - Planted.STRIP[0]
+        self.spiral.box("Metal1", ("finger", "bottom", 2),
                         *self.spiral.sector_box("bottom", left + slot, self.spiral.inner(2), right, outer))
 
     def test_slot_at_closing(self):
-        self.widen_slot(7.2)
+        self.widen_slot(5.0)
         self.assertEqual(self.count(), 0)
 
     def test_slot_past_closing(self):
-        self.widen_slot(7.205)
+        self.widen_slot(5.005)
         self.assertEqual(self.count(expect_lines=["outside the centre hole"]), 1)
 
     def tooth(self, length):
         """Put a 0.1 um TopMetal2 tooth on the inner turn, reaching over the opening."""
-        inner_edge = Planted.CENTRES[2] - Planted.WIDTH / 2
+        inner_edge = Planted.CENTRES[1] - Planted.WIDTH / 2
         self.spiral.box("TopMetal2", "tooth", Planted.OPENING - length, 0.0, inner_edge, 0.1)
 
     def test_sliver_at_limit(self):
@@ -313,9 +326,29 @@ class Shield(Case):
         for sector in ("bottom", "right", "top", "left"):
             for k in range(-10, 11):
                 self.spiral.drop(("finger", sector, k))
-                inner = max(14.0, self.spiral.inner(k))
-                self.spiral.finger(sector, k, 3 * k - 0.5, 3 * k + 0.5, inner, self.spiral.depth(sector) - 1.6)
+                inner = max(20.0, self.spiral.inner(k))
+                self.spiral.finger(sector, k, 3 * k - 0.5, 3 * k + 0.5, inner,
+                                   self.spiral.depth(sector) - Planted.STRIP[0])
         self.assertEqual(self.count(expect_lines=["outside the centre hole"]), 1)
+
+    def test_excluded_layers_under_turns(self):
+        # Put each layer under a turn, where the kit's LVS deck cuts it out of the inductor
+        for name, layer in (("GatPoly", (5, 0)), ("GatPoly:filler", (5, 22)), ("nSD", (7, 0)),
+                            ("SalBlock", (28, 0)), ("Activ:mask", (1, 20))):
+            with self.subTest(layer=name):
+                self.spiral = Planted()
+                self.spiral.box(name, "excluded", 10.0, 24.5, 11.0, 25.5)
+                self.assertEqual(self.count(expect_lines=[
+                    f"{name} ({layer[0]}/{layer[1]}) under the turn metal, 1.00 um2 in (10,24.5;11,25.5)"]), 1)
+
+    def test_excluded_layer_under_underpass(self):
+        self.spiral.box("GatPoly", "excluded", 5.0, -32.5, 7.0, -31.5)
+        self.assertEqual(self.count(expect_lines=["GatPoly (5/0) under the turn metal, 2.00 um2"]), 1)
+
+    def test_excluded_layer_under_gap(self):
+        # Put GatPoly in a slot between two fingers, under the gap between the turns, away from any metal
+        self.spiral.box("GatPoly", "excluded", 10.25, -23.25, 10.75, -22.75)
+        self.assertEqual(self.count(), 0)
 
     def drop_bottom_psd(self):
         """Take pSD off the bottom strip, where the tie contacts sit."""
@@ -329,7 +362,7 @@ class Shield(Case):
 
     def test_strict(self):
         clean = write(self.path("clean"), self.spiral)
-        self.spiral.drop(("contact", "bottom", 2))
+        self.spiral.untie("bottom", 2)
         faulty = write(self.path("faulty"), self.spiral)
         self.assertEqual(run(self.script, clean, strict=True)[0], 0)
         self.assertEqual(run(self.script, faulty, strict=True)[0], 1)
@@ -337,7 +370,7 @@ class Shield(Case):
 
     def test_several_files(self):
         clean = write(self.path("clean"), self.spiral)
-        self.spiral.drop(("contact", "bottom", 2))
+        self.spiral.untie("bottom", 2)
         faulty = write(self.path("faulty"), self.spiral)
         code, output, messages = run(self.script, clean, faulty, clean)
         self.assertEqual(code, 0, messages)
@@ -346,8 +379,8 @@ class Shield(Case):
 
     def test_two_spirals(self):
         left, right = Planted(-40.0), Planted(40.0)
-        right.drop(("contact", "top", 0))
-        self.assertEqual(self.count(left, right, expect_lines=["IND (6,-34;74,40)"]), 1)
+        right.untie("top", 0)
+        self.assertEqual(self.count(left, right, expect_lines=["IND (6,-40;74,34)"]), 1)
 
 
 class CentreHole(unittest.TestCase):
