@@ -31,7 +31,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - With the spirals' IND areas and keep-outs left empty, a finished tile reaches about 29 % Activ against the 35 % global minimum, and the kit's fill macros fill only inside a seal ring.
      - high
      - The shield is GatPoly over high-resistance Activ fill and carries density under each spiral. The project runs its own fill step with denser metal fill outside the spirals, and checks a floorplan of the four spirals for density.
-     - Signoff's DRC with density passes on pfd_floorplan, the four spirals in 480 um quadrants with their shields and the project's fill step. The figures are in the README. The tile's own density check comes with the tile layout.
+     - Signoff's DRC with density passed on pfd_floorplan, the four spirals in 480 um quadrants with their GatPoly shields and the project's fill step. The Metal1 shields that the kit's LVS deck needs leave no Activ or GatPoly under the spirals, and the floorplan of the two-turn spirals misses the Activ, GatPoly and Metal2 to Metal5 density rules until it is redrawn. The figures are in the README. The tile's own density check comes with the tile layout.
    * - R5
      - With M3 at 0.45 V bias and 1 to 1.2 V of pump, its gate reaches 1.7 to 1.9 V against the 1.65 V rating, and the varactor gate swings to about -1.3 V against VVAR.
      - medium

@@ -1,6 +1,9 @@
 * Spiral L2 of Z2
 *
-* A spiral's schematic is its lumped model, which sizing/inductor.tcl
-* writes from the same geometry file as the layout.
+* The kit's LVS deck reads the spiral back as one inductor2 with its
+* trace width, spacing, inner diameter and turn count, which this
+* instance gives as drawn.
 
-.include ../models/spiral_l2.spice
+.subckt spiral_l2 LA LB VSS
+XL1 LA LB VSS inductor2 w=18u s=2.5u d=117.6u nr_r=2
+.ends spiral_l2

@@ -1,6 +1,9 @@
 * Spiral Lout of the output tank
 *
-* A spiral's schematic is its lumped model, which sizing/inductor.tcl
-* writes from the same geometry file as the layout.
+* The kit's LVS deck reads the spiral back as one inductor2 with its
+* trace width, spacing, inner diameter and turn count, which this
+* instance gives as drawn.
 
-.include ../models/spiral_lout.spice
+.subckt spiral_lout LA LB VSS
+XL1 LA LB VSS inductor2 w=20u s=2.5u d=139.1u nr_r=2
+.ends spiral_lout

@@ -29,10 +29,10 @@ The library is built in steps. This release holds the MOS, guard, varactor, capa
 | trim_bank | trim_bank | VARG, TRIM0, TRIM1, TRIM2, VSS | the trim bank at VARG, 1, 2 and 4 units of 5.72 um, each group switched to VSS by an sg13_lv_nmos of 8 fingers of 2.5 um a unit |
 | strap_z3_core | strap | A, B | the strap of Z3 from CORE on Metal1 up to L3's LA, a 12 um by 5.82 um via stack under a 20 um TopMetal2 run |
 | strap_z3_varg | strap | A, B | the strap of Z3 from L3's LB down to the varactor's gate spine VARG, drawn as strap_z3_core from Metal3 up |
-| spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 265 um across, 12 um wide, 2.5 turns |
-| spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 175 um across, 18 um wide, 2.5 turns |
-| spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 260 um across, 12 um wide, 2.5 turns |
-| spiral_lout | spiral | LA, LB, VSS | Lout of the output tank, near 1.1 nH: 200 um across, 20 um wide, 2.5 turns |
+| spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 336.7 um across, 12 um wide, 2 turns |
+| spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 194.6 um across, 18 um wide, 2 turns |
+| spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 329.4 um across, 12 um wide, 2 turns |
+| spiral_lout | spiral | LA, LB, VSS | Lout of the output tank, near 1.1 nH: 224.1 um across, 20 um wide, 2 turns |
 | pfd_floorplan | floorplan | VSS | the four spirals in 480 um quadrants with the project's fill, a finished area for density |
 
 Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. A p+ ring is always on VSS. An n+ ring is on VDD around PMOS devices and on the well port VW in varactor_c3. In nmos_8x2, pmos_8x4, guard_nmos, guard_pmos and inv_2x1 the ring port joins the sources, the bodies, the tie ring and the dummies. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the n-well tie ring is the port VW, so that you choose the well's bias. A substrate tie ring on VSS surrounds the well. The divider ties VW to VVAR. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
@@ -69,7 +69,7 @@ Run these two commands in a fresh clone.
 
 The committed LEF views under lef/, the inductor models under models/ and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to a spiral or to sizing/inductor.tcl, run `make commit-models` and commit the result.
 
-signoff cannot judge a spiral or a strap. Its LVS refuses the spiral's lumped model as a schematic of ideal elements and the strap's schematic as one with no device. Its extraction refuses the model in place of the metal and a strap whose two ports are one net, and Magic's own extraction sees LA and LB shorted through the turns. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
+signoff checks each spiral's LVS through the kit's KLayout deck, as the section Spirals and their shields describes, but it cannot extract a spiral or judge a strap. Its extraction refuses a spiral's lumped model in place of the metal and a strap whose two ports are one net, Magic's own extraction sees LA and LB shorted through the turns, and its LVS refuses a strap's schematic as one with no device. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
 ## Drawing your own cell
 
@@ -91,13 +91,12 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | varactor | fingers | fingers in a row | at least 1, with the array centre within 20 um of the ring |
 | varactor | finger_width | width of one finger | at least 0.34 um |
 | varactor | length | gate length | at least 0.13 um |
-| spiral | outer | outer diameter of the octagon across its flats | at least 20 um |
-| spiral | width | width of the trace | 2.01 um to 30 um |
+| spiral | outer | outer diameter of the octagon across its flats | at least 40 um, with straight bottom sides long enough for the leads and the jog |
+| spiral | width | width of the trace | 2.0 um to 30 um |
 | spiral | spacing | gap between turns | at least 2.0 um |
-| spiral | turns | a whole number and a half | at least 1.5, with an inner diameter of at least 4 widths |
-| spiral | parallel | 1 to run TopMetal1 under the turns, 0 for TopMetal2 alone | |
-| spiral | shield_finger | width of a shield finger | 0.30 um to 5.0 um |
-| spiral | shield_slot | slot between fingers, which holds the Activ fill | 3.2 um to 7.2 um |
+| spiral | turns | turns of the trace | exactly 2 |
+| spiral | shield_finger | width of a Metal1 shield finger | 0.2 um to 5.0 um |
+| spiral | shield_slot | slot between fingers | 0.22 um to 5.0 um |
 | floorplan | quadrant | side of each of the four quadrants | at least 20 um, a tile of at most 1.0 mm2 |
 | floorplan | keepout | keep-out round each IND box, free of metal fill | at least 3.0 um |
 | floorplan | lower_left, lower_right, upper_left, upper_right | the spiral cell in each quadrant | a spiral that fits its quadrant with its keep-out |
@@ -116,7 +115,7 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | strap | length | the TopMetal2 run beyond the footprint | 0 or more |
 | strap | via1, via2, via3, via4, topvia1, topvia2 | cuts of each via layer | 0 below the bottom metal, at least 1 above it, and no more than fit the footprint |
 
-Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. A MOS finger of 0.45 um is the smallest whose drain strip of Metal1 meets the 0.09 um2 of M1.d, and a varactor finger of 0.34 um the smallest that holds a contact and a Via1 with their endcaps. The upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within 7 nm, and the drawing gives that to the trace, never to the gap, so the trace keeps 10 nm above TM2.a.
+Every length is on the 5 nm grid, and a spiral's outer, width and spacing are on the 10 nm grid, so that half of each puts an edge on the 5 nm grid. A MOS finger of 0.45 um is the smallest whose drain strip of Metal1 meets the 0.09 um2 of M1.d, and a varactor finger of 0.34 um the smallest that holds a contact and a Via1 with their endcaps. The upper limits keep every diffusion within the 20 um latch-up distance of its tie ring (rules LU.a and LU.b of the SG13G2 Layout Rules). A spiral's 45-degree sides lie on the grid only to within a few nm. The drawing rounds each diagonal's offset up to the grid at every step inward, so that no diagonal trace or gap is narrower than the axis sides, where the kit's LVS deck reads the width and the spacing.
 
 ## Guard rings
 
@@ -156,17 +155,43 @@ Both strap cells pass the kit's DRC and signoff's LEF check. signoff cannot judg
 
 ## Spirals and their shields
 
-A spiral is a set of concentric regular octagons on TopMetal2, each one pitch inside the last, joined on their bottom-left diagonals. LA leaves the outer turn at the bottom centre. The inner end drops through a TopVia2 pad to a TopMetal1 underpass of the trace's width, which crosses the turns straight up to a pad one pitch outside them, where LB leaves at the top. With parallel set to 1 a copy of the turns runs on TopMetal1, stitched to TopMetal2 by TopVia2 arrays along every axis side and cut away 1.64 um round the underpass. The IND box lies 6 um outside the turns, and both leads run 5 um past it. The cell follows the kit's custom inductor method (SG13G2 Layout Rules, section 6.12). IND covers the spiral, and IND:pin rectangles on the leads touch its edge with the texts LA and LB on IND:text.
+A spiral is two turns of a regular octagon on TopMetal2, one pitch apart, with TopMetal1 under the turns. Both leads leave at the bottom. LA runs up into the outer turn, and the trace runs clockwise round it, steps up a jog of one pitch on the bottom side to the inner turn, runs round that and ends at a pad on the inner turn's bottom side. LA's lead, the jog and the pad sit side by side, a gap apart, in the middle of the room that the straight bottom sides leave. The pad drops through TopVia2 to a TopMetal1 underpass of the trace's width, which crosses the outer turn downwards to a second pad a gap below it. There LB rises to TopMetal2 and leaves through the IND edge beside LA.
 
-The shield fills the IND box under the spiral, less a square opening inside the innermost turn. The diagonals cut it into four sectors. In each sector GatPoly fingers run towards the centre, across the turns above them, and end on the opening or on a 45-degree line 1 um beyond the diagonal, so that the sectors stay 1.41 um apart. The outer end of every finger is contacted to a Metal1 strip over a p+ substrate tie along the IND edge. The strip is cut once, on the left side between two fingers, so that the shield holds no closed loop. It carries a VSS pin at the middle of each side, and the tile above joins the four. Each slot between fingers holds a strip of Activ:filler under PWell:block, which the kit writes with SalBlock and nSD:block. The fill is therefore unsalicided and undoped, and it carries the Activ density under the spiral.
+TopMetal1 follows the turns everywhere but round the underpass, where it is cut 1.64 um clear of it (TM1.b), and TopVia2 arrays stitch it to TopMetal2 along every axis side. The IND box lies 6 um outside the turns at the sides and the top and 6 um below the LB pad, and both leads run 5 um past it.
 
-The export step drops the nofill layers that Magic writes over IND. Magic reads them back as obstruction metal, which hides most of the turns' capacitance from its own extraction (117 fF with them and 328 fF without them on spiral_l1). IND alone keeps the kit's fill out.
+The cell follows the kit's custom inductor method (SG13G2 Layout Rules, section 6.12), and it carries the marks that the kit's KLayout LVS deck reads.
 
-The kit's KLayout LVS deck takes the inductor's metal less every area over GatPoly, Activ or SalBlock (its inductor derivations), so it would not find a shielded spiral as one device. This was read in the deck and not run.
+| mark | GDS layer | place |
+|---|---|---|
+| IND | 27/0 | the box round the turns and the LB pad |
+| IND:pin | 27/2 | a rectangle 1 um deep on each lead at the bottom IND edge |
+| IND:text | 27/25 | LA and LB, one in each pin |
+| TEXT | 63/0 | inductor2, at the centre |
+| TopMetal2:pin and TopMetal2:text | 134/2 and 134/25 | the ports LA and LB, on the leads outside IND |
+| Metal1:pin and Metal1:text | 8/2 and 8/25 | the port VSS, at the middle of each side of the shield's tie strip |
+
+The shield fills the IND box under the spiral, less a square opening inside the inner turn. The diagonals cut it into four sectors. In each sector Metal1 fingers run towards the centre, across the turns above them, and end on the opening or on a 45-degree line 1 um beyond the diagonal, so that the sectors stay 1.41 um apart. Every finger runs out over a Metal1 strip along the IND edge, which lies over a p+ substrate tie, Activ under pSD with a row of contacts. The strip is cut once, on the left side between two fingers, so that the shield holds no closed loop. The tie leaves out the bottom edge under each lead and 1 um either side of it, so that no diffusion lies under a lead. The tile above joins the four VSS pins. Nothing but Metal1 and the tie lies under IND, so none of the layers that the deck cuts out of an inductor's metal lies under the turns.
+
+The export step drops the nofill layers that Magic writes over IND. Magic reads them back as obstruction metal, which hid most of the turns' capacitance from its own extraction on the first spiral_l1 (117 fF with them and 328 fF without them). IND alone keeps the kit's fill out.
+
+### LVS of a spiral
+
+The schematic of each spiral cell is one instance of the kit's inductor, `XL1 LA LB VSS inductor2 w=... s=... d=... nr_r=2`, with the drawn trace width, spacing, inner diameter and turn count. signoff runs LVS on it through the kit's KLayout deck, which takes the TopMetal2 and TopMetal1 inside IND as the inductor. The deck takes w as the smallest width of that TopMetal2, s as its smallest space and nr_r as its count of pieces, which is two for two turns and LB's lead. It takes d from the edges of the metal's box that touch no pin, less 2 (nr_r - 1) s and 2 nr_r w. With both pins on the bottom edge that gives d = outer - 4 w - 2 s.
+
+The deck read back the drawn values of every spiral in `signoff run signoff/primitives.toml --only drc,lvs,lef`, and LVS passed.
+
+| cell | outer | w | s | d | nr_r |
+|---|---|---|---|---|---|
+| spiral_l1 | 336.7 um | 12 um | 2.5 um | 283.7 um | 2 |
+| spiral_l2 | 194.6 um | 18 um | 2.5 um | 117.6 um | 2 |
+| spiral_l3 | 329.4 um | 12 um | 2.5 um | 276.4 um | 2 |
+| spiral_lout | 224.1 um | 20 um | 2.5 um | 139.1 um | 2 |
+
+signoff compares the four values. Schematics with d 4.8 % short, s 4 % wide or nr_r 3 failed LVS, and one with a fifth parameter cturns=1 passed, since the deck measures only those four.
 
 ## Spiral models
 
-Each spiral has a lumped pi model, models/NAME.spice, named after the cell, which the spiral's schematic includes and the benches simulate in place of the drawn metal. sizing/inductor.tcl writes it from the spiral's geometry file, and the first line of the file says so. Change the geometry file and run `make commit-models` rather than editing a model.
+Each spiral has a lumped pi model, models/NAME.spice, named after the cell, which the benches and the sizing code simulate in place of the drawn metal. sizing/inductor.tcl writes it from the spiral's geometry file, and the first line of the file says so. Change the geometry file and run `make commit-models` rather than editing a model.
 
 | quantity | how the generator finds it |
 |---|---|
@@ -196,18 +221,18 @@ The models leave out current crowding between neighbouring turns and the part of
 
 ## Floorplan and fill
 
-pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 to Metal5 with 4.2 um squares on a 5 um pitch, and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Activ with 3.4 um squares, each crossed by a GatPoly:filler bar, up to 2 um from each IND box. Under the spirals the shields carry the Activ and GatPoly. signoff checks the tile with density = true.
+pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 to Metal5 with 4.2 um squares on a 5 um pitch, and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Activ with 3.4 um squares, each crossed by a GatPoly:filler bar, up to 2 um from each IND box. No Activ or GatPoly lies under the spirals. signoff checks the tile with density = true.
 
-These densities come from `signoff run signoff/primitives.toml` at commit 9d87efe, run by .ci/run on a clean clone.
+The two-turn spirals take more of the tile, and the tile misses the density rules until the floorplan is redrawn. These densities come from `signoff run signoff/primitives.toml --only drc,lvs,lef` on the two-turn spirals.
 
-| layer | density | rule |
-|---|---|---|
-| Activ | 41.85 % | 35 % to 55 % (AFil.g, AFil.g1) |
-| GatPoly | 22.19 % | at least 15 % (GFil.g) |
-| Metal1 | 41.43 % | 35 % to 60 % (M1.j, M1.k) |
-| Metal2 to Metal5 | 40.55 % | 35 % to 60 % (Mn.j, Mn.k) |
-| TopMetal1 | 37.17 % | 25 % to 70 % (TM1.c, TM1.d) |
-| TopMetal2 | 37.34 % | 25 % to 70 % (TM2.c, TM2.d) |
+| layer | density | rule | met |
+|---|---|---|---|
+| Activ | 27.54 % | 35 % to 55 % (AFil.g), 25 % in any 800 um window (AFil.g2) | no |
+| GatPoly | 13.29 % | at least 15 % (GFil.g) | no |
+| Metal1 | 45.25 % | 35 % to 60 % (M1.j, M1.k) | yes |
+| Metal2 to Metal5 | 30.58 % | 35 % to 60 % (Mn.j, Mn.k), 25 % in any 800 um window (MnFil.h) | no |
+| TopMetal1 | 30.30 % | 25 % to 70 % (TM1.c, TM1.d) | yes |
+| TopMetal2 | 30.57 % | 25 % to 70 % (TM2.c, TM2.d) | yes |
 
 ## Spiral benches
 
@@ -563,14 +588,14 @@ The shield, guard and strap rules also run in signoff, as the command bench rule
 
 | script | figure | what it counts |
 |---|---|---|
-| checks/shield.py | shield_violations | an IND with no shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 7.2 um are closed, a shield that forms a closed loop, a shield finger not tied to a VSS label, a tie contact on Activ outside pSD, which makes an n+ tap instead of a p+ tie |
-| checks/inductor.py | inductor_violations | an IND without the two IND:pin rectangles with LA and LB on its edge, LA and LB not joined by the turns, the turns joined to anything else, a top-level LA or LB label on another net |
+| checks/shield.py | shield_violations | an IND with no Metal1 shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 5 um are closed, a shield that forms a closed loop, each layer of the kit's inductor exclusion under the turn metal, a shield piece not tied to a VSS label, a tie contact on Activ outside pSD, which makes an n+ tap instead of a p+ tie |
+| checks/inductor.py | inductor_violations | an IND without the two IND:pin rectangles with LA and LB on one of its edges, an IND without the text inductor2 on TEXT, LA and LB not joined by the turns, the turns joined to anything else, a top-level LA or LB label on another net |
 | checks/guard.py | guard_violations | an NMOS gate in no closed p+ tie ring, such a ring whose net carries no VSS label, a PMOS gate in no closed n+ tie ring of its own NWell, an n+ ring whose net carries no label, an NWell whose n+ rings are on a net other than VDD and that lies in no closed p+ ring on VSS, and with a netlist each NMOS whose body is not VSS and each PMOS whose body is not a port |
 | checks/strap.py | strap_violations | each via layer of each placed strap with fewer cuts than the strap's geometry file asks for |
 
-checks/inductor.py stands in for the LVS of a spiral, which signoff cannot do.
+checks/inductor.py checks the marks that the kit's LVS deck reads before signoff runs it, and it also runs on the floorplan, whose LVS signoff refuses. The layers of the inductor exclusion in checks/shield.py are those that the deck cuts out of an inductor's metal: GatPoly and GatPoly:filler, nSD, nBuLay, ThickGateOx, EmWind, EmWiHV, SalBlock, PolyRes, MIM, EXTBlock, RES, Activ:mask, the diode and ESD recognition layers and Substrate.
 
-All four scripts take the GDS layer numbers from one table in checks/layout.py, and `make test` holds that table to the kit's own layer map, sg13g2.lyp under $PDK_ROOT, layer by layer. A script that needs a layer which the GDS lacks stops with the layer's name and exits 2, so that a missing layer is never counted as zero. Two rules treat a missing layer as nothing drawn on it. In checks/shield.py a file without GatPoly has no shield, so each IND counts as a violation. In checks/guard.py a file without GatPoly or Activ holds no device, and a device without the layers of its tie counts as outside a ring.
+All four scripts take the GDS layer numbers from one table in checks/layout.py, and `make test` holds that table to the kit's own layer map, sg13g2.lyp under $PDK_ROOT, layer by layer. A script that needs a layer which the GDS lacks stops with the layer's name and exits 2, so that a missing layer is never counted as zero. Two rules treat a missing layer as nothing drawn on it. In checks/shield.py a file without Metal1 has no shield, so each IND counts as a violation, and a file without a layer of the inductor exclusion has nothing of it under the turns. In checks/guard.py a file without GatPoly or Activ holds no device, and a device without the layers of its tie counts as outside a ring.
 
 ### Guard rings
 
@@ -615,7 +640,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | fault | configuration | what it plants | must fail |
 |---|---|---|---|
 | spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
-| shield_removed | primitives | the spiral primitive draws no shield | `make rules`, which prints "no shield: no GatPoly in IND" |
+| shield_removed | primitives | the spiral primitive draws no shield | `make rules`, which prints "no shield: no Metal1 in IND" |
 | varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
 | strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for | spec:strap_vias |
 | strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
