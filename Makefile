@@ -17,10 +17,12 @@ TILES := $(sort $(basename $(notdir $(shell grep -l '^family *floorplan' tests/c
 STRAPS := $(sort $(basename $(notdir $(shell grep -l '^family *strap' tests/cases/*.geom))))
 BLOCKS := $(filter-out $(TILES),$(CELLS))
 GEOMETRY := $(wildcard tests/cases/*.geom)
-LIBRARY := $(wildcard lib/*.tcl)
+# The extraction step's scripts are no part of the drawing library
+EXTRACTION := lib/extract.tcl lib/assemble.tcl
+LIBRARY := $(filter-out $(EXTRACTION),$(wildcard lib/*.tcl))
 CONFIGS := primitives pfd
 
-.PHONY: all views models sizes budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
+.PHONY: all views models sizes extracted budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
 .SECONDARY:
 
 # Build every view
@@ -34,6 +36,8 @@ views: $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/lef/%.lef)
 models: $(SPIRALS:%=build/models/%.spice)
 
 sizes: build/sizing/sizes.spice
+
+extracted: $(SPIRALS:%=build/extracted/%.spice)
 
 # Draw a cell from its geometry file
 #
@@ -59,6 +63,28 @@ build/models/%.spice: tests/cases/%.geom sizing/inductor.tcl $(LIBRARY)
 	@echo "make: modelling $*"
 	@tclsh sizing/inductor.tcl build/models $< >build/log/$*.model.log 2>&1 || { cat build/log/$*.model.log; exit 1; }
 
+# Copy a cell's GDS without the turn metal inside IND
+build/extract/cut/%.gds: build/gds/%.gds lib/cut.py checks/layout.py
+	@mkdir -p build/extract/cut
+	@$(PYTHON) lib/cut.py $< $@
+
+# Extract a cell and its cut copy with Magic, with capacitance
+build/extract/full/%.spice: build/gds/%.gds lib/extract.tcl
+	@mkdir -p build/extract/full build/log
+	@echo "make: extracting $* in full"
+	@RANGER_CELL=$* RANGER_GDS=$< RANGER_NETLIST=$@ $(MAGIC) lib/extract.tcl </dev/null >build/log/$*.full.log 2>&1 || { cat build/log/$*.full.log; exit 1; }
+	@grep '^cell ' build/log/$*.full.log
+
+build/extract/cut/%.spice: build/extract/cut/%.gds lib/extract.tcl
+	@mkdir -p build/log
+	@echo "make: extracting $* without its turns"
+	@RANGER_CELL=$* RANGER_GDS=$< RANGER_NETLIST=$@ $(MAGIC) lib/extract.tcl </dev/null >build/log/$*.cut.log 2>&1 || { cat build/log/$*.cut.log; exit 1; }
+	@grep '^cell ' build/log/$*.cut.log
+
+# Write a spiral's netlist for signoff's extracted key
+build/extracted/%.spice: tests/cases/%.geom build/extract/full/%.spice build/extract/cut/%.spice lib/assemble.tcl $(LIBRARY)
+	@tclsh lib/assemble.tcl $< build/extract/full/$*.spice build/extract/cut/$*.spice $@
+
 # Size the divider from the committed spiral models and the strap sweep
 build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/passives.tcl sizing/straps.tcl runs/strapsweep.txt tests/cases/spiral_l3.geom $(LIBRARY) $(wildcard models/*.spice)
 	@mkdir -p build/sizing build/log
@@ -74,8 +100,8 @@ budgets: sizes
 	@mkdir -p build/sizing
 	@tclsh sizing/budgets.tcl build/sizing
 
-# Run the project's own tests, on the built views
-test: views models sizes
+# Run the project's own tests, on the built views and spiral netlists
+test: views models sizes extracted
 	@tclsh tests/all.tcl
 
 # Run the project's layout rules on the built cells
@@ -86,7 +112,7 @@ rules: views
 	@$(PYTHON) checks/strap.py --strict $(STRAPS:%=build/gds/%.gds)
 
 # Sign off every configuration
-signoff: views sizes
+signoff: views sizes extracted
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # Copy the built LEF views and inductor models over the committed ones

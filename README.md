@@ -194,6 +194,30 @@ The series branch gives the computed resistance at DC, 2.4 GHz and 4.8 GHz, and 
 
 The models leave out current crowding between neighbouring turns and the part of the field that passes between the shield's fingers to the substrate, so their Q is optimistic. The formulas do not see the metal's thickness. The summation, which does, gives about 10 % less inductance than the Wheeler value for the stacked TopMetal1 and TopMetal2 trace.
 
+## Spiral netlists for signoff
+
+Magic's extraction of a spiral joins LA to LB through the turns, so signoff cannot extract a spiral cell itself. `make extracted` writes the project's own netlist of each spiral cell, build/extracted/NAME.spice, for signoff's extracted key. `make test` and `make signoff` write them first.
+
+The netlist is Magic's extraction of a copy of the cell without its turns, with the kit's inductor device in their place. Its ports are LA, LB and VSS, in the schematic's order.
+
+| element | between | value |
+|---|---|---|
+| XL1 | LA, LB and VSS | inductor2 with the drawn w, s, d and nr_r, and cturns=0 |
+| CLA, CLB | LA or LB and VSS | half of the turns' capacitance each |
+| the cut copy's elements | their nets as Magic names them | as Magic extracted them |
+
+The step reads the geometry file through the spiral family, so d is the family's drawn inner diameter and nr_r the drawn count of turns. cturns=0 switches the model's capacitance of the turns off, because CLA and CLB carry Magic's. The turns' capacitance is what Magic finds between the full cell's LA and LB, one net there, and VSS, less what the cut copy keeps between its leads and VSS. The netlist therefore holds the full cell's capacitance to VSS once. The step prints the three figures for each spiral.
+
+| script | what it does | writes |
+|---|---|---|
+| lib/cut.py | copies the built GDS without the TopMetal1, TopVia2 and TopMetal2 inside IND, and flattens a cell that places spirals | build/extract/cut/NAME.gds |
+| lib/extract.tcl | extracts a GDS with Magic, with capacitance and without resistance, into one flat subcircuit | build/extract/full/NAME.spice and build/extract/cut/NAME.spice |
+| lib/assemble.tcl | writes the netlist above | build/extracted/NAME.spice |
+
+The leads outside IND stay in the cut copy with their labels, so LA and LB come out as two nets. A cell without IND is copied unchanged. The step stops on a missing or unreadable file, on a control line or a garbled element in Magic's netlist, on a cut copy whose ports are not LA, LB and VSS, on a full cell with no capacitance between its leads and VSS, and on an element of the cut copy named XL1, CLA or CLB.
+
+signoff's pex compares the w, s, d and nr_r of XL1 with the schematic's instance and does not read cturns. `signoff extract` does not overwrite a file that it did not write, so give it another --to for a spiral.
+
 ## Floorplan and fill
 
 pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 to Metal5 with 4.2 um squares on a 5 um pitch, and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Activ with 3.4 um squares, each crossed by a GatPoly:filler bar, up to 2 um from each IND box. Under the spirals the shields carry the Activ and GatPoly. signoff checks the tile with density = true.
@@ -624,10 +648,10 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 | folder | contents |
 |---|---|
-| lib/ | the Magic Tcl library, namespace ranger, one family a file, and the export step's GDS edits and fill in KLayout Python |
+| lib/ | the Magic Tcl library, namespace ranger, one family a file, the export step's GDS edits and fill in KLayout Python, and the spirals' extraction step |
 | cells/ | one Tcl script a cell |
 | tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests under inductor/, the sizing tests under sizing/ and the budgets' tests under budgets/, and hand-made netlists for the layout rules' tests under rules/ |
-| tests/checks/ | Python tests of the layout rules and the export step |
+| tests/checks/ | Python tests of the layout rules, the export step and the turn metal cut |
 | tests/faults/ | the planted faults |
 | tests/fixtures/ | an extracted floorplan netlist for the benches' tests, and inv_2x1's netlist as Magic extracted it for the guard rule's tests |
 | netlists/ | schematic subcircuits, written apart from the layout, one a cell or block |
@@ -640,4 +664,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor, trim bank and strap netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice, the guarded groups' netlists against their geometry files and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the guard family's reader, ring and drawn groups (tests/guard.test), the strap family's reader, the cuts in the built straps, the strap resistance against a hand calculation and the strap sizing against hand values (tests/strap.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor, trim bank and strap netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice, the guarded groups' netlists against their geometry files and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the guard family's reader, ring and drawn groups (tests/guard.test), the strap family's reader, the cuts in the built straps, the strap resistance against a hand calculation and the strap sizing against hand values (tests/strap.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), the spirals' extracted netlists on made-up Magic netlists, on broken inputs and on the built spirals (tests/extract.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
