@@ -23,8 +23,7 @@ ranger::geometry::family spiral {
     outer         {kind um min {20.0 {a spiral of at least 20 um across}}}
     width         {kind um min {2.01 {TM2.a, with 10 nm for the 45-degree sides}} max {30.0 {Slt.c, for the leads outside IND}}}
     spacing       {kind um min {2.0 {TM2.b}}}
-    turns         {kind turns min {1.5 {one and a half turns}}}
-    parallel      {kind choice choices {{0 1} {TopMetal1 under the turns, 0 or 1}}}
+    turns         {kind turns min {2.0 {two turns, the count that the kit's LVS deck reads}} max {2.0 {two turns, the count that the kit's LVS deck reads}}}
     shield_finger {kind um min {0.30 {Cnt.a and Cnt.d: a contact at the finger end}} max {5.0 {GatPoly fingers as narrow as the slots}}}
     shield_slot   {kind um min {3.2 {AFil.a1 and AFil.c: a 1 um Activ:filler strip 1.1 um from each finger}} max {7.2 {AFil.a and AFil.c: a 5 um strip at most}}}
 } ranger::spiral::check
@@ -32,12 +31,6 @@ ranger::geometry::family spiral {
 # Check the rules that join several keys
 proc ranger::spiral::check {path geometry} {
     dict with geometry {}
-
-    # Require half turns, so that LA leaves at the bottom and LB at the top
-    if {$turns - floor($turns) != 0.5} {
-        ranger::geometry::fail $path turns "must be a whole number and a half" \
-            "LA leaves at the bottom and LB at the top"
-    }
 
     # Keep every axis side's edges on the 5 nm grid
     foreach key {outer width spacing} {
@@ -244,15 +237,13 @@ proc ranger::spiral::draw_spiral {geometry places} {
     set exit_y [dict get $places exit_y]
     lassign [dict get $places ind] x0 y0 x1 y1
 
-    # Draw the turns on TopMetal2, and on TopMetal1 beneath them when asked
+    # Draw the turns on TopMetal2 and TopMetal1
     set trace [outline $outer $width $spacing $turns]
     polygon metal7 $trace
-    if {$parallel} {
-        polygon metal6 $trace
-        clear metal6 [expr {-$half - $tm1_space}] [expr {$inner_y + $half}] \
-            [expr {$half + $tm1_space}] [expr {$exit_y + $half}]
-        stitch $outer $width $spacing $turns [expr {$half + $tm1_space}]
-    }
+    polygon metal6 $trace
+    clear metal6 [expr {-$half - $tm1_space}] [expr {$inner_y + $half}] \
+        [expr {$half + $tm1_space}] [expr {$exit_y + $half}]
+    stitch $outer $width $spacing $turns [expr {$half + $tm1_space}]
 
     # Drop the inner end to the underpass and lift it outside the turns
     foreach y [list $inner_y $exit_y] {
