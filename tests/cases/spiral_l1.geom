@@ -1,9 +1,8 @@
-# Spiral L1 of Z1, near 2.65 nH
+# Spiral L1 of Z1, near 2.69 nH
 family        spiral
-outer         265.0
+outer         336.70
 width         12.0
 spacing       2.5
-turns         2.5
-parallel      1
+turns         2
 shield_finger 2.0
 shield_slot   5.2

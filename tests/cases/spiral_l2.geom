@@ -1,9 +1,8 @@
-# Spiral L2 of Z2, near 0.954 nH
+# Spiral L2 of Z2, near 0.941 nH
 family        spiral
-outer         175.0
+outer         194.60
 width         18.0
 spacing       2.5
-turns         2.5
-parallel      1
+turns         2
 shield_finger 2.0
 shield_slot   5.2

@@ -1,9 +1,8 @@
-# Spiral L3 of Z3, near 2.59 nH
+# Spiral L3 of Z3, near 2.61 nH
 family        spiral
-outer         260.0
+outer         329.40
 width         12.0
 spacing       2.5
-turns         2.5
-parallel      1
+turns         2
 shield_finger 2.0
 shield_slot   5.2
