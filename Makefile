@@ -26,12 +26,12 @@ CONFIGS := primitives pfd
 # Build every view
 all: views models sizes
 	@echo "make: built $(words $(CELLS)) cells: $(CELLS)"
-	@echo "make: built $(words $(SPIRALS)) inductor models: $(SPIRALS)"
+	@echo "make: wrote the inductor model inductor2 and its table for $(SPIRALS)"
 	@echo "make: sized the divider into build/sizing/sizes.spice"
 
 views: $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/lef/%.lef)
 
-models: $(SPIRALS:%=build/models/%.spice)
+models: build/models/inductor2.spice
 
 sizes: build/sizing/sizes.spice
 
@@ -53,14 +53,14 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag lib/export.tcl lib/extra.py lib
 	@if [ -f build/mag/$*.extra ]; then $(PYTHON) lib/extra.py build/gds/$*.gds build/mag/$*.extra || exit 1; fi
 	@if [ -f build/mag/$*.fill ]; then $(PYTHON) lib/fill.py build/gds/$*.gds build/mag/$*.fill || exit 1; fi
 
-# Compute a spiral's lumped model from its geometry file
-build/models/%.spice: tests/cases/%.geom sizing/inductor.tcl $(LIBRARY)
+# Write the parametric spiral model and each spiral's table
+build/models/inductor2.spice: sizing/inductor.tcl $(SPIRALS:%=tests/cases/%.geom) $(LIBRARY)
 	@mkdir -p build/models build/log
-	@echo "make: modelling $*"
-	@tclsh sizing/inductor.tcl build/models $< >build/log/$*.model.log 2>&1 || { cat build/log/$*.model.log; exit 1; }
+	@echo "make: modelling inductor2"
+	@tclsh sizing/inductor.tcl build/models $(SPIRALS:%=tests/cases/%.geom) >build/log/inductor2.model.log 2>&1 || { cat build/log/inductor2.model.log; exit 1; }
 
-# Size the divider from the committed spiral models and the strap sweep
-build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/passives.tcl sizing/straps.tcl runs/strapsweep.txt tests/cases/spiral_l3.geom $(LIBRARY) $(wildcard models/*.spice)
+# Size the divider from inductor2 at the spirals' geometry and the strap sweep
+build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/inductor.tcl sizing/passives.tcl sizing/straps.tcl runs/strapsweep.txt $(SPIRALS:%=tests/cases/%.geom) $(LIBRARY)
 	@mkdir -p build/sizing build/log
 	@echo "make: sizing the divider"
 	@tclsh sizing/size.tcl build/sizing >build/log/sizes.log 2>&1 || { cat build/log/sizes.log; exit 1; }
@@ -89,12 +89,13 @@ rules: views
 signoff: views sizes
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
-# Copy the built LEF views and inductor models over the committed ones
+# Copy the built LEF views over the committed ones
 lef: views
 	cp $(BLOCKS:%=build/lef/%.lef) lef/
 
+# Copy the built inductor model over the committed one
 commit-models: models
-	cp $(SPIRALS:%=build/models/%.spice) models/
+	cp build/models/inductor2.spice models/
 
 commit-sizes: sizes
 	cp build/sizing/sizes.spice sizing/out/

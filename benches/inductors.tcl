@@ -1,12 +1,14 @@
-# Agreement figures of the spiral models
+# Spiral model figures
 
 source [file join [file dirname [file normalize [info script]]] .. sizing inductor.tcl]
 
-# Print each spiral's formula agreement and the worst model-to-extraction capacitance difference
+# Print each spiral's formula agreement, L and Q, and the worst capacitance difference
 #
 # The agreement is that of the modified Wheeler and current-sheet
-# formulas. The capacitance difference compares the committed model's
-# cox with all the capacitance on the spiral's net in the extracted
+# formulas. L and Q come from inductor2 at the spiral's drawn w, s, d
+# and nr_r, typical sheets, with the turns' capacitance in. The
+# capacitance difference compares the model's capacitance to the shield
+# with all the capacitance on the spiral's net in the extracted
 # floorplan, in percent of the extracted value.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [ranger::root]
@@ -19,19 +21,27 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $nets]]
         set agreement [dict create]
         set difference [dict create]
+        set figures {}
         dict for {cell net} $nets {
-            set geometry [inductor::load [file join $root tests cases $cell.geom]]
-            dict with geometry {}
-            set wheeler [inductor::wheeler $outer $width $spacing $turns]
-            set sheet [inductor::current_sheet $outer $width $spacing $turns]
-            dict set agreement $cell [inductor::agreement $wheeler $sheet]
+            set parameters [inductor::drawn [inductor::load [file join $root tests cases $cell.geom]]]
+            set values [inductor::evaluate $parameters]
 
-            # Compare the model's cox with the net's extracted capacitance
-            set cox [inductor::model_cox [file join $root models $cell.spice]]
+            # Compare the two formulas
+            set wheeler [dict get $values inductance]
+            dict set agreement $cell [inductor::agreement $wheeler [inductor::current_sheet $parameters]]
+
+            # Take L and Q at both frequencies
+            foreach frequency $inductor::frequencies key {2g4 4g8} {
+                lappend figures [format "l_%s_nh_%s = %.4g" $key $cell [expr {[inductor::inductance_at $values $frequency] * 1e9}]]
+                lappend figures [format "q_%s_%s = %.4g" $key $cell [inductor::quality $values $frequency]]
+            }
+
+            # Compare the model's capacitance with the net's extracted capacitance
+            set model [dict get $values shield_capacitance]
             set total [dict get $extracted $net]
-            dict set difference $cell [expr {100.0 * abs($cox - $total) / $total}]
-            puts [format "inductors: %s on net %s, model cox %.4g pF, extracted %.4g pF" \
-                $cell $net [expr {$cox * 1e12}] [expr {$total * 1e12}]]
+            dict set difference $cell [expr {100.0 * abs($model - $total) / $total}]
+            puts [format "inductors: %s on net %s, model %.4g pF, extracted %.4g pF" \
+                $cell $net [expr {$model * 1e12}] [expr {$total * 1e12}]]
         }
     } message]} {
         puts stderr "inductors: $message"
@@ -42,6 +52,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict for {cell value} $agreement {
         puts [format "agreement_pct_%s = %.4g" $cell $value]
     }
+    puts [join $figures \n]
     set worst [inductor::worst $agreement]
     puts "inductors: $worst agrees least"
     puts [format "agreement_pct = %.4g" [dict get $agreement $worst]]

@@ -1,17 +1,18 @@
-# Inductance and Q of the spiral models at a corner
+# Spiral L and Q at a corner
 
 source [file join [file dirname [file normalize [info script]]] .. sizing inductor.tcl]
 
-# Run each spiral's committed model at the corner and print L and Q
+# Run inductor2 at each spiral's drawn values at the corner and print L and Q
 #
 # rscale sets both TopMetal sheets to the specification's maximum for
 # wcs, its minimum for bcs and its typical value for typ, each moved by
-# its temperature coefficient from 27 C to SIGNOFF_TEMP. cox is the
-# capacitance that the extraction puts on the spiral's net.
+# its temperature coefficient from 27 C to SIGNOFF_TEMP. The turns'
+# capacitance is the model's own. The header defines inductor2 through
+# signoff's spice include, so the deck does not include it again.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [ranger::root]
     if {[catch {
-        foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_RES SIGNOFF_TEMP} {
+        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_RES SIGNOFF_TEMP} {
             if {![info exists env($name)]} {
                 error "$name is not set"
             }
@@ -19,17 +20,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![string is double -strict $env(SIGNOFF_TEMP)]} {
             error "SIGNOFF_TEMP '$env(SIGNOFF_TEMP)' is not a temperature"
         }
-        puts "spiral: reading $env(SIGNOFF_NETLIST)"
-        set nets [inductor::floorplan_nets]
-        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $nets]]
         set results [dict create]
-        dict for {cell net} $nets {
-            set geometry [inductor::load [file join $root tests cases $cell.geom]]
-            set rscale [inductor::rscale $geometry $env(SIGNOFF_RES) $env(SIGNOFF_TEMP)]
-            set cox [dict get $extracted $net]
-            puts [format "spiral: running %s with rscale %.4f and cox %.4g pF" $cell $rscale [expr {$cox * 1e12}]]
+        foreach cell [dict keys [inductor::floorplan_nets]] {
+            set parameters [inductor::drawn [inductor::load [file join $root tests cases $cell.geom]]]
+            set rscale [inductor::rscale $parameters $env(SIGNOFF_RES) $env(SIGNOFF_TEMP)]
+            puts [format "spiral: running %s with rscale %.4f" $cell $rscale]
             dict set results $cell [inductor::ac_run $env(SIGNOFF_DIR) $cell \
-                [file join $root models $cell.spice] $env(SIGNOFF_HEADER) $rscale $cox]
+                [list $env(SIGNOFF_HEADER)] $parameters [dict create rscale $rscale]]
         }
     } message]} {
         puts stderr "spiral: $message"

@@ -1,6 +1,8 @@
 * Spiral L2 of Z2
 *
-* A spiral's schematic is its lumped model, which sizing/inductor.tcl
-* writes from the same geometry file as the layout.
-
-.include ../models/spiral_l2.spice
+* The kit's LVS deck extracts the drawn spiral as inductor2 with its w,
+* s, d and nr_r, and signoff gives the model models/inductor2.spice
+* through its spice include.
+.subckt spiral_l2 LA LB VSS
+XL1 LA LB VSS inductor2 w=18u s=2.5u d=117.6u nr_r=2
+.ends spiral_l2

@@ -1,6 +1,8 @@
 * Spiral L3 of Z3
 *
-* A spiral's schematic is its lumped model, which sizing/inductor.tcl
-* writes from the same geometry file as the layout.
-
-.include ../models/spiral_l3.spice
+* The kit's LVS deck extracts the drawn spiral as inductor2 with its w,
+* s, d and nr_r, and signoff gives the model models/inductor2.spice
+* through its spice include.
+.subckt spiral_l3 LA LB VSS
+XL1 LA LB VSS inductor2 w=12u s=2.5u d=276.4u nr_r=2
+.ends spiral_l3

@@ -1,4 +1,4 @@
-# Lumped spiral models
+# Parametric spiral model
 
 source [file join [file dirname [file normalize [info script]]] .. lib ranger.tcl]
 
@@ -28,10 +28,10 @@ namespace eval inductor {
 
     # Sheet resistances, minimum, typical and maximum, in ohm per square
     # (SG13G2 Process Specification, section 2.13, RSTM1 and RSTM2)
-    variable sheet [dict create metal6 {0.015 0.018 0.021} metal7 {0.0075 0.011 0.0145}]
+    variable sheet [dict create topmetal1 {0.015 0.018 0.021} topmetal2 {0.0075 0.011 0.0145}]
 
     # Temperature coefficients of those sheets, per kelvin (section 2.13, TC1RSTM1 and TC1RSTM2)
-    variable temperature_coefficient [dict create metal6 3700e-6 metal7 3800e-6]
+    variable temperature_coefficient [dict create topmetal1 3700e-6 topmetal2 3800e-6]
 
     # Temperature of the sheet values, in degrees C
     #
@@ -42,18 +42,16 @@ namespace eval inductor {
     # Resistance sheets of each corner, by index into the sheet triples
     variable corners [dict create bcs 0 typ 1 wcs 2]
 
-    # Layer thicknesses in micrometres (section 2.16)
-    variable thickness [dict create \
-        sti 0.40 \
-        gatpoly 0.16 \
-        ild0 0.64 \
-        metal1 0.42 \
-        ild 0.54 \
-        metal 0.49 \
-        ildtm1 0.85 \
-        metal6 2.0 \
-        iltm2 2.8 \
-        metal7 3.0]
+    # Back-end stack from the Activ surface up, thicknesses in micrometres (section 2.16)
+    variable stack {
+        ild0 0.64 metal1 0.42
+        ild1 0.54 metal2 0.49
+        ild2 0.54 metal3 0.49
+        ild3 0.54 metal4 0.49
+        ild4 0.54 metal5 0.49
+        ildtm1 0.85 topmetal1 2.0
+        iltm2 2.8 topmetal2 3.0
+    }
 
     # TopMetal2 to TopMetal1 area capacitance in F per square micrometre (section 2.17, CATOPMET2)
     variable topmetal_area_cap 13e-18
@@ -63,36 +61,29 @@ namespace eval inductor {
     # The specification states no dielectric constant. Dividing CATOPMET2
     # by the plate spacing TILTM2 gives 4.11, and CATOPMET1 over TILDTM1
     # gives 4.08, so the model takes the first for every oxide.
-    variable permittivity [expr {$topmetal_area_cap / ($um * $um) * [dict get $thickness iltm2] * $um / $eps0}]
+    variable permittivity [expr {$topmetal_area_cap / ($um * $um) * [dict get $stack iltm2] * $um / $eps0}]
 
     # TopVia2 resistance in ohm per cut (section 2.14, RTV2)
     variable topvia2 1.1
 
-    # TopVia2 cuts as the kit's Magic style writes a pad: border, size and space in micrometres
+    # TopVia2 cuts in a pad: border, size and space in micrometres (TV2.a to TV2.d)
     variable topvia2_cut {0.5 0.9 1.06}
 
-    # Salicided n+ GatPoly sheet in ohm per square (section 2.7, Rsil)
-    #
-    # Section 2.13 refers the salicided GatPoly sheet to another section,
-    # and Rsil in section 2.7 is the salicided n-doped GatPoly. The shield
-    # fingers carry no pSD and no nSD:block, so they receive the n+
-    # implant (SG13G2 Layout Rules, section 5.11).
-    variable poly_sheet 7.0
-
-    # Metal1 sheet in ohm per square, typical (section 2.13, RSMET1)
+    # Metal1 sheet of the shield in ohm per square, typical (section 2.13, RSMET1)
     variable metal1_sheet 0.110
 
-    # Metal1 to salicided n+ GatPoly contact in ohm (section 2.14, RCM1NPLY)
-    variable poly_contact 15.0
-
-    # Contact cuts as the kit's Magic style writes them: size and space in micrometres
-    variable contact_cut {0.16 0.18}
-
-    # Substrate resistivity in ohm metres (section 2.13, RSBLK, 50 ohm cm)
-    variable substrate_resistivity 0.5
-
-    # Relative permittivity of silicon, a textbook value that the specification does not give
-    variable silicon_permittivity 11.9
+    # The spiral as the library draws it, in micrometres
+    #
+    # The model sees only w, s, d and nr_r, so it takes these from the
+    # library's drawing, and tests/inductor.test holds each one to
+    # lib/spiral.tcl and lib/shield.tcl.
+    variable margin 6.0
+    variable clearance 1.64
+    variable shield_finger 2.0
+    variable shield_slot 5.2
+    variable strip_from 0.5
+    variable strip_to 2.6
+    variable strip_gap 1.0
 
     # Gauss-Legendre points per panel, longest panel in micrometres, and
     # the geometric grading of the panels towards each segment end
@@ -100,8 +91,14 @@ namespace eval inductor {
     variable panel 10.0
     variable grading {0.2 4}
 
-    # Step along the centre line when sharing the oxide capacitance among shield fingers, in micrometres
+    # Step along the centre line of the shield walk, in micrometres
     variable shield_step 1.0
+
+    # Largest difference between the closed-form shield resistance and the walk, as a fraction
+    variable shield_tolerance 0.10
+
+    # Formulas and element lines, filled in once by inductor::formulas
+    variable formula_list {}
 }
 
 # Read a spiral's geometry file
@@ -113,34 +110,312 @@ proc inductor::load {path} {
     return $geometry
 }
 
-# Series inductance by the modified Wheeler formula, in henry
-proc inductor::wheeler {outer width spacing turns} {
-    variable wheeler_coefficients
-    variable mu0
+# The four numbers that LVS compares, in metres, from a spiral's geometry
+#
+# d is the inner diameter that the kit's deck measures, the outer
+# diameter less 2 nr_r w and 2 (nr_r - 1) s.
+proc inductor::drawn {geometry} {
     variable um
+    dict with geometry {}
+    set inner [expr {$outer - 2.0 * $turns * $width - 2.0 * ($turns - 1) * $spacing}]
+    return [dict create w [expr {$width * $um}] s [expr {$spacing * $um}] \
+        d [expr {$inner * $um}] nr_r [expr {double($turns)}]]
+}
+
+# Bottom and top of a layer above the Activ surface, in micrometres
+proc inductor::level {layer} {
+    variable stack
+    set height 0.0
+    foreach {name thickness} $stack {
+        if {$name eq $layer} {
+            return [list $height [expr {$height + $thickness}]]
+        }
+        set height [expr {$height + $thickness}]
+    }
+    error "no layer $layer in the stack"
+}
+
+# Thickness of a layer in micrometres
+proc inductor::thickness {layer} {
+    lassign [level $layer] bottom top
+    return [expr {$top - $bottom}]
+}
+
+# Height of a layer's bottom over the top of the Metal1 shield, in micrometres
+proc inductor::over_shield {layer} {
+    return [expr {[lindex [level $layer] 0] - [lindex [level metal1] 1]}]
+}
+
+# Capacitance per length over permittivity of a line over a plane (Sakurai and Tamaru)
+#
+# Returns an expression in the formulas' form for a width, a thickness
+# and a height above the plane, each a name or a number.
+proc inductor::line_over_plane {width thickness height} {
+    return "(1.15*$width/$height + 2.80*pow($thickness/$height, 0.222))"
+}
+
+# Capacitance per length over permittivity between two neighbouring lines (Sakurai and Tamaru)
+proc inductor::line_to_line {width thickness height spacing} {
+    return "(0.03*$width/$height + 0.83*$thickness/$height - 0.07*pow($thickness/$height, 0.222))*pow($spacing/$height, -1.34)"
+}
+
+# Resistance of the conductor between the IND edges, as an expression in a sheet pair
+#
+# TopMetal1 runs under the turns but for the underpass crossings, where
+# it is cut away over the trace width and the clearance on each side.
+# The underpass runs on TopMetal1 alone from the inner turn to the
+# clearance beyond the outer turn, and each lead on TopMetal2 alone to
+# the IND edge. Two TopVia2 pads of the trace width join the layers at
+# the underpass's ends.
+proc inductor::resistance_formula {tag} {
+    set one sheet_tm1_$tag
+    set two sheet_tm2_$tag
+    return [join [list \
+        "((length - cleared)*$one*$two/($one + $two) + cleared*$two" \
+        "+ underpass*$one + leads*$two)/w + 2.0*topvia2/cuts"] " "]
+}
+
+# Formulas of the model in order, as a flat list of name and expression
+#
+# Each expression is read by both Tcl's expr and ngspice, so it uses
+# only sqrt, exp, log and pow, and every literal carries a decimal
+# point, since Tcl divides integers as integers. All values are in SI
+# units, as LVS writes w, s and d.
+proc inductor::formulas {} {
+    variable formula_list
+    variable um
+    variable mu0
+    variable eps0
+    variable pi
+    variable permittivity
+    variable wheeler_coefficients
+    variable sheet
+    variable corners
+    variable frequencies
+    variable topvia2
+    variable topvia2_cut
+    variable topmetal_area_cap
+    variable metal1_sheet
+    variable margin
+    variable clearance
+    variable shield_finger
+    variable shield_slot
+    variable strip_from
+    variable strip_to
+    if {[llength $formula_list]} {
+        return $formula_list
+    }
     lassign $wheeler_coefficients k1 k2
-    lassign [diameters $outer $width $spacing $turns] average fill
-    return [expr {$k1 * $mu0 * $turns * $turns * $average * $um / (1.0 + $k2 * $fill)}]
+    lassign $topvia2_cut border size space
+    lassign $frequencies f1 f2
+    set typical [dict get $corners typ]
+
+    # Take the constants as numbers
+    set list [list \
+        mu0 $mu0 \
+        eps [expr {$eps0 * $permittivity}] \
+        wheeler_k1 $k1 \
+        wheeler_k2 $k2 \
+        sheet_tm1_dc [lindex [dict get $sheet topmetal1] $typical] \
+        sheet_tm2_dc [lindex [dict get $sheet topmetal2] $typical] \
+        thick_tm1 [expr {[thickness topmetal1] * $um}] \
+        thick_tm2 [expr {[thickness topmetal2] * $um}] \
+        thick_trace [expr {([lindex [level topmetal2] 1] - [lindex [level topmetal1] 0]) * $um}] \
+        height_tm1 [expr {[over_shield topmetal1] * $um}] \
+        height_tm2 [expr {[over_shield topmetal2] * $um}] \
+        omega1 [expr {2.0 * $pi * $f1}] \
+        omega2 [expr {2.0 * $pi * $f2}] \
+        topvia2 $topvia2 \
+        via_border [expr {$border * $um}] \
+        via_size [expr {$size * $um}] \
+        via_space [expr {$space * $um}] \
+        area_cap [expr {$topmetal_area_cap / ($um * $um)}] \
+        margin [expr {$margin * $um}] \
+        clearance [expr {$clearance * $um}] \
+        sheet_m1 $metal1_sheet \
+        finger [expr {$shield_finger * $um}] \
+        pitch [expr {($shield_finger + $shield_slot) * $um}] \
+        strip_width [expr {($strip_to - $strip_from) * $um}] \
+        strip_inset [expr {($strip_from + $strip_to) / 2.0 * $um}]]
+
+    # Add the outline and the inductance
+    lappend list \
+        tan8 {sqrt(2.0) - 1.0} \
+        outer {d + 2.0*nr_r*w + 2.0*(nr_r - 1.0)*s} \
+        davg {0.5*(outer + d)} \
+        fill {(outer - d)/(outer + d)} \
+        inductance {wheeler_k1*mu0*nr_r*nr_r*davg/(1.0 + wheeler_k2*fill)}
+
+    # Add the lengths of the conductor and the TopVia2 cuts of a pad
+    lappend list \
+        length {8.0*tan8*nr_r*davg} \
+        cleared {(nr_r - 1.0)*(w + 2.0*clearance)} \
+        underpass {(nr_r - 1.0)*(w + s) + clearance} \
+        leads {2.0*margin - clearance} \
+        cuts {pow((w - 2.0*via_border + via_space)/(via_size + via_space), 2.0)}
+
+    # Add each layer's sheet at both frequencies, raised by the skin effect
+    #
+    # The current is taken to flow within one skin depth of one face, so
+    # R_ac / R_dc = t / (delta (1 - exp(-t / delta))).
+    foreach tag {f1 f2} omega {omega1 omega2} {
+        foreach layer {tm1 tm2} {
+            lappend list \
+                depth_${layer}_$tag "sqrt(2.0*sheet_${layer}_dc*thick_$layer/($omega*mu0))" \
+                sheet_${layer}_$tag "sheet_${layer}_dc*thick_$layer/depth_${layer}_$tag/(1.0 - exp(-thick_$layer/depth_${layer}_$tag))"
+        }
+    }
+    foreach tag {dc f1 f2} {
+        lappend list resistance_$tag [resistance_formula $tag]
+    }
+
+    # Fit the ladder Z = j w L0 + R0 || (R1 + j w L1) to the three resistances
+    #
+    # With S = R0 + R1, the real part at DC is R0 R1 / S = Rdc, and at a
+    # frequency it is Rdc + (R0 - Rdc) x / (S^2 + x), x = (w L1)^2. Both
+    # frequencies give the same L1 when R0 = (B R2 - A R1) / (B - A),
+    # with A = (R2 - Rdc) / w2^2 and B = (R1 - Rdc) / w1^2. L0 then sets
+    # the inductance at the first frequency to the Wheeler value.
+    lappend list \
+        rise_f1 {(resistance_f1 - resistance_dc)/(omega1*omega1)} \
+        rise_f2 {(resistance_f2 - resistance_dc)/(omega2*omega2)} \
+        ladder_r0 {(rise_f1*resistance_f2 - rise_f2*resistance_f1)/(rise_f1 - rise_f2)} \
+        ladder_r1 {ladder_r0*resistance_dc/(ladder_r0 - resistance_dc)} \
+        ladder_l1 {(ladder_r0 + ladder_r1)*sqrt((resistance_f1 - resistance_dc)/(ladder_r0 - resistance_f1))/omega1} \
+        ladder_l0 {inductance - ladder_r0*ladder_r0*ladder_l1/(pow(ladder_r0 + ladder_r1, 2.0) + pow(omega1*ladder_l1, 2.0))}
+
+    # Add the capacitance to the shield
+    #
+    # The turns take the area term over the octagonal ring from d to the
+    # outer diameter, gaps included, and the fringe term on the outer
+    # and inner edges only, since an edge that faces the next turn
+    # across a narrow gap sheds little field to the shield. The shield
+    # counts as a plane at the top of Metal1. Each lead is a lone line
+    # over the margin, LA on TopMetal2 and LB on TopMetal1.
+    lappend list \
+        turn_capacitance "eps*(1.15*2.0*tan8*(outer*outer - d*d)/height_tm1 + 1.40*pow(thick_trace/height_tm1, 0.222)*8.0*tan8*(outer + d))" \
+        lead_capacitance "eps*margin*([line_over_plane w thick_tm2 height_tm2] + [line_over_plane w thick_tm1 height_tm1])" \
+        shield_capacitance {turn_capacitance + lead_capacitance}
+
+    # Add the feed-through capacitance between LA and LB
+    #
+    # Each underpass crossing counts in full, TopMetal1 under TopMetal2
+    # over the width squared. Neighbouring turns couple across each gap,
+    # whose run is the octagon of the gap's mean diameter, but they
+    # differ by the voltage of one turn only. With the voltage falling
+    # evenly along the turns, that is 1 / nr_r of the voltage between LA
+    # and LB, and the gap's capacitance counts at its square.
+    lappend list \
+        crossing_capacitance {(nr_r - 1.0)*w*w*area_cap} \
+        gap_capacitance "eps*[line_to_line w thick_trace height_tm1 s]*(nr_r - 1.0)*8.0*tan8*(davg - w - s)/(nr_r*nr_r)" \
+        feed_through {crossing_capacitance + gap_capacitance}
+
+    # Add the resistance in series with the capacitance to the shield
+    #
+    # All turns are taken at their mean apothem a. Charge lands on the
+    # fingers under the trace, w per unit of length along a side and
+    # w sqrt(2) along a diagonal, runs out along each finger to the tie
+    # strip at depth E, and along the strip to the VSS pins at the
+    # middle of each side. The loss of a charge Q(x) flowing along a
+    # length dx of resistance r dx is r Q^2 dx, and the resistance is the
+    # total loss over the total charge squared. Half a side carries
+    # Q(x) = w (2 tan8 a - x) to its pin from x < tan8 a and
+    # w (a - sqrt(2) x) from there to a / sqrt(2), whose square
+    # integrates to w^2 a^3 tan8^3 (7 + sqrt(0.5)) / 3. Three quarters
+    # of the strip are grounded at both ends. The quarter that the cut
+    # ends at the left pin is grounded at the top pin only, and carries
+    # the whole charge of the left half side 2 E more.
+    lappend list \
+        apothem {0.5*davg} \
+        reach {0.5*outer + margin - strip_inset} \
+        finger_loss {sheet_m1/finger*pitch*8.0*((reach - apothem)*tan8*apothem + 2.0*(reach - sqrt(2.0)*apothem)*(sqrt(0.5) - tan8)*apothem + (0.5 - tan8*tan8)*apothem*apothem)} \
+        strip_loss {sheet_m1/strip_width*(8.0*pow(tan8, 3.0)*(7.0 + sqrt(0.5))/3.0*pow(apothem, 3.0) + 2.0*reach*pow(2.0*tan8*apothem, 2.0))} \
+        shield_resistance {(finger_loss + strip_loss)/pow(16.0*tan8*apothem, 2.0)}
+
+    # Check the literals
+    foreach {name expression} $list {
+        if {[string is double -strict $expression]} {
+            continue
+        }
+        foreach token [regexp -all -inline {[a-z_][a-z0-9_]*|[0-9][0-9.eE]*} $expression] {
+            if {[string is digit -strict $token]} {
+                error "formula $name: the literal $token has no decimal point"
+            }
+        }
+    }
+    set formula_list $list
+    return $formula_list
+}
+
+# Elements of the subcircuit: name, nodes and value expression
+#
+# The series branch is Z = j w L0 + R0 || (R1 + j w L1). The ground
+# branch at each end is half of the capacitance to the shield in series
+# with twice the shield resistance, which dissipates as the whole
+# capacitance in series with it. cturns = 0 leaves that capacitance out.
+proc inductor::elements {} {
+    return {
+        L0 LA series ladder_l0
+        R0 series LB ladder_r0*rscale
+        R1 series ladder ladder_r1*rscale
+        L1 ladder LB ladder_l1
+        Cfeed LA LB feed_through
+        CLA LA shield_la cturns*shield_capacitance/2.0
+        RLA shield_la VSS 2.0*shield_resistance
+        CLB LB shield_lb cturns*shield_capacitance/2.0
+        RLB shield_lb VSS 2.0*shield_resistance
+    }
+}
+
+# Evaluate one expression of the formulas' form over a dict of values
+proc inductor::calculate {expression values} {
+    set body [regsub -all {\m([a-z_][a-z0-9_]*)\M(?!\s*\()} $expression {[dict get $values \1]}]
+    return [expr [subst -nobackslashes -novariables $body]]
+}
+
+# Every value of the model for one spiral, as a dict
+#
+# The parameters are w, s, d and nr_r in metres, and optionally cturns
+# and rscale. An override replaces a constant by name, as the
+# resistance corners replace the sheets. Each element's value is added
+# under its name.
+proc inductor::evaluate {parameters {overrides {}}} {
+    set values [dict create cturns 1.0 rscale 1.0]
+    dict for {name value} $parameters {
+        dict set values $name [expr {double($value)}]
+    }
+    foreach {name expression} [formulas] {
+        if {[dict exists $overrides $name]} {
+            dict set values $name [expr {double([dict get $overrides $name])}]
+        } else {
+            dict set values $name [calculate $expression $values]
+        }
+    }
+    foreach {name - - expression} [elements] {
+        dict set values $name [calculate $expression $values]
+    }
+    return $values
+}
+
+# Model of one spiral's geometry file, at typical sheets
+proc inductor::model {geometry {switches {}}} {
+    return [evaluate [dict merge [drawn $geometry] $switches]]
 }
 
 # Series inductance by the current-sheet formula, in henry
-proc inductor::current_sheet {outer width spacing turns} {
+proc inductor::current_sheet {parameters} {
     variable sheet_coefficients
     variable mu0
-    variable um
     lassign $sheet_coefficients c1 c2 c3 c4
-    lassign [diameters $outer $width $spacing $turns] average fill
-    return [expr {$mu0 * $turns * $turns * $average * $um * $c1 / 2.0 \
+    dict with parameters {}
+    set outer [expr {$d + 2.0 * $nr_r * $w + 2.0 * ($nr_r - 1.0) * $s}]
+    set average [expr {($outer + $d) / 2.0}]
+    set fill [expr {($outer - $d) / ($outer + $d)}]
+    return [expr {$mu0 * $nr_r * $nr_r * $average * $c1 / 2.0 \
         * (log($c2 / $fill) + $c3 * $fill + $c4 * $fill * $fill)}]
 }
 
-# Average diameter in micrometres and fill ratio of the formulas
-proc inductor::diameters {outer width spacing turns} {
-    set inner [ranger::spiral::inner_diameter $outer $width $spacing $turns]
-    return [list [expr {($outer + $inner) / 2.0}] [expr {($outer - $inner) / ($outer + $inner)}]]
-}
-
-# Disagreement between the two formulas, in percent of the current-sheet value
+# Disagreement between two inductances, in percent of the second
 proc inductor::agreement {wheeler sheet} {
     return [expr {100.0 * abs($wheeler - $sheet) / $sheet}]
 }
@@ -149,6 +424,56 @@ proc inductor::agreement {wheeler sheet} {
 proc inductor::flagged {percent} {
     variable agreement_limit
     return [expr {$percent > $agreement_limit}]
+}
+
+# Centre line of the turns in micrometres, as a flat list of points
+#
+# Each turn is a regular octagon one pitch inside the last, walked
+# anticlockwise. The outer turn starts on the bottom side one and a half
+# pitches right of the centre, where LA leaves. Each turn steps to the
+# next by a 45-degree jog from the bottom centre to one pitch right of
+# it, and the inner turn ends one pitch left of the centre, where the
+# underpass takes LB out. The line holds nr_r turns less about two
+# pitches.
+proc inductor::centre_line {parameters} {
+    variable um
+    variable pi
+    dict with parameters {}
+    set turns [expr {int(round($nr_r))}]
+    set width [expr {$w / $um}]
+    set pitch [expr {($w + $s) / $um}]
+    set outer [expr {($d + 2.0 * $nr_r * $w + 2.0 * ($nr_r - 1.0) * $s) / $um}]
+    set start [expr {($outer - $width) / 2.0}]
+
+    # Walk each turn from its entry round its eight corners
+    set points [list [expr {1.5 * $pitch}] -$start]
+    for {set k 0} {$k < $turns} {incr k} {
+        set apothem [expr {$start - $k * $pitch}]
+        set radius [expr {$apothem / cos($pi / 8.0)}]
+        if {$k > 0} {
+            lappend points $pitch -$apothem
+        }
+        for {set j 0} {$j < 8} {incr j} {
+            set angle [expr {-$pi / 2.0 + $j * $pi / 4.0 + $pi / 8.0}]
+            lappend points [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]
+        }
+        if {$k < $turns - 1} {
+            lappend points 0.0 -$apothem
+        } else {
+            lappend points -$pitch -$apothem
+        }
+    }
+    return $points
+}
+
+# Straight segments of the centre line, each as x0 y0 x1 y1
+proc inductor::segments {parameters} {
+    set points [centre_line $parameters]
+    set segments {}
+    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+        lappend segments [list $x0 $y0 $x1 $y1]
+    }
+    return $segments
 }
 
 # Gauss-Legendre nodes and weights on -1 to 1, as a flat list
@@ -216,8 +541,8 @@ proc inductor::filament {segment} {
     foreach low [lrange $bounds 0 end-1] high [lrange $bounds 1 end] {
         set half [expr {($high - $low) / 2.0}]
         foreach {node weight} $rule {
-            set s [expr {$low + $half * (1.0 + $node)}]
-            lappend points [expr {$x0 + $ux * $s}] [expr {$y0 + $uy * $s}] [expr {$weight * $half}]
+            set position [expr {$low + $half * (1.0 + $node)}]
+            lappend points [expr {$x0 + $ux * $position}] [expr {$y0 + $uy * $position}] [expr {$weight * $half}]
         }
     }
     return [list $ux $uy $points]
@@ -235,9 +560,9 @@ proc inductor::neumann {first second} {
         return 0.0
     }
     set sum 0.0
-    foreach {x y w} $apoints {
-        foreach {u v q} $bpoints {
-            set sum [expr {$sum + $w * $q / hypot($x - $u, $y - $v)}]
+    foreach {x y weight} $apoints {
+        foreach {u v other} $bpoints {
+            set sum [expr {$sum + $weight * $other / hypot($x - $u, $y - $v)}]
         }
     }
     return [expr {$mu0 / (4.0 * $pi) * $cosine * $sum * $um}]
@@ -258,36 +583,20 @@ proc inductor::bar {length width thickness} {
         * (log(2.0 * $length / $section) + 0.50049 + $section / (3.0 * $length))}]
 }
 
-# Straight segments of the drawn centre line, each as x0 y0 x1 y1
-proc inductor::segments {outer width spacing turns} {
-    set points [ranger::spiral::centre_line $outer $width $spacing $turns]
-    set segments {}
-    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
-        lappend segments [list $x0 $y0 $x1 $y1]
-    }
-    return $segments
-}
-
-# Conductor height of the trace in micrometres, the stacked pair where parallel
-proc inductor::trace_thickness {parallel} {
-    variable thickness
-    if {$parallel} {
-        return [expr {[dict get $thickness metal6] + [dict get $thickness iltm2] + [dict get $thickness metal7]}]
-    }
-    return [dict get $thickness metal7]
-}
-
 # Series inductance by summation over the centre line's segments, in henry
 #
-# Each segment counts as a bar of the trace width and the trace's
-# conductor height for its self inductance, and as a filament on the
+# This is the generator's check on the Wheeler value. Each segment
+# counts as a bar of the trace width and the stacked TopMetal1 and
+# TopMetal2 height for its self inductance, and as a filament on the
 # centre line for its mutual inductance with every other segment. The
 # underpass and the leads are left out, as in both formulas.
-proc inductor::summation {outer width spacing turns parallel} {
-    set height [trace_thickness $parallel]
+proc inductor::summation {parameters} {
+    variable um
+    set width [expr {[dict get $parameters w] / $um}]
+    set height [expr {[lindex [level topmetal2] 1] - [lindex [level topmetal1] 0]}]
     set filaments {}
     set total 0.0
-    foreach segment [segments $outer $width $spacing $turns] {
+    foreach segment [segments $parameters] {
         lassign $segment x0 y0 x1 y1
         set total [expr {$total + [bar [expr {hypot($x1 - $x0, $y1 - $y0)}] $width $height]}]
         lappend filaments [filament $segment]
@@ -303,23 +612,7 @@ proc inductor::summation {outer width spacing turns parallel} {
     return $total
 }
 
-# Height of a layer's bottom above the Activ surface, in micrometres
-#
-# Metal1 lies on ILD0, Metal2 to Metal5 each on a 0.54 um isolator, and
-# TopMetal1 on ILDTM1 over Metal5.
-proc inductor::bottom {layer} {
-    variable thickness
-    set stack $thickness
-    set metal6 [expr {[dict get $stack ild0] + [dict get $stack metal1] \
-        + 4 * ([dict get $stack ild] + [dict get $stack metal]) + [dict get $stack ildtm1]}]
-    switch $layer {
-        metal6 {return $metal6}
-        metal7 {return [expr {$metal6 + [dict get $stack metal6] + [dict get $stack iltm2]}]}
-    }
-    error "no height for layer $layer"
-}
-
-# Sheet resistance of a layer at a corner and temperature, at DC
+# Sheet resistance of a layer at a corner and temperature
 proc inductor::sheet_at {layer corner temperature} {
     variable sheet
     variable temperature_coefficient
@@ -332,218 +625,18 @@ proc inductor::sheet_at {layer corner temperature} {
     return [expr {$value * (1.0 + [dict get $temperature_coefficient $layer] * ($temperature - $reference_temperature))}]
 }
 
-# Rise of a layer's resistance over DC at a frequency, by its skin depth
+# Scale of a spiral's resistance for a resistance corner and temperature
 #
-# The current is taken to flow within one skin depth of one face, so
-# R_ac / R_dc = t / (delta (1 - exp(-t / delta))).
-proc inductor::skin_ratio {sheet thickness frequency} {
-    variable pi
-    variable mu0
-    variable um
-    if {$frequency == 0} {
-        return 1.0
-    }
-    set t [expr {$thickness * $um}]
-    set depth [expr {sqrt($sheet * $t / ($pi * $frequency * $mu0))}]
-    return [expr {$t / ($depth * (1.0 - exp(-$t / $depth)))}]
-}
-
-# TopVia2 cuts in a square pad of the trace width
-proc inductor::pad_cuts {width} {
-    variable topvia2_cut
-    lassign $topvia2_cut border size space
-    set row [expr {int(floor(($width - 2 * $border + $space) / ($size + $space) + 1e-9))}]
-    if {$row < 1} {
-        error "a pad $width um wide holds no TopVia2"
-    }
-    return [expr {$row * $row}]
-}
-
-# Series resistance of the drawn conductor between the IND edges, in ohm
-#
-# Where TopMetal1 runs in parallel it is cut away for the underpass over
-# its width and the clearance on each side, and only TopMetal2 carries
-# the current there.
-proc inductor::resistance {geometry frequency {corner typ} {temperature 27.0}} {
-    variable thickness
-    variable topvia2
-    dict with geometry {}
-    set lengths [ranger::spiral::lengths $outer $width $spacing $turns]
-    set crossings [dict get [ranger::spiral::frame $outer $width $spacing $turns] crossings]
-
-    # Take each layer's sheet at the frequency
-    foreach layer {metal6 metal7} {
-        set dc [sheet_at $layer $corner $temperature]
-        set at($layer) [expr {$dc * [skin_ratio $dc [dict get $thickness $layer] $frequency]}]
-    }
-    set pair [expr {$at(metal6) * $at(metal7) / ($at(metal6) + $at(metal7))}]
-
-    # Add the turns, the underpass, the leads and the two pads
-    set length [dict get $lengths turns]
-    if {$parallel} {
-        set cleared [expr {$crossings * ($width + 2 * $ranger::spiral::tm1_space)}]
-        set turns_ohm [expr {(($length - $cleared) * $pair + $cleared * $at(metal7)) / $width}]
-    } else {
-        set turns_ohm [expr {$length * $at(metal7) / $width}]
-    }
-    set underpass_ohm [expr {[dict get $lengths underpass] * $at(metal6) / $width}]
-    set leads_ohm [expr {[dict get $lengths leads] * $at(metal7) / $width}]
-    set vias_ohm [expr {2.0 * $topvia2 / [pad_cuts $width]}]
-    return [dict create \
-        turns $turns_ohm \
-        underpass $underpass_ohm \
-        leads $leads_ohm \
-        vias $vias_ohm \
-        total [expr {$turns_ohm + $underpass_ohm + $leads_ohm + $vias_ohm}]]
-}
-
-# Fit the ladder Z = j w L0 + R0 || (R1 + j w L1) to three resistances
-#
-# With S = R0 + R1, the real part at DC is R0 R1 / S = Rdc, and at a
-# frequency it is R(w) = Rdc + (R0 - Rdc) x / (S^2 + x), x = (w L1)^2.
-# Solving for x gives (w L1)^2 = S^2 (R(w) - Rdc) / (R0 - R(w)). Both
-# frequencies give the same L1 when
-#   A (R0 - R(w1)) = B (R0 - R(w2)),
-# with A = (R(w2) - Rdc) / w2^2 and B = (R(w1) - Rdc) / w1^2, which is
-# linear in R0, so R0 = (B R(w2) - A R(w1)) / (B - A). A fit exists when
-# Rdc < R(w1) < R(w2) and A < B. L0 then sets the inductance at w1 to
-# the target, as Im(Z) / w = L0 + R0^2 L1 / (S^2 + (w L1)^2).
-proc inductor::ladder {rdc r1 r2 f1 f2 inductance} {
-    variable pi
-    if {!($rdc > 0 && $r1 > $rdc && $r2 > $r1 && $f2 > $f1 && $f1 > 0)} {
-        error "no ladder fit: resistances $rdc, $r1, $r2 ohm at 0, $f1, $f2 Hz do not rise with frequency"
-    }
-    set w1 [expr {2 * $pi * $f1}]
-    set w2 [expr {2 * $pi * $f2}]
-    set a [expr {($r2 - $rdc) / ($w2 * $w2)}]
-    set b [expr {($r1 - $rdc) / ($w1 * $w1)}]
-    if {$a >= $b} {
-        error "no ladder fit: the resistance rises faster than the square of the frequency ($r1 to $r2 ohm)"
-    }
-
-    # Solve for R0, then R1 and L1
-    set resistance0 [expr {($b * $r2 - $a * $r1) / ($b - $a)}]
-    set resistance1 [expr {$resistance0 * $rdc / ($resistance0 - $rdc)}]
-    set sum [expr {$resistance0 + $resistance1}]
-    set inductance1 [expr {$sum * sqrt(($r1 - $rdc) / ($resistance0 - $r1)) / $w1}]
-
-    # Set L0 for the inductance at the first frequency
-    set x [expr {$w1 * $inductance1}]
-    set inductance0 [expr {$inductance - $resistance0 * $resistance0 * $inductance1 / ($sum * $sum + $x * $x)}]
-    if {$inductance0 <= 0} {
-        error "no ladder fit: L0 would be [format %.4g $inductance0] H for a target of $inductance H"
-    }
-    return [dict create l0 $inductance0 r0 $resistance0 r1 $resistance1 l1 $inductance1]
-}
-
-# Capacitance of a line over a plane per unit length, over permittivity (Sakurai and Tamaru)
-proc inductor::line_to_plane {width thickness height} {
-    return [expr {[area_term $width $height] + 2 * [edge_term $thickness $height]}]
-}
-
-# Area term of a line over a plane, for a width
-proc inductor::area_term {width height} {
-    return [expr {1.15 * $width / $height}]
-}
-
-# Fringe term of one edge of a line over a plane
-proc inductor::edge_term {thickness height} {
-    return [expr {1.40 * pow($thickness / $height, 0.222)}]
-}
-
-# Capacitance between two neighbouring lines per unit length, over permittivity (Sakurai and Tamaru)
-proc inductor::line_to_line {width thickness height spacing} {
-    set ratio [expr {$thickness / $height}]
-    return [expr {(0.03 * $width / $height + 0.83 * $ratio - 0.07 * pow($ratio, 0.222)) \
-        * pow($spacing / $height, -1.34)}]
-}
-
-# Capacitance of the trace to a plane at a depth under the Activ surface, in farad
-#
-# The depth is negative for a plane above that surface, such as the top
-# of the shield's GatPoly. Each side of the turns takes the
-# Sakurai-Tamaru area term over its width and half the gap to each
-# neighbouring turn, and the fringe term only on an edge with no
-# neighbouring turn, because an edge that faces the next turn across a
-# narrow gap sheds little field to the plane. The underpass and the
-# leads count as lone lines on their own layers.
-proc inductor::trace_capacitance {geometry depth} {
-    variable eps0
-    variable permittivity
-    variable thickness
-    variable um
-    dict with geometry {}
-    set eps [expr {$eps0 * $permittivity}]
-    set lowest [expr {$parallel ? "metal6" : "metal7"}]
-    set height [expr {[bottom $lowest] + $depth}]
-    set fringe [edge_term [trace_thickness $parallel] $height]
-
-    # Add each side of the turns
-    set segments [segments $outer $width $spacing $turns]
-    set last [expr {[llength $segments] - 1}]
-    set turns_f 0.0
-    for {set i 0} {$i <= $last} {incr i} {
-        lassign [lindex $segments $i] x0 y0 x1 y1
-        set length [expr {hypot($x1 - $x0, $y1 - $y0) * $um}]
-        set neighbours [expr {($i >= 8) + ($i + 8 <= $last)}]
-        set per_eps [expr {[area_term [expr {$width + $neighbours * $spacing / 2.0}] $height] \
-            + (2 - $neighbours) * $fringe}]
-        set turns_f [expr {$turns_f + $eps * $per_eps * $length}]
-    }
-
-    # Add the underpass on TopMetal1 and the leads on TopMetal2
-    set lengths [ranger::spiral::lengths $outer $width $spacing $turns]
-    set under_height [expr {[bottom metal6] + $depth}]
-    set lead_height [expr {[bottom metal7] + $depth}]
-    set underpass_f [expr {$eps * [line_to_plane $width [dict get $thickness metal6] $under_height] \
-        * [dict get $lengths underpass] * $um}]
-    set leads_f [expr {$eps * [line_to_plane $width [dict get $thickness metal7] $lead_height] \
-        * [dict get $lengths leads] * $um}]
-    return [dict create turns $turns_f underpass $underpass_f leads $leads_f \
-        total [expr {$turns_f + $underpass_f + $leads_f}]]
-}
-
-# Feed-through capacitance between LA and LB, in farad
-#
-# The underpass crossings count in full, as TopMetal1 under TopMetal2
-# over the width squared. Neighbouring turns couple by the
-# Sakurai-Tamaru side term, but they differ only by the voltage that one
-# turn drops. With the voltage falling evenly along the centre line, a
-# pair of sides whose midpoints lie a path length d apart on a line of
-# length S stores the energy of its capacitance at (d / S)^2 of the
-# voltage between LA and LB, and that share goes between them.
-proc inductor::feed_through {geometry depth} {
-    variable eps0
-    variable permittivity
-    variable topmetal_area_cap
-    variable um
-    dict with geometry {}
-    set crossings [dict get [ranger::spiral::frame $outer $width $spacing $turns] crossings]
-    set crossing_f [expr {$crossings * $width * $width * $topmetal_area_cap}]
-
-    # Find each side's length and the path length to its midpoint
-    set lengths {}
-    set middles {}
-    set walked 0.0
-    foreach segment [segments $outer $width $spacing $turns] {
-        lassign $segment x0 y0 x1 y1
-        set length [expr {hypot($x1 - $x0, $y1 - $y0)}]
-        lappend lengths $length
-        lappend middles [expr {$walked + $length / 2.0}]
-        set walked [expr {$walked + $length}]
-    }
-
-    # Weight each side and its neighbour one turn out by their voltage
-    set lowest [expr {$parallel ? "metal6" : "metal7"}]
-    set height [expr {[bottom $lowest] + $depth}]
-    set per_eps [line_to_line $width [trace_thickness $parallel] $height $spacing]
-    set turn_f 0.0
-    for {set i 8} {$i < [llength $lengths]} {incr i} {
-        set facing [expr {min([lindex $lengths $i], [lindex $lengths $i-8]) * $um}]
-        set share [expr {([lindex $middles $i] - [lindex $middles $i-8]) / $walked}]
-        set turn_f [expr {$turn_f + $eps0 * $permittivity * $per_eps * $facing * $share * $share}]
-    }
-    return [dict create crossings $crossing_f turns $turn_f total [expr {$crossing_f + $turn_f}]]
+# The scale is the DC resistance with both TopMetal sheets at the
+# corner and temperature, over its value at typical sheets and 27 C.
+# The vias stay at their typical value, and the skin-effect rise keeps
+# its typical shape.
+proc inductor::rscale {parameters corner temperature} {
+    set reference [dict get [evaluate $parameters] resistance_dc]
+    set sheets [dict create \
+        sheet_tm1_dc [sheet_at topmetal1 $corner $temperature] \
+        sheet_tm2_dc [sheet_at topmetal2 $corner $temperature]]
+    return [expr {[dict get [evaluate $parameters $sheets] resistance_dc] / $reference}]
 }
 
 # Sector of the shield under a point, and the point in that sector's coordinates
@@ -562,94 +655,44 @@ proc inductor::sector_of {x y} {
     return [list left $y [expr {-$x}]]
 }
 
-# Resistance in series with the oxide capacitance through the shield, in ohm
-#
-# The oxide capacitance lands on the fingers under the turns in
-# proportion to the trace area over each finger's pitch, and its charge
-# runs out along the finger to the contacts at the outer end. For
-# branches C_k in series with R_k the loss equals that of the total C in
-# series with the sum of (C_k / C)^2 R_k. Along one finger, charge
-# landing at several distances gives the integral of the enclosed
-# charge squared times the finger's resistance per micrometre. The
-# charge then runs along the Metal1 tie strip to the VSS pins.
-proc inductor::shield_resistance {geometry} {
-    variable poly_sheet
-    variable poly_contact
-    variable contact_cut
-    variable shield_step
-    dict with geometry {}
-    lassign [dict get [ranger::spiral::frame $outer $width $spacing $turns] ind] x0 y0 x1 y1
-    set pitch [expr {$shield_finger + $shield_slot}]
-    set contact_depth [expr {($ranger::shield::finger_contact_from + $ranger::shield::finger_contact_to) / 2.0}]
-
-    # Count the contacts of a finger, whose row lies 0.07 um inside each finger edge
-    lassign $contact_cut size space
-    set cuts [expr {int(floor(($shield_finger - 0.14 + $space) / ($size + $space) + 1e-9))}]
-    if {$cuts < 1} {
-        error "a shield finger $shield_finger um wide holds no contact"
+# A sector's point in cell coordinates
+proc inductor::to_cell {sector u v} {
+    switch $sector {
+        bottom {return [list $u [expr {-$v}]]}
+        right  {return [list $v $u]}
+        top    {return [list $u $v]}
+        left   {return [list [expr {-$v}] $u]}
     }
+}
 
-    # Land the trace area on the fingers, step by step along the centre line
-    set landed [dict create]
-    set total 0.0
-    foreach segment [segments $outer $width $spacing $turns] {
-        lassign $segment xa ya xb yb
-        set length [expr {hypot($xb - $xa, $yb - $ya)}]
-        set steps [expr {max(1, int(ceil($length / $shield_step)))}]
-        set area [expr {$width * $length / $steps}]
-        for {set k 0} {$k < $steps} {incr k} {
-            set t [expr {($k + 0.5) / $steps}]
-            lassign [sector_of [expr {$xa + ($xb - $xa) * $t}] [expr {$ya + ($yb - $ya) * $t}]] sector u v
-            set depth [lindex [ranger::shield::reach $sector $x0 $y0 $x1 $y1] 0]
-            set distance [expr {$depth - $contact_depth - $v}]
-            dict lappend landed [list $sector [expr {round($u / $pitch)}]] [list $distance $area]
-            set total [expr {$total + $area}]
-        }
-    }
-
-    # Sum each finger's share of the loss
-    set loss 0.0
-    set inflow {}
-    dict for {finger charges} $landed {
-        set enclosed 0.0
-        foreach charge $charges {
-            set enclosed [expr {$enclosed + [lindex $charge 1]}]
-        }
-        lassign $finger sector index
-        lappend inflow [list [strip_position $geometry $sector [expr {$index * $pitch}]] $enclosed]
-        set loss [expr {$loss + $poly_contact / $cuts * $enclosed * $enclosed}]
-        set reached 0.0
-        foreach charge [lsort -real -index 0 $charges] {
-            lassign $charge distance area
-            set loss [expr {$loss + $poly_sheet / $shield_finger * ($distance - $reached) * $enclosed * $enclosed}]
-            set reached $distance
-            set enclosed [expr {$enclosed - $area}]
-        }
-    }
-    set loss [expr {$loss + [strip_loss $geometry $inflow]}]
-    return [expr {$loss / ($total * $total)}]
+# Distance of the tie strip's centre line from the centre, in micrometres
+proc inductor::strip_reach {parameters} {
+    variable um
+    variable margin
+    variable strip_from
+    variable strip_to
+    dict with parameters {}
+    set outer [expr {($d + 2.0 * $nr_r * $w + 2.0 * ($nr_r - 1.0) * $s) / $um}]
+    return [expr {$outer / 2.0 + $margin - ($strip_from + $strip_to) / 2.0}]
 }
 
 # The tie strip's centre line as a path that starts and ends at the cut
 #
-# The strip is cut on the left side, half a pitch above the centre, and
-# runs from there down, along the bottom, up the right side, along the
-# top and down the left side back to the cut. Returns the path's corner
-# points, from the cut's lower end to its upper end.
-proc inductor::strip_path {geometry} {
-    dict with geometry {}
-    lassign [dict get [ranger::spiral::frame $outer $width $spacing $turns] ind] x0 y0 x1 y1
-    set inset [expr {($ranger::shield::tap_from + $ranger::shield::metal_to) / 2.0}]
+# The strip is cut on the left side, half a finger pitch above the
+# centre, and runs from there down, along the bottom, up the right
+# side, along the top and down the left side back to the cut.
+proc inductor::strip_path {parameters} {
+    variable shield_finger
+    variable shield_slot
+    variable strip_gap
+    set reach [strip_reach $parameters]
     set cut [expr {($shield_finger + $shield_slot) / 2.0}]
-    set half [expr {$ranger::shield::gap / 2.0}]
-    set left [expr {$x0 + $inset}]
-    set right [expr {$x1 - $inset}]
-    set bottom [expr {$y0 + $inset}]
-    set top [expr {$y1 - $inset}]
-    return [list $left [expr {$cut - $half}] $left $bottom $right $bottom $right $top $left $top $left [expr {$cut + $half}]]
+    set half [expr {$strip_gap / 2.0}]
+    return [list -$reach [expr {$cut - $half}] -$reach -$reach $reach -$reach $reach $reach \
+        -$reach $reach -$reach [expr {$cut + $half}]]
 }
 
-# Distance along the strip path to the point nearest a given point
+# Distance along a path to the point nearest a given point
 proc inductor::along {path x y} {
     set best {}
     set walked 0.0
@@ -666,13 +709,15 @@ proc inductor::along {path x y} {
     return [lindex $best 1]
 }
 
-# Position along the strip of the contacts of a sector's finger
-proc inductor::strip_position {geometry sector u} {
-    dict with geometry {}
-    lassign [dict get [ranger::spiral::frame $outer $width $spacing $turns] ind] x0 y0 x1 y1
-    set depth [lindex [ranger::shield::reach $sector $x0 $y0 $x1 $y1] 0]
-    lassign [ranger::shield::to_cell $sector $u $depth] x y
-    return [along [strip_path $geometry] $x $y]
+# Positions along the strip path of the VSS pins, at the middle of each side
+proc inductor::strip_pins {parameters} {
+    set reach [strip_reach $parameters]
+    set path [strip_path $parameters]
+    set stops {}
+    foreach {x y} [list 0.0 -$reach $reach 0.0 0.0 $reach -$reach 0.0] {
+        lappend stops [along $path $x $y]
+    }
+    return [lsort -real $stops]
 }
 
 # Loss in the tie strip, for inflows given as position and current
@@ -683,34 +728,48 @@ proc inductor::strip_position {geometry sector u} {
 # result is the sum over the strip's pieces of their resistance times
 # the square of the current they carry, in the inflows' units squared
 # times ohm.
-proc inductor::strip_loss {geometry inflow} {
+proc inductor::strip_loss {parameters inflow} {
     variable metal1_sheet
-    dict with geometry {}
-    lassign [dict get [ranger::spiral::frame $outer $width $spacing $turns] ind] x0 y0 x1 y1
-    set path [strip_path $geometry]
-    set per_um [expr {$metal1_sheet / ($ranger::shield::metal_to - $ranger::shield::tap_from)}]
-
-    # Find the pins along the strip, and its two ends at the cut
-    set stops {}
-    foreach box [ranger::shield::tie_pins $x0 $y0 $x1 $y1 [expr {$shield_finger + $shield_slot}]] {
-        lassign $box bx0 by0 bx1 by1
-        lappend stops [along $path [expr {($bx0 + $bx1) / 2.0}] [expr {($by0 + $by1) / 2.0}]]
-    }
-    set stops [lsort -real $stops]
+    variable strip_from
+    variable strip_to
+    set path [strip_path $parameters]
+    set per_um [expr {$metal1_sheet / ($strip_to - $strip_from)}]
     set length [along $path {*}[lrange $path end-1 end]]
+    set bounds [concat 0.0 [strip_pins $parameters] $length]
+
+    # Put each inflow on a stop that it lies within rounding of
+    #
+    # A position computed along the path can miss a stop or the path's
+    # end by the last digit, and would then fall in no stretch.
+    set placed {}
+    set slack [expr {1e-9 * $length}]
+    foreach flow $inflow {
+        lassign $flow position current
+        if {$position < -$slack || $position > $length + $slack} {
+            error "an inflow at $position um lies off the tie strip, 0 to [format %.3f $length] um"
+        }
+        foreach stop $bounds {
+            if {abs($position - $stop) <= $slack} {
+                set position $stop
+            }
+        }
+        lappend placed [list $position $current]
+    }
 
     # Sum the loss of each stretch between stops
+    #
+    # An inflow at a pin belongs to the stretch that starts there, and
+    # one at the cut's upper end, the path's end, to the last stretch.
     set loss 0.0
-    set bounds [concat 0.0 $stops $length]
     foreach from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] {
         set grounded_from [expr {$from > 0.0}]
         set grounded_to [expr {$to < $length}]
 
         # Find the current that each inflow sends towards the lower end
         set points {}
-        foreach flow $inflow {
+        foreach flow $placed {
             lassign $flow position current
-            if {$position < $from || $position >= $to} {
+            if {$position < $from || $position > $to || ($position == $to && $grounded_to)} {
                 continue
             }
             if {$grounded_from && $grounded_to} {
@@ -740,67 +799,61 @@ proc inductor::strip_loss {geometry inflow} {
     return $loss
 }
 
-# Resistance and capacitance of the bare substrate under the oxide capacitance
+# Shield resistance by walking the centre line over the fingers, in ohm
 #
-# With no shield the capacitance lands on the substrate under the
-# spiral. The model takes the spreading resistance rho / (4 a) of a disk
-# of the octagon's area on a half-space of the specification's
-# resistivity, returning to substrate ties far away. The same path
-# holds the capacitance eps rho / R in parallel, since silicon at
-# 50 ohm cm relaxes at about 3 GHz.
-proc inductor::substrate {geometry} {
-    variable substrate_resistivity
-    variable silicon_permittivity
-    variable eps0
-    variable pi
+# This is the generator's check on the closed form. Each step of the
+# centre line lands its trace area on the finger under it, a Metal1
+# finger on the pitch of its sector, at its distance from the tie
+# strip. Along one finger, charge landing at several distances gives
+# the sum of the enclosed charge squared times the finger's resistance
+# over each stretch. The charge then runs along the strip to the pins.
+proc inductor::shield_walk {parameters} {
     variable um
-    set outer [dict get $geometry outer]
-    set area [expr {2.0 * (sqrt(2.0) - 1.0) * $outer * $outer * $um * $um}]
-    set resistance [expr {$substrate_resistivity / (4.0 * sqrt($area / $pi))}]
-    set capacitance [expr {$silicon_permittivity * $eps0 * $substrate_resistivity / $resistance}]
-    return [list $resistance $capacitance]
-}
+    variable metal1_sheet
+    variable shield_finger
+    variable shield_slot
+    variable shield_step
+    set width [expr {[dict get $parameters w] / $um}]
+    set pitch [expr {$shield_finger + $shield_slot}]
+    set reach [strip_reach $parameters]
+    set path [strip_path $parameters]
 
-# All element values and figures of a spiral's model
-proc inductor::model {geometry} {
-    variable frequencies
-    variable thickness
-    dict with geometry {}
-    lassign $frequencies f1 f2
+    # Land the trace area on the fingers, step by step along the centre line
+    set landed [dict create]
+    set total 0.0
+    foreach segment [segments $parameters] {
+        lassign $segment xa ya xb yb
+        set length [expr {hypot($xb - $xa, $yb - $ya)}]
+        set steps [expr {max(1, int(ceil($length / $shield_step)))}]
+        set area [expr {$width * $length / $steps}]
+        for {set k 0} {$k < $steps} {incr k} {
+            set t [expr {($k + 0.5) / $steps}]
+            lassign [sector_of [expr {$xa + ($xb - $xa) * $t}] [expr {$ya + ($yb - $ya) * $t}]] sector u v
+            dict lappend landed [list $sector [expr {round($u / $pitch)}]] [list [expr {$reach - $v}] $area]
+            set total [expr {$total + $area}]
+        }
+    }
 
-    # Take the inductance from both formulas and the summation
-    set wheeler [wheeler $outer $width $spacing $turns]
-    set sheet [current_sheet $outer $width $spacing $turns]
-    set summed [summation $outer $width $spacing $turns $parallel]
-
-    # Fit the ladder to the resistance at DC and at both frequencies
-    set rdc [dict get [resistance $geometry 0] total]
-    set r1 [dict get [resistance $geometry $f1] total]
-    set r2 [dict get [resistance $geometry $f2] total]
-    set ladder [ladder $rdc $r1 $r2 $f1 $f2 $wheeler]
-
-    # Find the capacitances to the shield and, for comparison, to the substrate
-    set shield_depth [expr {-[dict get $thickness gatpoly]}]
-    set oxide [trace_capacitance $geometry $shield_depth]
-    set bare [trace_capacitance $geometry [dict get $thickness sti]]
-    set feed [feed_through $geometry $shield_depth]
-    lassign [substrate $geometry] rsubstrate csubstrate
-    return [dict merge $ladder [dict create \
-        wheeler $wheeler \
-        current_sheet $sheet \
-        agreement [agreement $wheeler $sheet] \
-        summation $summed \
-        rdc $rdc \
-        r_f1 $r1 \
-        r_f2 $r2 \
-        cox [dict get $oxide total] \
-        cox_substrate [dict get $bare total] \
-        feed [dict get $feed total] \
-        feed_crossings [dict get $feed crossings] \
-        feed_turns [dict get $feed turns] \
-        rshield [shield_resistance $geometry] \
-        rsubstrate $rsubstrate \
-        csubstrate $csubstrate]]
+    # Sum each finger's share of the loss and find where it meets the strip
+    set loss 0.0
+    set inflow {}
+    dict for {finger charges} $landed {
+        set enclosed 0.0
+        foreach charge $charges {
+            set enclosed [expr {$enclosed + [lindex $charge 1]}]
+        }
+        lassign $finger sector index
+        lappend inflow [list [along $path {*}[to_cell $sector [expr {$index * $pitch}] $reach]] $enclosed]
+        set reached 0.0
+        foreach charge [lsort -real -index 0 $charges] {
+            lassign $charge distance area
+            set loss [expr {$loss + $metal1_sheet / $shield_finger * ($distance - $reached) * $enclosed * $enclosed}]
+            set reached $distance
+            set enclosed [expr {$enclosed - $area}]
+        }
+    }
+    set loss [expr {$loss + [strip_loss $parameters $inflow]}]
+    return [expr {$loss / ($total * $total)}]
 }
 
 # Divide two complex numbers given as real and imaginary parts
@@ -810,49 +863,46 @@ proc inductor::divide {a b c d} {
 }
 
 # Input impedance at LA with LB and VSS grounded, as real and imaginary parts
-#
-# The ground branch is the shield's unless ground is substrate, which
-# puts the bare substrate's capacitance, resistance and silicon
-# capacitance in its place.
-proc inductor::impedance {model frequency {ground shield}} {
+proc inductor::impedance {values frequency} {
     variable pi
     set w [expr {2 * $pi * $frequency}]
-    if {$ground eq "shield"} {
-        set c [dict get $model cox]
-        set r [dict get $model rshield]
-        set silicon 0.0
-    } else {
-        set c [dict get $model cox_substrate]
-        set r [dict get $model rsubstrate]
-        set silicon [dict get $model csubstrate]
+    foreach name {L0 R0 R1 L1 Cfeed CLA RLA} {
+        set $name [dict get $values $name]
     }
 
     # Build the series branch
-    set r0 [dict get $model r0]
-    set r1 [dict get $model r1]
-    set x1 [expr {$w * [dict get $model l1]}]
-    lassign [divide [expr {$r0 * $r1}] [expr {$r0 * $x1}] [expr {$r0 + $r1}] $x1] zr zi
-    set zi [expr {$zi + $w * [dict get $model l0]}]
+    set x1 [expr {$w * $L1}]
+    lassign [divide [expr {$R0 * $R1}] [expr {$R0 * $x1}] [expr {$R0 + $R1}] $x1] zr zi
+    set zi [expr {$zi + $w * $L0}]
 
-    # Add the series branch, the feed-through and the LA half of the ground branch as admittances
+    # Add the series branch, the feed-through and the LA ground branch as admittances
     lassign [divide 1.0 0.0 $zr $zi] yr yi
-    set yi [expr {$yi + $w * [dict get $model feed]}]
-    lassign [divide [expr {2.0 * $r}] 0.0 1.0 [expr {$w * $r * $silicon}]] br bi
-    lassign [divide 1.0 0.0 $br [expr {$bi - 2.0 / ($w * $c)}]] gr gi
-    return [divide 1.0 0.0 [expr {$yr + $gr}] [expr {$yi + $gi}]]
+    set yi [expr {$yi + $w * $Cfeed}]
+    if {$CLA > 0} {
+        lassign [divide 1.0 0.0 $RLA [expr {-1.0 / ($w * $CLA)}]] gr gi
+        set yr [expr {$yr + $gr}]
+        set yi [expr {$yi + $gi}]
+    }
+    return [divide 1.0 0.0 $yr $yi]
+}
+
+# Inductance Im(Z) / omega at a frequency, in henry
+proc inductor::inductance_at {values frequency} {
+    variable pi
+    return [expr {[lindex [impedance $values $frequency] 1] / (2 * $pi * $frequency)}]
 }
 
 # Quality factor Im(Z) / Re(Z) at a frequency
-proc inductor::quality {model frequency {ground shield}} {
-    lassign [impedance $model $frequency $ground] real imaginary
+proc inductor::quality {values frequency} {
+    lassign [impedance $values $frequency] real imaginary
     return [expr {$imaginary / $real}]
 }
 
 # Self-resonant frequency with LB grounded, where Im(Z) falls through zero, in hertz
-proc inductor::resonance {model {ground shield}} {
+proc inductor::resonance {values} {
     set low 1e8
     set high $low
-    while {[lindex [impedance $model $high $ground] 1] > 0} {
+    while {[lindex [impedance $values $high] 1] > 0} {
         set low $high
         set high [expr {$high * 1.05}]
         if {$high > 1e12} {
@@ -863,7 +913,7 @@ proc inductor::resonance {model {ground shield}} {
     # Bisect the last step
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[lindex [impedance $model $middle $ground] 1] > 0} {
+        if {[lindex [impedance $values $middle] 1] > 0} {
             set low $middle
         } else {
             set high $middle
@@ -872,32 +922,33 @@ proc inductor::resonance {model {ground shield}} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Format an element value with enough digits
-proc inductor::number {value} {
-    return [format %.6e $value]
+# A SPICE value in micrometres, as LVS writes it
+proc inductor::micrometres {metres} {
+    variable um
+    return [format %gu [expr {round($metres / $um * 1000.0) / 1000.0}]]
 }
 
-# SPICE subcircuit of a model
-#
-# The series branch is Z = j w L0 + R0 || (R1 + j w L1). The ground
-# branch at each end is half of cox in series with twice the shield
-# resistance, which dissipates as the whole cox in series with it.
-proc inductor::netlist {name source model} {
-    set rshield [number [expr {2.0 * [dict get $model rshield]}]]
-    return [join [list \
-        "* Generated by sizing/inductor.tcl from $source; do not edit" \
-        "* Pi model of $name over its patterned ground shield" \
-        ".subckt $name LA LB VSS rscale=1 cox=[number [dict get $model cox]]" \
-        "L0 LA series [number [dict get $model l0]]" \
-        "R0 series LB \{[number [dict get $model r0]]*rscale\}" \
-        "R1 series ladder \{[number [dict get $model r1]]*rscale\}" \
-        "L1 ladder LB [number [dict get $model l1]]" \
-        "Cfeed LA LB [number [dict get $model feed]]" \
-        "CLA LA shield_la \{cox/2\}" \
-        "RLA shield_la VSS $rshield" \
-        "CLB LB shield_lb \{cox/2\}" \
-        "RLB shield_lb VSS $rshield" \
-        ".ends $name"] \n]\n
+# Text of the model file
+proc inductor::netlist {} {
+    set lines [list \
+        "* Parametric spiral model inductor2, written by sizing/inductor.tcl; do not edit" \
+        "*" \
+        "* w, s and d in metres and nr_r as the kit's LVS deck measures them." \
+        "* cturns = 1 puts the turns' capacitance to the shield in, 0 leaves it" \
+        "* out. rscale scales the series resistance." \
+        ".subckt inductor2 LA LB VSS w=12u s=2.5u d=212u nr_r=2 cturns=1 rscale=1"]
+    foreach {name expression} [formulas] {
+        if {[string is double -strict $expression]} {
+            lappend lines ".param $name = [format %.10g $expression]"
+        } else {
+            lappend lines ".param $name = \{$expression\}"
+        }
+    }
+    foreach {name first second expression} [elements] {
+        lappend lines "$name $first $second \{$expression\}"
+    }
+    lappend lines ".ends inductor2"
+    return [join $lines \n]\n
 }
 
 # Path of a file relative to the project root, when it lies inside it
@@ -911,65 +962,71 @@ proc inductor::relative {path} {
 }
 
 # Print the table of one spiral
-proc inductor::report {name model} {
+proc inductor::report {name parameters} {
     variable nh
     variable pf
     variable ghz
+    variable um
     variable frequencies
     lassign $frequencies f1 f2
+    set values [evaluate $parameters]
+    set wheeler [dict get $values inductance]
+    set sheet [current_sheet $parameters]
+    set walked [shield_walk $parameters]
     set rows [list \
-        "inductance, modified Wheeler" [expr {[dict get $model wheeler] / $nh}] nH \
-        "inductance, current sheet" [expr {[dict get $model current_sheet] / $nh}] nH \
-        "agreement of the two" [dict get $model agreement] % \
-        "inductance, summation" [expr {[dict get $model summation] / $nh}] nH \
-        "resistance at DC" [dict get $model rdc] Ohm \
-        "resistance at [expr {$f1 / $ghz}] GHz" [dict get $model r_f1] Ohm \
-        "resistance at [expr {$f2 / $ghz}] GHz" [dict get $model r_f2] Ohm \
-        "ladder L0" [expr {[dict get $model l0] / $nh}] nH \
-        "ladder R0" [dict get $model r0] Ohm \
-        "ladder R1" [dict get $model r1] Ohm \
-        "ladder L1" [expr {[dict get $model l1] / $nh}] nH \
-        "capacitance to the shield, cox" [expr {[dict get $model cox] / $pf}] pF \
-        "shield resistance" [dict get $model rshield] Ohm \
-        "feed-through, crossings" [expr {[dict get $model feed_crossings] / $pf}] pF \
-        "feed-through, turn to turn" [expr {[dict get $model feed_turns] / $pf}] pF \
-        "Q at [expr {$f1 / $ghz}] GHz" [quality $model $f1] {} \
-        "Q at [expr {$f2 / $ghz}] GHz" [quality $model $f2] {} \
-        "self-resonant frequency" [expr {[resonance $model] / $ghz}] GHz \
-        "no shield: capacitance to the substrate" [expr {[dict get $model cox_substrate] / $pf}] pF \
-        "no shield: substrate resistance" [dict get $model rsubstrate] Ohm \
-        "no shield: silicon capacitance" [expr {[dict get $model csubstrate] / $pf}] pF \
-        "no shield: Q at [expr {$f1 / $ghz}] GHz" [quality $model $f1 substrate] {} \
-        "no shield: Q at [expr {$f2 / $ghz}] GHz" [quality $model $f2 substrate] {} \
-        "no shield: self-resonant frequency" [expr {[resonance $model substrate] / $ghz}] GHz]
+        "w" [expr {[dict get $parameters w] / $um}] um \
+        "s" [expr {[dict get $parameters s] / $um}] um \
+        "d" [expr {[dict get $parameters d] / $um}] um \
+        "nr_r" [dict get $parameters nr_r] {} \
+        "inductance, modified Wheeler" [expr {$wheeler / $nh}] nH \
+        "inductance, current sheet" [expr {$sheet / $nh}] nH \
+        "agreement of the two" [agreement $wheeler $sheet] % \
+        "inductance, summation" [expr {[summation $parameters] / $nh}] nH \
+        "resistance at DC" [dict get $values resistance_dc] Ohm \
+        "resistance at [expr {$f1 / $ghz}] GHz" [dict get $values resistance_f1] Ohm \
+        "resistance at [expr {$f2 / $ghz}] GHz" [dict get $values resistance_f2] Ohm \
+        "ladder L0" [expr {[dict get $values L0] / $nh}] nH \
+        "ladder R0" [dict get $values R0] Ohm \
+        "ladder R1" [dict get $values R1] Ohm \
+        "ladder L1" [expr {[dict get $values L1] / $nh}] nH \
+        "capacitance to the shield, turns" [expr {[dict get $values turn_capacitance] / $pf}] pF \
+        "capacitance to the shield, leads" [expr {[dict get $values lead_capacitance] / $pf}] pF \
+        "shield resistance, closed form" [dict get $values shield_resistance] Ohm \
+        "shield resistance, walk" $walked Ohm \
+        "feed-through, crossings" [expr {[dict get $values crossing_capacitance] / $pf}] pF \
+        "feed-through, turn to turn" [expr {[dict get $values gap_capacitance] / $pf}] pF \
+        "L at [expr {$f1 / $ghz}] GHz" [expr {[inductance_at $values $f1] / $nh}] nH \
+        "Q at [expr {$f1 / $ghz}] GHz" [quality $values $f1] {} \
+        "L at [expr {$f2 / $ghz}] GHz" [expr {[inductance_at $values $f2] / $nh}] nH \
+        "Q at [expr {$f2 / $ghz}] GHz" [quality $values $f2] {} \
+        "self-resonant frequency" [expr {[resonance $values] / $ghz}] GHz]
     puts [format "%-42s %10s  %s" $name value unit]
     foreach {label value unit} $rows {
         puts [string trimright [format "  %-40s %10.4g  %s" $label $value $unit]]
     }
 }
 
-# Write the model of each geometry file into a folder and print its table
+# Write the model into a folder and print the table of each geometry file
 proc inductor::main {arguments} {
-    if {[llength $arguments] < 2} {
-        error "usage: tclsh sizing/inductor.tcl OUTDIR GEOM..."
+    if {[llength $arguments] < 1} {
+        error "usage: tclsh sizing/inductor.tcl OUTDIR ?GEOM...?"
     }
     set folder [lindex $arguments 0]
     file mkdir $folder
+
+    # Write the model
+    set target [file join $folder inductor2.spice]
+    set handle [open $target w]
+    puts -nonewline $handle [netlist]
+    close $handle
+    puts "inductor: wrote $target"
+
+    # Print each spiral's table
     foreach path [lrange $arguments 1 end] {
         set name [file rootname [file tail $path]]
-        set source [relative $path]
-        puts "inductor: reading $source"
-        set geometry [load $path]
-        puts "inductor: computing the model of $name"
-        set model [model $geometry]
-
-        # Write the model and print its table
-        set target [file join $folder $name.spice]
-        set handle [open $target w]
-        puts -nonewline $handle [netlist $name $source $model]
-        close $handle
-        puts "inductor: wrote $target"
-        report $name $model
+        puts "inductor: reading [relative $path]"
+        set parameters [drawn [load $path]]
+        report $name $parameters
         puts ""
     }
 }
@@ -1043,18 +1100,6 @@ proc inductor::extracted_capacitance {path nets} {
     return $totals
 }
 
-# Capacitance to ground that a model file sets, its cox
-proc inductor::model_cox {path} {
-    set text [ranger::read_text $path "spiral model"]
-    if {![regexp -nocase -line {^\.subckt\s.*\scox=(\S+)} $text -> value]} {
-        error "$path: no .subckt line with cox"
-    }
-    if {[catch {spice_number $value} farads] || $farads <= 0} {
-        error "$path: cox '$value' is not a capacitance"
-    }
-    return $farads
-}
-
 # Name of the value in a dict of figures that beats every other one by a
 # comparison, the first on a tie
 proc inductor::pick {figures beats} {
@@ -1092,43 +1137,44 @@ proc inductor::floorplan_nets {} {
     return $nets
 }
 
-# Scale of a model's resistances for a resistance corner and temperature
+# Run the model's input impedance in ngspice
 #
-# The scale is the spiral's DC resistance with both TopMetal sheets at
-# the corner and temperature, over its value at typical sheets and
-# 27 C. The vias stay at their typical value, and the skin-effect rise
-# keeps its typical shape.
-proc inductor::rscale {geometry corner temperature} {
-    set reference [dict get [resistance $geometry 0] total]
-    return [expr {[dict get [resistance $geometry 0 $corner $temperature] total] / $reference}]
-}
-
-# Run a model's input impedance at both frequencies in ngspice
-#
-# The deck includes the header and the model, drives LA with LB and VSS
-# grounded, and writes Z = V(LA) / I(LA). Returns L in henry and Q at
-# each frequency.
-proc inductor::ac_run {folder cell model header rscale cox} {
+# The deck includes the given files, which must define inductor2 once,
+# drives LA with LB and VSS grounded, and writes Z = V(LA) / I(LA) at
+# both bench frequencies. Returns L in henry and Q at each, and the
+# impedance as rows of frequency, Re(Z) and Im(Z).
+proc inductor::ac_run {folder name includes parameters {switches {}}} {
     variable frequencies
     lassign $frequencies f1 f2
-    set deck [file join $folder $cell.sp]
-    set data [file join $folder $cell.txt]
-    set log [file join $folder $cell.log]
+    set deck [file join $folder $name.sp]
+    set data [file join $folder $name.txt]
+    set log [file join $folder $name.log]
     file delete $data
 
+    # Write the instance with LVS's values and the switches
+    set instance "Xspiral la 0 0 inductor2"
+    foreach key {w s d} {
+        append instance " $key=[micrometres [dict get $parameters $key]]"
+    }
+    append instance " nr_r=[format %g [dict get $parameters nr_r]]"
+    dict for {key value} $switches {
+        append instance " $key=[format %.6g $value]"
+    }
+
     # Write the deck
+    set lines [list "* AC input impedance of $name, LB and VSS grounded"]
+    foreach include $includes {
+        lappend lines ".include [file normalize $include]"
+    }
     set handle [open $deck w]
-    puts $handle [join [list \
-        "* AC input impedance of $cell, LB and VSS grounded" \
-        ".include [file normalize $header]" \
-        ".include [file normalize $model]" \
-        "Xspiral la 0 0 $cell rscale=[format %.6f $rscale] cox=[number $cox]" \
+    puts $handle [join [list {*}$lines \
+        $instance \
         "Vdrive la 0 dc 0 ac 1" \
         ".ac lin 3 $f1 $f2" \
         ".control" \
         "run" \
         "let z = v(la) / (-i(vdrive))" \
-        "wrdata $cell.txt real(z) imag(z)" \
+        "wrdata $name.txt real(z) imag(z)" \
         ".endc" \
         ".end"] \n]
     close $handle
@@ -1142,14 +1188,13 @@ proc inductor::ac_run {folder cell model header rscale cox} {
     if {$failed || ![file isfile $data]} {
         error "ngspice failed on $deck, see $log"
     }
-
-    # Read L and Q at both frequencies
     return [read_impedance $data]
 }
 
 # Read the impedance rows that ngspice wrote, frequency, Re(Z), frequency, Im(Z)
 #
-# Returns L in henry and Q at each of the bench frequencies.
+# Returns L in henry and Q at each of the bench frequencies, under
+# l_2g4, q_2g4, l_4g8 and q_4g8, and the rows under z.
 proc inductor::read_impedance {path} {
     variable frequencies
     variable pi
@@ -1172,7 +1217,7 @@ proc inductor::read_impedance {path} {
     }
 
     # Take the rows at the bench frequencies
-    set result [dict create]
+    set result [dict create z {}]
     foreach frequency $frequencies key {2g4 4g8} {
         set found {}
         foreach row $table {
@@ -1190,6 +1235,7 @@ proc inductor::read_impedance {path} {
         }
         dict set result l_$key [expr {$imaginary / (2 * $pi * $frequency)}]
         dict set result q_$key [expr {$imaginary / $real}]
+        dict lappend result z [list $frequency $real $imaginary]
     }
     return $result
 }

@@ -1,9 +1,8 @@
-# Thin spiral whose two inductance formulas differ by 10.005 %, just over the limit
+# Thin spiral whose two inductance formulas differ by 10.03 %, just over the limit
 family        spiral
-outer         198.0
+outer         283.5
 width         4.0
 spacing       2.0
-turns         1.5
-parallel      0
+turns         2
 shield_finger 2.0
 shield_slot   5.2
