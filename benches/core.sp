@@ -30,10 +30,7 @@ Idrv 0 xdut.drv dc 0 ac 0
 * -273.15 C before any analysis.
 op
 let rscale = sheet_ratio * (1 + 3.6e-3 * (@cload[temp] - 27))
-alterparam spiral_l1 rscale = $&rscale
-alterparam spiral_l2 rscale = $&rscale
-alterparam spiral_l3 rscale = $&rscale
-alterparam spiral_lout rscale = $&rscale
+alterparam inductor2 rscale = $&rscale
 reset
 echo "spiral_rscale = $&rscale"
 destroy all

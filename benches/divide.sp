@@ -39,10 +39,7 @@ Iseed 0 xdut.core dc 0 trnoise(1u 10p 0 0)
 * -273.15 C before any analysis.
 op
 let rscale = sheet_ratio * (1 + 3.6e-3 * (@cload[temp] - 27))
-alterparam spiral_l1 rscale = $&rscale
-alterparam spiral_l2 rscale = $&rscale
-alterparam spiral_l3 rscale = $&rscale
-alterparam spiral_lout rscale = $&rscale
+alterparam inductor2 rscale = $&rscale
 reset
 echo "divide: spiral resistance scale $&rscale"
 destroy all

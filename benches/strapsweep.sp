@@ -2,10 +2,14 @@
 
 * The strap between L3 and the varactor is a wire in the schematic, and
 * the bench may not add a resistor inside the tile. It raises L3's own
-* series resistance instead, by the model's rscale, at trim code 4, the
-* design centre, until division stops. The figure is the added
-* resistance at 2.4 GHz, from the model's ladder R0 parallel to R1 and
-* L1, which is where the divider paper's strap study reads it.
+* series resistance instead, at trim code 4, the design centre, until
+* division stops. The figure is the added resistance at 2.4 GHz, from
+* the model's ladder R0 parallel to R1 and L1, which is where the
+* divider paper's strap study reads it.
+*
+* Every spiral is an instance of inductor2, so altering the model's
+* rscale would scale all four. The bench alters R0 and R1 of L3's
+* instance instead.
 
 * Supplies, pump and trim inputs
 Vdd vdd 0 {vdd}
@@ -35,9 +39,9 @@ let verdict = vector(2)
 
 * Read L3's ladder at its typical resistance
 let omega = 2 * pi * 2.4e9
-let r0 = @r.xdut.xcore.xl3.r0[resistance]
-let r1 = @r.xdut.xcore.xl3.r1[resistance]
-let reactance = omega * @l.xdut.xcore.xl3.l1[inductance]
+let r0 = @r.xdut.xcore.xl3.xl1.r0[resistance]
+let r1 = @r.xdut.xcore.xl3.xl1.r1[resistance]
+let reactance = omega * @l.xdut.xcore.xl3.xl1.l1[inductance]
 let base_ohm = r0 * (r1 * (r0 + r1) + reactance^2) / ((r0 + r1)^2 + reactance^2)
 
 * Double the scale from 2 until division stops, then halve the bracket
@@ -53,8 +57,8 @@ while searching
   let a = scale * r0
   let b = scale * r1
   let added_ohm = a * (b * (a + b) + reactance^2) / ((a + b)^2 + reactance^2) - base_ohm
-  alterparam spiral_l3 rscale = $&scale
-  reset
+  alter r.xdut.xcore.xl3.xl1.r0 = $&a
+  alter r.xdut.xcore.xl3.xl1.r1 = $&b
   tran 4p $&stop 0 4p
   let runs = runs + 1
   * Judge division as divide does

@@ -327,16 +327,24 @@ proc budgets::corner_lines {corner vdd} {
 #
 # The probe is a capacitor of the deck, whose temperature is the
 # circuit's. The operating point runs first, since a device's
-# temperature reads -273.15 C before any analysis.
-proc budgets::scale_lines {tag spirals probe} {
-    set lines [list \
+# temperature reads -273.15 C before any analysis. Altering rscale of
+# inductor2 scales every spiral, since no instance sets its own.
+proc budgets::scale_lines {tag probe} {
+    return [list \
         "op" \
-        "let rscale = sheet_ratio * (1 + 3.6e-3 * (@${probe}\[temp\] - 27))"]
-    foreach spiral $spirals {
-        lappend lines "alterparam $spiral rscale = \$&rscale"
-    }
-    lappend lines "reset" "echo \"$tag: spiral resistance scale \$&rscale\"" "echo \"rscale = \$&rscale\"" "destroy all"
-    return $lines
+        "let rscale = sheet_ratio * (1 + 3.6e-3 * (@${probe}\[temp\] - 27))" \
+        "alterparam inductor2 rscale = \$&rscale" \
+        "reset" \
+        "echo \"$tag: spiral resistance scale \$&rscale\"" \
+        "echo \"rscale = \$&rscale\"" \
+        "destroy all"]
+}
+
+# Deck line that includes the spiral model, as signoff's spice include does
+proc budgets::model_line {} {
+    set path [file join [ranger::root] models inductor2.spice]
+    need_file $path "spiral model"
+    return ".include $path"
 }
 
 # Spiral sheet ratio from the kit's rppd sheet, as in benches/core.sp
@@ -367,6 +375,7 @@ proc budgets::deck_with {corner vdd deck includes {edits {}}} {
     }
     set lines [split $text \n]
     set header [corner_lines $corner $vdd]
+    lappend header [model_line]
     foreach include $includes {
         need_file $include "netlist"
         lappend header ".include $include"
@@ -388,7 +397,7 @@ proc budgets::residue_deck {corner low high phases} {
     set start $residue_settle
     set stop [expr {$residue_settle + $residue_window}]
     set lines [list "* Output stage two-tone residue at corner [dict get $corner name], written by sizing/budgets.tcl"]
-    lappend lines {*}[corner_lines $corner $residue_supply]
+    lappend lines {*}[corner_lines $corner $residue_supply] [model_line]
     lappend lines ".include [file join $root netlists output_stage.spice]" ""
     lappend lines "Vdd vdd 0 {vdd}" "Vddo vddo 0 {vdd}"
     set index 0
@@ -402,7 +411,7 @@ proc budgets::residue_deck {corner low high phases} {
         incr index
     }
     lappend lines "" [sheet_line] "" ".control"
-    lappend lines {*}[scale_lines residue spiral_lout cload0]
+    lappend lines {*}[scale_lines residue cload0]
     lappend lines \
         "tran 4p $stop 0 4p" \
         "let phase = 2 * pi * 2.4e9 * time"
@@ -435,7 +444,7 @@ proc budgets::residue_deck {corner low high phases} {
 proc budgets::varg_deck {corner} {
     set root [ranger::root]
     set lines [list "* Capacitance at VARG at trim code 4, written by sizing/budgets.tcl"]
-    lappend lines {*}[corner_lines $corner 1.2]
+    lappend lines {*}[corner_lines $corner 1.2] [model_line]
     foreach netlist {varactor_c3 trim_bank output_stage varactor_bias} {
         lappend lines ".include [file join $root netlists $netlist.spice]"
     }
@@ -450,7 +459,7 @@ proc budgets::varg_deck {corner} {
         "Xbias vvar vdd 0 varactor_bias" \
         "Cload out 0 50f" \
         "" [sheet_line] "" ".control"
-    lappend lines {*}[scale_lines varg spiral_lout cload] \
+    lappend lines {*}[scale_lines varg cload] \
         "ac lin 1 2.4g 2.4g" \
         "let c3_farads = -imag(i(vgate)) / (2 * pi * 2.4e9)" \
         "print v(vvar)" \
@@ -629,7 +638,7 @@ proc budgets::main {arguments} {
         }
         set figures [run_deck [file join $runs varg_tt] varg [varg_deck $corner] c3_farads]
         set c3 [dict get $figures c3_farads]
-        set spirals [sizing::read_spirals [file join $root models]]
+        set spirals [sizing::read_spirals [file join $root tests cases]]
         set values [sizing::size $spirals]
         set check [sizing::check $spirals $values $c3]
     } message]} {

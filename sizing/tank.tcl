@@ -1,6 +1,6 @@
 # Divider tank sizing
 
-source [file join [file dirname [file normalize [info script]]] .. lib ranger.tcl]
+source [file join [file dirname [file normalize [info script]]] inductor.tcl]
 
 namespace eval sizing {
     variable pi [expr {acos(-1)}]
@@ -25,9 +25,6 @@ namespace eval sizing {
     # 8.7 fF at 2.4 GHz. A caller with a better figure passes it to
     # sizing::size.
     variable drain_estimate 8.7e-15
-
-    # Elements of a spiral's pi model and the key each value goes under
-    variable spiral_elements {L0 l0 R0 r0 R1 r1 L1 l1 Cfeed cfeed RLA rla RLB rlb}
 
     # Largest and smallest area of one MIM device in square micrometres
     # (SG13G2 Layout Rules, section 6.11, MIM.g and MIM.f)
@@ -157,81 +154,18 @@ proc sizing::bandwidth {inductance capacitance ql qc} {
     return [dict create centre $centre low $low high $high width [expr {$high - $low}]]
 }
 
-# Read one element value of a spiral model
+# Model of one spiral at the drawn w, s, d and nr_r of its geometry file
 #
-# A value is a plain number, or a number times rscale in braces, read
-# at rscale = 1 as the benches use it. Take no SPICE scale suffix,
-# because SPICE ignores letters after a number, so that a garbled value
-# such as 2.6e-0x would read as 2.6.
-proc sizing::element_value {path name text} {
-    regexp {^\{(.*)\*rscale\}$} $text -> number
-    if {![info exists number]} {
-        set number $text
-    }
-    if {![string is double -strict $number]} {
-        error "$path: $name: '$text' is not a number"
-    }
-    return [expr {double($number)}]
-}
-
-# Read a spiral's pi model from its SPICE subcircuit
-#
-# Returns l0, r0, r1, l1, cfeed, rla, rlb and cox. Each element must
-# appear once with its value, and both shunt capacitors must be cox/2.
+# Returns l0, r0, r1, l1, cfeed, rla, rlb and cox of inductor2 with the
+# turns' capacitance in, as sizing/inductor.tcl evaluates it at typical
+# sheets. cox is the whole capacitance to the shield, half at each end.
 proc sizing::read_spiral {path} {
-    variable spiral_elements
-    set lines [split [ranger::read_text $path "spiral model"] \n]
-
-    # Collect the subcircuit's cox and the element lines
-    set model [dict create]
-    set seen [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[regexp -nocase {^\.subckt\s} $line]} {
-            if {![regexp {\scox=(\S+)} $line -> text]} {
-                error "$path: line $number: no cox on the subcircuit line"
-            }
-            dict set model cox [element_value $path cox $text]
-            continue
-        }
-        if {[string index $line 0] eq "."} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4} {
-            error "$path: line $number: not an element with two nodes and a value: '$line'"
-        }
-        lassign $words name - - text
-        if {[dict exists $seen $name]} {
-            error "$path: line $number: element $name appears twice"
-        }
-        dict set seen $name $text
+    set values [inductor::model [inductor::load $path]]
+    set spiral [dict create]
+    foreach {key name} {l0 L0 r0 R0 r1 R1 l1 L1 cfeed Cfeed rla RLA rlb RLB cox shield_capacitance} {
+        dict set spiral $key [dict get $values $name]
     }
-
-    # Take each value
-    if {![dict exists $model cox]} {
-        error "$path: no subcircuit line with cox"
-    }
-    foreach {name key} $spiral_elements {
-        if {![dict exists $seen $name]} {
-            error "$path: element $name is missing"
-        }
-        dict set model $key [element_value $path $name [dict get $seen $name]]
-    }
-    foreach name {CLA CLB} {
-        if {![dict exists $seen $name]} {
-            error "$path: element $name is missing"
-        }
-        if {[dict get $seen $name] ne "{cox/2}"} {
-            error "$path: $name: '[dict get $seen $name]' is not {cox/2}"
-        }
-    }
-    return $model
+    return $spiral
 }
 
 # Series admittance of a spiral between its ends
@@ -364,11 +298,11 @@ proc sizing::size_cout {spirals {frequency {}}} {
     return $cout
 }
 
-# Read the four spiral models from a folder
+# Models of the four divider spirals from the geometry files in a folder
 proc sizing::read_spirals {folder} {
     set spirals [dict create]
     foreach name {l1 l2 l3 lout} {
-        dict set spirals $name [read_spiral [file join $folder spiral_$name.spice]]
+        dict set spirals $name [read_spiral [file join $folder spiral_$name.geom]]
     }
     return $spirals
 }

@@ -249,7 +249,7 @@ proc hand_estimate {low high} {
 
     # Take QL from Lout's series branch
     set frequency 2.4e9
-    set spiral [sizing::read_spiral [file join $root models spiral_lout.spice]]
+    set spiral [sizing::read_spiral [file join $root tests cases spiral_lout.geom]]
     set feed [sizing::capacitor [dict get $spiral cfeed] $frequency]
     set branch [sizing::invert [sizing::add [sizing::series_admittance $spiral $frequency] \
         [list 0.0 [expr {-[lindex $feed 1]}]]]]

@@ -125,7 +125,7 @@ test mim-low-missing "a library without the typical section fails" -body {
 # 150 um2 at 18.26 fF/um2 is 2.738 pF, ten times that over 0.9 is
 # 30.43 pF, more than three plates of the largest area (8.44 pF each).
 puts "passives: the sized parts"
-set spirals [sizing::read_spirals [file join $root models]]
+set spirals [sizing::read_spirals [file join $root tests cases]]
 set sized [sizing::size $spirals]
 set passives [sizing::passives $spirals $sized [sizing::read_mim $kit] $kit]
 test bypass-hand "the bypass is four plates over 30.43 pF" -body {

@@ -5,7 +5,6 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. sizing tank.tcl]
 
 set root [ranger::root]
-set cases [file join $root tests cases sizing]
 set scratch [file join $root build tests sizing]
 file delete -force $scratch
 file mkdir $scratch
@@ -34,7 +33,7 @@ proc judged {condition values c3} {
     return [list [format %.2f [expr {100 * [dict get $result offset]}]] [dict get $result pass]]
 }
 
-set spirals [sizing::read_spirals [file join $root models]]
+set spirals [sizing::read_spirals [file join $root tests cases]]
 set sized [sizing::size $spirals]
 set c3 [dict get $sized c3_need]
 
@@ -60,9 +59,12 @@ test paper-high "the upper 3 dB edge lies within 2 MHz of 2.467 GHz" -body {
     expr {abs([dict get [sizing::bandwidth 1.1e-9 4e-12 19.23 431.7] high] - 2.467e9) <= 2e6}
 } -result 1
 
-# Hold the sized values to the Python sizing scratch within 0.1 %
+# Hold the sized values within 0.1 % to a separate Python calculation
+#
+# The calculation takes inductor2's element values of the four spirals
+# and solves the four conditions and the total at OUT on its own.
 puts "sizing: sized values"
-foreach {name reference} {c1 1.6039e-12 c2 0.8013e-12 c3_need 0.9932e-12 cdc1 1.2869e-12 cout_total 3.765e-12} {
+foreach {name reference} {c1 1.5976e-12 c2 0.70786e-12 c3_need 0.95233e-12 cdc1 1.2368e-12 cout_total 3.7464e-12} {
     test sized-$name "$name is $reference F within 0.1 %" -body {
         near [dict get $sized $name] $reference 1e-3
     } -result 1
@@ -131,32 +133,24 @@ test worst-sense "an unknown sense fails" -body {
     sizing::worst {tt 1.5} worst
 } -returnCodes error -result "sense 'worst' is not least or greatest"
 
-# Refuse a missing and a broken spiral model
-puts "sizing: broken spiral models"
-test model-missing "a missing model file fails" -body {
-    sizing::read_spiral [file join $cases absent.spice]
-} -returnCodes error -match glob -result "*sizing/absent.spice: no spiral model"
-test model-element "a model with RLB removed fails" -body {
-    sizing::read_spiral [file join $cases missing_element.spice]
-} -returnCodes error -match glob -result "*missing_element.spice: element RLB is missing"
-test model-garbled "a model with a garbled L0 fails" -body {
-    sizing::read_spiral [file join $cases garbled_value.spice]
-} -returnCodes error -match glob -result "*garbled_value.spice: L0: '2,634642e-09' is not a number"
-test model-letters "a model with letters after an L0 value fails" -body {
-    sizing::read_spiral [file join $cases trailing_letters.spice]
-} -returnCodes error -match glob -result "*trailing_letters.spice: L0: '2.634642e-0x' is not a number"
-test model-rscale "a model with a misspelt rscale fails" -body {
-    sizing::read_spiral [file join $cases garbled_rscale.spice]
-} -returnCodes error -match glob -result "*garbled_rscale.spice: R0: '{2.964705e+00\\*rscal}' is not a number"
-test model-cox "a model with no cox fails" -body {
-    sizing::read_spiral [file join $cases no_cox.spice]
-} -returnCodes error -match glob -result "*no_cox.spice: line 2: no cox on the subcircuit line"
-test model-folder "a folder without spiral_l3 fails" -body {
-    file mkdir [file join $scratch models]
-    file copy -force {*}[glob [file join $root models spiral_l*.spice]] [file join $scratch models]
-    file delete [file join $scratch models spiral_l3.spice]
-    sizing::read_spirals [file join $scratch models]
-} -returnCodes error -match glob -result "*models/spiral_l3.spice: no spiral model"
+# Read each spiral as inductor2 at its drawn values, and refuse a missing one
+puts "sizing: spirals"
+test spiral-values "spiral_l1 reads as inductor2's elements with the turns' capacitance in" -body {
+    set spiral [sizing::read_spiral [file join $root tests cases spiral_l1.geom]]
+    set values [inductor::model [inductor::load [file join $root tests cases spiral_l1.geom]]]
+    list [expr {[dict get $spiral l0] == [dict get $values L0]}] [expr {[dict get $spiral r1] == [dict get $values R1]}] \
+        [expr {[dict get $spiral cfeed] == [dict get $values Cfeed]}] [expr {[dict get $spiral cox] == 2.0 * [dict get $values CLA]}] \
+        [expr {[dict get $spiral rla] == [dict get $values RLA]}]
+} -result {1 1 1 1 1}
+test spiral-missing "a missing geometry file fails" -body {
+    sizing::read_spiral [file join $scratch absent.geom]
+} -returnCodes error -match glob -result "*tests/sizing/absent.geom: file: cannot be read"
+test spiral-folder "a folder without spiral_l3 fails" -body {
+    file mkdir [file join $scratch spirals]
+    file copy -force {*}[glob [file join $root tests cases spiral_l*.geom]] [file join $scratch spirals]
+    file delete [file join $scratch spirals spiral_l3.geom]
+    sizing::read_spirals [file join $scratch spirals]
+} -returnCodes error -match glob -result "*spirals/spiral_l3.geom: file: cannot be read"
 
 # Split a MIM value over the largest area and refuse one under the smallest
 #
