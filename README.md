@@ -6,7 +6,7 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, guard, varactor, capacitor, resistor, trim bank, strap, spiral and shield families, the spirals' lumped models, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, guard, varactor, capacitor, resistor, trim bank, strap, spiral and shield families, the parametric spiral model inductor2, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -61,13 +61,13 @@ Run these two commands in a fresh clone.
     make
     make test
 
-`make` draws every cell from its geometry file and writes build/mag, build/gds and build/lef, and computes each spiral's model into build/models. `make test` builds what it needs, runs the project's own tests (tcltest and Python unittest) and ends with one line such as "229 passed, 0 failed".
+`make` draws every cell from its geometry file and writes build/mag, build/gds and build/lef, and writes the spiral model into build/models. `make test` builds what it needs, runs the project's own tests (tcltest and Python unittest) and ends with one line such as "229 passed, 0 failed".
 
 ## Sign-off
 
 `make signoff` runs `signoff run signoff/primitives.toml` and then `signoff run signoff/pfd.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is signed off. CI (.ci/run) installs what it uses, runs `make`, `make test`, `make budgets` and `make signoff`, prints signoff/pending and the time of each stage, and fails when any of them fails.
 
-The committed LEF views under lef/, the inductor models under models/ and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to a spiral or to sizing/inductor.tcl, run `make commit-models` and commit the result.
+The committed LEF views under lef/, the spiral model models/inductor2.spice and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to sizing/inductor.tcl, run `make commit-models` and commit the result.
 
 signoff cannot judge a spiral or a strap. Its LVS refuses the spiral's lumped model as a schematic of ideal elements and the strap's schematic as one with no device. Its extraction refuses the model in place of the metal and a strap whose two ports are one net, and Magic's own extraction sees LA and LB shorted through the turns. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
@@ -166,33 +166,59 @@ The kit's KLayout LVS deck takes the inductor's metal less every area over GatPo
 
 ## Spiral models
 
-Each spiral has a lumped pi model, models/NAME.spice, named after the cell, which the spiral's schematic includes and the benches simulate in place of the drawn metal. sizing/inductor.tcl writes it from the spiral's geometry file, and the first line of the file says so. Change the geometry file and run `make commit-models` rather than editing a model.
+All four spirals share one parametric model, the subcircuit inductor2 in models/inductor2.spice. Its terminals and its first four parameters are those of the kit's LVS deck, which extracts a drawn spiral as inductor2 and measures w, s, d and nr_r. Each spiral's schematic is one instance with the drawn values, such as `XL1 LA LB VSS inductor2 w=12u s=2.5u d=283.7u nr_r=2` for spiral_l1, and signoff reads the model through the spice include of both configurations. No schematic includes it. The sizing code, the budgets and the benches use the same formulas, so a spiral of any legal size simulates from the four numbers that LVS compares.
 
-| quantity | how the generator finds it |
+`.subckt inductor2 LA LB VSS w=12u s=2.5u d=212u nr_r=2 cturns=1 rscale=1`
+
+| parameter | meaning |
 |---|---|
-| series inductance | modified Wheeler formula for an octagon (Mohan et al.), held to the current-sheet formula within 10 % |
-| second inductance figure | summation over the straight sides of the drawn centre line, bar self inductance and Neumann mutual inductance |
-| resistance | squares of each layer times its sheet resistance, TopMetal1 in parallel where drawn, the two TopVia2 pads, and each layer's skin effect at 2.4 and 4.8 GHz |
-| capacitance to ground | the Sakurai-Tamaru line over a plane, from the trace's lowest metal to the shield |
-| feed-through capacitance | TopMetal1 under TopMetal2 at the underpass crossings, and the coupling of neighbouring turns |
-| shield resistance | the GatPoly fingers from where the capacitance lands to their contacts, the contacts, and the Metal1 strip to its four VSS pins |
+| w, s | trace width and spacing, in metres |
+| d | inner diameter, the outer diameter less 2 nr_r w and 2 (nr_r - 1) s, in metres |
+| nr_r | turns, 2 for every spiral of the library |
+| cturns | 1 puts the capacitance to the shield in, 0 leaves it out for a netlist that carries Magic's capacitance instead |
+| rscale | scale of the series resistance for a resistance corner and temperature |
 
-The sheet resistances, temperature coefficients, layer thicknesses, area capacitances and via resistances come from the SG13G2 Process Specification, sections 2.7 and 2.13 to 2.17. The specification gives no dielectric constant, and the model takes 4.11, the TopMetal2 to TopMetal1 area capacitance times the oxide between them.
-
-The subcircuit is `.subckt NAME LA LB VSS rscale=1 cox=VALUE`.
+sizing/inductor.tcl writes the model, and its first line says so. Each element value is a .param expression over w, s, d and nr_r in SI units. The generator holds each formula once, as an expression that both Tcl's expr and ngspice read, and evaluates it in Tcl for the sizing code and its tables. The expressions use only sqrt, exp, log and pow, which both read alike. Every literal carries a decimal point, because Tcl divides integers as integers, and the generator stops on a formula with an integer literal. Change sizing/inductor.tcl and run `make commit-models` rather than editing the model.
 
 | element | between | stands for |
 |---|---|---|
 | L0 | LA and the ladder | the series inductance, less the ladder's share at 2.4 GHz |
 | R0 | ladder and LB | the resistance that the skin effect approaches at high frequency, times rscale |
 | R1, L1 | in series, across R0 | the branch that carries the current at DC, times rscale for R1 |
-| Cfeed | LA and LB | the underpass crossings and the coupling of neighbouring turns |
-| CLA, CLB | LA or LB and the shield | half of cox each |
+| Cfeed | LA and LB | the underpass crossing and the coupling of neighbouring turns |
+| CLA, CLB | LA or LB and the shield | half of the capacitance to the shield each, times cturns |
 | RLA, RLB | the shield and VSS | twice the shield resistance each |
 
-The series branch gives the computed resistance at DC, 2.4 GHz and 4.8 GHz, and the Wheeler inductance at 2.4 GHz. rscale scales the metal for a resistance corner, and cox defaults to the generator's capacitance.
+The series branch gives the computed resistance at DC, 2.4 GHz and 4.8 GHz, and the Wheeler inductance at 2.4 GHz.
 
-The models leave out current crowding between neighbouring turns and the part of the field that passes between the shield's fingers to the substrate, so their Q is optimistic. The formulas do not see the metal's thickness. The summation, which does, gives about 10 % less inductance than the Wheeler value for the stacked TopMetal1 and TopMetal2 trace.
+| quantity | how the model finds it |
+|---|---|
+| series inductance | modified Wheeler formula for an octagon of nr_r turns from the outer diameter to d (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances") |
+| resistance | the turns' centre line, 8 tan(pi/8) nr_r davg long, on TopMetal2 and TopMetal1 in parallel, TopMetal2 alone where TopMetal1 is cut for the underpass (the trace width and 1.64 um each side), the underpass on TopMetal1 and the leads on TopMetal2 over the 6 um IND margin, and two TopVia2 pads of the trace width. Each sheet rises by its skin effect at 2.4 and 4.8 GHz, with the current within one skin depth of one face |
+| capacitance to the shield | the Sakurai-Tamaru area term over the octagonal ring from d to the outer diameter, and the fringe term of the stacked 7.8 um trace on its outer and inner edges only. The shield is a plane at the top of Metal1, 4.97 um under TopMetal1. Each lead is a lone line over the margin |
+| feed-through capacitance | TopMetal1 under TopMetal2 over the width squared at the underpass crossing, and the Sakurai-Tamaru coupling across each gap at 1 / nr_r^2 of its value, since neighbouring turns differ by the voltage of one turn |
+| shield resistance | charge landing on the Metal1 fingers under the trace, all turns at their mean apothem, runs out along the fingers to the tie strip and along the strip to the VSS pins at the middle of each side. The strip's cut lies beside the left pin, so the quarter of the strip from there to the top pin is grounded at the top pin only |
+
+The sheet resistances, temperature coefficients, layer thicknesses, area capacitance and via resistance come from the SG13G2 Process Specification, sections 2.13 to 2.17. The specification gives no dielectric constant, and the model takes 4.11, the TopMetal2 to TopMetal1 area capacitance times the oxide between them. The model sees only w, s, d and nr_r, so it takes the IND margin, the TopMetal1 clearance, the shield's fingers of 2.0 um on a 7.2 um pitch and its tie strip from the library, and `make test` holds each of them to lib/spiral.tcl, lib/shield.tcl and the geometry files.
+
+The generator checks two of its closed forms against numerical sums over a two-turn centre line. It sums the inductance over the line's straight sides, with the bar self inductance of the stacked trace and the Neumann mutual inductance of every pair. It finds the shield resistance by walking the line in 1 um steps, landing each step's charge on the finger under it, and following that charge along the finger and the strip to the pins. `make test` holds the Wheeler value to the summation within 15 % and the closed-form shield resistance to the walk within 5 % at every divider spiral.
+
+`make models` prints each spiral's table into build/log/inductor2.model.log. These are its figures at typical sheets, with the turns' capacitance in.
+
+| spiral | w | d | Wheeler L | summation | R at DC | R at 2.4 GHz | turns to shield | shield R | L at 2.4 GHz | Q at 2.4 GHz | L at 4.8 GHz | Q at 4.8 GHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| spiral_l1 | 12 um | 283.7 um | 2.692 nH | 2.415 nH | 1.267 Ohm | 2.271 Ohm | 0.345 pF | 0.567 Ohm | 3.075 nH | 15.54 | 5.228 nH | 13.62 |
+| spiral_l2 | 18 um | 117.6 um | 0.941 nH | 0.810 nH | 0.452 Ohm | 0.804 Ohm | 0.226 pF | 0.331 Ohm | 0.969 nH | 17.14 | 1.045 nH | 25.21 |
+| spiral_l3 | 12 um | 276.4 um | 2.614 nH | 2.338 nH | 1.239 Ohm | 2.220 Ohm | 0.337 pF | 0.555 Ohm | 2.964 nH | 15.56 | 4.834 nH | 14.31 |
+| spiral_lout | 20 um | 139.1 um | 1.122 nH | 0.972 nH | 0.464 Ohm | 0.831 Ohm | 0.283 pF | 0.376 Ohm | 1.171 nH | 19.48 | 1.328 nH | 27.07 |
+
+The inductance at 2.4 GHz lies above the series inductance, by 14 % for spiral_l1, because of the spiral's own capacitance, and the rise is larger at 4.8 GHz. Size a tank from the model's impedance at its frequency, not from the series value.
+
+The model leaves out current crowding between neighbouring turns and the field that passes between the shield's fingers to the substrate, so its Q is optimistic. The Wheeler formula does not see the trace's thickness or the lengths that the leads take from two whole turns, and the summation, which does, gives 10 % to 14 % less inductance.
+
+## Spiral benches
+
+The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, each spiral's L and Q at 2.4 and 4.8 GHz from inductor2 at typical sheets, and cap_agreement_pct, the worst difference between the model's capacitance to the shield and the capacitance that Magic extracts on the same metal of pfd_floorplan, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs inductor2 at each spiral's drawn values in ngspice at every corner, with rscale from the TopMetal sheets at the corner's resistance limit and temperature and the model's own capacitance. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z). signoff asks both benches for the cell they measure, and both name pfd_floorplan, where each spiral's metal is one net (L1, L2, L3 and LOUT).
 
 ## Floorplan and fill
 
@@ -208,23 +234,6 @@ These densities come from `signoff run signoff/primitives.toml` at commit 9d87ef
 | Metal2 to Metal5 | 40.55 % | 35 % to 60 % (Mn.j, Mn.k) |
 | TopMetal1 | 37.17 % | 25 % to 70 % (TM1.c, TM1.d) |
 | TopMetal2 | 37.34 % | 25 % to 70 % (TM2.c, TM2.d) |
-
-## Spiral benches
-
-signoff asks every bench for the cell it measures and for a command that reads that cell's extraction. No cell that holds a spiral with its ports can be extracted, so both spiral benches name pfd_floorplan, where each spiral's metal is one net (L1, L2, L3 and LOUT). They take each spiral's capacitance to ground from that extraction.
-
-The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, and cap_agreement_pct, the worst difference between a model's cox and the capacitance that Magic extracts on the same metal, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs each model in ngspice at every corner, with the extracted capacitance as cox and rscale from the TopMetal sheets at the corner's resistance limit and temperature. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z).
-
-These figures come from `signoff run signoff/primitives.toml` at commit 9d87efe, run by .ci/run on a clean clone, at tt.
-
-| spiral | Wheeler L | current-sheet L | agreement | model cox | extracted | L at 2.4 GHz | Q at 2.4 GHz | L at 4.8 GHz | Q at 4.8 GHz |
-|---|---|---|---|---|---|---|---|---|---|
-| spiral_l1 | 2.692 nH | 2.679 nH | 0.48 % | 0.268 pF | 0.332 pF | 3.047 nH | 16.12 | 4.916 nH | 13.71 |
-| spiral_l2 | 0.941 nH | 0.959 nH | 1.91 % | 0.196 pF | 0.221 pF | 0.968 nH | 15.70 | 1.040 nH | 22.52 |
-| spiral_l3 | 2.614 nH | 2.601 nH | 0.52 % | 0.263 pF | 0.326 pF | 2.941 nH | 16.08 | 4.595 nH | 14.25 |
-| spiral_lout | 1.121 nH | 1.140 nH | 1.64 % | 0.245 pF | 0.269 pF | 1.168 nH | 17.94 | 1.316 nH | 23.85 |
-
-The lowest Q at 2.4 GHz is 15.70 (spiral_l2) at tt, 16.29 at ss_cold and 16.63 at ff_hot. The inductance at 2.4 GHz lies above the series inductance, by 13 % for spiral_l1, because of the spiral's own capacitance, and the rise is larger at 4.8 GHz. Size a tank from the model's impedance at its frequency, not from the series value. The model's cox lies 9 % to 20 % under Magic's extraction. The model leaves out the fringe of the edges that face the next turn, which is the likely part of that difference.
 
 ## Varactor C-V bench
 
@@ -354,7 +363,7 @@ The trim switch's width follows from the loss that it adds to Z3, a budget of th
 
 ## Sizing
 
-sizing/size.tcl computes the core's capacitors from the spirals' models, sizes the other capacitors, the bias resistors, the trim switch and the straps of Z3, and writes sizing/out/sizes.spice, which the netlists and the geometry files of those cells follow. `make` runs it into build/sizing, and signoff's rebuilt check holds the committed file equal to it. After a change to a spiral model, to sizing/passives.tcl, to sizing/straps.tcl or to runs/strapsweep.txt, run `make commit-sizes` and set the netlists and geometry files to the new sizes. `make test` compares each of them with sizing/out/sizes.spice.
+sizing/size.tcl computes the core's capacitors from inductor2 at each spiral's drawn w, s, d and nr_r, sizes the other capacitors, the bias resistors, the trim switch and the straps of Z3, and writes sizing/out/sizes.spice, which the netlists and the geometry files of those cells follow. `make` runs it into build/sizing, and signoff's rebuilt check holds the committed file equal to it. After a change to a spiral's geometry file, to sizing/inductor.tcl, to sizing/passives.tcl, to sizing/straps.tcl or to runs/strapsweep.txt, run `make commit-sizes` and set the netlists and geometry files to the new sizes. `make test` compares each of them with sizing/out/sizes.spice.
 
 ### The divider paper's output tank
 
@@ -448,7 +457,7 @@ The residue budget's sources are ideal, since it is a study of the output stage 
 
 ## Divider benches
 
-signoff/pfd.toml signs off the tile. Its rows are the specification's, and until the tile is laid out signoff holds each to the schematic. Every bench loads OUT with 50 fF, drives CLK with a 0 to vdd square of 20 ps edges at 4.8 GHz, and scales the spirals' metal resistance to the corner (rscale of the models, from the kit's sheet corner and the temperature). The transient benches seed the core with white noise of 4.5 pA/sqrt(Hz) up to 50 GHz, a trnoise current of 1 uA RMS at 10 ps steps into CORE. They count time in pump cycles and measure a Fourier component by integrating OUT times a sine and a cosine over whole output cycles.
+signoff/pfd.toml signs off the tile. Its rows are the specification's, and until the tile is laid out signoff holds each to the schematic. Every bench loads OUT with 50 fF, drives CLK with a 0 to vdd square of 20 ps edges at 4.8 GHz, and scales the spirals' metal resistance to the corner (rscale of inductor2, from the kit's sheet corner and the temperature). The transient benches seed the core with white noise of 4.5 pA/sqrt(Hz) up to 50 GHz, a trnoise current of 1 uA RMS at 10 ps steps into CORE. They count time in pump cycles and measure a Fourier component by integrating OUT times a sine and a cosine over whole output cycles.
 
 | bench | what it does | figures |
 |---|---|---|
@@ -456,7 +465,7 @@ signoff/pfd.toml signs off the tile. Its rows are the specification's, and until
 | threshold | first runs the divide bench's scan and choice at VDCIN = vdd and holds the chosen code. It then searches VDCIN from 0.3 V in steps of 0.15 V up to vdd, and halves the bracket until the pump currents on its two sides lie within 0.25 mA or 2 % of the upper one, whichever is less, in at most 16 runs. Each run settles 384 pump cycles, then needs 16 rising edges, plus or minus 1, in each of 8 windows of 32 pump cycles, and a 2.4 GHz component of at least -60 dBV averaged as a vector over the 8 windows with its phase referred to the pump | ith_rms_ma, vdcin_th, below_dbv, below_ratio, drive_ma, drive_ratio, trim_code, dividing_codes |
 | nopump | holds CLK low at trim code 4 with the same seed and counts | vout_dbv |
 | core | holds CLK low, so that M1 ties DRV to VDCIN, and runs AC at every code, code 4 last. It takes f_out as the peak of the impedance at CORE, in 1 MHz steps, and the pump path's resonance as the dip of V(DRV) over the current through Cdc1 | out_peak_ghz, in_dip_ghz, and both at each code |
-| strapsweep | at tt and code 4, raises L3's series resistance through its model's rscale, doubling from 2 and then halving the bracket to 5 %, in at most 12 runs, until division stops | r_stop_ohm |
+| strapsweep | at tt and code 4, raises L3's series resistance by scaling R0 and R1 of its inductor2 instance, doubling from 2 and then halving the bracket to 5 %, in at most 12 runs, until division stops | r_stop_ohm |
 
 The pump current is Cdc1's capacitance from the kit's model, at the corner's cap value, times the derivative of the voltage across it, RMS over the window. power_mw is vdd times the mean current of VDD and VDCIN, which feed the clock buffer, the driver and the two bias feeds. oxide_v is the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of all seventeen MOS devices of the tile over the window.
 
@@ -626,12 +635,12 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|
 | lib/ | the Magic Tcl library, namespace ranger, one family a file, and the export step's GDS edits and fill in KLayout Python |
 | cells/ | one Tcl script a cell |
-| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests under inductor/, the sizing tests under sizing/ and the budgets' tests under budgets/, and hand-made netlists for the layout rules' tests under rules/ |
+| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests under inductor/ and the budgets' tests under budgets/, and hand-made netlists for the layout rules' tests under rules/ |
 | tests/checks/ | Python tests of the layout rules and the export step |
 | tests/faults/ | the planted faults |
 | tests/fixtures/ | an extracted floorplan netlist for the benches' tests, and inv_2x1's netlist as Magic extracted it for the guard rule's tests |
 | netlists/ | schematic subcircuits, written apart from the layout, one a cell or block |
-| models/ | the spirals' lumped models, generated by sizing/inductor.tcl |
+| models/ | the parametric spiral model inductor2, generated by sizing/inductor.tcl |
 | sizing/ | the spiral model generator, the divider's sizing code and budgets, and their output under out/ |
 | runs/ | the runs that the budgets read and the studies made outside CI, each with the script that makes it |
 | benches/ | ngspice decks and their figure scripts, for the primitives and for the tile |
@@ -640,4 +649,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor, trim bank and strap netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice, the guarded groups' netlists against their geometry files and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the guard family's reader, ring and drawn groups (tests/guard.test), the strap family's reader, the cuts in the built straps, the strap resistance against a hand calculation and the strap sizing against hand values (tests/strap.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor, trim bank and strap netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice, the guarded groups' netlists against their geometry files and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the guard family's reader, ring and drawn groups (tests/guard.test), the strap family's reader, the cuts in the built straps, the strap resistance against a hand calculation and the strap sizing against hand values (tests/strap.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the spiral model's layer stack, L, R, capacitances and shield resistance against hand values, its closed forms against the generator's summation and shield walk, its impedance in ngspice against Tcl's and the bench inductors' capacitance figure against a hand value (tests/inductor.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
