@@ -26,7 +26,7 @@
 .param clearance = 1.64e-06
 .param sheet_m1 = 0.11
 .param finger = 2e-06
-.param pitch = 7.2e-06
+.param pitch = 4e-06
 .param strip_width = 2.1e-06
 .param strip_inset = 1.55e-06
 .param tan8 = {sqrt(2.0) - 1.0}

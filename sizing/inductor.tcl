@@ -80,7 +80,7 @@ namespace eval inductor {
     variable margin 6.0
     variable clearance 1.64
     variable shield_finger 2.0
-    variable shield_slot 5.2
+    variable shield_slot 2.0
     variable strip_from 0.5
     variable strip_to 2.6
     variable strip_gap 1.0

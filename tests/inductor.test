@@ -176,38 +176,38 @@ test hand-turns "turn capacitance of spiral_l1 against a hand calculation" -body
 #   fingers (E - a) t a                  = 17.7 * 64.24445    =  1137.13
 #           2 (E - sqrt 2 a)(sqrt 0.5 - t) a = 2 * -46.5446 * 45.4277 = -4228.83
 #           (0.5 - t^2) a^2             = 0.3284271 * 24056.01 =  7900.65
-#           0.11 / 2e-6 * 7.2e-6 * 8 * 4808.95e-12               = 1.52348e-8
+#           0.11 / 2e-6 * 4.0e-6 * 8 * 4808.95e-12               = 8.46375e-9
 #   strip   8 t^3 (7 + sqrt 0.5) / 3 a^3 = 1.460606 * 3731087.2 = 5449648
 #           2 E (2 t a)^2               = 345.6 * 16509.44       = 5705661
 #           0.11 / 2.1e-6 * 11155309e-18                         = 5.84326e-7
 #   charge  (16 t a)^2 = 1027.912^2 um2                           = 1.056604e-6
-#   R = (1.52348e-8 + 5.84326e-7) / 1.056604e-6                  = 0.56744 Ohm
+#   R = (8.46375e-9 + 5.84326e-7) / 1.056604e-6                  = 0.56103 Ohm
 puts "inductor: shield resistance"
 test hand-shield "shield resistance of spiral_l1 against a hand calculation" -body {
     set shield [dict get [inductor::evaluate [spiral spiral_l1]] shield_resistance]
-    puts "    model [format %.5f $shield] Ohm, hand 0.56744 Ohm"
-    near $shield 0.56744 1e-4
+    puts "    model [format %.5f $shield] Ohm, hand 0.56103 Ohm"
+    near $shield 0.56103 1e-4
 } -result 1
 
 # Hold the tie strip's loss to hand calculations at segment ends
 #
 # spiral_l1's strip centre line lies 172.8 um from the centre. From the
-# cut's lower end at y = 3.1 it runs 175.9 um down, 345.6 along the
-# bottom, 345.6 up, 345.6 along the top and 168.7 down to the cut's
-# upper end, 1381.4 um in all. The pins lie at 3.1 (left), 348.7
-# (bottom), 694.3 (right) and 1039.9 um (top). The strip is 2.1 um of
+# cut's lower end at y = 1.5 it runs 174.3 um down, 345.6 along the
+# bottom, 345.6 up, 345.6 along the top and 170.3 down to the cut's
+# upper end, 1381.4 um in all. The pins lie at 1.5 (left), 347.1
+# (bottom), 692.7 (right) and 1038.3 um (top). The strip is 2.1 um of
 # Metal1 at 0.110 ohm per square, 0.0523810 ohm/um.
-#   at the path's end, the cut's upper end: 0.052381 * (1381.4 - 1039.9) = 17.8881
-#   at the bottom-right corner, 521.5 um:   2 * 0.052381 * 172.8 / 4      = 4.52571
-#   at the path's start, the cut's lower end: 0.052381 * 3.1              = 0.162381
+#   at the path's end, the cut's upper end: 0.052381 * (1381.4 - 1038.3) = 17.9719
+#   at the bottom-right corner, 521.5 um:   0.052381 * 174.4 * 171.2 / 345.6 = 4.52533
+#   at the path's start, the cut's lower end: 0.052381 * 1.5              = 0.0785714
 set strip_parameters [spiral spiral_l1]
-foreach {name position expected} {end 1381.4 17.8881 corner 521.5 4.52571 start 0.0 0.162381} {
+foreach {name position expected} {end 1381.4 17.9719 corner 521.5 4.52533 start 0.0 0.0785714} {
     test strip-$name "tie strip loss of an inflow at $position um" -body {
         near [inductor::strip_loss $strip_parameters [list [list $position 1.0]]] $expected 1e-4
     } -result 1
 }
 test strip-pin "an inflow at a pin loses nothing" -body {
-    expr {[inductor::strip_loss $strip_parameters {{694.3 1.0}}] < 1e-9}
+    expr {[inductor::strip_loss $strip_parameters {{692.7 1.0}}] < 1e-9}
 } -result 1
 test strip-off "an inflow off the strip fails" -body {
     inductor::strip_loss $strip_parameters {{1381.5 1.0}}

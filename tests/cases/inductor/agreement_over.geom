@@ -5,4 +5,4 @@ width         4.0
 spacing       2.0
 turns         2
 shield_finger 2.0
-shield_slot   5.2
+shield_slot   2.0
