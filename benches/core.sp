@@ -15,7 +15,7 @@ Icore 0 xdut.core dc 0 ac 0
 Idrv 0 xdut.drv dc 0 ac 0
 
 * Cdc1's side in netlists/cap_cdc1.spice and its value from the kit's model
-.param cdc1_side = 29.235
+.param cdc1_side = 28.66
 .csparam cdc1_farads = {cap_carea * cdc1_side * cdc1_side + 40e-18 * 4 * cdc1_side}
 
 * Spiral metal at the corner, from the kit's rppd sheet, which tells the

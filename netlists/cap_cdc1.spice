@@ -1,5 +1,5 @@
 * Pump coupling capacitor Cdc1
 
 .subckt cap_cdc1 PLUS MINUS
-XC1 PLUS MINUS cap_cmim w=29.235u l=29.235u
+XC1 PLUS MINUS cap_cmim w=28.66u l=28.66u
 .ends cap_cdc1

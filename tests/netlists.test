@@ -390,7 +390,7 @@ puts "netlists: the comparison itself"
 test side-off "a plate 5 nm off its sized side is found" -body {
     set path [write_file off.spice "* off\n.subckt cap_c1 PLUS MINUS\nXC1 PLUS MINUS cap_cmim w=32.65u l=32.65u\n.ends cap_c1\n"]
     compare $sizes c1 $path
-} -result "c1 has a side of 32.65 um, the sizing 32.645 um"
+} -result "c1 has a side of 32.65 um, the sizing 32.580 um"
 test plate-count "a second plate is found" -body {
     set path [write_file two.spice "* two\n.subckt cap_c1 PLUS MINUS\nXC1 PLUS MINUS cap_cmim w=32.645u l=32.645u\nXC2 PLUS MINUS cap_cmim w=32.645u l=32.645u\n.ends cap_c1\n"]
     compare $sizes c1 $path

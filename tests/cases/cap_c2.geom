@@ -1,6 +1,6 @@
 # Tank capacitor C2 of Z2, one MIM unit
 family      cap
-unit_width  23.06
-unit_length 23.06
+unit_width  21.67
+unit_length 21.67
 rows        1
 columns     1

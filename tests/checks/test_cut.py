@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CUT = ROOT / "lib" / "cut.py"
 
 # Layers that the cut leaves as they were
-KEPT = ("GatPoly", "Cont", "Activ", "pSD", "Metal1", "IND", "IND:pin", "TopMetal2:pin")
+KEPT = ("Cont", "Activ", "pSD", "Metal1", "IND", "IND:pin", "TopMetal2:pin")
 
 
 def run(*arguments):
@@ -64,7 +64,7 @@ class Cut(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
         self.spiral = Planted()
 
-        # Add TopMetal1 and TopVia2 outside IND on the LB lead, which the cut keeps
+        # Add TopMetal1 and TopVia2 outside IND above it, which the cut keeps
         self.spiral.box("TopMetal1", "outside", -2.0, 41.0, 2.0, 44.0)
         self.spiral.box("TopVia2", "outside", -1.0, 42.0, 1.0, 43.0)
 
@@ -84,7 +84,7 @@ class Cut(unittest.TestCase):
         _, _, after, texts_after = read(self.cut(source))
 
         # Keep the leads outside IND, from its edges to their ends
-        self.assertTrue((after["TopMetal2"] ^ boxes((-2, -39, 2, -34), (-2, 40, 2, 45))).is_empty())
+        self.assertTrue((after["TopMetal2"] ^ boxes((-8, -45, -4, -40), (4, -45, 8, -40))).is_empty())
         self.assertTrue((after["TopMetal1"] ^ boxes((-2, 41, 2, 44))).is_empty())
         self.assertTrue((after["TopVia2"] ^ boxes((-1, 42, 1, 43))).is_empty())
 
@@ -107,7 +107,7 @@ class Cut(unittest.TestCase):
 
         top, layout, after, _ = read(self.cut(source))
         self.assertEqual(top.name, "TILE")
-        self.assertTrue((after["TopMetal2"] ^ boxes((98, -39, 102, -34), (98, 40, 102, 45))).is_empty())
+        self.assertTrue((after["TopMetal2"] ^ boxes((92, -45, 96, -40), (104, -45, 108, -40))).is_empty())
         self.assertEqual(layout.cells(), 1)
 
     def test_no_ind_unchanged(self):
@@ -134,11 +134,12 @@ class Cut(unittest.TestCase):
 
     def test_ind_without_turns(self):
         self.spiral.drop("turns")
+        self.spiral.drop("pad")
         self.spiral.drop("lead LA")
         self.spiral.drop("lead LB")
         code, output = run(write(self.path("empty.gds"), self.spiral), self.path("cut.gds"))
         self.assertNotEqual(code, 0)
-        self.assertIn("IND (-34,-34;34,40) holds no TopMetal2", output)
+        self.assertIn("IND (-34,-40;34,34) holds no TopMetal2", output)
 
     def test_usage(self):
         code, output = run(self.path("one.gds"))
