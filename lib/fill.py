@@ -6,10 +6,16 @@ import klayout.db as db
 
 
 # Make a metal pattern, one filler square per unit, clear of the drawn metal
-def metal(name, layer, pitch, size, space):
-    return {"name": name, "pitch": pitch, "keep": "metal", "pieces": [(layer, 22, size, size)],
-            "clear": [((layer, 0), space), ((layer, 23), 0.0)]}
+def metal(name, layer, pitch, size, space, keep="metal", clear=()):
+    return {"name": name, "pitch": pitch, "keep": keep, "pieces": [(layer, 22, size, size)],
+            "clear": [((layer, 0), space), ((layer, 23), 0.0), *clear]}
 
+
+# Distance of fill under a spiral from its turn metal, TopMetal1 and
+# TopMetal2. Metal2 to Metal5, Activ and GatPoly fill may lie inside IND,
+# but never under the turns, where the kit's LVS deck cuts the inductor's
+# metal at GatPoly and where filler would carry eddy current.
+TURNS = [((126, 0), 3.0), ((134, 0), 3.0)]
 
 # Filler patterns, each a list of (layer, datatype, width, height) pieces
 # centred in a square unit of the given pitch, with the drawn layers it
@@ -17,16 +23,19 @@ def metal(name, layer, pitch, size, space):
 # 5.9, 5.17, 5.23 and 5.26). The metal squares give 70.6 % in open area,
 # under the 75 % window limit of MFil.k. Each Activ:filler square carries
 # a GatPoly:filler bar across it with the 0.18 um end cap of GFil.j.
+# Metal1, TopMetal1 and TopMetal2 fill keep out of the requested metal
+# boxes, which hold the spirals and their shields. The other patterns
+# keep out of no box, only off the drawn layers and the turns.
 PATTERNS = [
     metal("metal1", 8, 5.0, 4.2, 1.0),
-    metal("metal2", 10, 5.0, 4.2, 1.0),
-    metal("metal3", 30, 5.0, 4.2, 1.0),
-    metal("metal4", 50, 5.0, 4.2, 1.0),
-    metal("metal5", 67, 5.0, 4.2, 1.0),
+    metal("metal2", 10, 5.0, 4.2, 1.0, None, TURNS),
+    metal("metal3", 30, 5.0, 4.2, 1.0, None, TURNS),
+    metal("metal4", 50, 5.0, 4.2, 1.0, None, TURNS),
+    metal("metal5", 67, 5.0, 4.2, 1.0, None, TURNS),
     metal("topmetal1", 126, 10.0, 7.0, 3.0),
     metal("topmetal2", 134, 10.0, 7.0, 3.0),
-    {"name": "activ", "pitch": 5.0, "keep": "base", "pieces": [(1, 22, 3.4, 3.4), (5, 22, 1.5, 3.76)],
-     "clear": [((1, 0), 1.1), ((5, 0), 1.1), ((6, 0), 1.1), ((31, 0), 1.1), ((1, 23), 0.0), ((5, 23), 0.0)]},
+    {"name": "activ", "pitch": 5.0, "keep": None, "pieces": [(1, 22, 3.4, 3.4), (5, 22, 1.5, 3.76)],
+     "clear": [((1, 0), 1.1), ((5, 0), 1.1), ((6, 0), 1.1), ((31, 0), 1.1), ((1, 23), 0.0), ((5, 23), 0.0), *TURNS]},
 ]
 
 # Margin added to every clearance, so that a piece never just touches
@@ -36,13 +45,13 @@ MARGIN = 0.01
 # Read the fill areas that the drawing wrote
 def read_request(path):
     area = None
-    keep = {"metal": [], "base": []}
+    keep = {"metal": []}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             if not words or words[0].startswith("#"):
                 continue
-            if len(words) != 5 or words[0] not in ("area", "metal", "base"):
+            if len(words) != 5 or words[0] not in ("area", "metal"):
                 raise SystemExit(f"{path}: line {number}: not a fill area: '{line.strip()}'")
             try:
                 box = db.DBox(*[float(value) for value in words[1:]])
@@ -64,7 +73,7 @@ def fill_pattern(layout, top, area, keep, pattern):
 
     # Collect what the pattern keeps clear of
     blocked = db.Region()
-    for box in keep[pattern["keep"]]:
+    for box in keep.get(pattern["keep"], []):
         blocked.insert(box.to_itype(dbu))
     for (layer, datatype), distance in pattern["clear"]:
         index = layout.find_layer(layer, datatype)

@@ -5,9 +5,6 @@ namespace eval ranger::floorplan {
 
     # Tile area budget in square micrometres
     variable area_limit 1.0e6
-
-    # Activ and GatPoly fill keep this far from an IND edge
-    variable base_margin 2.0
 }
 
 # Keys of a floorplan of four spirals in a 2 x 2 arrangement
@@ -65,9 +62,9 @@ proc ranger::floorplan::net {name} {
 # Each spiral with its shield sits at the centre of its quadrant, its
 # metal labelled with its net name. Each shield's tie carries its own
 # VSS port, which the tile above joins. The fill step then fills the
-# tile outside the keep-outs.
+# tile, with Metal1 and the top metals outside the keep-outs, and the
+# other layers inside IND too, clear of the turns.
 proc ranger::floorplan::draw {geometry} {
-    variable base_margin
     dict with geometry {}
     set path [dict get $geometry file]
     set half $quadrant
@@ -101,12 +98,10 @@ proc ranger::floorplan::draw {geometry} {
             pin VSS metal1 {*}$box 1 ground
         }
 
-        # Ask the fill step to keep clear of the spiral
+        # Keep Metal1 and top metal fill off the spiral and its shield
         set reach [expr {max($keepout, $ranger::spiral::lead)}]
         lappend requests [list metal {*}[place [expr {$x0 - $reach}] [expr {$y0 - $reach}] \
             [expr {$x1 + $reach}] [expr {$y1 + $reach}]]]
-        lappend requests [list base {*}[place [expr {$x0 - $base_margin}] [expr {$y0 - $base_margin}] \
-            [expr {$x1 + $base_margin}] [expr {$y1 + $base_margin}]]]
     }
     set_frame 0 0 0
     fill_request $requests

@@ -106,14 +106,26 @@ class Fill(Case):
         return gds
 
     def test_keeps_out_of_keepouts(self):
-        gds = self.fill([(189, 0, (0, 0, 100, 100))],
-                        ["area 0 0 100 100", "metal 20 20 60 60", "base 30 30 50 50"])
+        gds = self.fill([(189, 0, (0, 0, 100, 100))], ["area 0 0 100 100", "metal 20 20 60 60"])
         metal, dbu = read_layer(gds, 8, 22)
         self.assertFalse(metal.is_empty())
         self.assertTrue((metal & db.Region(db.DBox(20, 20, 60, 60).to_itype(dbu))).is_empty())
-        activ, dbu = read_layer(gds, 1, 22)
-        self.assertTrue((activ & db.Region(db.DBox(30, 30, 50, 50).to_itype(dbu))).is_empty())
-        self.assertFalse((activ & db.Region(db.DBox(20, 20, 30, 60).to_itype(dbu))).is_empty())
+
+        # Fill Metal2 and Activ inside the box, which keeps out only Metal1 and the top metals
+        for layer in (10, 1):
+            inner, dbu = read_layer(gds, layer, 22)
+            self.assertFalse((inner & db.Region(db.DBox(20, 20, 60, 60).to_itype(dbu))).is_empty())
+
+    def test_clears_turns(self):
+        # A TopMetal2 turn, with Metal2 and Activ fill 3 um from it or more, by the table's distance
+        clearance = dict(fill.TURNS)[(134, 0)]
+        gds = self.fill([(134, 0, (40, 0, 52, 100))], ["area 0 0 100 100"])
+        for layer in (10, 1, 5):
+            filled, dbu = read_layer(gds, layer, 22)
+            near = db.Region(db.DBox(40 - clearance, 0, 52 + clearance, 100).to_itype(dbu))
+            self.assertFalse(filled.is_empty())
+            self.assertTrue((filled & near).is_empty())
+            self.assertFalse((filled & near.sized(int(6.0 / dbu))).is_empty())
 
     def test_clears_drawn_metal(self):
         # A drawn Metal1 bar with every filler square 1.0 um away or more, by the table's distance

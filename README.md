@@ -16,11 +16,11 @@ The library is built in steps. This release holds the MOS, guard, varactor, capa
 | guard_pmos | guard | D1 to D4, G1 to G4, VDD | four devices of pmos_8x4 side by side in one n+ ring |
 | inv_2x1 | inverter | A, Y, VDD, VSS | unit inverter of the clock buffer and the ring oscillator, 2 fingers of 1 um (N) and 2 um (P) |
 | varactor_c3 | varactor | VARG, VVAR, VW, VSS | inversion-mode sg13_lv_pmos array of 5 rows of 30 fingers, 2 um by 0.5 um |
-| cap_c1 | cap | PLUS, MINUS | C1 of Z1, one cap_cmim unit of 32.645 um square |
-| cap_c2 | cap | PLUS, MINUS | C2 of Z2, one unit of 23.06 um |
-| cap_cdc1 | cap | PLUS, MINUS | the pump coupling capacitor Cdc1, one unit of 29.235 um |
+| cap_c1 | cap | PLUS, MINUS | C1 of Z1, one cap_cmim unit of 32.58 um square |
+| cap_c2 | cap | PLUS, MINUS | C2 of Z2, one unit of 21.67 um |
+| cap_cdc1 | cap | PLUS, MINUS | the pump coupling capacitor Cdc1, one unit of 28.66 um |
 | cap_cdc2 | cap | PLUS, MINUS | the output coupling capacitor Cdc2, one unit of 8.11 um |
-| cap_cout | cap | PLUS, MINUS | Cout of the output tank, one unit of 49.655 um |
+| cap_cout | cap | PLUS, MINUS | Cout of the output tank, one unit of 49.53 um |
 | cap_vbg | cap | PLUS, MINUS | the bypass of M3's gate bias VBG, one unit of 25.765 um |
 | cap_bypass | cap | PLUS, MINUS | the bypass of VVAR, a 2 by 2 array of units of 71.16 um |
 | res_rbias | res | PLUS, MINUS, VSS | Rbias of the output stage, one rppd bar of 0.5 um by 19.415 um |
@@ -396,8 +396,8 @@ Each block is a netlist under netlists/ with the name of its subcircuit. The til
 |---|---|---|
 | clock buffer | clock_buffer | four inverters of sg13_lv_nmos and sg13_lv_pmos, 0.13 um long. NMOS 2, 6, 16 and 32 um, PMOS twice that, so the first stage is inv_2x1 |
 | driver | driver | M1, sg13_lv_pmos 40 um in 16 fingers from DRV to VDCIN. M2, sg13_lv_nmos 16 um in 8 fingers from DRV to VSS |
-| Cdc1 | cap_cdc1 | one cap_cmim of 29.235 um square, 1.287 pF, from DRV to CIN |
-| core | core | spiral_l1 with cap_c1 (32.645 um, 1.604 pF) from CIN to CORE, spiral_l2 with cap_c2 (23.06 um, 0.801 pF) from CORE to VSS, spiral_l3 from CORE to VARG, varactor_c3 from VARG to VVAR with its well at VVAR, and the trim bank |
+| Cdc1 | cap_cdc1 | one cap_cmim of 28.66 um square, 1.237 pF, from DRV to CIN |
+| core | core | spiral_l1 with cap_c1 (32.58 um, 1.598 pF) from CIN to CORE, spiral_l2 with cap_c2 (21.67 um, 0.708 pF) from CORE to VSS, spiral_l3 from CORE to VARG, varactor_c3 from VARG to VVAR with its well at VVAR, and the trim bank |
 | trim bank | trim_bank | seven cap_cmim units of 5.72 um square, 50 fF each, from VARG in groups of 1, 2 and 4, each group to VSS through an sg13_lv_nmos switch of 20 um a unit (20, 40 and 80 um) with its gate on TRIM0, TRIM1 or TRIM2 |
 | varactor bias | varactor_bias | a diode-connected sg13_lv_pmos of 120 um by 0.5 um in 60 fingers, its well at its source VVAR, fed from VDD by res_replica (178 kOhm), and cap_bypass (30.4 pF) from VVAR to VSS |
 | output stage | output_stage | cap_cdc2 (0.1 pF) from VARG to M3's gate, res_rbias (10 kOhm) from the gate bias VBG, M4 (sg13_lv_nmos 2 um by 0.13 um, diode-connected) at VBG fed from VDD by res_gate_feed (178 kOhm), cap_vbg (1.0 pF) from VBG to VSS, M3 (sg13_lv_nmos 16 um by 0.13 um in 8 fingers) from OUT to VSS, and spiral_lout with cap_cout (3.71 pF) from OUT to VDDO |
@@ -428,15 +428,15 @@ Equation (7) itself gives 28.82 dB for those Q values, and `make test` holds F t
 
 ### Core capacitors
 
-Each spiral is its model's pi network. The conditions of the divider paper give the capacitors in turn.
+Each spiral is inductor2's pi network at the spiral's drawn w, s, d and nr_r. The conditions of the divider paper give the capacitors in turn.
 
 | capacitor | condition | value | MIM plate |
 |---|---|---|---|
-| C1 | Z1 open at 2.4 GHz | 1.604 pF | 32.645 um |
-| C2 | Z2 open at 4.8 GHz, counting the spirals' shunts at CORE | 0.801 pF | 23.06 um |
-| C3 at VARG | Z2 + Z3 in series resonance at 2.4 GHz | 0.993 pF | the varactor, the trim bank and M3's input |
-| Cdc1 | Cdc1 + Z1 + Z3 in series resonance at 4.8 GHz | 1.287 pF | 29.235 um |
-| Cout | the output tank at 2.4 GHz, less the 50 fF load and M3's drain (8.7 fF) | 3.706 pF | 49.655 um |
+| C1 | Z1 open at 2.4 GHz | 1.598 pF | 32.58 um |
+| C2 | Z2 open at 4.8 GHz, counting the spirals' shunts at CORE | 0.708 pF | 21.67 um |
+| C3 at VARG | Z2 + Z3 in series resonance at 2.4 GHz | 0.952 pF | the varactor, the trim bank and M3's input |
+| Cdc1 | Cdc1 + Z1 + Z3 in series resonance at 4.8 GHz | 1.237 pF | 28.66 um |
+| Cout | the output tank at 2.4 GHz, less the 50 fF load and M3's drain (8.7 fF) | 3.688 pF | 49.53 um |
 
 A value over 5625 um2 of plate, the largest MIM device (SG13G2 Layout Rules, MIM.g), becomes an array of equal plates. None of these needs one.
 
