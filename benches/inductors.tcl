@@ -40,6 +40,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set model [dict get $values shield_capacitance]
             set total [dict get $extracted $net]
             dict set difference $cell [expr {100.0 * abs($model - $total) / $total}]
+            lappend figures [format "cap_model_pf_%s = %.4g" $cell [expr {$model * 1e12}]]
+            lappend figures [format "cap_magic_pf_%s = %.4g" $cell [expr {$total * 1e12}]]
             puts [format "inductors: %s on net %s, model %.4g pF, extracted %.4g pF" \
                 $cell $net [expr {$model * 1e12}] [expr {$total * 1e12}]]
         }

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table keeps the ten findings of the design review of the plan, the three of its second reading and the one that the project's own runs found (C1), in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
+This table keeps the ten findings of the design review of the plan, the three of its second reading, three of its probe of the spirals in signoff (R14 to R16) and the one that the project's own runs found (C1), in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - With the spirals' IND areas and keep-outs left empty, a finished tile reaches about 29 % Activ against the 35 % global minimum, and the kit's fill macros fill only inside a seal ring.
      - high
      - The shield is GatPoly over high-resistance Activ fill and carries density under each spiral. The project runs its own fill step with denser metal fill outside the spirals, and checks a floorplan of the four spirals for density.
-     - Signoff's DRC with density passed on pfd_floorplan, the four spirals in 480 um quadrants with their GatPoly shields and the project's fill step. The Metal1 shields that the kit's LVS deck needs leave no Activ or GatPoly under the spirals, and the floorplan of the two-turn spirals misses the Activ, GatPoly and Metal2 to Metal5 density rules until it is redrawn. The figures are in the README. The tile's own density check comes with the tile layout.
+     - The Metal1 shields that the kit's LVS deck needs leave no Activ or GatPoly under the turns, so the fill step now puts Metal2 to Metal5, Activ and GatPoly fill inside IND as well, 3 um clear of the turn metal. signoff's DRC with density passes on pfd_floorplan, the four two-turn spirals in 480 um quadrants, with 0 density rules missed (`signoff run signoff/primitives.toml --only drc` at commit 8bd3c8a). The tile's own density check comes with the tile layout.
    * - R5
      - With M3 at 0.45 V bias and 1 to 1.2 V of pump, its gate reaches 1.7 to 1.9 V against the 1.65 V rating, and the varactor gate swings to about -1.3 V against VVAR.
      - medium
@@ -77,6 +77,21 @@ This table keeps the ten findings of the design review of the plan, the three of
      - medium
      - The settle ends early only when a complete window of W pump cycles has ended with W/2 plus or minus 1 OUT edges.
      - Not built yet. The Icarus test with OUT at 4.8 GHz that changes to 2.4 GHz partway through the settle comes with the controller (step 5).
+   * - R14
+     - The kit's KLayout LVS deck, which signoff runs for a schematic that names inductor2, subtracts GatPoly, Activ, SalBlock, nSD and more from an inductor's metal. Over the GatPoly shield spiral_l1's core fell into 412 pieces and no device was found. Without a device the schematic was the lumped model, which signoff refuses as ideal elements.
+     - high
+     - A slotted Metal1 shield with nothing of the deck's exclusion under the turn metal, two turns with both leads on one side, the inductor2 text on the TEXT layer, IND pins with LA and LB at the IND edge, and a schematic of one inductor2 instance with the drawn w, s, d and nr_r.
+     - signoff's lvs passes on all four spiral cells, and the deck reads back the drawn values exactly, for spiral_l1 w=12u s=2.5u d=283.7u nr_r=2 (`signoff run signoff/primitives.toml --only drc,lvs,lef` on the spiral branch at commit 38978aa). Schematics with d 4.8 % short, s 4 % wide or nr_r 3 failed it. checks/shield.py counts any layer of the exclusion under the turn metal.
+   * - R15
+     - The deck counts TopMetal2 pieces as turns and takes d from the core's outline, so only a two-turn spiral with its LB stub reads back its drawn values. A three-turn spiral read nr_r = 2 and d = 212 um against 3 and 183 um.
+     - high
+     - The spiral family draws exactly two turns, with LB back on TopMetal2 inside IND and no notch narrower than the trace or the gap. The four divider spirals keep their modified Wheeler inductance at two turns, with outer diameters of 336.7, 194.6, 329.4 and 224.1 um.
+     - The reader refuses turns of 1.0, 2.5 and 3.0 (tests/geometry.test). signoff's lvs on each spiral cell compares the drawn w, s, d and nr_r, as for R14.
+   * - R16
+     - With the turns' capacitance inside the model and Magic run on a copy without turns, signoff's pex finds the project's netlist under half of Magic's capacitance. With no capacitance in the model, the schematic loses 0.15 to 0.35 pF a spiral.
+     - high
+     - One parametric subcircuit inductor2 in models/inductor2.spice, whose parameter cturns switches the turns' capacitance, on in the schematics. `make extracted` writes each spiral's netlist for signoff's extracted key from Magic on a copy with the turn metal inside IND removed, one inductor2 with cturns=0, and Magic's capacitance of the whole cell as two capacitors from LA and LB to VSS.
+     - signoff's pex passes on all four spiral cells with those netlists, and its lvs ignores cturns (the run of .ci/run at commit RUN16). tests/inductor.test holds the model's L, R, turn capacitance and shield resistance to hand calculations, its closed forms to the generator's summation and shield walk, and its impedance in ngspice to Tcl's. tests/extract.test checks the netlists on made-up Magic netlists and on the built spirals.
    * - C1
      - In the review's run of the threshold bench on the schematic at ss, -40 C, vdd 1.14 V, res and cap wcs, code 4, with the bench's earlier bracket of 0.25 mA, below_dbv read -59.8 dBV at 0.905 times the threshold against the -70 dBV of the row threshold_below. M3's gate sat at a fixed 0.40 V from an rppd divider, so M3 idled at 0.6 uA there against 42 uA at tt, and OUT's divided tone rose slowly above the core's onset.
      - high
