@@ -56,7 +56,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - Via1 to Via4 are 9 Ohm typical and 20 Ohm at most, so a strap sized to r_stop/2 at typical values reaches 1.05 r_stop at the maximum.
      - medium
      - strap_ohm uses the maximum sheet, contact and via resistances, and the strap is sized to r_stop/4 at typical values.
-     - checks/strap.py sums strap_ohm at the maximum values, and tests/checks/test_strap.py holds it within 1 % to a hand calculation of a two-layer strap, which refuses half, twice and the typical value. The sizing code sizes the pair to a quarter of the least r_stop of the five corners at the maximum values, since a pair at r_stop/4 with typical values would reach about r_stop/2 at the maximum and leave the goal strap_margin under 2. The built pair reads 0.797 Ohm against 4.00 Ohm at ss_hot and 5.13 Ohm at tt (runs/strapsweep.txt, commit 8960cba). The goal itself is judged on the laid-out tile.
+     - checks/strap.py sums strap_ohm at the maximum values, and tests/checks/test_strap.py holds it within 1 % to a hand calculation of a two-layer strap, which refuses half, twice and the typical value. The sizing code sizes the pair to a quarter of the least r_stop of the five corners at the maximum values, since a pair at r_stop/4 with typical values would reach about r_stop/2 at the maximum and leave the goal strap_margin under 2. With the two-turn spirals the built pair reads 0.419 Ohm against r_stop of 1.81 Ohm at ss_cold, the least, and 2.83 Ohm at tt (runs/strapsweep.txt, commit 4df8785). The goal itself is judged on the laid-out tile.
    * - R10
      - nopump's lone maximum of -60 dBV is met only by negative values, which signoff fails unless as_printed lists them. A TopMetal2 spacing fault written into a geometry file is refused by the reader, so no GDS is built and the catch is a crash.
      - medium

@@ -2,11 +2,11 @@
 family  strap
 bottom  metal3
 width   12.0
-height  5.82
+height  11.7
 length  20.0
 via1    0
 via2    0
-via3    300
-via4    300
-topvia1 78
-topvia2 18
+via3    600
+via4    600
+topvia1 169
+topvia2 36

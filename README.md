@@ -27,7 +27,7 @@ The library is built in steps. This release holds the MOS, guard, varactor, capa
 | res_replica | res | PLUS, MINUS, VSS | the feed of the varactor bias replica, six bars of 0.5 um by 58.145 um in series |
 | res_gate_feed | res | PLUS, MINUS, VSS | the feed of M3's gate bias, drawn as res_replica |
 | trim_bank | trim_bank | VARG, TRIM0, TRIM1, TRIM2, VSS | the trim bank at VARG, 1, 2 and 4 units of 5.72 um, each group switched to VSS by an sg13_lv_nmos of 8 fingers of 2.5 um a unit |
-| strap_z3_core | strap | A, B | the strap of Z3 from CORE on Metal1 up to L3's LA, a 12 um by 5.82 um via stack under a 20 um TopMetal2 run |
+| strap_z3_core | strap | A, B | the strap of Z3 from CORE on Metal1 up to L3's LA, a 12 um by 11.7 um via stack under a 20 um TopMetal2 run |
 | strap_z3_varg | strap | A, B | the strap of Z3 from L3's LB down to the varactor's gate spine VARG, drawn as strap_z3_core from Metal3 up |
 | spiral_l1 | spiral | LA, LB, VSS | L1 of Z1, near 2.65 nH: 336.7 um across, 12 um wide, 2 turns |
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 194.6 um across, 18 um wide, 2 turns |
@@ -342,15 +342,15 @@ Three benches measure the extracted passive cells at the library's three corners
 | res (benches/res.sp) | puts 0.1 V across each resistor cell, its body at VSS, and divides by the current | rbias_kohm, replica_kohm, gate_feed_kohm |
 | trim (benches/trim.sp) | holds VARG at 0 V DC with 1 V AC at 2.4 GHz and sets each code 0 to 7 on TRIM0 to TRIM2 | c0_pf to c7_pf, q0 to q7, step_largest_ff and step_smallest_ff between neighbouring codes, and steps_monotonic, 1 when every code lies above the one before |
 
-These figures come from `signoff sim signoff/primitives.toml` at commit 6b0e000 (runs/passives.txt).
+These figures come from `signoff sim signoff/primitives.toml` (runs/passives.txt), for the capacitors at commit 4df8785 and for the resistors and the trim bank at commit 6b0e000.
 
 | cell | sized | tt | ss_cold | ff_hot | Q at tt |
 |---|---|---|---|---|---|
-| cap_c1 | 1.604 pF | 1.611 pF | 1.770 pF | 1.451 pF | 755 |
-| cap_c2 | 0.801 pF | 0.806 pF | 0.886 pF | 0.727 pF | 1514 |
-| cap_cdc1 | 1.287 pF | 1.293 pF | 1.421 pF | 1.165 pF | 942 |
+| cap_c1 | 1.598 pF | 1.604 pF | 1.763 pF | 1.445 pF | 758 |
+| cap_c2 | 0.708 pF | 0.712 pF | 0.783 pF | 0.642 pF | 1714 |
+| cap_cdc1 | 1.237 pF | 1.243 pF | 1.366 pF | 1.120 pF | 980 |
 | cap_cdc2 | 0.100 pF | 0.102 pF | 0.111 pF | 0.092 pF | 12263 |
-| cap_cout | 3.706 pF | 3.717 pF | 4.086 pF | 3.348 pF | 326 |
+| cap_cout | 3.688 pF | 3.698 pF | 4.065 pF | 3.331 pF | 328 |
 | cap_vbg | 1.000 pF | 1.005 pF | 1.105 pF | 0.906 pF | 1212 |
 | cap_bypass | 30.43 pF | 30.48 pF | 33.51 pF | 27.44 pF | 159 |
 | res_rbias | 10.0 kOhm | 10.00 kOhm | 10.89 kOhm | 9.11 kOhm | |
@@ -470,29 +470,31 @@ The resistance of a strap is the sum over its via layers of one cut's resistance
 | TopVia2, one cut | 1.1 Ohm | 2.2 Ohm |
 | TopMetal2 sheet | 11 mOhm | 14.5 mOhm |
 
-The cut resistances come from the SG13G2 Process Specification, section 2.14, and the sheet from section 2.13. Both straps take L3's trace width, 12 um, and a 20 um run. The height is the smallest in whole rows of TopVia2, the coarsest array, at which the pair meets the limit with every via layer filled to the footprint. runs/strapsweep.txt holds the strapsweep bench on the schematic at each corner, at commit 8960cba. The least r_stop is 3.9975 Ohm at ss_hot, so the pair may take 0.9994 Ohm. Two rows of TopVia2 give 1.169 Ohm, and three rows, a height of 5.82 um, give the values below, which the sizing log of `make sizes` prints.
+The cut resistances come from the SG13G2 Process Specification, section 2.14, and the sheet from section 2.13. Both straps take L3's trace width, 12 um, and a 20 um run. The height is the smallest in whole rows of TopVia2, the coarsest array, at which the pair meets the limit with every via layer filled to the footprint. runs/strapsweep.txt holds the strapsweep bench on the schematic at each corner, at commit 4df8785 with the two-turn spirals. The least r_stop is 1.8108 Ohm at ss_cold, so the pair may take 0.4527 Ohm. Six rows of TopVia2, a height of 11.7 um, give the values below, which the sizing log of `make sizes` prints.
 
 | strap | Via1 | Via2 | Via3 | Via4 | TopVia1 | TopVia2 | typical | maximum |
 |---|---|---|---|---|---|---|---|---|
-| strap_z3_core | 300 | 300 | 300 | 300 | 78 | 18 | 0.228 Ohm | 0.464 Ohm |
-| strap_z3_varg | 0 | 0 | 300 | 300 | 78 | 18 | 0.168 Ohm | 0.331 Ohm |
-| pair | | | | | | | 0.395 Ohm | 0.795 Ohm |
+| strap_z3_core | 600 | 600 | 600 | 600 | 169 | 36 | 0.122 Ohm | 0.242 Ohm |
+| strap_z3_varg | 0 | 0 | 600 | 600 | 169 | 36 | 0.092 Ohm | 0.176 Ohm |
+| pair | | | | | | | 0.214 Ohm | 0.418 Ohm |
 
-At the maximum values the least r_stop is 5.03 times the pair. The strap rule reads 0.797 Ohm on the built pair in the rules bench of .ci/run at commit 2662493, a little more than the sizing code, because it measures the run from the edge of the TopVia2 cuts, 20.5 um, where the sizing code takes the 20 um beyond the footprint.
+At the maximum values the least r_stop is 4.33 times the pair. The strap rule reads 0.419 Ohm on the built pair (`make rules` at commit STRAPRUN), a little more than the sizing code, because it measures the run from the edge of the TopVia2 cuts, 20.5 um, where the sizing code takes the 20 um beyond the footprint.
 
-| corner | r_stop | r_stop over 0.797 Ohm |
+| corner | r_stop | r_stop over 0.419 Ohm |
 |---|---|---|
-| tt | 5.13 Ohm | 6.4 |
-| ss_cold | 4.56 Ohm | 5.7 |
-| ss_hot | 4.00 Ohm | 5.0 |
-| ff_cold | 6.29 Ohm | 7.9 |
-| ff_hot | 5.42 Ohm | 6.8 |
+| tt | 2.83 Ohm | 6.7 |
+| ss_cold | 1.81 Ohm | 4.3 |
+| ss_hot | 1.94 Ohm | 4.6 |
+| ff_cold | 4.25 Ohm | 10.1 |
+| ff_hot | 3.96 Ohm | 9.5 |
+
+With the earlier spirals of two and a half turns, r_stop read 5.13 Ohm at tt and 4.00 Ohm at ss_hot, the least (commit 8960cba). The two-turn spirals lower it, and the straps were sized again for them.
 
 The goal strap_margin of signoff/pfd.toml asks for at least 2 at tt, and it is judged once the tile is laid out with both straps in it.
 
 ### Budgets
 
-sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 6abd954, from the records in runs/ made at that commit, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the residue at ff_cold, 23.42 dB against 20 dB, and the trim at ff_cold, 9 MHz off 2.4 GHz against half a step of 14.5 MHz.
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 4df8785, from the records in runs/ made at commit 0995d26 with the two-turn spirals, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the trim at ff_cold, 14 MHz off 2.4 GHz against half a step of 14.2 MHz, and the residue at ff_cold, 23.59 dB against 20 dB. The trim at ff_cold has almost no margin left, so a change that moves f_out there by a megahertz needs the trim step or the range looked at again.
 
 | budget | what it holds |
 |---|---|
@@ -526,42 +528,42 @@ strapsweep cannot add a resistor inside the tile. It raises L3's own resistance 
 
 ### Results
 
-These figures come from `signoff run signoff/pfd.toml` at commit 6abd954, run by .ci/run on a clean clone, and from the runs recorded in runs/ at the same commit. All are on the schematic.
+These figures come from the runs recorded in runs/ at commit 0995d26, with the two-turn spirals, `signoff sim signoff/pfd.toml divide` (runs/divide.txt) and `signoff sim signoff/pfd.toml threshold` (runs/threshold.txt). All are on the schematic.
 
 | corner | dividing codes | chosen code | vout_dbv | residue_db | power_mw | oxide_v | pump current |
 |---|---|---|---|---|---|---|---|
-| tt | 0 to 6 | 3 | -10.00 dBV | 30.34 dB | 6.33 mW | 1.276 V | 5.59 mA |
-| ss_cold | 0 to 5 | 3 | -14.89 dBV | 25.55 dB | 5.63 mW | 1.323 V | 5.00 mA |
-| ss_hot | 0 to 5 | 3 | -19.10 dBV | 24.55 dB | 5.15 mW | 1.285 V | 4.25 mA |
-| ff_cold | 0 to 7 | 4 | -15.09 dBV | 22.84 dB | 7.56 mW | 1.270 V | 7.11 mA |
-| ff_hot | 0 to 7 | 4 | -16.94 dBV | 23.56 dB | 7.05 mW | 1.253 V | 6.15 mA |
+| tt | 6 | 3 | -10.92 dBV | 30.83 dB | 6.32 mW | 1.277 V | 5.61 mA |
+| ss_cold | 5 | 2 | -13.98 dBV | 25.74 dB | 5.62 mW | 1.324 V | 5.00 mA |
+| ss_hot | 5 | 2 | -18.12 dBV | 24.82 dB | 5.14 mW | 1.286 V | 4.24 mA |
+| ff_cold | 7 | 3 | -14.58 dBV | 23.01 dB | 7.56 mW | 1.270 V | 7.13 mA |
+| ff_hot | 7 | 3 | -16.52 dBV | 23.72 dB | 7.05 mW | 1.254 V | 6.16 mA |
 
-The five mismatch samples at tt all divide at code 3, with vout_dbv from -10.41 to -9.59 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -11.39 and -8.76 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.80 mW (runs/divide_ff_cold_1v26.txt).
+The five mismatch samples at tt all divide at code 3, with vout_dbv from -11.36 to -10.49 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -12.41 and -9.58 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.80 mW (runs/divide_ff_cold_1v26.txt).
 
-Every code from 0 up divides, and the output grows towards code 0, so the division window reaches below the trim range. The bench takes the middle of the dividing run, which is code 3 or 4. At tt, ss_cold and ss_hot the highest codes fail, at ff none does.
+The bench takes the middle of the longest run of dividing codes.
 
 | bench | corner | figure |
 |---|---|---|
-| threshold | tt | 0.989 mA RMS at VDCIN = 0.677 V at code 3, limit 12 mA |
-| threshold | tt | below_dbv -124.2 dBV at 0.903 times the threshold current |
-| threshold | tt | drive_ratio 5.71, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
-| threshold | ss_cold, vdd 1.14 V | 0.608 mA at VDCIN = 0.675 V at code 3, below_dbv -98.8 dBV at 0.907 times it, the row threshold_below_cold |
-| threshold | ss_hot, vdd 1.14 V | 1.353 mA at VDCIN = 0.834 V at code 3, drive_ratio 2.68 (runs/threshold_ss_hot_1v14.txt) |
-| core | tt | f_out 2.557, 2.516, 2.477, 2.439, 2.402, 2.369, 2.338 and 2.307 GHz at codes 0 to 7, pump path dip 4.829 GHz at code 0 to 4.73 GHz at code 7 |
-| nopump | all | -111.0 dBV at ff_cold, the highest, to -135.3 dBV at ss_hot |
-| strapsweep | tt | r_stop_ohm 5.13 Ohm, against 0.8 Ohm in the divider paper |
+| threshold | tt | 0.884 mA RMS at VDCIN = 0.654 V at code 3, limit 12 mA |
+| threshold | tt | below_dbv -95.7 dBV at 0.904 times the threshold current |
+| threshold | tt | drive_ratio 6.39, the driver's 5.65 mA at VDCIN = 1.2 V over the threshold |
+| threshold | ss_cold, vdd 1.14 V | 0.575 mA at VDCIN = 0.661 V at code 2, below_dbv -103.6 dBV at 0.907 times it, the row threshold_below_cold |
+| threshold | ss_hot, vdd 1.14 V | 1.261 mA at VDCIN = 0.818 V at code 2, drive_ratio 2.87 (runs/threshold_ss_hot_1v14.txt) |
+| core | tt | f_out 2.516, 2.477, 2.438, 2.402, 2.369, 2.337, 2.306 and 2.277 GHz at codes 0 to 7, pump path dip 4.799 GHz at code 0 to 4.709 GHz at code 7 (`signoff sim signoff/pfd.toml core` at commit 4df8785) |
+| nopump | all | -112.7 dBV at tt, the highest, to -119.9 dBV at ss_hot (`signoff sim signoff/pfd.toml nopump` at commit 4df8785) |
+| strapsweep | tt | r_stop_ohm 2.83 Ohm, against 0.8 Ohm in the divider paper (runs/strapsweep.txt) |
 
-The seed's trnoise differs from run to run, so the noise-bound figures move between runs. In runs/threshold.txt, at commit 6abd954, below_dbv read -99.6 dBV at tt and -118.9 dBV at ss_cold and 1.14 V. The divide bench's figures in runs/divide.txt, from the same commit, equal those above.
+The seed's trnoise differs from run to run, so the noise-bound figures move between runs.
 
 At ss_cold and 1.14 V the bench reads drive_ratio 0. The subharmonic has passed -40 dBV at OUT before pump cycle 24 there, so the bench cannot take the driver's current alone. The drive budget is judged at ss_hot and 1.14 V, where the ratio is lowest.
 
 The pump current is nearly proportional to VDCIN only once M1 is well on. Below about 0.6 V at tt the current stays near 0.5 mA, which M2 and the crowbar current of the switches carry, so 0.9 times the threshold current lies at 0.97 times its VDCIN, not 0.9 times.
 
-The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold is a twelfth of the limit at tt, and the driver reaches 2.68 times the threshold even at ss_hot and 1.14 V.
+The MOS varactor makes the threshold low and r_stop high, since its capacitance moves about ten times faster with voltage than a junction's. The threshold is under a thirteenth of the limit at tt, and the driver reaches 2.87 times the threshold even at ss_hot and 1.14 V.
 
 ### Crossings
 
-runs/crossings.txt, at commit 1cf4b51, runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies, and the study lists no miss. f_out and the dip in the table are at code 4, as the rows core_out and core_in take them.
+runs/crossings.txt, at commit 1cf4b51, runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies, and the study lists no miss. f_out and the dip in the table are at code 4, as the rows core_out and core_in take them. That study was made with the earlier spirals of two and a half turns and has not been run again on the two-turn spirals.
 
 | crossing | process, temperature, vdd, passives | chosen code | dividing codes | vout_dbv | residue_db | power_mw | oxide_v | f_out | dip | threshold | below_dbv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
