@@ -478,7 +478,7 @@ The cut resistances come from the SG13G2 Process Specification, section 2.14, an
 | strap_z3_varg | 0 | 0 | 600 | 600 | 169 | 36 | 0.092 Ohm | 0.176 Ohm |
 | pair | | | | | | | 0.214 Ohm | 0.418 Ohm |
 
-At the maximum values the least r_stop is 4.33 times the pair. The strap rule reads 0.419 Ohm on the built pair (`make rules` at commit STRAPRUN), a little more than the sizing code, because it measures the run from the edge of the TopVia2 cuts, 20.5 um, where the sizing code takes the 20 um beyond the footprint.
+At the maximum values the least r_stop is 4.33 times the pair. The strap rule reads 0.419 Ohm on the built pair (`make rules` at commit 31be34f), a little more than the sizing code, because it measures the run from the edge of the TopVia2 cuts, 20.5 um, where the sizing code takes the 20 um beyond the footprint.
 
 | corner | r_stop | r_stop over 0.419 Ohm |
 |---|---|---|
