@@ -243,9 +243,9 @@ foreach cell {strap_z3_core strap_z3_varg} {
     } -result ok
 }
 test strap-short "a strap one TopVia2 short is found" -body {
-    set path [write_file strap_short.geom "family strap\nbottom metal3\nwidth 12.0\nheight 5.82\nlength 20.0\nvia1 0\nvia2 0\nvia3 300\nvia4 300\ntopvia1 78\ntopvia2 17\n"]
+    set path [write_file strap_short.geom "family strap\nbottom metal3\nwidth 12.0\nheight 11.7\nlength 20.0\nvia1 0\nvia2 0\nvia3 600\nvia4 600\ntopvia1 169\ntopvia2 35\n"]
     compare_strap $sizes strap_z3_varg $path
-} -result "strap_z3_varg has topvia2 17, the sizing 18"
+} -result "strap_z3_varg has topvia2 35, the sizing 36"
 test strap-element "a strap netlist with a resistor is found" -body {
     set path [write_file strap_resistor.spice "* resistor\n.subckt strap_z3_core A B\nR1 A B 0.2\n.ends strap_z3_core\n"]
     compare_wire strap_z3_core $path
