@@ -7,12 +7,14 @@ source [file join [file dirname [file normalize [info script]]] .. sizing induct
 # rscale sets both TopMetal sheets to the specification's maximum for
 # wcs, its minimum for bcs and its typical value for typ, each moved by
 # its temperature coefficient from 27 C to SIGNOFF_TEMP. The turns'
-# capacitance is the model's own. The header defines inductor2 through
-# signoff's spice include, so the deck does not include it again.
+# capacitance is the one that the extraction puts on the spiral's net in
+# the floorplan, with the model's own switched off. The header defines
+# inductor2 through signoff's spice include, so the deck does not
+# include it again.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [ranger::root]
     if {[catch {
-        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_RES SIGNOFF_TEMP} {
+        foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_RES SIGNOFF_TEMP} {
             if {![info exists env($name)]} {
                 error "$name is not set"
             }
@@ -20,13 +22,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![string is double -strict $env(SIGNOFF_TEMP)]} {
             error "SIGNOFF_TEMP '$env(SIGNOFF_TEMP)' is not a temperature"
         }
+        puts "spiral: reading $env(SIGNOFF_NETLIST)"
+        set nets [inductor::floorplan_nets]
+        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $nets]]
         set results [dict create]
-        foreach cell [dict keys [inductor::floorplan_nets]] {
+        dict for {cell net} $nets {
             set parameters [inductor::drawn [inductor::load [file join $root tests cases $cell.geom]]]
             set rscale [inductor::rscale $parameters $env(SIGNOFF_RES) $env(SIGNOFF_TEMP)]
-            puts [format "spiral: running %s with rscale %.4f" $cell $rscale]
+            set shunt [dict get $extracted $net]
+            puts [format "spiral: running %s with rscale %.4f and %.4g pF from the extraction" $cell $rscale [expr {$shunt * 1e12}]]
             dict set results $cell [inductor::ac_run $env(SIGNOFF_DIR) $cell \
-                [list $env(SIGNOFF_HEADER)] $parameters [dict create rscale $rscale]]
+                [list $env(SIGNOFF_HEADER)] $parameters [dict create rscale $rscale cturns 0] $shunt]
         }
     } message]} {
         puts stderr "spiral: $message"

@@ -1143,7 +1143,7 @@ proc inductor::floorplan_nets {} {
 # drives LA with LB and VSS grounded, and writes Z = V(LA) / I(LA) at
 # both bench frequencies. Returns L in henry and Q at each, and the
 # impedance as rows of frequency, Re(Z) and Im(Z).
-proc inductor::ac_run {folder name includes parameters {switches {}}} {
+proc inductor::ac_run {folder name includes parameters {switches {}} {shunt 0.0}} {
     variable frequencies
     lassign $frequencies f1 f2
     set deck [file join $folder $name.sp]
@@ -1161,10 +1161,15 @@ proc inductor::ac_run {folder name includes parameters {switches {}}} {
         append instance " $key=[format %.6g $value]"
     }
 
-    # Write the deck
+    # Write the deck, with half of any given shunt capacitance at LA
+    #
+    # The other half lies at LB, which the deck grounds.
     set lines [list "* AC input impedance of $name, LB and VSS grounded"]
     foreach include $includes {
         lappend lines ".include [file normalize $include]"
+    }
+    if {$shunt > 0.0} {
+        lappend lines [format "Cshunt la 0 %.6g" [expr {$shunt / 2.0}]]
     }
     set handle [open $deck w]
     puts $handle [join [list {*}$lines \

@@ -555,14 +555,23 @@ test bench-spiral "the spiral bench prints its figures" -body {
     file mkdir $folder
     set header [write_file bench_header.spice ".temp 85\n.include [file join $root models inductor2.spice]\n"]
     lassign [run_script [file join $root benches spiral.tcl] {} [list \
-        SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_CORNER ss_hot SIGNOFF_RES wcs SIGNOFF_TEMP 85]] status output
+        SIGNOFF_DIR $folder SIGNOFF_NETLIST $fixture SIGNOFF_HEADER $header SIGNOFF_CORNER ss_hot SIGNOFF_RES wcs \
+        SIGNOFF_TEMP 85]] status output
     list $status [regexp -all -line {^(l_2g4_nh|q_2g4|l_4g8_nh|q_4g8)_spiral_\w+ = [0-9.e+-]+$} $output] \
         [regexp -line {^q_2g4_min = [0-9.e+-]+$} $output]
 } -result {0 16 1}
+test bench-spiral-missing "the spiral bench fails on a missing netlist" -body {
+    set folder [file join $scratch bench]
+    set header [write_file bench_header.spice ".temp 27\n.include [file join $root models inductor2.spice]\n"]
+    lassign [run_script [file join $root benches spiral.tcl] {} [list \
+        SIGNOFF_DIR $folder SIGNOFF_NETLIST [file join $scratch absent.spice] SIGNOFF_HEADER $header \
+        SIGNOFF_CORNER tt SIGNOFF_RES typ SIGNOFF_TEMP 27]] status output
+    list $status [string match "*absent.spice: no extracted netlist*" $output]
+} -result {1 1}
 test bench-spiral-header "the spiral bench fails on a header without the model" -body {
     set folder [file join $scratch bench]
     lassign [run_script [file join $root benches spiral.tcl] {} [list \
-        SIGNOFF_DIR $folder SIGNOFF_HEADER [write_file bare_header.spice ".temp 27\n"] \
+        SIGNOFF_DIR $folder SIGNOFF_NETLIST $fixture SIGNOFF_HEADER [write_file bare_header.spice ".temp 27\n"] \
         SIGNOFF_CORNER tt SIGNOFF_RES typ SIGNOFF_TEMP 27]] status output
     list $status [string match "*ngspice failed on *" $output]
 } -result {1 1}

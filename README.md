@@ -224,18 +224,18 @@ The series branch gives the computed resistance at DC, 2.4 GHz and 4.8 GHz, and 
 | feed-through capacitance | TopMetal1 under TopMetal2 over the width squared at the underpass crossing, and the Sakurai-Tamaru coupling across each gap at 1 / nr_r^2 of its value, since neighbouring turns differ by the voltage of one turn |
 | shield resistance | charge landing on the Metal1 fingers under the trace, all turns at their mean apothem, runs out along the fingers to the tie strip and along the strip to the VSS pins at the middle of each side. The strip's cut lies beside the left pin, so the quarter of the strip from there to the top pin is grounded at the top pin only |
 
-The sheet resistances, temperature coefficients, layer thicknesses, area capacitance and via resistance come from the SG13G2 Process Specification, sections 2.13 to 2.17. The specification gives no dielectric constant, and the model takes 4.11, the TopMetal2 to TopMetal1 area capacitance times the oxide between them. The model sees only w, s, d and nr_r, so it takes the IND margin, the TopMetal1 clearance, the shield's fingers of 2.0 um on a 7.2 um pitch and its tie strip from the library, and `make test` holds each of them to lib/spiral.tcl, lib/shield.tcl and the geometry files.
+The sheet resistances, temperature coefficients, layer thicknesses, area capacitance and via resistance come from the SG13G2 Process Specification, sections 2.13 to 2.17. The specification gives no dielectric constant, and the model takes 4.11, the TopMetal2 to TopMetal1 area capacitance times the oxide between them. The model sees only w, s, d and nr_r, so it takes the IND margin, the TopMetal1 clearance, the shield's fingers of 2.0 um on a 4.0 um pitch and its tie strip from the library, and `make test` holds each of them to lib/spiral.tcl, lib/shield.tcl and the geometry files.
 
 The generator checks two of its closed forms against numerical sums over a two-turn centre line. It sums the inductance over the line's straight sides, with the bar self inductance of the stacked trace and the Neumann mutual inductance of every pair. It finds the shield resistance by walking the line in 1 um steps, landing each step's charge on the finger under it, and following that charge along the finger and the strip to the pins. `make test` holds the Wheeler value to the summation within 15 % and the closed-form shield resistance to the walk within 5 % at every divider spiral.
 
-`make models` prints each spiral's table into build/log/inductor2.model.log. These are its figures at typical sheets, with the turns' capacitance in.
+`make models` prints each spiral's table into build/log/inductor2.model.log. These are its figures at typical sheets, with the turns' capacitance in, at commit fae9e76.
 
 | spiral | w | d | Wheeler L | summation | R at DC | R at 2.4 GHz | turns to shield | shield R | L at 2.4 GHz | Q at 2.4 GHz | L at 4.8 GHz | Q at 4.8 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| spiral_l1 | 12 um | 283.7 um | 2.692 nH | 2.415 nH | 1.267 Ohm | 2.271 Ohm | 0.345 pF | 0.567 Ohm | 3.075 nH | 15.54 | 5.228 nH | 13.62 |
-| spiral_l2 | 18 um | 117.6 um | 0.941 nH | 0.810 nH | 0.452 Ohm | 0.804 Ohm | 0.226 pF | 0.331 Ohm | 0.969 nH | 17.14 | 1.045 nH | 25.21 |
-| spiral_l3 | 12 um | 276.4 um | 2.614 nH | 2.338 nH | 1.239 Ohm | 2.220 Ohm | 0.337 pF | 0.555 Ohm | 2.964 nH | 15.56 | 4.834 nH | 14.31 |
-| spiral_lout | 20 um | 139.1 um | 1.122 nH | 0.972 nH | 0.464 Ohm | 0.831 Ohm | 0.283 pF | 0.376 Ohm | 1.171 nH | 19.48 | 1.328 nH | 27.07 |
+| spiral_l1 | 12 um | 283.7 um | 2.692 nH | 2.415 nH | 1.267 Ohm | 2.271 Ohm | 0.3452 pF | 0.561 Ohm | 3.075 nH | 15.55 | 5.228 nH | 13.63 |
+| spiral_l2 | 18 um | 117.6 um | 0.9413 nH | 0.8104 nH | 0.4517 Ohm | 0.8042 Ohm | 0.226 pF | 0.3181 Ohm | 0.9686 nH | 17.14 | 1.045 nH | 25.21 |
+| spiral_l3 | 12 um | 276.4 um | 2.614 nH | 2.338 nH | 1.239 Ohm | 2.22 Ohm | 0.3371 pF | 0.5488 Ohm | 2.964 nH | 15.56 | 4.834 nH | 14.32 |
+| spiral_lout | 20 um | 139.1 um | 1.122 nH | 0.9722 nH | 0.4641 Ohm | 0.831 Ohm | 0.2832 pF | 0.3636 Ohm | 1.171 nH | 19.48 | 1.328 nH | 27.09 |
 
 The inductance at 2.4 GHz lies above the series inductance, by 14 % for spiral_l1, because of the spiral's own capacitance, and the rise is larger at 4.8 GHz. Size a tank from the model's impedance at its frequency, not from the series value.
 
@@ -243,7 +243,7 @@ The model leaves out current crowding between neighbouring turns and the field t
 
 ## Spiral benches
 
-The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, each spiral's L and Q at 2.4 and 4.8 GHz from inductor2 at typical sheets, and cap_agreement_pct, the worst difference between the model's capacitance to the shield and the capacitance that Magic extracts on the same metal of pfd_floorplan, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs inductor2 at each spiral's drawn values in ngspice at every corner, with rscale from the TopMetal sheets at the corner's resistance limit and temperature and the model's own capacitance. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z). signoff asks both benches for the cell they measure, and both name pfd_floorplan, where each spiral's metal is one net (L1, L2, L3 and LOUT).
+The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, each spiral's L and Q at 2.4 and 4.8 GHz from inductor2 at typical sheets, and cap_agreement_pct, the worst difference between the model's capacitance to the shield and the capacitance that Magic extracts on the same metal of pfd_floorplan, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs inductor2 at each spiral's drawn values in ngspice at every corner, with rscale from the TopMetal sheets at the corner's resistance limit and temperature. It switches the model's turn capacitance off and puts the capacitance that Magic extracts on the spiral's net in pfd_floorplan in its place, half at each end. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z). signoff runs a command bench only when it reads its cell's extracted netlist, and both benches name pfd_floorplan, where each spiral's metal is one net (L1, L2, L3 and LOUT). The bench inductors also prints each spiral's turn capacitance from the model and from Magic, cap_model_pf_NAME and cap_magic_pf_NAME, as stretch rows.
 
 ## Spiral netlists for signoff
 
