@@ -91,7 +91,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - With the turns' capacitance inside the model and Magic run on a copy without turns, signoff's pex finds the project's netlist under half of Magic's capacitance. With no capacitance in the model, the schematic loses 0.15 to 0.35 pF a spiral.
      - high
      - One parametric subcircuit inductor2 in models/inductor2.spice, whose parameter cturns switches the turns' capacitance, on in the schematics. `make extracted` writes each spiral's netlist for signoff's extracted key from Magic on a copy with the turn metal inside IND removed, one inductor2 with cturns=0, and Magic's capacitance of the whole cell as two capacitors from LA and LB to VSS.
-     - signoff's pex passes on all four spiral cells with those netlists, and its lvs ignores cturns (the run of .ci/run at commit RUN16). tests/inductor.test holds the model's L, R, turn capacitance and shield resistance to hand calculations, its closed forms to the generator's summation and shield walk, and its impedance in ngspice to Tcl's. tests/extract.test checks the netlists on made-up Magic netlists and on the built spirals.
+     - signoff's pex passes on all four spiral cells with those netlists, and its lvs ignores cturns (the run of .ci/run at commit fae9e76). tests/inductor.test holds the model's L, R, turn capacitance and shield resistance to hand calculations, its closed forms to the generator's summation and shield walk, and its impedance in ngspice to Tcl's. tests/extract.test checks the netlists on made-up Magic netlists and on the built spirals.
    * - C1
      - In the review's run of the threshold bench on the schematic at ss, -40 C, vdd 1.14 V, res and cap wcs, code 4, with the bench's earlier bracket of 0.25 mA, below_dbv read -59.8 dBV at 0.905 times the threshold against the -70 dBV of the row threshold_below. M3's gate sat at a fixed 0.40 V from an rppd divider, so M3 idled at 0.6 uA there against 42 uA at tt, and OUT's divided tone rose slowly above the core's onset.
      - high

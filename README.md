@@ -69,7 +69,7 @@ Run these two commands in a fresh clone.
 
 The committed LEF views under lef/, the spiral model models/inductor2.spice and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to sizing/inductor.tcl, run `make commit-models` and commit the result.
 
-signoff checks each spiral's LVS through the kit's KLayout deck, as the section Spirals and their shields describes, but it cannot extract a spiral or judge a strap. Its extraction refuses a spiral's lumped model in place of the metal and a strap whose two ports are one net, Magic's own extraction sees LA and LB shorted through the turns, and its LVS refuses a strap's schematic as one with no device. Each of these items stands in signoff/pending as a 'tool:' row. The project's own checks stand in for them, as the section Layout rules of the project describes.
+signoff checks each spiral's LVS through the kit's KLayout deck, as the section Spirals and their shields describes, and takes each spiral's extraction from `make extracted`, as the section Spiral netlists for signoff describes. It cannot judge a strap. Its LVS refuses a strap's schematic as one with no device, and its extraction refuses a strap, whose two ports are one net. Both items stand in signoff/pending as 'tool:' rows. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
 ## Drawing your own cell
 
@@ -372,7 +372,7 @@ With its switch off a unit sits in series with the switch's drain and the bottom
 
 ## The divider tile
 
-The tile pfd is the whole divider. It is held to its schematic until it is laid out, so every figure below comes from the schematic netlists with the kit's device models and the spirals' lumped models.
+The tile pfd is the whole divider. It is held to its schematic until it is laid out, so every figure below comes from the schematic netlists with the kit's device models and the spiral model inductor2.
 
 ### Ports
 
