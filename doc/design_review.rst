@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table keeps the ten findings of the design review of the plan, the three of its second reading, three of its probe of the spirals in signoff (R14 to R16) and the one that the project's own runs found (C1), in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
+This table keeps the ten findings of the design review of the plan, the three of its second reading, four of its probe of the spirals in signoff (R14 to R17) and the one that the project's own runs found (C1), in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ This table keeps the ten findings of the design review of the plan, the three of
      - high
      - One parametric subcircuit inductor2 in models/inductor2.spice, whose parameter cturns switches the turns' capacitance, on in the schematics. `make extracted` writes each spiral's netlist for signoff's extracted key from Magic on a copy with the turn metal inside IND removed, one inductor2 with cturns=0, and Magic's capacitance of the whole cell as two capacitors from LA and LB to VSS.
      - signoff's pex passes on all four spiral cells with those netlists, and its lvs ignores cturns (the run of .ci/run at commit fae9e76). tests/inductor.test holds the model's L, R, turn capacitance and shield resistance to hand calculations, its closed forms to the generator's summation and shield walk, and its impedance in ngspice to Tcl's. tests/extract.test checks the netlists on made-up Magic netlists and on the built spirals.
+   * - R17
+     - With keep-outs the two-turn spirals take 0.414 mm2, 45 % of a 0.92 mm2 tile at w 12. With no Metal2 to Metal5 fill inside IND, Mn.j's 35 % needs 64 % coverage outside the spirals, against 49 % from the kit's fill pattern. The floorplan of the two-turn spirals missed 11 density rules (Activ 27.5 %, GatPoly 13.3 %, Metal2 to Metal5 30.6 %).
+     - medium
+     - The fill step puts Metal2 to Metal5, Activ and GatPoly fill inside IND too, 3 um clear of TopMetal1 and TopMetal2, so that nothing lies under the turns. Metal1 and the top metals keep out of the spirals and their shields.
+     - signoff's DRC with density passes on pfd_floorplan with 0 density rules missed, in the run of .ci/run at commit d58acf1. tests/checks/test_build.py holds the fill clear of a turn by the table's 3 um.
    * - C1
      - In the review's run of the threshold bench on the schematic at ss, -40 C, vdd 1.14 V, res and cap wcs, code 4, with the bench's earlier bracket of 0.25 mA, below_dbv read -59.8 dBV at 0.905 times the threshold against the -70 dBV of the row threshold_below. M3's gate sat at a fixed 0.40 V from an rppd divider, so M3 idled at 0.6 uA there against 42 uA at tt, and OUT's divided tone rose slowly above the core's onset.
      - high

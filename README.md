@@ -675,7 +675,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | fault | configuration | what it plants | must fail |
 |---|---|---|---|
 | spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
-| shield_removed | primitives | the spiral primitive draws no shield | `make rules`, which prints "no shield: no Metal1 in IND" |
+| shield_removed | primitives | the spiral primitive draws no shield | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
 | varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
 | strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for | spec:strap_vias |
 | strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
