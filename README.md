@@ -593,7 +593,7 @@ The run times are the time from a run's deck to the end of its log in the run of
 | strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 40 s |
 | fault varactor_quarter | divide on the patched copy | as divide | 43 s for the faults check |
 
-signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows. At commit 1cf4b51, with the capacitor, resistor and trim bank cells and their benches added, the same two-core run took 787 s in all, with 509 s for the spec check of pfd and 129 s for its faults check. At commit 2662493, with the guard and strap cells, the rules bench and the strap faults added, it took 940 s in all, with 575 s for the spec check of pfd and 210 s for its faults check.
+signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows. At commit 1cf4b51, with the capacitor, resistor and trim bank cells and their benches added, the same two-core run took 787 s in all, with 509 s for the spec check of pfd and 129 s for its faults check. At commit 2662493, with the guard and strap cells, the rules bench and the strap faults added, it took 940 s in all, with 575 s for the spec check of pfd and 210 s for its faults check. At commit d58acf1, with the two-turn spirals, their extraction and the parametric model, it took 1476 s in all, with 859 s for the spec check of pfd and 327 s for its faults check, while another run of .ci/run held the machine's other six cores.
 
 ## Studies in runs/
 
