@@ -20,18 +20,21 @@ TURNS = [((126, 0), 3.0), ((134, 0), 3.0)]
 # Filler patterns, each a list of (layer, datatype, width, height) pieces
 # centred in a square unit of the given pitch, with the drawn layers it
 # keeps clear of and the distance (SG13G2 Layout Rules, sections 5.6,
-# 5.9, 5.17, 5.23 and 5.26). The metal squares give 70.6 % in open area,
-# under the 75 % window limit of MFil.k. Each Activ:filler square carries
+# 5.9, 5.17, 5.23 and 5.26). The Metal1 squares give 70.6 % in open
+# area, under the 75 % window limit of MFil.k. Metal2 to Metal5 also fill
+# the spirals' IND areas, so their squares are smaller, 57.8 % in open
+# area, which keeps the floorplan's global density under the 60 % of
+# Mn.k. Each Activ:filler square carries
 # a GatPoly:filler bar across it with the 0.18 um end cap of GFil.j.
 # Metal1, TopMetal1 and TopMetal2 fill keep out of the requested metal
 # boxes, which hold the spirals and their shields. The other patterns
 # keep out of no box, only off the drawn layers and the turns.
 PATTERNS = [
     metal("metal1", 8, 5.0, 4.2, 1.0),
-    metal("metal2", 10, 5.0, 4.2, 1.0, None, TURNS),
-    metal("metal3", 30, 5.0, 4.2, 1.0, None, TURNS),
-    metal("metal4", 50, 5.0, 4.2, 1.0, None, TURNS),
-    metal("metal5", 67, 5.0, 4.2, 1.0, None, TURNS),
+    metal("metal2", 10, 5.0, 3.8, 1.0, None, TURNS),
+    metal("metal3", 30, 5.0, 3.8, 1.0, None, TURNS),
+    metal("metal4", 50, 5.0, 3.8, 1.0, None, TURNS),
+    metal("metal5", 67, 5.0, 3.8, 1.0, None, TURNS),
     metal("topmetal1", 126, 10.0, 7.0, 3.0),
     metal("topmetal2", 134, 10.0, 7.0, 3.0),
     {"name": "activ", "pitch": 5.0, "keep": None, "pieces": [(1, 22, 3.4, 3.4), (5, 22, 1.5, 3.76)],

@@ -271,18 +271,18 @@ signoff's pex compares the w, s, d and nr_r of XL1 with the schematic's instance
 
 ## Floorplan and fill
 
-pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 to Metal5 with 4.2 um squares on a 5 um pitch, and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Activ with 3.4 um squares, each crossed by a GatPoly:filler bar, up to 2 um from each IND box. No Activ or GatPoly lies under the spirals. signoff checks the tile with density = true.
+pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 with 4.2 um squares on a 5 um pitch and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Metal2 to Metal5 with 3.8 um squares on a 5 um pitch, and Activ with 3.4 um squares each crossed by a GatPoly:filler bar, everywhere but within 3 um of TopMetal1 and TopMetal2, inside IND too. No fill lies under the turns. signoff checks the tile with density = true.
 
-The two-turn spirals take more of the tile, and the tile misses the density rules until the floorplan is redrawn. These densities come from `signoff run signoff/primitives.toml --only drc,lvs,lef` on the two-turn spirals.
+The two-turn spirals take more of the tile, so the fill step fills inside each IND too. Metal2 to Metal5 fill squares of 3.8 um on the 5 um pitch, and Activ and GatPoly fill, lie inside IND wherever they stay 3 um clear of TopMetal1 and TopMetal2, so that nothing lies under the turns. Metal1, TopMetal1 and TopMetal2 fill keep out of the spirals and their shields. These densities come from `signoff run signoff/primitives.toml --only drc` at commit FILLRUN, where every density rule passes.
 
-| layer | density | rule | met |
-|---|---|---|---|
-| Activ | 27.54 % | 35 % to 55 % (AFil.g), 25 % in any 800 um window (AFil.g2) | no |
-| GatPoly | 13.29 % | at least 15 % (GFil.g) | no |
-| Metal1 | 45.25 % | 35 % to 60 % (M1.j, M1.k) | yes |
-| Metal2 to Metal5 | 30.58 % | 35 % to 60 % (Mn.j, Mn.k), 25 % in any 800 um window (MnFil.h) | no |
-| TopMetal1 | 30.30 % | 25 % to 70 % (TM1.c, TM1.d) | yes |
-| TopMetal2 | 30.57 % | 25 % to 70 % (TM2.c, TM2.d) | yes |
+| layer | density | rule |
+|---|---|---|
+| Activ | 38.27 % | 35 % to 55 % (AFil.g), 25 % in any 800 um window (AFil.g2) |
+| GatPoly | 18.53 % | at least 15 % (GFil.g) |
+| Metal1 | 45.25 % | 35 % to 60 % (M1.j, M1.k) |
+| Metal2 to Metal5 | 48.84 % | 35 % to 60 % (Mn.j, Mn.k), 25 % in any 800 um window (MnFil.h) |
+| TopMetal1 | 30.30 % | 25 % to 70 % (TM1.c, TM1.d) |
+| TopMetal2 | 30.57 % | 25 % to 70 % (TM2.c, TM2.d) |
 
 ## Varactor C-V bench
 
