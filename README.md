@@ -273,7 +273,7 @@ signoff's pex compares the w, s, d and nr_r of XL1 with the schematic's instance
 
 pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 with 4.2 um squares on a 5 um pitch and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Metal2 to Metal5 with 3.8 um squares on a 5 um pitch, and Activ with 3.4 um squares each crossed by a GatPoly:filler bar, everywhere but within 3 um of TopMetal1 and TopMetal2, inside IND too. No fill lies under the turns. signoff checks the tile with density = true.
 
-The two-turn spirals take more of the tile, so the fill step fills inside each IND too. Metal2 to Metal5 fill squares of 3.8 um on the 5 um pitch, and Activ and GatPoly fill, lie inside IND wherever they stay 3 um clear of TopMetal1 and TopMetal2, so that nothing lies under the turns. Metal1, TopMetal1 and TopMetal2 fill keep out of the spirals and their shields. These densities come from `signoff run signoff/primitives.toml --only drc` at commit FILLRUN, where every density rule passes.
+The two-turn spirals take more of the tile, so the fill step fills inside each IND too. Metal2 to Metal5 fill squares of 3.8 um on the 5 um pitch, and Activ and GatPoly fill, lie inside IND wherever they stay 3 um clear of TopMetal1 and TopMetal2, so that nothing lies under the turns. Metal1, TopMetal1 and TopMetal2 fill keep out of the spirals and their shields. These densities come from `signoff run signoff/primitives.toml --only drc` at commit 1024882, where every density rule passes.
 
 | layer | density | rule |
 |---|---|---|
