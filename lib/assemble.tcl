@@ -10,20 +10,6 @@ namespace eval assemble {
     variable leads {LA LB}
 }
 
-# Read a SPICE number with an optional scale suffix, in SI units
-proc assemble::number {text} {
-    if {![regexp -nocase {^([+-]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text \
-            -> value mantissa exponent scale]} {
-        error "'$text' is not a number"
-    }
-    set factors {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set factor 1.0
-    if {$scale ne ""} {
-        set factor [dict get $factors [string tolower $scale]]
-    }
-    return [expr {double($value) * $factor}]
-}
-
 # Read the one subcircuit of a flat netlist that Magic wrote
 #
 # The result holds the subcircuit's name, its ports and its elements,
@@ -114,7 +100,7 @@ proc assemble::lead_capacitance {path netlist} {
         if {![string match -nocase c* [lindex $words 0]]} {
             continue
         }
-        if {[llength $words] < 4 || [catch {number [lindex $words 3]} value]} {
+        if {[llength $words] < 4 || [catch {ranger::spice_number [lindex $words 3]} value]} {
             error "$path: capacitor [lindex $words 0]: no value in '[join $words]'"
         }
         lassign $words element one other

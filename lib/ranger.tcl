@@ -26,6 +26,23 @@ proc ranger::read_text {path what} {
     return $text
 }
 
+# Read a SPICE number with an optional scale suffix, in SI units
+#
+# Letters after the scale are ignored, as SPICE does, so 0.3p and 0.3pF
+# are both 0.3e-12.
+proc ranger::spice_number {text} {
+    if {![regexp -nocase {^([+-]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text \
+            -> number mantissa exponent scale]} {
+        error "'$text' is not a number"
+    }
+    set factors {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set factor 1.0
+    if {$scale ne ""} {
+        set factor [dict get $factors [string tolower $scale]]
+    }
+    return [expr {double($number) * $factor}]
+}
+
 # Run a build step and leave Magic with status 1 on any error
 #
 # Magic reports an error in a script it was started with and then

@@ -1031,23 +1031,6 @@ proc inductor::main {arguments} {
     }
 }
 
-# Read a SPICE number with an optional scale suffix
-#
-# Letters after the scale are ignored, as SPICE does, so 0.3p and 0.3pF
-# are both 0.3e-12.
-proc inductor::spice_number {text} {
-    if {![regexp -nocase {^([+-]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text \
-            -> number mantissa exponent scale]} {
-        error "'$text' is not a number"
-    }
-    set factors {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set factor 1.0
-    if {$scale ne ""} {
-        set factor [dict get $factors [string tolower $scale]]
-    }
-    return [expr {double($number) * $factor}]
-}
-
 # Total capacitance on each named net of an extracted netlist, in farad
 #
 # Every capacitor with one end on the net counts, whatever the other
@@ -1079,7 +1062,7 @@ proc inductor::extracted_capacitance {path nets} {
             error "$path: line $number: garbled capacitor '$line'"
         }
         lassign $line name first second text
-        if {[catch {spice_number $text} value] || $value < 0} {
+        if {[catch {ranger::spice_number $text} value] || $value < 0} {
             error "$path: line $number: capacitor $name has no value: '$text'"
         }
         foreach net $nets {

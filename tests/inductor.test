@@ -380,9 +380,9 @@ foreach name $spirals {
             error "$name: no inductor2 instance"
         }
         set parameters [spiral $name]
-        list [near [inductor::spice_number $w] [dict get $parameters w] 1e-9] \
-            [near [inductor::spice_number $s] [dict get $parameters s] 1e-9] \
-            [near [inductor::spice_number $d] [dict get $parameters d] 1e-9] \
+        list [near [ranger::spice_number $w] [dict get $parameters w] 1e-9] \
+            [near [ranger::spice_number $s] [dict get $parameters s] 1e-9] \
+            [near [ranger::spice_number $d] [dict get $parameters d] 1e-9] \
             [expr {$nr_r == [dict get $parameters nr_r]}]
     } -result {1 1 1 1}
 }
@@ -465,10 +465,10 @@ test impedance-missing "missing data fails" -body {
 # Read SPICE numbers
 puts "inductor: extracted netlists"
 test number-forms "SPICE numbers with and without scale" -body {
-    lmap text {0.32511p 1.17e-13 2e-14 1meg 3.3pF 5} {format %.5g [inductor::spice_number $text]}
+    lmap text {0.32511p 1.17e-13 2e-14 1meg 3.3pF 5} {format %.5g [ranger::spice_number $text]}
 } -result {3.2511e-13 1.17e-13 2e-14 1e+06 3.3e-12 5}
 test number-garbled "a garbled number fails" -body {
-    lmap text {1.2.3p p {}} {catch {inductor::spice_number $text}}
+    lmap text {1.2.3p p {}} {catch {ranger::spice_number $text}}
 } -result {1 1 1}
 
 # Add the capacitance on each spiral's net in the fixture

@@ -74,6 +74,13 @@ class Guarded(Drawing):
         self.varactor()
         return self
 
+    def drop_ring(self, ring, sides=True):
+        """Drop a ring's contacts on all four sides, and its diffusion too unless sides is false."""
+        for side in ("bottom", "top", "left", "right"):
+            if sides:
+                self.drop((ring, side))
+            self.drop((ring, side, "contact"))
+
 
 class GuardCase(Case):
     script = "guard.py"
@@ -118,9 +125,7 @@ class Nmos(GuardCase):
 
     def test_no_ring(self):
         drawing = Guarded().whole()
-        for side in ("bottom", "top", "left", "right"):
-            drawing.drop(("nmos ring", side))
-            drawing.drop(("nmos ring", side, "contact"))
+        drawing.drop_ring("nmos ring")
         self.one(drawing, "NMOS gate (0.9,0;1.1,1) lies in no closed p+ tie ring")
 
     def test_open_ring(self):
@@ -130,8 +135,7 @@ class Nmos(GuardCase):
 
     def test_ring_without_contacts(self):
         drawing = Guarded().whole()
-        for side in ("bottom", "top", "left", "right"):
-            drawing.drop(("nmos ring", side, "contact"))
+        drawing.drop_ring("nmos ring", sides=False)
         self.one(drawing, "since the p+ tie round it has no contact")
 
     def test_ring_without_psd(self):
@@ -170,9 +174,7 @@ class Pmos(GuardCase):
 
     def test_no_ring(self):
         drawing = Guarded().whole()
-        for side in ("bottom", "top", "left", "right"):
-            drawing.drop(("pmos ring", side))
-            drawing.drop(("pmos ring", side, "contact"))
+        drawing.drop_ring("pmos ring")
         self.one(drawing, "PMOS gate (10.9,0;11.1,1) lies in no closed n+ tie ring")
 
     def test_open_ring(self):
@@ -203,9 +205,7 @@ class Well(GuardCase):
 
     def test_own_bias_without_guard(self):
         drawing = Guarded().whole()
-        for side in ("bottom", "top", "left", "right"):
-            drawing.drop(("varactor guard", side))
-            drawing.drop(("varactor guard", side, "contact"))
+        drawing.drop_ring("varactor guard")
         drawing.drop(("varactor guard", "label"))
         self.assertEqual(self.count(drawing, expect_lines=[
             "NWell (18.4,-1.6;23.6,2.6) with its n+ ring on VW, not VDD, lies in no closed p+ tie ring on VSS"]), 1)

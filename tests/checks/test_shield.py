@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from planted import Drawing
+
 ROOT = Path(__file__).resolve().parents[2]
 CHECKS = ROOT / "checks"
 
@@ -31,7 +33,7 @@ LAYERS = {
 }
 
 
-class Planted:
+class Planted(Drawing):
     """A small clean spiral with its shield, in micrometres, to plant faults in.
 
     Two Manhattan turns of TopMetal2, 4 um wide at 2 um spacing, run
@@ -62,26 +64,14 @@ class Planted:
     TAP = (0.5, 1.1)
 
     def __init__(self, offset=0.0):
+        super().__init__("PLANTED")
         self.offset = offset
-        self.shapes = []
         self.draw_spiral()
         self.draw_shield()
 
-    # Keep shapes with a tag each, so that a test can find and drop them
+    # Move every tagged shape by the offset
     def add(self, layer, tag, shape):
-        self.shapes.append((layer, tag, shape.moved(self.offset, 0)))
-
-    def box(self, layer, tag, x0, y0, x1, y1):
-        self.add(layer, tag, db.DBox(x0, y0, x1, y1))
-
-    def text(self, layer, tag, string, x, y):
-        self.add(layer, tag, db.DText(string, x, y))
-
-    def drop(self, tag):
-        kept = [entry for entry in self.shapes if entry[1] != tag]
-        if len(kept) == len(self.shapes):
-            raise KeyError(f"no shape tagged {tag}")
-        self.shapes = kept
+        super().add(layer, tag, shape.moved(self.offset, 0))
 
     def tagged(self, tag):
         return [shape for layer, entry_tag, shape in self.shapes if entry_tag == tag]

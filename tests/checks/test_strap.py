@@ -79,12 +79,16 @@ class StrapCase(Case):
                         f"{value} is not {expected} within {tolerance:.0%}")
 
 
-class TwoLayers(StrapCase):
+class HandStrap(StrapCase):
+    """A case with the two-layer strap of the hand calculation, 4 TopVia2 cuts."""
 
     def setUp(self):
         super().setUp()
         self.geometry("strap_hand", {"TopVia2": 4})
         self.strap = Strap("strap_hand", {"TopVia2": 4})
+
+
+class TwoLayers(HandStrap):
 
     def test_hand_calculation(self):
         count, further = self.straps(self.gds(self.strap))
@@ -183,13 +187,8 @@ class Placements(StrapCase):
         self.refuse([self.gds(tile), "--cases", self.cases], "no strap in any file given")
 
 
-class Inputs(StrapCase):
+class Inputs(HandStrap):
     """Inputs that the check cannot run on."""
-
-    def setUp(self):
-        super().setUp()
-        self.geometry("strap_hand", {"TopVia2": 4})
-        self.strap = Strap("strap_hand", {"TopVia2": 4})
 
     def test_missing_gds(self):
         self.refuse([self.path("nowhere.gds"), "--cases", self.cases], "no such file")
