@@ -21,6 +21,9 @@ namespace eval ranger::shield {
     # Fingers end this far beyond the diagonals, which leaves a channel of
     # 1.41 um between two sectors, well over M1.i
     variable diagonal_gap 1.0
+
+    # Narrowest slot drawn, the reader's least shield_slot (M1.e and M1.i)
+    variable least_slot 0.22
 }
 
 # Draw a patterned ground shield under an IND box centred on the origin
@@ -125,6 +128,7 @@ proc ranger::shield::finger_polygon {sector ua ub opening outer} {
 proc ranger::shield::fingers {sector x0 y0 x1 y1 strip opening finger slot} {
     variable tap_from
     variable metal_to
+    variable least_slot
     lassign [reach $sector $x0 $y0 $x1 $y1] depth extent
     lassign $strip strip_from strip_to
     set pitch [expr {$finger + $slot}]
@@ -136,16 +140,54 @@ proc ranger::shield::fingers {sector x0 y0 x1 y1 strip opening finger slot} {
 
     # Place fingers on the pitch, one on the sector's axis
     set count [expr {int(floor(($extent - $half) / $pitch))}]
+    set drawn {}
     for {set k -$count} {$k <= $count} {incr k} {
         set centre [expr {$k * $pitch}]
         set ua [expr {$centre - $half}]
         set ub [expr {$centre + $half}]
         set clear [expr {$ua >= $low - 1e-9 && $ub <= $high + 1e-9}]
-        set room [expr {max([inner_end $ua $opening], [inner_end $ub $opening]) <= $outer - $finger}]
-        if {$clear && $room} {
+        if {$clear && [fits $ua $ub $opening $outer $finger]} {
             finger_polygon $sector $ua $ub $opening $outer
+            lappend drawn [list $ua $ub]
         }
     }
+    if {![llength $drawn]} {
+        return
+    }
+
+    # Close the room that the pitch leaves at each end of the row
+    #
+    # The pitch leaves up to a slot and a pitch between the outermost
+    # finger and the strip beside it, which opens the shield at the IND
+    # corners for a fine pitch. A finger a slot short of that strip
+    # closes the room. Where that would leave less than the narrowest
+    # slot beside the outermost finger, the outermost finger widens to
+    # the same edge instead.
+    lassign [lindex $drawn end] last_ua last_ub
+    if {$high - $last_ub > $least_slot + 1e-9} {
+        set ua [expr {max($high - $finger, $last_ub + $least_slot)}]
+        if {$ua - $last_ub < $least_slot + 1e-9 || $high - $ua < $finger - 1e-9} {
+            set ua $last_ua
+        }
+        if {[fits $ua $high $opening $outer $finger]} {
+            finger_polygon $sector $ua $high $opening $outer
+        }
+    }
+    lassign [lindex $drawn 0] first_ua first_ub
+    if {$first_ua - $low > $least_slot + 1e-9} {
+        set ub [expr {min($low + $finger, $first_ua - $least_slot)}]
+        if {$first_ua - $ub < $least_slot + 1e-9 || $ub - $low < $finger - 1e-9} {
+            set ub $first_ub
+        }
+        if {[fits $low $ub $opening $outer $finger]} {
+            finger_polygon $sector $low $ub $opening $outer
+        }
+    }
+}
+
+# Whether a finger is at least as long as it is wide
+proc ranger::shield::fits {ua ub opening outer finger} {
+    return [expr {max([inner_end $ua $opening], [inner_end $ub $opening]) <= $outer - $finger}]
 }
 
 # Spans of a range that lie outside a list of spans
