@@ -14,6 +14,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 SPIRALS := $(sort $(basename $(notdir $(shell grep -l '^family *spiral' tests/cases/*.geom))))
 TILES := $(sort $(basename $(notdir $(shell grep -l '^family *floorplan' tests/cases/*.geom))))
+# Cells whose extraction puts an inductor2 in place of each spiral's turns
+WOUND := $(SPIRALS) $(TILES)
 STRAPS := $(sort $(basename $(notdir $(shell grep -l '^family *strap' tests/cases/*.geom))))
 BLOCKS := $(filter-out $(TILES),$(CELLS))
 GEOMETRY := $(wildcard tests/cases/*.geom)
@@ -22,7 +24,7 @@ EXTRACTION := lib/extract.tcl lib/assemble.tcl
 LIBRARY := $(filter-out $(EXTRACTION),$(wildcard lib/*.tcl))
 CONFIGS := primitives pfd
 
-.PHONY: all views models sizes extracted budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
+.PHONY: all views models sizes extracted full budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
 .SECONDARY:
 
 # Build every view
@@ -37,7 +39,10 @@ models: build/models/inductor2.spice
 
 sizes: build/sizing/sizes.spice
 
-extracted: $(SPIRALS:%=build/extracted/%.spice)
+extracted: $(WOUND:%=build/extracted/%.spice)
+
+# Magic's extraction of each such cell whole, which the tests compare with
+full: $(WOUND:%=build/extract/full/%.spice)
 
 # Draw a cell from its geometry file
 #
@@ -63,12 +68,15 @@ build/models/inductor2.spice: sizing/inductor.tcl $(SPIRALS:%=tests/cases/%.geom
 	@echo "make: modelling inductor2"
 	@tclsh sizing/inductor.tcl build/models $(SPIRALS:%=tests/cases/%.geom) >build/log/inductor2.model.log 2>&1 || { cat build/log/inductor2.model.log; exit 1; }
 
-# Copy a cell's GDS without the turn metal inside IND
-build/extract/cut/%.gds: build/gds/%.gds lib/cut.py checks/layout.py
-	@mkdir -p build/extract/cut
-	@$(PYTHON) lib/cut.py $< $@
+# Copy a cell's GDS without its turn metal, and its turns alone
+#
+# The drawing records each spiral it places in build/mag/NAME.spirals,
+# which the cut and the assembly read.
+build/extract/cut/%.gds build/extract/turns/%.gds: build/gds/%.gds build/mag/%.mag lib/cut.py checks/layout.py
+	@mkdir -p build/extract/cut build/extract/turns
+	@$(PYTHON) lib/cut.py $< build/mag/$*.spirals build/extract/cut/$*.gds build/extract/turns/$*.gds
 
-# Extract a cell and its cut copy with Magic, with capacitance
+# Extract a cell, its cut copy and its turns with Magic, with capacitance
 build/extract/full/%.spice: build/gds/%.gds lib/extract.tcl
 	@mkdir -p build/extract/full build/log
 	@echo "make: extracting $* in full"
@@ -81,9 +89,15 @@ build/extract/cut/%.spice: build/extract/cut/%.gds lib/extract.tcl
 	@RANGER_CELL=$* RANGER_GDS=$< RANGER_NETLIST=$@ $(MAGIC) lib/extract.tcl </dev/null >build/log/$*.cut.log 2>&1 || { cat build/log/$*.cut.log; exit 1; }
 	@grep '^cell ' build/log/$*.cut.log
 
-# Write a spiral's netlist for signoff's extracted key
-build/extracted/%.spice: tests/cases/%.geom build/extract/full/%.spice build/extract/cut/%.spice lib/assemble.tcl $(LIBRARY)
-	@tclsh lib/assemble.tcl $< build/extract/full/$*.spice build/extract/cut/$*.spice $@
+build/extract/turns/%.spice: build/extract/turns/%.gds lib/extract.tcl
+	@mkdir -p build/log
+	@echo "make: extracting the turns of $*"
+	@RANGER_CELL=$* RANGER_GDS=$< RANGER_NETLIST=$@ $(MAGIC) lib/extract.tcl </dev/null >build/log/$*.turns.log 2>&1 || { cat build/log/$*.turns.log; exit 1; }
+	@grep '^cell ' build/log/$*.turns.log
+
+# Write a cell's netlist for signoff's extracted key
+build/extracted/%.spice: build/mag/%.mag build/extract/cut/%.spice build/extract/turns/%.spice lib/assemble.tcl $(GEOMETRY) $(LIBRARY)
+	@tclsh lib/assemble.tcl build/mag/$*.spirals build/extract/cut/$*.spice build/extract/cut/$*.ext build/extract/turns/$*.spice $@
 
 # Size the divider from inductor2 at the spirals' geometry and the strap sweep
 build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/inductor.tcl sizing/passives.tcl sizing/straps.tcl runs/strapsweep.txt $(SPIRALS:%=tests/cases/%.geom) $(LIBRARY)
@@ -101,12 +115,12 @@ budgets: sizes
 	@tclsh sizing/budgets.tcl build/sizing
 
 # Run the project's own tests, on the built views and spiral netlists
-test: views models sizes extracted
+test: views models sizes extracted full
 	@tclsh tests/all.tcl
 
 # Run the project's layout rules on the built cells
-rules: views
-	@$(PYTHON) checks/shield.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
+rules: views extracted
+	@$(PYTHON) checks/shield.py --strict $(WOUND:%=--netlist build/extracted/%.spice) $(WOUND:%=build/gds/%.gds)
 	@$(PYTHON) checks/inductor.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
 	@$(PYTHON) checks/guard.py --strict $(CELLS:%=build/gds/%.gds)
 	@$(PYTHON) checks/strap.py --strict $(STRAPS:%=build/gds/%.gds)

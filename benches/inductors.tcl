@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] .. sizing induct
 # formulas. L and Q come from inductor2 at the spiral's drawn w, s, d
 # and nr_r, typical sheets, with the turns' capacitance in. The
 # capacitance difference compares the model's capacitance to the shield
-# with all the capacitance on the spiral's net in the extracted
+# with all the capacitance on the spiral's two lead nets in the extracted
 # floorplan, in percent of the extracted value.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [ranger::root]
@@ -18,11 +18,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         puts "inductors: reading $env(SIGNOFF_NETLIST)"
         set nets [inductor::floorplan_nets]
-        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $nets]]
+        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) $nets]
         set agreement [dict create]
         set difference [dict create]
         set figures {}
-        dict for {cell net} $nets {
+        dict for {cell leads} $nets {
             set parameters [inductor::drawn [inductor::load [file join $root tests cases $cell.geom]]]
             set values [inductor::evaluate $parameters]
 
@@ -38,12 +38,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
             # Compare the model's capacitance with the net's extracted capacitance
             set model [dict get $values shield_capacitance]
-            set total [dict get $extracted $net]
+            set total [dict get $extracted $cell]
             dict set difference $cell [expr {100.0 * abs($model - $total) / $total}]
             lappend figures [format "cap_model_pf_%s = %.4g" $cell [expr {$model * 1e12}]]
             lappend figures [format "cap_magic_pf_%s = %.4g" $cell [expr {$total * 1e12}]]
-            puts [format "inductors: %s on net %s, model %.4g pF, extracted %.4g pF" \
-                $cell $net [expr {$model * 1e12}] [expr {$total * 1e12}]]
+            puts [format "inductors: %s on nets %s, model %.4g pF, extracted %.4g pF" \
+                $cell [join $leads {, }] [expr {$model * 1e12}] [expr {$total * 1e12}]]
         }
     } message]} {
         puts stderr "inductors: $message"

@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] .. sizing induct
 # rscale sets both TopMetal sheets to the specification's maximum for
 # wcs, its minimum for bcs and its typical value for typ, each moved by
 # its temperature coefficient from 27 C to SIGNOFF_TEMP. The turns'
-# capacitance is the one that the extraction puts on the spiral's net in
+# capacitance is the one that the extraction puts on the spiral's leads in
 # the floorplan, with the model's own switched off. The header defines
 # inductor2 through signoff's spice include, so the deck does not
 # include it again.
@@ -24,12 +24,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         puts "spiral: reading $env(SIGNOFF_NETLIST)"
         set nets [inductor::floorplan_nets]
-        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) [dict values $nets]]
+        set extracted [inductor::extracted_capacitance $env(SIGNOFF_NETLIST) $nets]
         set results [dict create]
-        dict for {cell net} $nets {
+        dict for {cell leads} $nets {
             set parameters [inductor::drawn [inductor::load [file join $root tests cases $cell.geom]]]
             set rscale [inductor::rscale $parameters $env(SIGNOFF_RES) $env(SIGNOFF_TEMP)]
-            set shunt [dict get $extracted $net]
+            set shunt [dict get $extracted $cell]
             puts [format "spiral: running %s with rscale %.4f and %.4g pF from the extraction" $cell $rscale [expr {$shunt * 1e12}]]
             dict set results $cell [inductor::ac_run $env(SIGNOFF_DIR) $cell \
                 [list $env(SIGNOFF_HEADER)] $parameters [dict create rscale $rscale cturns 0] $shunt]

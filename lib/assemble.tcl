@@ -1,13 +1,11 @@
-# Spiral netlist for signoff
+# Netlist of a cell with spirals, for signoff
 
 source [file join [file dirname [file normalize [info script]]] ranger.tcl]
 
 namespace eval assemble {
-    # Ports of a spiral cell, in the schematic's order
-    variable ports {LA LB VSS}
-
-    # Nets that Magic merges through the turns of the full cell
-    variable leads {LA LB}
+    # Labels that lib/cut.py puts on each spiral's shield and turns
+    variable shield_label spiral_shield_
+    variable turns_label spiral_turns_
 }
 
 # Read the one subcircuit of a flat netlist that Magic wrote
@@ -89,12 +87,12 @@ proc assemble::same {one other} {
     return [string equal -nocase $one $other]
 }
 
-# Capacitance between LA or LB and VSS, in farad
+# Capacitance on a net to every other net, in farad
 #
 # A capacitor's value is its fourth word. Any capacitor whose value
-# does not read stops the step, wherever it lies.
-proc assemble::lead_capacitance {path netlist} {
-    variable leads
+# does not read stops the step, wherever it lies. A capacitor between
+# two of the given nets is not counted.
+proc assemble::net_capacitance {path netlist nets} {
     set total 0.0
     foreach words [dict get $netlist elements] {
         if {![string match -nocase c* [lindex $words 0]]} {
@@ -104,13 +102,137 @@ proc assemble::lead_capacitance {path netlist} {
             error "$path: capacitor [lindex $words 0]: no value in '[join $words]'"
         }
         lassign $words element one other
-        foreach lead $leads {
-            if {([same $one $lead] && [same $other VSS]) || ([same $one VSS] && [same $other $lead])} {
-                set total [expr {$total + $value}]
-            }
+        set ends [expr {[lsearch -nocase $nets $one] >= 0}]
+        incr ends [expr {[lsearch -nocase $nets $other] >= 0}]
+        if {$ends == 1} {
+            set total [expr {$total + $value}]
         }
     }
     return $total
+}
+
+# Nodes of a netlist, its ports and every element's nodes
+#
+# An element's nodes are its words after the name that are neither a
+# parameter nor its last word, the model or value.
+proc assemble::nodes {netlist} {
+    set found [dict get $netlist ports]
+    foreach words [dict get $netlist elements] {
+        set positional {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] < 0} {
+                lappend positional $word
+            }
+        }
+        lappend found {*}[lrange $positional 0 end-1]
+    }
+    return [lsort -unique -dictionary $found]
+}
+
+# Read the spirals that a cell's drawing recorded
+#
+# Each line names a spiral's geometry file from the project root, the
+# nets of its LA and LB leads and its IND box.
+proc assemble::read_spirals {path} {
+    set text [ranger::read_text $path "spiral record"]
+    set spirals {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 7} {
+            error "$path: line $number: [llength $words] words, not a geometry file, two lead nets and an IND box"
+        }
+        lassign $words geometry la lb
+        lappend spirals [dict create geometry $geometry la $la lb $lb]
+    }
+    if {![llength $spirals]} {
+        error "$path: no spiral recorded"
+    }
+    return $spirals
+}
+
+# Names that Magic gave to one net, from the equivalences of a .ext file
+#
+# The result maps each name that a node, port, substrate or equivalence
+# line gives to the list of all names of its net.
+proc assemble::read_names {path} {
+    set text [ranger::read_text $path "Magic extraction file"]
+    set parent [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^(node|port|substrate)\s+"([^"]*)"} $line -> kind name]} {
+            if {![dict exists $parent $name]} {
+                dict set parent $name $name
+            }
+        } elseif {[regexp {^equiv\s+"([^"]*)"\s+"([^"]*)"\s*$} $line -> one other]} {
+            foreach name [list $one $other] {
+                if {![dict exists $parent $name]} {
+                    dict set parent $name $name
+                }
+            }
+            dict set parent [root_name $parent $other] [root_name $parent $one]
+        } elseif {[string match equiv* $line]} {
+            error "$path: line $number: garbled equivalence '$line'"
+        }
+    }
+    if {![dict size $parent]} {
+        error "$path: no node in the Magic extraction file"
+    }
+    set groups [dict create]
+    dict for {name -} $parent {
+        dict lappend groups [root_name $parent $name] $name
+    }
+    set names [dict create]
+    dict for {root members} $groups {
+        foreach name $members {
+            dict set names $name $members
+        }
+    }
+    return $names
+}
+
+# Root of a name in the equivalences
+proc assemble::root_name {parent name} {
+    while {[dict get $parent $name] ne $name} {
+        set name [dict get $parent $name]
+    }
+    return $name
+}
+
+# Substrate net of a .ext file
+proc assemble::substrate {path} {
+    set text [ranger::read_text $path "Magic extraction file"]
+    if {![regexp -line {^substrate\s+"([^"]*)"} $text -> name]} {
+        error "$path: no substrate line"
+    }
+    return $name
+}
+
+# The net that a label of the cut copy lies on, as its netlist names it
+#
+# The netlist names a net by one of its names, so the result is the one
+# name of the label's net that the netlist uses. A label that the .ext
+# file does not know gives an empty result.
+proc assemble::labelled_net {names nodes label cut} {
+    if {![dict exists $names $label]} {
+        return ""
+    }
+    set used {}
+    foreach name [dict get $names $label] {
+        if {[lsearch -nocase $nodes $name] >= 0} {
+            lappend used $name
+        }
+    }
+    if {[llength $used] != 1} {
+        error "$cut: the net of $label appears as [llength $used] nets of the netlist ([join $used {, }]), not one"
+    }
+    return [lindex $used 0]
 }
 
 # A length in micrometres as an instance parameter
@@ -119,97 +241,124 @@ proc assemble::micrometres {value} {
     return ${text}u
 }
 
-# The inductor2 instance of a spiral, from its geometry file
+# The inductor2 parameters of a spiral, from its geometry file
 #
 # The drawn inner diameter is the spiral family's, and nr_r is the
 # drawn count of turns. The turns' capacitance is switched off, since
 # the netlist carries Magic's capacitance.
-proc assemble::instance {path} {
-    variable ports
+proc assemble::parameters {path} {
     set geometry [ranger::geometry::read $path]
     if {[dict get $geometry family] ne "spiral"} {
         error "$path: family: '[dict get $geometry family]' is not a spiral"
     }
     dict with geometry {}
     set inner [ranger::spiral::inner_diameter $outer $width $spacing $turns]
-    return [format "XL1 %s inductor2 w=%s s=%s d=%s nr_r=%s cturns=0" [join $ports] \
+    return [format "w=%s s=%s d=%s nr_r=%s cturns=0" \
         [micrometres $width] [micrometres $spacing] [micrometres $inner] [format %g $turns]]
 }
 
-# Write a spiral's netlist for signoff's extracted key
+# Write a cell's netlist for signoff's extracted key
 #
-# The turns' capacitance is Magic's capacitance of the full cell
-# between its merged LA and LB net and VSS, less what the cut copy keeps
-# between the leads and VSS, which stays in the netlist as Magic
-# extracted it. It goes in as two equal capacitors, from LA and from LB
-# to VSS, so that the netlist holds the full cell's capacitance once.
-proc assemble::write {geometry_file full cut target} {
-    variable ports
-    set name [file rootname [file tail $geometry_file]]
+# The netlist is the cut copy's extraction with one inductor2 for each
+# recorded spiral. Each instance joins the spiral's LA and LB nets and
+# the net of its shield, the third terminal of inductor2, which is VSS
+# when the shield is tied. A spiral with no shield gets the substrate's
+# net there instead. The turns' capacitance is all that Magic finds on
+# the spiral's turn metal in the turns copy, and it goes in as two equal
+# capacitors from LA and from LB to the shield's net.
+proc assemble::write {record cut cut_names turns target} {
+    variable shield_label
+    variable turns_label
+    set spirals [read_spirals $record]
+    set name [file rootname [file tail $target]]
 
     # Read both extractions and hold them to the cell
-    set instance [instance $geometry_file]
-    set full_cell [read_netlist $full]
     set cut_copy [read_netlist $cut]
-    foreach {path netlist} [list $full $full_cell $cut $cut_copy] {
+    set turn_copy [read_netlist $turns]
+    foreach {path netlist} [list $cut $cut_copy $turns $turn_copy] {
         if {![same [dict get $netlist name] $name]} {
             error "$path: .subckt [dict get $netlist name] where the cell is $name"
         }
     }
-    set found [lsort -dictionary [string toupper [dict get $cut_copy ports]]]
-    if {$found ne [lsort -dictionary $ports]} {
-        error "$cut: ports '[dict get $cut_copy ports]', not [join $ports {, }]"
+    set names [read_names $cut_names]
+    set cut_nodes [nodes $cut_copy]
+
+    # Keep the cut copy's ports less the step's own labels
+    set ports {}
+    foreach port [dict get $cut_copy ports] {
+        if {![string match -nocase $shield_label* $port]} {
+            lappend ports $port
+        }
     }
 
     # Refuse a name that the cut copy already uses
-    set names [list XL1 CLA CLB]
+    set written {}
+    for {set number 1} {$number <= [llength $spirals]} {incr number} {
+        lappend written XL$number CL${number}A CL${number}B
+    }
     foreach words [dict get $cut_copy elements] {
-        if {[lsearch -nocase $names [lindex $words 0]] >= 0} {
+        if {[lsearch -nocase $written [lindex $words 0]] >= 0} {
             error "$cut: element [lindex $words 0] has a name that this step writes"
         }
     }
 
-    # Take the turns' capacitance
-    set total [lead_capacitance $full $full_cell]
-    if {$total <= 0} {
-        error "$full: no capacitance between LA or LB and VSS"
+    # Write each spiral's instance and its turns' capacitance
+    set lines {}
+    set number 0
+    foreach spiral $spirals {
+        incr number
+        dict with spiral {}
+        set path [file join [ranger::root] $geometry]
+        set parameters [parameters $path]
+        foreach lead [list $la $lb] {
+            if {[lsearch -nocase $cut_nodes $lead] < 0} {
+                error "$cut: no net $lead, the lead of spiral $number ($geometry)"
+            }
+        }
+
+        # Take the shield's net, or the substrate's where there is no shield
+        set shield [labelled_net $names $cut_nodes $shield_label$number $cut]
+        if {$shield eq ""} {
+            set shield [substrate $cut_names]
+            puts "assemble: $name: spiral $number ($geometry) has no shield label, so its third terminal is the substrate's net $shield"
+        }
+
+        # Take the turns' capacitance
+        set capacitance [net_capacitance $turns $turn_copy [list $turns_label$number]]
+        if {$capacitance <= 0} {
+            error "$turns: no capacitance on $turns_label$number, the turns of spiral $number ($geometry)"
+        }
+        set half [format %.7gf [expr {$capacitance / 2 * 1e15}]]
+        puts [format "assemble: %s: spiral %d (%s) from %s and %s, shield on %s, turns %.2f fF" \
+            $name $number $geometry $la $lb $shield [expr {$capacitance * 1e15}]]
+        lappend lines "XL$number $la $lb $shield inductor2 $parameters" \
+            "CL${number}A $la $shield $half" \
+            "CL${number}B $lb $shield $half"
     }
-    set kept [lead_capacitance $cut $cut_copy]
-    set turns [expr {$total - $kept}]
-    if {$turns <= 0} {
-        error "$cut: the leads hold [format %.4g [expr {$kept * 1e15}]] fF,\
-            not less than the full cell's [format %.4g [expr {$total * 1e15}]] fF"
-    }
-    set half [format %.7gf [expr {$turns / 2 * 1e15}]]
-    puts [format "assemble: %s: full cell %.2f fF, cut copy's leads %.2f fF, turns %.2f fF" \
-        $name [expr {$total * 1e15}] [expr {$kept * 1e15}] [expr {$turns * 1e15}]]
 
     # Write the netlist
-    set lines [list \
-        "* $name extracted with its inductor2 device" \
+    set header [list \
+        "* $name extracted with its inductor2 devices" \
         "*" \
-        "* Generated by lib/assemble.tcl from [file tail $geometry_file] and Magic's" \
-        "* extractions of the cell and of its copy without turns; do not edit" \
+        "* Generated by lib/assemble.tcl from the spiral record and Magic's" \
+        "* extractions of the cell's copy without turns and of its turns; do not edit" \
         "" \
-        ".subckt $name [join $ports]" \
-        $instance \
-        "CLA LA VSS $half" \
-        "CLB LB VSS $half"]
+        ".subckt $name [join $ports]"]
     foreach words [dict get $cut_copy elements] {
         lappend lines [join $words]
     }
     lappend lines ".ends $name"
     file mkdir [file dirname $target]
     set handle [open $target w]
-    puts $handle [join $lines \n]
+    puts $handle [join [concat $header $lines] \n]
     close $handle
-    puts "assemble: $name: [llength [dict get $cut_copy elements]] elements of the cut copy, written to $target"
+    puts "assemble: $name: [llength $spirals] spirals and [llength [dict get $cut_copy elements]] elements of the cut copy, written to $target"
 }
 
 # Run the step when called as a command
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh lib/assemble.tcl GEOMETRY FULL_NETLIST CUT_NETLIST TARGET"
+    if {[llength $argv] != 5} {
+        puts stderr "usage: tclsh lib/assemble.tcl SPIRAL_RECORD CUT_NETLIST CUT_EXT TURNS_NETLIST TARGET"
         exit 1
     }
     if {[catch {assemble::write {*}$argv} message]} {

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] ranger.tcl]
 
 ranger::step {
     set name $env(RANGER_CELL)
-    set build [file join [ranger::root] build]
+    set build [ranger::build_folder]
 
     # Load the drawn cell
     set view [file join $build mag $name.mag]

@@ -57,16 +57,29 @@ proc ranger::floorplan::net {name} {
     return [string toupper [regsub {^spiral_} $name {}]]
 }
 
-# Draw a floorplan cell with port VSS
+# Ports of a floorplan, each spiral's leads in the order of its quadrants, then VSS
+proc ranger::floorplan::ports {geometry} {
+    set ports {}
+    foreach position {lower_left lower_right upper_left upper_right} {
+        set net [net [dict get $geometry $position]]
+        lappend ports ${net}_LA ${net}_LB
+    }
+    lappend ports VSS
+    return $ports
+}
+
+# Draw a floorplan cell with each spiral's leads and VSS as ports
 #
 # Each spiral with its shield sits at the centre of its quadrant, its
-# metal labelled with its net name. Each shield's tie carries its own
-# VSS port, which the tile above joins. The fill step then fills the
-# tile, with Metal1 and the top metals outside the keep-outs, and the
-# other layers inside IND too, clear of the turns.
+# leads labelled as ports after its net name, such as L1_LA and L1_LB.
+# Each shield's tie carries its own VSS port, which the tile above joins.
+# The fill step then fills the tile, with Metal1 and the top metals
+# outside the keep-outs, and the other layers inside IND too, clear of
+# the turns.
 proc ranger::floorplan::draw {geometry} {
     dict with geometry {}
     set path [dict get $geometry file]
+    set ports [ports $geometry]
     set half $quadrant
     set centres [list \
         lower_left  [list [expr {-$half / 2.0}] [expr {-$half / 2.0}]] \
@@ -91,12 +104,16 @@ proc ranger::floorplan::draw {geometry} {
         ranger::shield::draw $x0 $y0 $x1 $y1 [dict get $places opening] \
             [dict get $spiral shield_finger] [dict get $spiral shield_slot] [ranger::spiral::leads $places]
 
-        # Label the metal and the shield's tie
-        tag [net $name] metal7 {*}[ranger::spiral::lead_pin [dict get $places la]]
+        # Label the leads and the shield's tie
+        foreach lead {la lb} {
+            set port [net $name]_[string toupper $lead]
+            pin $port metal7 {*}[ranger::spiral::lead_pin [dict get $places $lead]] [expr {[lsearch $ports $port] + 1}]
+        }
         set pitch [expr {[dict get $spiral shield_finger] + [dict get $spiral shield_slot]}]
         foreach box [ranger::shield::tie_pins $x0 $y0 $x1 $y1 $pitch] {
-            pin VSS metal1 {*}$box 1 ground
+            pin VSS metal1 {*}$box [llength $ports] ground
         }
+        spiral_record [ranger::spiral::record_path $spiral] [net $name]_LA [net $name]_LB $x0 $y0 $x1 $y1
 
         # Keep Metal1 and top metal fill off the spiral and its shield
         set reach [expr {max($keepout, $ranger::spiral::lead)}]

@@ -9,6 +9,9 @@ namespace eval ranger {
 
     # Areas that the fill step fills and keeps clear
     variable fill {}
+
+    # Spirals drawn in the cell, for the extraction step
+    variable spirals {}
 }
 
 # Round a coordinate to the 5 nm manufacturing grid
@@ -123,9 +126,18 @@ proc ranger::fill_request {requests} {
     set fill $requests
 }
 
+# Keep a drawn spiral for the extraction step
+#
+# Each entry names the spiral's geometry file, the nets of its LA and
+# LB leads as labelled in the cell, and its IND box in cell coordinates.
+proc ranger::spiral_record {geometry la lb x0 y0 x1 y1} {
+    variable spirals
+    lappend spirals [list $geometry $la $lb {*}[place $x0 $y0 $x1 $y1]]
+}
+
 # Write a list of lines beside the saved cell, or delete a stale one
 proc ranger::sidecar {name suffix title lines} {
-    set path [file join [ranger::root] build mag $name.$suffix]
+    set path [file join [ranger::build_folder] mag $name.$suffix]
     file delete $path
     if {[llength $lines] == 0} {
         return
@@ -136,19 +148,21 @@ proc ranger::sidecar {name suffix title lines} {
         puts $handle $line
     }
     close $handle
-    puts "cell $name: [llength $lines] lines written to [file join build mag $name.$suffix]"
+    puts "cell $name: [llength $lines] lines written to $path"
 }
 
 # Save the edit cell under the build tree
 proc ranger::save_cell {name} {
-    set folder [file join [ranger::root] build mag]
+    set folder [file join [ranger::build_folder] mag]
     file mkdir $folder
     save [file join $folder $name]
-    puts "cell $name: written to [file join build mag $name.mag]"
+    puts "cell $name: written to [file join $folder $name.mag]"
 
     # Write what the export step does to the GDS
     variable extra
     variable fill
+    variable spirals
     sidecar $name extra "GDS edits" $extra
     sidecar $name fill "Fill areas" $fill
+    sidecar $name spirals "Spirals" $spirals
 }

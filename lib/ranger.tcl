@@ -10,6 +10,18 @@ proc ranger::root {} {
     return [file dirname $here]
 }
 
+# Build folder, build under the root unless RANGER_BUILD names another
+#
+# The tests draw their planted cells into folders of their own, apart
+# from the library's cells.
+proc ranger::build_folder {} {
+    global env
+    if {[info exists env(RANGER_BUILD)] && $env(RANGER_BUILD) ne ""} {
+        return [file normalize $env(RANGER_BUILD)]
+    }
+    return [file join [root] build]
+}
+
 # Load the families
 foreach part {paint geometry guard mos varactor cap trim res strap shield spiral floorplan} {
     source [file join $ranger::here $part.tcl]
@@ -65,7 +77,7 @@ proc ranger::build {name family draw} {
         if {[dict get $geometry family] ne $family} {
             error "$path: family: '[dict get $geometry family]' where cell $name draws $family"
         }
-        set view [file join [root] build mag $name.mag]
+        set view [file join [build_folder] mag $name.mag]
         file delete $view
         puts "cell $name: drawing the $family from [file join tests cases $name.geom]"
         load $name -silent

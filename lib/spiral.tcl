@@ -303,6 +303,17 @@ proc ranger::spiral::draw {geometry} {
     foreach box [ranger::shield::tie_pins $x0 $y0 $x1 $y1 [expr {$shield_finger + $shield_slot}]] {
         pin VSS metal1 {*}$box 3 ground
     }
+    spiral_record [record_path $geometry] LA LB $x0 $y0 $x1 $y1
+}
+
+# A spiral's geometry file as the extraction step finds it, from the project root
+proc ranger::spiral::record_path {geometry} {
+    set path [file normalize [dict get $geometry file]]
+    set root [file normalize [ranger::root]]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
 }
 
 # Spans of both leads along the bottom IND edge, which the shield's taps avoid

@@ -1031,11 +1031,13 @@ proc inductor::main {arguments} {
     }
 }
 
-# Total capacitance on each named net of an extracted netlist, in farad
+# Total capacitance on each group of nets of an extracted netlist, in farad
 #
-# Every capacitor with one end on the net counts, whatever the other
-# end is. A net with no capacitor fails, as does any garbled capacitor.
-proc inductor::extracted_capacitance {path nets} {
+# Groups maps a name to its nets, such as a spiral to the nets of its
+# two leads. Every capacitor with one end on a group's nets counts for
+# it, whatever the other end is, and one with both ends there does not.
+# A group with no capacitor fails, as does any garbled capacitor.
+proc inductor::extracted_capacitance {path groups} {
     set text [ranger::read_text $path "extracted netlist"]
 
     # Join continuation lines, keeping the number of each line's start
@@ -1050,11 +1052,11 @@ proc inductor::extracted_capacitance {path nets} {
         }
     }
 
-    # Add each capacitor to the nets at its ends
+    # Add each capacitor to the groups at its ends
     set totals [dict create]
     foreach entry $lines {
         lassign $entry number line
-        set line [string trim $line]
+        regsub {\s\$.*$} [string trim $line] {} line
         if {![string match -nocase "c*" $line]} {
             continue
         }
@@ -1065,19 +1067,19 @@ proc inductor::extracted_capacitance {path nets} {
         if {[catch {ranger::spice_number $text} value] || $value < 0} {
             error "$path: line $number: capacitor $name has no value: '$text'"
         }
-        foreach net $nets {
-            set here [expr {[string equal -nocase $first $net] + [string equal -nocase $second $net]}]
+        dict for {group nets} $groups {
+            set here [expr {([lsearch -nocase $nets $first] >= 0) + ([lsearch -nocase $nets $second] >= 0)}]
             if {$here == 1} {
-                if {![dict exists $totals $net]} {
-                    dict set totals $net 0.0
+                if {![dict exists $totals $group]} {
+                    dict set totals $group 0.0
                 }
-                dict set totals $net [expr {[dict get $totals $net] + $value}]
+                dict set totals $group [expr {[dict get $totals $group] + $value}]
             }
         }
     }
-    foreach net $nets {
-        if {![dict exists $totals $net]} {
-            error "$path: no capacitor on net $net"
+    dict for {group nets} $groups {
+        if {![dict exists $totals $group]} {
+            error "$path: no capacitor on [join $nets {, }] of $group"
         }
     }
     return $totals
@@ -1108,14 +1110,15 @@ proc inductor::least {figures} {
     return [pick $figures <]
 }
 
-# Spirals of the floorplan, each with the net of its metal there
+# Spirals of the floorplan, each with the nets of its two leads there
 proc inductor::floorplan_nets {} {
     set path [file join [ranger::root] tests cases pfd_floorplan.geom]
     set floorplan [ranger::geometry::read $path]
     set nets [dict create]
     foreach position {lower_left lower_right upper_left upper_right} {
         set cell [dict get $floorplan $position]
-        dict set nets $cell [ranger::floorplan::net $cell]
+        set net [ranger::floorplan::net $cell]
+        dict set nets $cell [list ${net}_LA ${net}_LB]
     }
     return $nets
 }

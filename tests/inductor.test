@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] .. sizing induct
 
 set root [ranger::root]
 set cases [file join $root tests cases]
-set fixture [file join $root tests fixtures pfd_floorplan.spice]
+set fixture [file join $root tests cases inductor floorplan.spice]
 set scratch [file join $root build tests inductor]
 file delete -force $scratch
 file mkdir $scratch
@@ -471,32 +471,41 @@ test number-garbled "a garbled number fails" -body {
     lmap text {1.2.3p p {}} {catch {ranger::spice_number $text}}
 } -result {1 1 1}
 
-# Add the capacitance on each spiral's net in the fixture
+# Add the capacitance on each spiral's leads in the fixture
 #
-# L1 is 0.29511 + 0.03 + 0.0015 pF and L2 0.19647 + 0.02 + 0.0015 pF,
-# C4 between them counting on both.
-test extracted-fixture "capacitance on each net of the fixture" -body {
-    set totals [inductor::extracted_capacitance $fixture {L1 L2 L3 LOUT}]
+# L1 is 2 x 0.147555 + 0.03 + 0.0015 pF and L2 0.19647 + 0.02 + 0.0015
+# pF, C4 between them counting on both and C6 between L1's own leads on
+# neither.
+set groups [dict create L1 {L1_LA L1_LB} L2 {L2_LA L2_LB} L3 {L3_LA L3_LB} LOUT {LOUT_LA LOUT_LB}]
+test extracted-fixture "capacitance on each spiral's leads in the fixture" -body {
+    set totals [inductor::extracted_capacitance $fixture $groups]
     lmap net {L1 L2 L3 LOUT} {format %.5f [expr {[dict get $totals $net] * 1e12}]}
 } -result {0.32661 0.21797 0.31826 0.26398}
+test extracted-one-lead "a single lead counts the capacitor to its own other lead" -body {
+    set totals [inductor::extracted_capacitance $fixture {L1 L1_LA}]
+    format %.6f [expr {[dict get $totals L1] * 1e12}]
+} -result 0.184555
+test extracted-floorplan-nets "the floorplan's spirals with their lead nets" -body {
+    inductor::floorplan_nets
+} -result {spiral_l1 {L1_LA L1_LB} spiral_l2 {L2_LA L2_LB} spiral_l3 {L3_LA L3_LB} spiral_lout {LOUT_LA LOUT_LB}}
 test extracted-missing "a missing netlist fails" -body {
-    inductor::extracted_capacitance [file join $scratch absent.spice] {L1}
+    inductor::extracted_capacitance [file join $scratch absent.spice] {L1 L1_LA}
 } -returnCodes error -match glob -result "*absent.spice: no extracted netlist"
 test extracted-garbled "a garbled capacitor value fails with its line" -body {
     set path [write_file garbled.spice "* garbled\n.subckt pfd_floorplan VSS\nC0 L1 VSS 0.2x5p\n.ends\n"]
-    inductor::extracted_capacitance $path {L1}
+    inductor::extracted_capacitance $path {L1 L1}
 } -returnCodes error -match glob -result "*garbled.spice: line 3: capacitor C0 has no value: '0.2x5p'"
 test extracted-short "a capacitor line without a value fails" -body {
     set path [write_file short.spice "* short\nC0 L1 VSS\n"]
-    inductor::extracted_capacitance $path {L1}
+    inductor::extracted_capacitance $path {L1 L1}
 } -returnCodes error -match glob -result "*short.spice: line 2: garbled capacitor 'C0 L1 VSS'"
 test extracted-negative "a negative capacitance fails" -body {
     set path [write_file negative.spice "* negative\nC0 L1 VSS -1f\n"]
-    inductor::extracted_capacitance $path {L1}
+    inductor::extracted_capacitance $path {L1 L1}
 } -returnCodes error -match glob -result "*negative.spice: line 2: capacitor C0 has no value: '-1f'"
-test extracted-net "a missing net fails" -body {
-    inductor::extracted_capacitance $fixture {L1 L4}
-} -returnCodes error -match glob -result "*pfd_floorplan.spice: no capacitor on net L4"
+test extracted-net "a spiral whose nets hold no capacitor fails" -body {
+    inductor::extracted_capacitance $fixture {L1 {L1_LA L1_LB} L4 {L4_LA L4_LB}}
+} -returnCodes error -match glob -result "*floorplan.spice: no capacitor on L4_LA, L4_LB of L4"
 
 # Scale the resistance for each corner and temperature
 #
