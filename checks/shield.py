@@ -6,11 +6,13 @@ import layout
 
 ABOUT = ("Count, in each IND region, a missing Metal1 shield, each part of IND that the shield "
          "leaves open outside the spiral's centre hole, each closed loop of shield conductors, "
-         "each layer of the kit's inductor exclusion under the turn metal, each net of shield "
-         "Metal1 not tied to a VSS label and each tie contact on Activ outside pSD. Prints one "
+         "each layer of the kit's inductor exclusion or Activ under the turn metal, each net of "
+         "shield Metal1 not tied to a VSS label and each tie contact on Activ outside pSD, and in "
+         "each file's extracted netlist each inductor2 whose shield terminal is not VSS. Prints one "
          "line a violation, then shield_violations = N. A file without Metal1 counts every IND "
          "as unshielded; one with Metal1 but without Activ, Cont, pSD or TopMetal2 stops the "
-         "check. A layer of the exclusion that the file lacks has nothing drawn on it.")
+         "check, as does a file with IND and no netlist, or a netlist whose inductor2 count is not "
+         "the file's IND count. A layer of the exclusion that the file lacks has nothing drawn on it.")
 
 # Half the widest slot that the geometry reader allows, 5 um, so that
 # every slot it accepts closes and any wider gap, such as a missing
@@ -38,6 +40,15 @@ SPACING_SEARCH = 20.0
 EXCLUSION = ("GatPoly", "GatPoly:filler", "nSD", "nBuLay", "ThickGateOx", "EmWind", "EmWiHV",
              "SalBlock", "PolyRes", "MIM", "EXTBlock", "RES", "Activ:mask", "Recog:diode",
              "Recog:esd", "Substrate")
+
+# Layers that the deck leaves in but the project keeps from under the
+# turns too. Diffusion under the turns would carry the substrate's eddy
+# currents and junction loss, so Activ and its fill lie only under the
+# gaps and in the centre (the plan's shield family).
+DIFFUSION = ("Activ", "Activ:filler")
+
+# Ground that every shield sits on, the tile's only one
+GROUND = "VSS"
 
 
 def conductors(gds):
@@ -110,18 +121,19 @@ def loops(gds, inductor, shield):
 
 
 def excluded(gds, inductor):
-    """Violations for each layer of the deck's exclusion under the turn metal."""
+    """Violations for each layer of the deck's exclusion, and Activ, under the turn metal."""
     turns = turn_metal(gds, inductor)
     found = []
-    for name in EXCLUSION:
+    for name in EXCLUSION + DIFFUSION:
         under = (gds.region(name, optional=True) & turns).merged()
         if under.is_empty():
             continue
         area = gds.micrometres(gds.micrometres(under.area()))
         layer, datatype = layout.LAYERS[name]
+        why = ("which the kit's LVS deck cuts out of the inductor" if name in EXCLUSION
+               else "where only the gaps and the centre may hold diffusion")
         found.append(gds.violation(inductor, f"{name} ({layer}/{datatype}) under the turn metal, "
-                                              f"{area:.2f} um2 in {gds.box(under.bbox())}, which the "
-                                              f"kit's LVS deck cuts out of the inductor"))
+                                              f"{area:.2f} um2 in {gds.box(under.bbox())}, {why}"))
     return found
 
 
@@ -184,5 +196,69 @@ def check(gds):
     return found
 
 
+def inductor_instances(netlist):
+    """The inductor2 instances of a netlist, each with its three nodes."""
+    found = []
+    for element in netlist.elements:
+        words = element.positional()
+        if not element.name.lower().startswith("x") or not words or words[-1].lower() != "inductor2":
+            continue
+        if len(words) != 4:
+            netlist.fail(element.line, f"{element.name} has {len(words) - 1} nodes, not inductor2's LA, LB and shield")
+        found.append((element.name, words[:3]))
+    return found
+
+
+def grounds(paths, tops, counts):
+    """Violations for each inductor2 of the netlists whose shield terminal is not VSS.
+
+    Each netlist is the extraction of one of the GDS files, found by its
+    .subckt name, and each file with IND needs one, holding an inductor2
+    for each of its IND regions.
+    """
+    netlists = {}
+    for path in paths:
+        netlist = layout.Netlist(path)
+        name, gds = netlist.top(tops)
+        if name in netlists:
+            raise layout.CheckError(f"{path}: a second netlist for {gds}, after {netlists[name].path}")
+        netlists[name] = netlist
+
+    found = []
+    for name, gds in tops.items():
+        if name not in netlists:
+            raise layout.CheckError(f"{gds}: {counts[name]} IND region(s) and no netlist of cell {name}, "
+                                    f"so the shield's net cannot be read")
+        netlist = netlists[name]
+        instances = inductor_instances(netlist)
+        if len(instances) != counts[name]:
+            raise layout.CheckError(f"{netlist.path}: {len(instances)} inductor2 instance(s) for the "
+                                    f"{counts[name]} IND region(s) of {gds}")
+        for element, (la, lb, shield) in instances:
+            if not layout.same(shield, GROUND):
+                found.append(f"{gds}: netlist {netlist.path}: {element} on {la}, {lb}: "
+                             f"shield on net {shield}, not {GROUND}")
+    return found
+
+
+def main():
+    arguments = layout.parser(ABOUT)
+    arguments.add_argument("--netlist", action="append", default=[],
+                           help="extracted netlist of one of the GDS files, its .subckt named after the top cell")
+    options = arguments.parse_args()
+    counts = {}
+
+    # Count each file's IND regions while checking its pattern
+    def check_file(gds):
+        found = check(gds)
+        counts[gds.top.name] = len(gds.inductors())
+        return found
+
+    def finish(tops):
+        return grounds(options.netlist, tops, counts), []
+
+    return layout.run("shield_violations", options, check_file, finish)
+
+
 if __name__ == "__main__":
-    sys.exit(layout.main("shield_violations", check, ABOUT))
+    sys.exit(main())

@@ -30,6 +30,7 @@ LAYERS = {
     "TopMetal2": (134, 0), "TopMetal2:pin": (134, 2), "TopMetal2:text": (134, 25),
     "IND": (27, 0), "IND:pin": (27, 2), "IND:text": (27, 25), "TEXT": (63, 0),
     "nSD": (7, 0), "SalBlock": (28, 0), "Activ:mask": (1, 20), "GatPoly:filler": (5, 22),
+    "Activ:filler": (1, 22),
 }
 
 
@@ -44,8 +45,9 @@ class Planted(Drawing):
     sectors of 1 um Metal1 fingers at a 3 um pitch, stopped half a slot
     short of the diagonals and at a 9 um centre opening, each running out
     over a Metal1 strip along the IND edge. The strip lies over a p+ tie,
-    contacted along the bottom but under the leads, is cut once on the
-    left and is labelled VSS. The text inductor2 marks IND for the kit's
+    contacted along the bottom, which leaves out the leads and 1 um either
+    side of them as the library's does. It is cut once on the left and is
+    labelled VSS. The text inductor2 marks IND for the kit's
     LVS deck.
     """
 
@@ -129,10 +131,16 @@ class Planted(Drawing):
         strip_from, strip_to = self.STRIP
         tap_from, tap_to = self.TAP
 
-        # Run the tie strip round the edge, cut once on the left
+        # Run the tie strip round the edge, cut once on the left, with no tap under a lead
         cut = (pitch / 2 - 0.5, pitch / 2 + 0.5)
+        keep = self.WIDTH / 2 + 1
         for layer, (near, far) in (("Metal1", self.STRIP), ("Activ", self.TAP), ("pSD", self.TAP)):
-            self.box(layer, "strip", x0 + near, y0 + near, x1 - near, y0 + far)
+            if layer == "Metal1":
+                self.box(layer, "strip", x0 + near, y0 + near, x1 - near, y0 + far)
+            else:
+                for left, right in ((x0 + near, self.LA_X - keep), (self.LA_X + keep, self.LB_X - keep),
+                                    (self.LB_X + keep, x1 - near)):
+                    self.box(layer, "strip", left, y0 + near, right, y0 + far)
             self.box(layer, "strip", x0 + near, y1 - far, x1 - near, y1 - near)
             self.box(layer, "strip", x1 - far, y0 + near, x1 - near, y1 - near)
             self.box(layer, "strip", x0 + near, y0 + near, x0 + far, cut[0])
@@ -184,11 +192,24 @@ def write(path, *spirals, cells=("PLANTED",)):
     return path
 
 
-def run(script, *paths, strict=False):
+def run(script, *paths, strict=False, netlists=()):
     """Run a check script and return its exit code, output and messages."""
-    command = [sys.executable, str(CHECKS / script)] + (["--strict"] if strict else []) + [str(path) for path in paths]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    command = [sys.executable, str(CHECKS / script)] + (["--strict"] if strict else [])
+    for netlist in netlists:
+        command += ["--netlist", str(netlist)]
+    result = subprocess.run(command + [str(path) for path in paths], capture_output=True, text=True, timeout=300)
     return result.returncode, result.stdout, result.stderr
+
+
+def write_netlist(path, shields, cell="PLANTED"):
+    """Write a cell's extracted netlist by hand, one inductor2 for each shield net given."""
+    lines = [f"* {cell} written by hand for the shield rule's tests", f".subckt {cell} VSS"]
+    for number, shield in enumerate(shields, 1):
+        lines.append(f"XL{number} LA{number} LB{number} {shield} inductor2 w=4u s=2u d=28u nr_r=2 cturns=0")
+        lines.append(f"CL{number}A LA{number} {shield} 10f")
+    lines.append(f".ends {cell}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def figure(test, output, name):
@@ -217,9 +238,11 @@ class Case(unittest.TestCase):
         return Path(self.folder.name) / f"{name}.gds"
 
     def count(self, *spirals, expect_lines=None):
-        """Write the spirals, check them and return the figure."""
-        path = write(self.path(self.id().split(".")[-1]), *(spirals or (self.spiral,)))
-        code, output, messages = run(self.script, path)
+        """Write the spirals and their netlist, check them and return the figure."""
+        spirals = spirals or (self.spiral,)
+        path = write(self.path(self.id().split(".")[-1]), *spirals)
+        netlists = [write_netlist(path.with_suffix(".spice"), ["VSS"] * len(spirals))] if self.script == "shield.py" else []
+        code, output, messages = run(self.script, path, netlists=netlists)
         self.assertEqual(code, 0, messages)
         found = figure(self, output, self.name)
         if found:
@@ -228,10 +251,10 @@ class Case(unittest.TestCase):
             self.assertIn(text, output)
         return found
 
-    def refuse(self, path, text):
+    def refuse(self, path, text, netlists=()):
         """Require exit 2, a message and no figure."""
         for strict in (False, True):
-            code, output, messages = run(self.script, path, strict=strict)
+            code, output, messages = run(self.script, path, strict=strict, netlists=netlists)
             self.assertEqual(code, 2, output + messages)
             self.assertNotIn(self.name, output)
             self.assertIn(text, messages)
@@ -323,8 +346,10 @@ class Shield(Case):
 
     def test_excluded_layers_under_turns(self):
         # Put each layer under a turn, where the kit's LVS deck cuts it out of the inductor
+        # Put Activ and its fill there too, which the project keeps out as well
         for name, layer in (("GatPoly", (5, 0)), ("GatPoly:filler", (5, 22)), ("nSD", (7, 0)),
-                            ("SalBlock", (28, 0)), ("Activ:mask", (1, 20))):
+                            ("SalBlock", (28, 0)), ("Activ:mask", (1, 20)), ("Activ", (1, 0)),
+                            ("Activ:filler", (1, 22))):
             with self.subTest(layer=name):
                 self.spiral = Planted()
                 self.spiral.box(name, "excluded", 10.0, 24.5, 11.0, 25.5)
@@ -354,15 +379,19 @@ class Shield(Case):
         clean = write(self.path("clean"), self.spiral)
         self.spiral.untie("bottom", 2)
         faulty = write(self.path("faulty"), self.spiral)
-        self.assertEqual(run(self.script, clean, strict=True)[0], 0)
-        self.assertEqual(run(self.script, faulty, strict=True)[0], 1)
-        self.assertEqual(run(self.script, faulty)[0], 0)
+        netlists = [write_netlist(self.path("netlist").with_suffix(".spice"), ["VSS"])]
+        self.assertEqual(run(self.script, clean, strict=True, netlists=netlists)[0], 0)
+        self.assertEqual(run(self.script, faulty, strict=True, netlists=netlists)[0], 1)
+        self.assertEqual(run(self.script, faulty, netlists=netlists)[0], 0)
 
     def test_several_files(self):
+        # Name the faulty file's cell apart, so that each file has a netlist of its own
         clean = write(self.path("clean"), self.spiral)
         self.spiral.untie("bottom", 2)
-        faulty = write(self.path("faulty"), self.spiral)
-        code, output, messages = run(self.script, clean, faulty, clean)
+        faulty = write(self.path("faulty"), self.spiral, cells=("OTHER",))
+        netlists = [write_netlist(self.path("clean").with_suffix(".spice"), ["VSS"]),
+                    write_netlist(self.path("faulty").with_suffix(".spice"), ["VSS"], cell="OTHER")]
+        code, output, messages = run(self.script, clean, faulty, netlists=netlists)
         self.assertEqual(code, 0, messages)
         self.assertEqual(figure(self, output, self.name), 1)
         self.assertIn(str(faulty), output)
@@ -371,6 +400,75 @@ class Shield(Case):
         left, right = Planted(-40.0), Planted(40.0)
         right.untie("top", 0)
         self.assertEqual(self.count(left, right, expect_lines=["IND (6,-40;74,34)"]), 1)
+
+
+class Grounds(Case):
+    """The netlist part: each inductor2's shield terminal on VSS."""
+
+    def setUp(self):
+        super().setUp()
+        self.gds = write(self.path("spiral"), self.spiral)
+
+    def netlist(self, shields, name="netlist", cell="PLANTED"):
+        return write_netlist(self.path(name).with_suffix(".spice"), shields, cell)
+
+    def judge(self, netlists, gds=None):
+        code, output, messages = run(self.script, *(gds or [self.gds]), netlists=netlists)
+        self.assertEqual(code, 0, messages)
+        return figure(self, output, self.name), output
+
+    def test_on_vss(self):
+        self.assertEqual(self.judge([self.netlist(["VSS"])])[0], 0)
+
+    def test_on_vss_in_lower_case(self):
+        self.assertEqual(self.judge([self.netlist(["vss"])])[0], 0)
+
+    def test_floating(self):
+        found, output = self.judge([self.netlist(["spiral_shield_1"])])
+        self.assertEqual(found, 1)
+        self.assertIn("XL1 on LA1, LB1: shield on net spiral_shield_1, not VSS", output)
+
+    def test_two_spirals_one_floating(self):
+        # Float the second spiral's shield, then the first's
+        gds = [write(self.path("pair"), Planted(-40.0), Planted(40.0))]
+        for shields, element in ((["VSS", "a_1_2#"], "XL2"), (["a_1_2#", "VSS"], "XL1")):
+            with self.subTest(shields=shields):
+                found, output = self.judge([self.netlist(shields)], gds)
+                self.assertEqual(found, 1)
+                self.assertIn(f"{element} on", output)
+
+    def test_no_netlist(self):
+        self.refuse(self.gds, "1 IND region(s) and no netlist of cell PLANTED")
+
+    def test_missing_netlist(self):
+        self.refuse(self.gds, "absent.spice: no such netlist", [self.path("absent").with_suffix(".spice")])
+
+    def test_garbled_netlist(self):
+        path = self.path("garbled").with_suffix(".spice")
+        path.write_text("XL1 LA LB VSS inductor2\n")
+        self.refuse(self.gds, "element XL1 outside the .subckt", [path])
+
+    def test_unreadable_netlist(self):
+        path = self.path("binary").with_suffix(".spice")
+        path.write_bytes(b"\xff\xfe\x00garbage")
+        self.refuse(self.gds, "unreadable netlist", [path])
+
+    def test_other_cell(self):
+        self.refuse(self.gds, ".subckt OTHER is the top cell of none of the GDS files", [self.netlist(["VSS"], cell="OTHER")])
+
+    def test_two_netlists_for_one_cell(self):
+        self.refuse(self.gds, "a second netlist for", [self.netlist(["VSS"], "one"), self.netlist(["VSS"], "two")])
+
+    def test_fewer_instances_than_ind(self):
+        self.refuse(self.gds, "0 inductor2 instance(s) for the 1 IND region(s)", [self.netlist([])])
+
+    def test_more_instances_than_ind(self):
+        self.refuse(self.gds, "2 inductor2 instance(s) for the 1 IND region(s)", [self.netlist(["VSS", "VSS"])])
+
+    def test_instance_without_shield_node(self):
+        path = self.path("short").with_suffix(".spice")
+        path.write_text(".subckt PLANTED VSS\nXL1 LA LB inductor2 w=4u\n.ends\n")
+        self.refuse(self.gds, "XL1 has 2 nodes, not inductor2's LA, LB and shield", [path])
 
 
 class CentreHole(unittest.TestCase):
@@ -459,11 +557,12 @@ class BuiltSpirals(unittest.TestCase):
         missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
         self.assertFalse(missing, f"missing {', '.join(missing)}: run make first")
 
-        # Require that each script ran and found nothing
+        # Require that each script ran and found nothing, the shield rule with each cell's netlist
         for script, name in (("shield.py", "shield_violations"), ("inductor.py", "inductor_violations")):
             for path in paths:
                 with self.subTest(script=script, gds=path.name):
-                    code, output, messages = run(script, path)
+                    netlists = [ROOT / "build" / "extracted" / f"{path.stem}.spice"] if script == "shield.py" else []
+                    code, output, messages = run(script, path, netlists=netlists)
                     self.assertEqual(code, 0, messages)
                     count = figure(self, output, name)
                     print(f"\n    {path.name}: {name} = {count}", file=sys.stderr, end=" ")
