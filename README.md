@@ -33,7 +33,7 @@ The library is built in steps. This release holds the MOS, guard, varactor, capa
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 194.6 um across, 18 um wide, 2 turns |
 | spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 329.4 um across, 12 um wide, 2 turns |
 | spiral_lout | spiral | LA, LB, VSS | Lout of the output tank, near 1.1 nH: 224.1 um across, 20 um wide, 2 turns |
-| pfd_floorplan | floorplan | VSS | the four spirals in 480 um quadrants with the project's fill, a finished area for density |
+| pfd_floorplan | floorplan | L1_LA, L1_LB, L2_LA, L2_LB, L3_LA, L3_LB, LOUT_LA, LOUT_LB, VSS | the four spirals in 480 um quadrants with the project's fill, a finished area for density, each spiral's leads brought out as ports |
 
 Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. A p+ ring is always on VSS. An n+ ring is on VDD around PMOS devices and on the well port VW in varactor_c3. In nmos_8x2, pmos_8x4, guard_nmos, guard_pmos and inv_2x1 the ring port joins the sources, the bodies, the tie ring and the dummies. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the n-well tie ring is the port VW, so that you choose the well's bias. A substrate tie ring on VSS surrounds the well. The divider ties VW to VVAR. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
 
@@ -69,7 +69,7 @@ Run these two commands in a fresh clone.
 
 The committed LEF views under lef/, the spiral model models/inductor2.spice and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to sizing/inductor.tcl, run `make commit-models` and commit the result.
 
-signoff checks each spiral's LVS through the kit's KLayout deck, as the section Spirals and their shields describes, and takes each spiral's extraction from `make extracted`, as the section Spiral netlists for signoff describes. It cannot judge a strap. Its LVS refuses a strap's schematic as one with no device, and its extraction refuses a strap, whose two ports are one net. Both items stand in signoff/pending as 'tool:' rows. The project's own checks stand in for them, as the section Layout rules of the project describes.
+signoff checks each spiral's LVS through the kit's KLayout deck, as the section Spirals and their shields describes, and takes each spiral's extraction from `make extracted`, as the section Netlists of cells with spirals describes. It cannot judge a strap. Its LVS refuses a strap's schematic as one with no device, and its extraction refuses a strap, whose two ports are one net. Both items stand in signoff/pending as 'tool:' rows. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
 ## Drawing your own cell
 
@@ -170,7 +170,7 @@ The cell follows the kit's custom inductor method (SG13G2 Layout Rules, section 
 | TopMetal2:pin and TopMetal2:text | 134/2 and 134/25 | the ports LA and LB, on the leads outside IND |
 | Metal1:pin and Metal1:text | 8/2 and 8/25 | the port VSS, at the middle of each side of the shield's tie strip |
 
-The shield fills the IND box under the spiral, less a square opening inside the inner turn. The diagonals cut it into four sectors. In each sector Metal1 fingers run towards the centre, across the turns above them, and end on the opening or on a 45-degree line 1 um beyond the diagonal, so that the sectors stay 1.41 um apart. Every finger runs out over a Metal1 strip along the IND edge, which lies over a p+ substrate tie, Activ under pSD with a row of contacts. The strip is cut once, on the left side between two fingers, so that the shield holds no closed loop. The tie leaves out the bottom edge under each lead and 1 um either side of it, so that no diffusion lies under a lead. The tile above joins the four VSS pins. Nothing but Metal1 and the tie lies under IND, so none of the layers that the deck cuts out of an inductor's metal lies under the turns.
+The shield fills the IND box under the spiral, less a square opening inside the inner turn. The diagonals cut it into four sectors. In each sector Metal1 fingers run towards the centre, across the turns above them, and end on the opening or on a 45-degree line 1 um beyond the diagonal, so that the sectors stay 1.41 um apart. The fingers sit on the pitch of shield_finger and shield_slot, one on the sector's axis, and the pitch leaves up to a slot and a pitch between the outermost finger and the strip of the side beside it. A further finger a slot short of that strip closes the room at each end of the row, and where that would leave less than 0.22 um beside the outermost finger, the outermost finger widens instead. Without it a fine shield of 0.3 um fingers and 3.2 um slots left 6 um open at every IND corner. Every finger runs out over a Metal1 strip along the IND edge, which lies over a p+ substrate tie, Activ under pSD with a row of contacts. The strip is cut once, on the left side between two fingers, so that the shield holds no closed loop. The tie leaves out the bottom edge under each lead and 1 um either side of it, so that no diffusion lies under a lead. The tile above joins the four VSS pins. Nothing but Metal1 and the tie lies under IND, so none of the layers that the deck cuts out of an inductor's metal lies under the turns.
 
 The export step drops the nofill layers that Magic writes over IND. Magic reads them back as obstruction metal, which hid most of the turns' capacitance from its own extraction on the first spiral_l1 (117 fF with them and 328 fF without them). IND alone keeps the kit's fill out.
 
@@ -178,7 +178,7 @@ The export step drops the nofill layers that Magic writes over IND. Magic reads 
 
 The schematic of each spiral cell is one instance of the kit's inductor, `XL1 LA LB VSS inductor2 w=... s=... d=... nr_r=2`, with the drawn trace width, spacing, inner diameter and turn count. signoff runs LVS on it through the kit's KLayout deck, which takes the TopMetal2 and TopMetal1 inside IND as the inductor. The deck takes w as the smallest width of that TopMetal2, s as its smallest space and nr_r as its count of pieces, which is two for two turns and LB's lead. It takes d from the edges of the metal's box that touch no pin, less 2 (nr_r - 1) s and 2 nr_r w. With both pins on the bottom edge that gives d = outer - 4 w - 2 s.
 
-The deck read back the drawn values of every spiral in `signoff run signoff/primitives.toml --only drc,lvs,lef`, and LVS passed.
+The deck read back the drawn values of every spiral in `signoff run signoff/primitives.toml --only drc,lvs,lef`, and LVS passed. The schematic of pfd_floorplan is four such instances, XL1, XL2, XL3 and XLOUT, each between its spiral's two lead ports and VSS, and the deck finds the four spirals there too.
 
 | cell | outer | w | s | d | nr_r |
 |---|---|---|---|---|---|
@@ -243,46 +243,52 @@ The model leaves out current crowding between neighbouring turns and the field t
 
 ## Spiral benches
 
-The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, each spiral's L and Q at 2.4 and 4.8 GHz from inductor2 at typical sheets, and cap_agreement_pct, the worst difference between the model's capacitance to the shield and the capacitance that Magic extracts on the same metal of pfd_floorplan, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs inductor2 at each spiral's drawn values in ngspice at every corner, with rscale from the TopMetal sheets at the corner's resistance limit and temperature. It switches the model's turn capacitance off and puts the capacitance that Magic extracts on the spiral's net in pfd_floorplan in its place, half at each end. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z). signoff runs a command bench only when it reads its cell's extracted netlist, and both benches name pfd_floorplan, where each spiral's metal is one net (L1, L2, L3 and LOUT). The bench inductors also prints each spiral's turn capacitance from the model and from Magic, cap_model_pf_NAME and cap_magic_pf_NAME, as stretch rows.
+The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spiral's disagreement between the Wheeler and current-sheet inductances in percent of the current-sheet value, each spiral's L and Q at 2.4 and 4.8 GHz from inductor2 at typical sheets, and cap_agreement_pct, the worst difference between the model's capacitance to the shield and the capacitance that Magic extracts on the same metal of pfd_floorplan, in percent of the extracted value. The bench spiral (benches/spiral.tcl) runs inductor2 at each spiral's drawn values in ngspice at every corner, with rscale from the TopMetal sheets at the corner's resistance limit and temperature. It switches the model's turn capacitance off and puts the capacitance that the extraction of pfd_floorplan holds on the spiral's lead nets in its place, half at each end. It drives LA with LB and VSS grounded, and takes L = Im(Z) / omega and Q = Im(Z) / Re(Z). signoff runs a command bench only when it reads its cell's extracted netlist, and both benches name pfd_floorplan. There each spiral's capacitance is all that the netlist puts on its two lead nets, such as L1_LA and L1_LB, which holds its turns' capacitance and its leads'. The bench inductors also prints each spiral's turn capacitance from the model and from Magic, cap_model_pf_NAME and cap_magic_pf_NAME, as stretch rows.
 
-## Spiral netlists for signoff
+## Netlists of cells with spirals
 
-Magic's extraction of a spiral joins LA to LB through the turns, so signoff cannot extract a spiral cell itself. `make extracted` writes the project's own netlist of each spiral cell, build/extracted/NAME.spice, for signoff's extracted key. `make test` and `make signoff` write them first.
+Magic's extraction of a spiral joins LA to LB through the turns, so signoff cannot extract a cell with a spiral itself. `make extracted` writes the project's own netlist of each spiral cell and of pfd_floorplan, build/extracted/NAME.spice, for signoff's extracted key. `make test` and `make signoff` write them first.
 
-The netlist is Magic's extraction of a copy of the cell without its turns, with the kit's inductor device in their place. Its ports are LA, LB and VSS, in the schematic's order.
+The netlist is Magic's extraction of a copy of the cell without its turns, with one kit inductor device for each spiral in their place. Its ports are the cell's, in Magic's order, which is the schematic's.
 
 | element | between | value |
 |---|---|---|
-| XL1 | LA, LB and VSS | inductor2 with the drawn w, s, d and nr_r, and cturns=0 |
-| CLA, CLB | LA or LB and VSS | half of the turns' capacitance each |
+| XLk | the spiral's LA and LB nets, and its shield's net | inductor2 with the drawn w, s, d and nr_r, and cturns=0 |
+| CLkA, CLkB | LA or LB and the shield's net | half of the turns' capacitance each |
 | the cut copy's elements | their nets as Magic names them | as Magic extracted them |
 
-The step reads the geometry file through the spiral family, so d is the family's drawn inner diameter and nr_r the drawn count of turns. cturns=0 switches the model's capacitance of the turns off, because CLA and CLB carry Magic's. The turns' capacitance is what Magic finds between the full cell's LA and LB, one net there, and VSS, less what the cut copy keeps between its leads and VSS. The netlist therefore holds the full cell's capacitance to VSS once. The step prints the three figures for each spiral.
+k counts the spirals from 1 in the order that the drawing records them. The drawing writes build/mag/NAME.spirals beside the cell, one line for each spiral that it places: the spiral's geometry file, the nets of its two leads as labelled in the cell, and its IND box. The step reads w, s, d and nr_r from the geometry file through the spiral family, so d is the family's drawn inner diameter and nr_r the drawn count of turns. cturns=0 switches the model's capacitance of the turns off, because CLkA and CLkB carry Magic's.
+
+The third terminal of inductor2 is the ground of the model's shield, so the step joins it to the net that the spiral's shield lies on, which is VSS when the shield is tied. Before the extraction the cut labels the largest Metal1 piece inside each IND spiral_shield_k, and the step takes the net of that label from Magic's .ext file. A spiral with no Metal1 inside its IND gets the substrate's net there. A shield cut off from VSS therefore puts the inductor's third terminal on a net of its own, where the shield rule finds it.
+
+The turns' capacitance is what Magic finds on the turn metal in a second copy that holds only what lies inside each IND, the turns labelled spiral_turns_k, with their shield, tie and fill. A spiral's capacitance thus does not depend on the nets that its leads share in the cell around it. `make test` holds each spiral's total on its two lead nets within 3 % of Magic's extraction of the whole cell, where LA and LB are one net.
 
 | script | what it does | writes |
 |---|---|---|
-| lib/cut.py | copies the built GDS without the TopMetal1, TopVia2 and TopMetal2 inside IND, and flattens a cell that places spirals | build/extract/cut/NAME.gds |
-| lib/extract.tcl | extracts a GDS with Magic, with capacitance and without resistance, into one flat subcircuit | build/extract/full/NAME.spice and build/extract/cut/NAME.spice |
+| lib/cut.py | copies the built GDS without the TopMetal1, TopVia2 and TopMetal2 inside IND, and a second time with only what lies inside IND, labels each shield and each spiral's turns, and flattens a cell that places spirals | build/extract/cut/NAME.gds and build/extract/turns/NAME.gds |
+| lib/extract.tcl | extracts a GDS with Magic, with capacitance and without resistance, into one flat subcircuit | build/extract/cut/NAME.spice and build/extract/turns/NAME.spice, and build/extract/full/NAME.spice of the whole cell for the tests |
 | lib/assemble.tcl | writes the netlist above | build/extracted/NAME.spice |
 
-The leads outside IND stay in the cut copy with their labels, so LA and LB come out as two nets. A cell without IND is copied unchanged. The step stops on a missing or unreadable file, on a control line or a garbled element in Magic's netlist, on a cut copy whose ports are not LA, LB and VSS, on a full cell with no capacitance between its leads and VSS, and on an element of the cut copy named XL1, CLA or CLB.
+The leads outside IND stay in the cut copy with their labels, so LA and LB come out as two nets. A cell without IND and without a spiral record is copied unchanged. The cut stops on a missing or garbled spiral record, on a recorded spiral whose box matches no IND, on an IND that is no recorded spiral, and on an IND without TopMetal2. The assembly stops on a missing or unreadable file, on a control line or a garbled element in Magic's netlist, on a lead net that the cut copy lacks, on a spiral whose turns hold no capacitance, on a shield label that the netlist gives under two names, and on an element of the cut copy with a name that it writes.
 
-signoff's pex compares the w, s, d and nr_r of XL1 with the schematic's instance and does not read cturns. `signoff extract` does not overwrite a file that it did not write, so give it another --to for a spiral.
+signoff's pex compares the w, s, d and nr_r of each XLk with the schematic's instance and does not read cturns. `signoff extract` does not overwrite a file that it did not write, so give it another --to for a cell with spirals.
 
 ## Floorplan and fill
 
-pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um. The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 with 4.2 um squares on a 5 um pitch and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs. It fills Metal2 to Metal5 with 3.8 um squares on a 5 um pitch, and Activ with 3.4 um squares each crossed by a GatPoly:filler bar, everywhere but within 3 um of TopMetal1 and TopMetal2, inside IND too. No fill lies under the turns. signoff checks the tile with density = true.
+pfd_floorplan places the four spirals at the centres of four 480 um quadrants, with 30 um of keep-out round each IND box, in a tile of 960 by 960 um, 0.920 mm2 against the specification's 1.0 mm2. Each spiral is drawn in place with its shield, and its leads are ports named after the spiral's net, L1_LA and L1_LB for L1 and so on for L2, L3 and LOUT. Each shield's tie strip carries VSS pins of its own, which signoff takes as joined by the level above. The schematic is one inductor2 for each spiral with its cell's values, so signoff's LVS finds four devices, and its extraction comes from `make extracted` as the section Netlists of cells with spirals describes.
 
-The two-turn spirals take more of the tile, so the fill step fills inside each IND too. Metal2 to Metal5 fill squares of 3.8 um on the 5 um pitch, and Activ and GatPoly fill, lie inside IND wherever they stay 3 um clear of TopMetal1 and TopMetal2, so that nothing lies under the turns. Metal1, TopMetal1 and TopMetal2 fill keep out of the spirals and their shields. These densities come from `signoff run signoff/primitives.toml --only drc` at commit 1024882, where every density rule passes.
+The export step then runs the project's fill step, lib/fill.py, over the tile. It fills Metal1 with 4.2 um squares on a 5 um pitch and TopMetal1 and TopMetal2 with 7 um squares on a 10 um pitch, outside the keep-outs, so that they keep out of the spirals and their shields. It fills Metal2 to Metal5 with 3.8 um squares on a 5 um pitch, and Activ with 3.4 um squares each crossed by a GatPoly:filler bar, everywhere but within 3 um of TopMetal1 and TopMetal2, inside IND too. The two-turn spirals take so much of the tile that the fill must reach inside IND for these layers, and the 3 um clearance keeps it from under the turns. signoff checks the tile with density = true, and every density rule passes.
 
 | layer | density | rule |
 |---|---|---|
 | Activ | 38.27 % | 35 % to 55 % (AFil.g), 25 % in any 800 um window (AFil.g2) |
 | GatPoly | 18.53 % | at least 15 % (GFil.g) |
-| Metal1 | 45.25 % | 35 % to 60 % (M1.j, M1.k) |
+| Metal1 | 45.27 % | 35 % to 60 % (M1.j, M1.k) |
 | Metal2 to Metal5 | 48.84 % | 35 % to 60 % (Mn.j, Mn.k), 25 % in any 800 um window (MnFil.h) |
 | TopMetal1 | 30.30 % | 25 % to 70 % (TM1.c, TM1.d) |
 | TopMetal2 | 30.57 % | 25 % to 70 % (TM2.c, TM2.d) |
+
+The densities and the area come from the run of .ci/run on a clean clone at commit 3956abb, where signoff's drc, lvs and pex pass on pfd_floorplan.
 
 ## Varactor C-V bench
 
@@ -619,16 +625,42 @@ runs/study.tcl puts the supply, the kit's corner libraries from signoff/pfd.limi
 
 checks/ holds KLayout Python scripts that read built GDS files and print a count. Each exits 0 when it ran, 2 when it could not, and with --strict 1 when the count is not 0. `make rules` runs the shield and inductor rules on every spiral and on the floorplan, the guard rule on every cell and the strap rule on the straps, and `make test` fails when any of them finds anything there.
 
-The shield, guard and strap rules also run in signoff, as the command bench rules. signoff runs a command bench for one cell and only when the command reads that cell's extracted netlist, so the bench's cell is guard_nmos, and the guard rule reads its netlist for the bodies of its devices. Each rule reads the GDS of every cell that it judges, the shield rule the spirals and the floorplan, the guard rule every built cell and the strap rule both straps. The rows shield, guard and strap_vias of signoff/primitives.limits.toml judge the counts. In signoff/pfd.toml the same bench reads the tile's GDS, so it stops on the missing file and its rows wait for the tile's layout.
+The shield, guard and strap rules also run in signoff, as the command bench rules. signoff runs a command bench for one cell and only when the command reads that cell's extracted netlist, so the bench's cell is guard_nmos, and the guard rule reads its netlist for the bodies of its devices. The shield rule reads the extracted netlists of the spirals and the floorplan from build/extracted, the files that their extracted keys give signoff. Each rule reads the GDS of every cell that it judges, the shield rule the spirals and the floorplan, the guard rule every built cell and the strap rule both straps. The rows shield, guard and strap_vias of signoff/primitives.limits.toml judge the counts. In signoff/pfd.toml the same bench reads the tile's GDS, so it stops on the missing file and its rows wait for the tile's layout.
 
 | script | figure | what it counts |
 |---|---|---|
-| checks/shield.py | shield_violations | an IND with no Metal1 shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 5 um are closed, a shield that forms a closed loop, each layer of the kit's inductor exclusion under the turn metal, a shield piece not tied to a VSS label, a tie contact on Activ outside pSD, which makes an n+ tap instead of a p+ tie |
+| checks/shield.py | shield_violations | an IND with no Metal1 shield, a shield that leaves open any part of IND outside the centre hole once slots of up to 5 um are closed, a shield that forms a closed loop, each layer of the kit's inductor exclusion and Activ under the turn metal, a shield piece not tied to a VSS label, a tie contact on Activ outside pSD, which makes an n+ tap instead of a p+ tie, and in the cell's extracted netlist each inductor2 whose shield terminal is not on VSS |
 | checks/inductor.py | inductor_violations | an IND without the two IND:pin rectangles with LA and LB on one of its edges, an IND without the text inductor2 on TEXT, LA and LB not joined by the turns, the turns joined to anything else, a top-level LA or LB label on another net |
 | checks/guard.py | guard_violations | an NMOS gate in no closed p+ tie ring, such a ring whose net carries no VSS label, a PMOS gate in no closed n+ tie ring of its own NWell, an n+ ring whose net carries no label, an NWell whose n+ rings are on a net other than VDD and that lies in no closed p+ ring on VSS, and with a netlist each NMOS whose body is not VSS and each PMOS whose body is not a port |
 | checks/strap.py | strap_violations | each via layer of each placed strap with fewer cuts than the strap's geometry file asks for |
 
-checks/inductor.py checks the marks that the kit's LVS deck reads before signoff runs it, and it also runs on the floorplan, whose LVS signoff refuses. The layers of the inductor exclusion in checks/shield.py are those that the deck cuts out of an inductor's metal: GatPoly and GatPoly:filler, nSD, nBuLay, ThickGateOx, EmWind, EmWiHV, SalBlock, PolyRes, MIM, EXTBlock, RES, Activ:mask, the diode and ESD recognition layers and Substrate.
+checks/inductor.py checks the marks that the kit's LVS deck reads before signoff runs it, on every spiral and on the floorplan. The layers of the inductor exclusion in checks/shield.py are those that the deck cuts out of an inductor's metal: GatPoly and GatPoly:filler, nSD, nBuLay, ThickGateOx, EmWind, EmWiHV, SalBlock, PolyRes, MIM, EXTBlock, RES, Activ:mask, the diode and ESD recognition layers and Substrate.
+
+### Shields
+
+You run the shield rule on cells with spirals, each with its extracted netlist:
+
+    python3 checks/shield.py [--strict] --netlist NETLIST ... GDS...
+
+The pattern comes from the GDS and the ground from the netlist. A shield's net is VSS only when Magic's connectivity joins it to VSS, and only the netlist shows that, so each file with IND needs the netlist whose .subckt is named after its top cell, with one inductor2 for each IND. The extraction step puts each inductor2's third terminal on the net of the spiral's shield (see Netlists of cells with spirals), and the rule counts each one that is not on VSS. A file with IND and no netlist, a netlist of a cell that no file holds, two netlists of one cell, and a netlist whose count of inductor2 is not the file's count of IND stop the rule, as a missing or unreadable netlist does.
+
+The deck leaves Activ under an inductor's metal in, but the project keeps it out as well as the layers of the deck's exclusion, since diffusion under the turns adds the substrate's loss, and the plan keeps Activ and its fill under the gaps and in the centre.
+
+Besides the Python tests on small shapes, tests/cases/shield holds planted cases, each a small spiral that the library draws from small.geom (2 um fingers and slots) or fine.geom (0.3 um fingers, 3.2 um slots) with one fault planted by a Magic script. tests/checks/test_planted.py builds each case in build/tests/planted as make builds a spiral cell, through the export step, the cut, Magic's extraction and the assembly, and runs the rule on its GDS and netlist.
+
+| case | what is planted | shield_violations |
+|---|---|---|
+| clean | nothing | 0 |
+| fine_clean | nothing, on the fine shield | 0 |
+| gatpoly_under_turns | a 1 um square of GatPoly under the outer turn | 1 |
+| activ_under_turns | a 1 um square of Activ under the outer turn | 1 |
+| floating_shield | the VSS pins moved off the tie strip to a pad of their own outside IND | 2, the shield's Metal1 not tied to a VSS label in the GDS, and XL1's shield terminal on spiral_shield_1 in the netlist |
+| fine_missing_finger | the right sector's middle finger of the fine shield erased | 1, 116.58 um2 open |
+| closed_loop | the cut in the tie strip closed | 1 |
+
+The same test runs the rule on the clean case with a missing netlist, no netlist, a netlist cut off before .ends, a netlist without its inductor2, a missing GDS and a GDS cut in half, and each stops the rule with exit 2.
+
+### Layer table
 
 All four scripts take the GDS layer numbers from one table in checks/layout.py, and `make test` holds that table to the kit's own layer map, sg13g2.lyp under $PDK_ROOT, layer by layer. A script that needs a layer which the GDS lacks stops with the layer's name and exits 2, so that a missing layer is never counted as zero. Two rules treat a missing layer as nothing drawn on it. In checks/shield.py a file without Metal1 has no shield, so each IND counts as a violation, and a file without a layer of the inductor exclusion has nothing of it under the turns. In checks/guard.py a file without GatPoly or Activ holds no device, and a device without the layers of its tie counts as outside a ring.
 
@@ -675,7 +707,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | fault | configuration | what it plants | must fail |
 |---|---|---|---|
 | spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
-| shield_removed | primitives | the spiral primitive draws no shield | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
+| shield_removed | primitives | the spiral primitive draws no shield, and the build extracts the cells again | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
 | varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
 | strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for | spec:strap_vias |
 | strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
@@ -686,10 +718,10 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|
 | lib/ | the Magic Tcl library, namespace ranger, one family a file, the export step's GDS edits and fill in KLayout Python, and the spirals' extraction step |
 | cells/ | one Tcl script a cell |
-| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests under inductor/ and the budgets' tests under budgets/, and hand-made netlists for the layout rules' tests under rules/ |
-| tests/checks/ | Python tests of the layout rules, the export step and the turn metal cut |
+| tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests and a hand-made extracted floorplan under inductor/, the budgets' tests under budgets/, hand-made netlists for the layout rules' tests under rules/ and the shield rule's planted layouts under shield/ |
+| tests/checks/ | Python tests of the layout rules, the planted shield cases, the export step and the turn metal cut |
 | tests/faults/ | the planted faults |
-| tests/fixtures/ | an extracted floorplan netlist for the benches' tests, and inv_2x1's netlist as Magic extracted it for the guard rule's tests |
+| tests/fixtures/ | inv_2x1's netlist as Magic extracted it, for the guard rule's tests |
 | netlists/ | schematic subcircuits, written apart from the layout, one a cell or block |
 | models/ | the parametric spiral model inductor2, generated by sizing/inductor.tcl |
 | sizing/ | the spiral model generator, the divider's sizing code and budgets, and their output under out/ |
