@@ -1,8 +1,27 @@
 # Project test runner
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here count.tcl]
 set passed 0
 set failed 0
+set missed 0
+
+# Add one run's counts and print its lines
+proc tally {counts} {
+    lassign $counts ok bad miss lines
+    incr ::passed $ok
+    incr ::failed $bad
+    incr ::missed $miss
+    foreach line $lines {
+        puts $line
+    }
+}
+
+# Read the listed misses
+if {[catch {count::misses [file join $here misses]} misses]} {
+    puts "test: $misses"
+    exit 1
+}
 
 # Run each test file in its own interpreter
 foreach path [lsort [glob [file join $here *.test]]] {
@@ -10,15 +29,11 @@ foreach path [lsort [glob [file join $here *.test]]] {
     puts "test: running $name"
     set status [catch {exec [info nameofexecutable] $path 2>@1} output]
     puts $output
-
-    # Count its results, and count a file that gave none as one failure
-    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total ok skipped bad]} {
-        incr passed $ok
-        incr failed [expr {$bad + $skipped}]
-    } else {
-        puts "test: $name ended without a count"
-        incr failed
+    set listed {}
+    if {[dict exists $misses $name]} {
+        set listed [dict get $misses $name]
     }
+    tally [count::tcltest $name $output $listed]
 }
 
 # Run the Python tests from the project root
@@ -31,30 +46,8 @@ cd [file dirname $here]
 set status [catch {exec $python -m unittest discover -s tests/checks -v 2>@1} output]
 regsub {\nchild process exited abnormally$} $output {} output
 puts $output
+tally [count::unittest $output]
 
-# Count its results
-#
-# Unittest counts a test once, as passed or as one of failures, errors,
-# skips, expected failures and unexpected successes. Each of those but a
-# pass counts as failed here, as a skip does for tcltest. A run with no
-# count, or with no test, counts as one failure.
-if {[regexp {(?:^|\n)Ran (\d+) tests? in } $output -> ran] && $ran > 0
-        && [regexp {\n(OK|FAILED)( \(([^)]*)\))?\s*$} $output -> verdict -> details]} {
-    set bad 0
-    foreach item [split $details ,] {
-        if {[regexp {^\s*(failures|errors|skipped|expected failures|unexpected successes)=(\d+)\s*$} $item -> kind count]} {
-            incr bad $count
-        }
-    }
-    if {$verdict eq "FAILED" && $bad == 0} {
-        set bad 1
-    }
-    incr passed [expr {max($ran - $bad, 0)}]
-    incr failed $bad
-} else {
-    puts "test: the Python tests ended without a count"
-    incr failed
-}
-
+puts "test: $missed listed misses"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
