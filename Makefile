@@ -15,7 +15,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 SPIRALS := $(sort $(basename $(notdir $(shell grep -l '^family *spiral' tests/cases/*.geom))))
 TILES := $(sort $(basename $(notdir $(shell grep -l '^family *floorplan' tests/cases/*.geom))))
 # Cells whose extraction puts an inductor2 in place of each spiral's turns
-WOUND := $(SPIRALS) $(TILES)
+WOUND := $(sort $(basename $(notdir $(shell grep -lE '^family *(spiral|floorplan|tank)\b' tests/cases/*.geom))))
 STRAPS := $(sort $(basename $(notdir $(shell grep -l '^family *strap' tests/cases/*.geom))))
 BLOCKS := $(filter-out $(TILES),$(CELLS))
 GEOMETRY := $(wildcard tests/cases/*.geom)

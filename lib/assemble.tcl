@@ -260,7 +260,8 @@ proc assemble::parameters {path} {
 # Write a cell's netlist for signoff's extracted key
 #
 # The netlist is the cut copy's extraction with one inductor2 for each
-# recorded spiral. Each instance joins the spiral's LA and LB nets and
+# recorded spiral. A cell without a spiral record comes out as Magic
+# extracted it. Each instance joins the spiral's LA and LB nets and
 # the net of its shield, the third terminal of inductor2, which is VSS
 # when the shield is tied. A spiral with no shield gets the substrate's
 # net there instead. The turns' capacitance is all that Magic finds on
@@ -269,8 +270,17 @@ proc assemble::parameters {path} {
 proc assemble::write {record cut cut_names turns target} {
     variable shield_label
     variable turns_label
-    set spirals [read_spirals $record]
     set name [file rootname [file tail $target]]
+
+    # Copy the extraction of a cell that places no spiral unchanged
+    if {![file exists $record]} {
+        read_netlist $cut
+        file mkdir [file dirname $target]
+        file copy -force $cut $target
+        puts "assemble: $name: no spiral record, so Magic's netlist is copied unchanged to $target"
+        return
+    }
+    set spirals [read_spirals $record]
 
     # Read both extractions and hold them to the cell
     set cut_copy [read_netlist $cut]

@@ -23,7 +23,7 @@ proc ranger::build_folder {} {
 }
 
 # Load the families
-foreach part {paint geometry guard mos varactor cap trim res strap shield spiral floorplan} {
+foreach part {paint geometry guard mos varactor cap trim res strap shield spiral floorplan tank} {
     source [file join $ranger::here $part.tcl]
 }
 

@@ -138,28 +138,25 @@ proc ranger::strap::origin {cut pitch columns rows width height} {
     return [list $x $y]
 }
 
-# Draw a strap with ports A (bottom metal) and B (end of the run)
+# Paint a via stack under a TopMetal2 run in the current frame
 #
-# Every metal from the bottom one up covers the footprint, and
-# TopMetal2 runs on from its top edge for the run's length. B covers
-# the last 2 um of TopMetal2.
-proc ranger::strap::draw {geometry} {
+# Every metal from the bottom one up covers the footprint of width by
+# height from the frame's origin, and TopMetal2 runs on from its top
+# edge for the run's length. Each via layer is its count of cuts in
+# counts, row by row.
+proc ranger::strap::stack {bottom width height length counts} {
     variable vias
     variable metals
-    variable port_length
-    dict with geometry {}
-    set_frame 0 0 0
 
     # Draw the metals over the footprint and the run
-    set top [expr {$height + $length}]
     foreach metal [lrange $metals [lsearch -exact $metals $bottom] end] {
         rect $metal 0 0 $width $height
     }
-    rect metal7 0 0 $width $top
+    rect metal7 0 0 $width [expr {$height + $length}]
 
-    # Draw each via layer as its count of cuts, row by row
+    # Draw each via layer as its count of cuts
     dict for {key via} $vias {
-        set count [dict get $geometry $key]
+        set count [dict get $counts $key]
         if {$count == 0} {
             continue
         }
@@ -175,8 +172,32 @@ proc ranger::strap::draw {geometry} {
             rect [dict get $via layer] $x $y [expr {$x + $cut + 2 * $border}] [expr {$y + $cut + 2 * $border}]
         }
     }
+}
+
+# Counts of a stack from a bottom metal that fill its footprint
+proc ranger::strap::filled {bottom width height} {
+    lassign [layers $bottom] below above
+    set counts [dict create]
+    foreach key $below {
+        dict set counts $key 0
+    }
+    foreach key $above {
+        dict set counts $key [capacity $key $width $height]
+    }
+    return $counts
+}
+
+# Draw a strap with ports A (bottom metal) and B (end of the run)
+#
+# B covers the last 2 um of TopMetal2.
+proc ranger::strap::draw {geometry} {
+    variable port_length
+    dict with geometry {}
+    set_frame 0 0 0
+    stack $bottom $width $height $length $geometry
 
     # Label the ports
+    set top [expr {$height + $length}]
     pin A $bottom 0 0 $width $height 1
     pin B metal7 0 [expr {max(0.0, $top - $port_length)}] $width $top 2
 }

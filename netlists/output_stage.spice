@@ -9,7 +9,9 @@
 .include cap_cout.spice
 
 * M3's gate is AC-coupled from VARG and biased through Rbias from VBG.
-* The tank Lout and Cout sits between OUT and VDDO.
+* The tank Lout and Cout sits between OUT and VDDO. Lout's outer end LA
+* is on VDDO, an AC ground, and its inner end LB on M3's drain, as the
+* cell tank_lout draws it.
 *
 * VBG comes from M4, a diode-connected copy of one of M3's fingers fed
 * from VDD, so that M3 idles near the same current at every corner and
@@ -27,6 +29,6 @@ Xfeed VDD VBG VSS res_gate_feed
 XM4 VBG VBG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 Xcvbg VBG VSS cap_vbg
 XM3 OUT G3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-Xlout OUT VDDO VSS spiral_lout
+Xlout VDDO OUT VSS spiral_lout
 Xcout OUT VDDO cap_cout
 .ends output_stage

@@ -546,19 +546,31 @@ class Inputs(Case):
         self.assertNotIn(self.name, output)
 
 
+def built(families):
+    """The built GDS of every cell whose geometry file is of one of the families."""
+    pattern = rf"^family\s+({'|'.join(families)})\b"
+    return [ROOT / "build" / "gds" / f"{path.stem}.gds" for path in sorted((ROOT / "tests" / "cases").glob("*.geom"))
+            if re.search(pattern, path.read_text(), re.MULTILINE)]
+
+
 class BuiltSpirals(unittest.TestCase):
-    """Run both scripts on every spiral and floorplan that make builds."""
+    """Run both scripts on the cells with spirals that make builds.
+
+    The shield rule runs on every cell with a spiral, with its extracted
+    netlist. The inductor rule judges a spiral that stands alone, so it
+    runs on the spiral cells and the floorplan, and not on a tank, whose
+    LB lead joins a device's drain on purpose.
+    """
 
     def test_built_spirals(self):
-        names = sorted(path.stem for path in (ROOT / "tests" / "cases").glob("*.geom")
-                       if re.search(r"^family\s+(spiral|floorplan)\b", path.read_text(), re.MULTILINE))
-        self.assertTrue(names, "no spiral geometry files under tests/cases")
-        paths = [ROOT / "build" / "gds" / f"{name}.gds" for name in names]
-        missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
-        self.assertFalse(missing, f"missing {', '.join(missing)}: run make first")
+        runs = [("shield.py", "shield_violations", built(("spiral", "floorplan", "tank"))),
+                ("inductor.py", "inductor_violations", built(("spiral", "floorplan")))]
+        for script, name, paths in runs:
+            self.assertTrue(paths, f"no geometry files under tests/cases for {script}")
+            missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
+            self.assertFalse(missing, f"missing {', '.join(missing)}: run make first")
 
-        # Require that each script ran and found nothing, the shield rule with each cell's netlist
-        for script, name in (("shield.py", "shield_violations"), ("inductor.py", "inductor_violations")):
+            # Require that each script ran and found nothing, the shield rule with each cell's netlist
             for path in paths:
                 with self.subTest(script=script, gds=path.name):
                     netlists = [ROOT / "build" / "extracted" / f"{path.stem}.spice"] if script == "shield.py" else []
