@@ -81,7 +81,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - The kit's KLayout LVS deck, which signoff runs for a schematic that names inductor2, subtracts GatPoly, Activ, SalBlock, nSD and more from an inductor's metal. Over the GatPoly shield spiral_l1's core fell into 412 pieces and no device was found. Without a device the schematic was the lumped model, which signoff refuses as ideal elements.
      - high
      - A slotted Metal1 shield with nothing of the deck's exclusion under the turn metal, two turns with both leads on one side, the inductor2 text on the TEXT layer, IND pins with LA and LB at the IND edge, and a schematic of one inductor2 instance with the drawn w, s, d and nr_r.
-     - signoff's lvs passes on all four spiral cells, and the deck reads back the drawn values exactly, for spiral_l1 w=12u s=2.5u d=283.7u nr_r=2 (`signoff run signoff/primitives.toml --only drc,lvs,lef` on the spiral branch at commit 38978aa). Schematics with d 4.8 % short, s 4 % wide or nr_r 3 failed it. signoff's lvs passes on pfd_floorplan with its four spirals as four inductor2 instances (the run of .ci/run on a clean clone at commit 3956abb). checks/shield.py counts any layer of the exclusion, and Activ, under the turn metal, and reads each cell's extracted netlist for a shield off VSS. Its planted cases in tests/cases/shield count GatPoly and Activ under the turns and a floating shield (tests/checks/test_planted.py).
+     - signoff's lvs passes on all four spiral cells, and the deck reads back the drawn values exactly, for spiral_l1 w=12u s=2.5u d=283.7u nr_r=2 (`signoff run signoff/primitives.toml --only drc,lvs,lef` on the spiral branch at commit 38978aa). Schematics with d 4.8 % short, s 4 % wide or nr_r 3 failed it. signoff's lvs passes on pfd_floorplan with its four spirals as four inductor2 instances (the run of .ci/run on a clean clone at commit 3956abb). It passes on tank_lout too, spiral_lout with its LB lead on M3's drain, where the deck finds the spiral and the device (commit 6245be6). checks/shield.py counts any layer of the exclusion, and Activ, under the turn metal, and reads each cell's extracted netlist for a shield off VSS. Its planted cases in tests/cases/shield count GatPoly and Activ under the turns and a floating shield (tests/checks/test_planted.py).
    * - R15
      - The deck counts TopMetal2 pieces as turns and takes d from the core's outline, so only a two-turn spiral with its LB stub reads back its drawn values. A three-turn spiral read nr_r = 2 and d = 212 um against 3 and 183 um.
      - high
@@ -91,7 +91,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - With the turns' capacitance inside the model and Magic run on a copy without turns, signoff's pex finds the project's netlist under half of Magic's capacitance. With no capacitance in the model, the schematic loses 0.15 to 0.35 pF a spiral.
      - high
      - One parametric subcircuit inductor2 in models/inductor2.spice, whose parameter cturns switches the turns' capacitance, on in the schematics. `make extracted` writes each spiral's netlist for signoff's extracted key from Magic on a copy with the turn metal inside IND removed, one inductor2 with cturns=0, and Magic's capacitance of the whole cell as two capacitors from LA and LB to VSS.
-     - signoff's pex passes on all four spiral cells with those netlists, and its lvs ignores cturns (the run of .ci/run at commit fae9e76). The step now takes the turns' capacitance from a copy that holds only what lies inside each IND, so that it serves a cell of several spirals, and signoff's pex passes on pfd_floorplan with four instances (the run of .ci/run on a clean clone at commit 3956abb). tests/inductor.test holds the model's L, R, turn capacitance and shield resistance to hand calculations, its closed forms to the generator's summation and shield walk, and its impedance in ngspice to Tcl's. tests/extract.test checks the netlists on made-up Magic netlists and on the built spirals.
+     - signoff's pex passes on all four spiral cells with those netlists, and its lvs ignores cturns (the run of .ci/run at commit fae9e76). The step now takes the turns' capacitance from a copy that holds only what lies inside each IND, so that it serves a cell of several spirals, and signoff's pex passes on pfd_floorplan with four instances (the run of .ci/run on a clean clone at commit 3956abb). On tank_lout, where LB shares the drain's net, signoff's pex passes too, and the bench tank puts its extracted resonance 8 % under the schematic's at every corner, against the plan's 3 %, because Magic gives the turns 9 % more capacitance than the model (commit 6245be6, a listed miss of make test). tests/inductor.test holds the model's L, R, turn capacitance and shield resistance to hand calculations, its closed forms to the generator's summation and shield walk, and its impedance in ngspice to Tcl's. tests/extract.test checks the netlists on made-up Magic netlists and on the built spirals.
    * - R17
      - With keep-outs the two-turn spirals take 0.414 mm2, 45 % of a 0.92 mm2 tile at w 12. With no Metal2 to Metal5 fill inside IND, Mn.j's 35 % needs 64 % coverage outside the spirals, against 49 % from the kit's fill pattern. The floorplan of the two-turn spirals missed 11 density rules (Activ 27.5 %, GatPoly 13.3 %, Metal2 to Metal5 30.6 %).
      - medium

@@ -6,7 +6,7 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, guard, varactor, capacitor, resistor, trim bank, strap, spiral and shield families, the parametric spiral model inductor2, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, guard, varactor, capacitor, resistor, trim bank, strap, spiral, shield and tank families, the parametric spiral model inductor2, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -33,6 +33,7 @@ The library is built in steps. This release holds the MOS, guard, varactor, capa
 | spiral_l2 | spiral | LA, LB, VSS | L2 of Z2, near 0.954 nH: 194.6 um across, 18 um wide, 2 turns |
 | spiral_l3 | spiral | LA, LB, VSS | L3 of Z3, near 2.59 nH: 329.4 um across, 12 um wide, 2 turns |
 | spiral_lout | spiral | LA, LB, VSS | Lout of the output tank, near 1.1 nH: 224.1 um across, 20 um wide, 2 turns |
+| tank_lout | tank | VDDO, D, G, VSS | the output tank: spiral_lout over its shield with its LB lead on a via stack down to the drain of an sg13_lv_nmos of M3's size, 8 fingers of 2 um, and LA as VDDO |
 | pfd_floorplan | floorplan | L1_LA, L1_LB, L2_LA, L2_LB, L3_LA, L3_LB, LOUT_LA, LOUT_LB, VSS | the four spirals in 480 um quadrants with the project's fill, a finished area for density, each spiral's leads brought out as ports |
 
 Every device group sits inside a closed tie ring, a substrate tie around NMOS and an n-well tie around PMOS, so that each cell is clean on its own. A p+ ring is always on VSS. An n+ ring is on VDD around PMOS devices and on the well port VW in varactor_c3. In nmos_8x2, pmos_8x4, guard_nmos, guard_pmos and inv_2x1 the ring port joins the sources, the bodies, the tie ring and the dummies. In varactor_c3 the gates form VARG, the sources and drains form VVAR, and the n-well tie ring is the port VW, so that you choose the well's bias. A substrate tie ring on VSS surrounds the well. The divider ties VW to VVAR. Every spiral lies over its own patterned ground shield, whose tie strip carries VSS. All ports are labelled on metal in the top cell.
@@ -62,6 +63,8 @@ Run these two commands in a fresh clone.
     make test
 
 `make` draws every cell from its geometry file and writes build/mag, build/gds and build/lef, and writes the spiral model into build/models. `make test` builds what it needs, runs the project's own tests (tcltest and Python unittest) and ends with one line such as "229 passed, 0 failed".
+
+A test that fails and stays in, because what it holds is not met yet, is a listed miss. A tcltest case is listed in tests/misses with its file and reason, and a Python case is marked as an expected failure with its reason beside it. `make test` prints each listed miss and their count before its last line, and counts a listed miss that passes as a failure, so that the list stays true.
 
 ## Sign-off
 
@@ -100,6 +103,9 @@ Write a geometry file tests/cases/NAME.geom and a cell script cells/NAME.tcl tha
 | floorplan | quadrant | side of each of the four quadrants | at least 20 um, a tile of at most 1.0 mm2 |
 | floorplan | keepout | keep-out round each IND box, free of metal fill | at least 3.0 um |
 | floorplan | lower_left, lower_right, upper_left, upper_right | the spiral cell in each quadrant | a spiral that fits its quadrant with its keep-out |
+| tank | spiral | the spiral cell whose turns and shield it draws | a spiral under tests/cases |
+| tank | device | the mos cell of the device on LB's lead | an sg13_lv_nmos under tests/cases |
+| tank | stack | height of the via stack under LB's lead, from Metal2 up, across the lead's width | at least 1.90 um, room for one TopVia2 |
 | cap | unit_width, unit_length | sides of one MIM unit | at least 1.14 um (MIM.a), an area of 1.30 um2 (MIM.f) to 5625 um2 (MIM.g) |
 | cap | rows, columns | units in the array | at least 1 |
 | res | width | width of one rppd bar | at least 0.50 um (Rppd.a) |
@@ -247,7 +253,7 @@ The bench inductors (benches/inductors.tcl) prints agreement_pct, the worst spir
 
 ## Netlists of cells with spirals
 
-Magic's extraction of a spiral joins LA to LB through the turns, so signoff cannot extract a cell with a spiral itself. `make extracted` writes the project's own netlist of each spiral cell and of pfd_floorplan, build/extracted/NAME.spice, for signoff's extracted key. `make test` and `make signoff` write them first.
+Magic's extraction of a spiral joins LA to LB through the turns, so signoff cannot extract a cell with a spiral itself. `make extracted` writes the project's own netlist of each spiral cell, of tank_lout and of pfd_floorplan, build/extracted/NAME.spice, for signoff's extracted key. `make test` and `make signoff` write them first.
 
 The netlist is Magic's extraction of a copy of the cell without its turns, with one kit inductor device for each spiral in their place. Its ports are the cell's, in Magic's order, which is the schematic's.
 
@@ -269,9 +275,27 @@ The turns' capacitance is what Magic finds on the turn metal in a second copy th
 | lib/extract.tcl | extracts a GDS with Magic, with capacitance and without resistance, into one flat subcircuit | build/extract/cut/NAME.spice and build/extract/turns/NAME.spice, and build/extract/full/NAME.spice of the whole cell for the tests |
 | lib/assemble.tcl | writes the netlist above | build/extracted/NAME.spice |
 
-The leads outside IND stay in the cut copy with their labels, so LA and LB come out as two nets. A cell without IND and without a spiral record is copied unchanged. The cut stops on a missing or garbled spiral record, on a recorded spiral whose box matches no IND, on an IND that is no recorded spiral, and on an IND without TopMetal2. The assembly stops on a missing or unreadable file, on a control line or a garbled element in Magic's netlist, on a lead net that the cut copy lacks, on a spiral whose turns hold no capacitance, on a shield label that the netlist gives under two names, and on an element of the cut copy with a name that it writes.
+The leads outside IND stay in the cut copy with their labels, so LA and LB come out as two nets, each with whatever else the cell joins to it, as the drain in tank_lout. A cell without IND and without a spiral record comes out as Magic extracts it: the cut copies its GDS byte for byte, and the assembly its netlist. `make test` runs nmos_8x2 through the step to hold that, and a made-up cell of two spirals of different sizes to hold that each gets its own instance. The cut stops on a missing or garbled spiral record, on a recorded spiral whose box matches no IND, on an IND that is no recorded spiral, and on an IND without TopMetal2. The assembly stops on a missing or unreadable file, on a control line or a garbled element in Magic's netlist, on a lead net that the cut copy lacks, on a spiral whose turns hold no capacitance, on a shield label that the netlist gives under two names, and on an element of the cut copy with a name that it writes.
 
 signoff's pex compares the w, s, d and nr_r of each XLk with the schematic's instance and does not read cturns. `signoff extract` does not overwrite a file that it did not write, so give it another --to for a cell with spirals.
+
+## Output tank
+
+tank_lout proves on one small cell the route that the tile takes, a spiral that shares a net with a device. It draws spiral_lout and its shield as the spiral cell does. LA's lead is the port VDDO. LB's lead runs on 6 um below its end over a via stack from Metal2 up to TopMetal2 across the lead's 20 um width, with every via layer filled. Below the stack sits an sg13_lv_nmos drawn by the mos family from nmos_8x2.geom, the size of M3 in the output stage, with a Metal2 bar from its drain bus up into the stack. That bar is the port D, the gate's Metal3 pad is G, and a 1 um Metal1 bar joins the device's rail to the shield's tie strip between the two leads, so that VSS is one net. `make test` holds the device to M3's width, length and fingers in netlists/output_stage.spice, since the sizing code does not size M3. The output stage puts LA on VDDO and LB on M3's drain, as the cell does.
+
+The schematic is one inductor2 from VDDO to D with the spiral's drawn values and one sg13_lv_nmos. The cell passes signoff's drc, lvs, pex, lef and rebuilt, with its extraction from `make extracted`, where the turns' copy holds only what lies inside IND and the cut copy holds the stack, the device and their capacitance as Magic extracts them.
+
+The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias VBG, which it reads for the corner from runs/gate_bias.txt, drives a unit AC current into D, and takes the frequency of the largest |Z|, refined by a parabola through the three points round it. It runs the extracted netlist and the schematic at each corner and prints both resonances, their difference and the drain's capacitance, which a second copy of M3 alone gives from Im(Y) at 1 GHz. All four are stretch rows. The spiral runs at typical sheets, so the corners move only the device. These figures come from tests/tank.test in `make test` at commit 6245be6.
+
+| corner | VBG | resonance, extracted | resonance, schematic | difference | drain |
+|---|---|---|---|---|---|
+| tt | 0.4459 V | 10.600 GHz | 11.528 GHz | 8.05 % | 8.76 fF |
+| ss_cold | 0.5331 V | 10.596 GHz | 11.523 GHz | 8.04 % | 8.91 fF |
+| ff_hot | 0.3632 V | 10.604 GHz | 11.532 GHz | 8.05 % | 8.62 fF |
+
+By hand, with LA at an AC ground, the capacitance across the spiral at D is the model's LB half of the capacitance to the shield, its feed-through capacitance and the drain's, 173.0 fF at tt, and the model's L at 2.4 GHz is 1.171 nH. 1 / (2 pi sqrt(L C)) is 11.18 GHz, 3 % under the schematic's 11.53 GHz, and `make test` holds the two within 5 %. The difference comes from the model's L, which falls towards the resonance.
+
+The plan asks for the extracted resonance within 3 % of the schematic's, and it lies 8 % under it at every corner, which `make test` keeps as three listed misses. Magic gives the turns 311 fF against the model's 286 fF, and the via stack and the drain's wiring add 15.5 fF at D. The model's capacitance alone puts the two resonances 3.7 % apart, so the bar needs the model's turn capacitance fitted to Magic's, not a smaller stack.
 
 ## Floorplan and fill
 
@@ -634,7 +658,7 @@ The shield, guard and strap rules also run in signoff, as the command bench rule
 | checks/guard.py | guard_violations | an NMOS gate in no closed p+ tie ring, such a ring whose net carries no VSS label, a PMOS gate in no closed n+ tie ring of its own NWell, an n+ ring whose net carries no label, an NWell whose n+ rings are on a net other than VDD and that lies in no closed p+ ring on VSS, and with a netlist each NMOS whose body is not VSS and each PMOS whose body is not a port |
 | checks/strap.py | strap_violations | each via layer of each placed strap with fewer cuts than the strap's geometry file asks for |
 
-checks/inductor.py checks the marks that the kit's LVS deck reads before signoff runs it, on every spiral and on the floorplan. The layers of the inductor exclusion in checks/shield.py are those that the deck cuts out of an inductor's metal: GatPoly and GatPoly:filler, nSD, nBuLay, ThickGateOx, EmWind, EmWiHV, SalBlock, PolyRes, MIM, EXTBlock, RES, Activ:mask, the diode and ESD recognition layers and Substrate.
+checks/inductor.py checks the marks that the kit's LVS deck reads before signoff runs it, on every spiral and on the floorplan. It judges a spiral that stands alone, so it does not run on tank_lout, whose LB lead joins the drain on purpose and which it would count as a spiral joined to another label. Its walk also takes Activ as one conductor across a gate, which would join a drain to its source. The layers of the inductor exclusion in checks/shield.py are those that the deck cuts out of an inductor's metal: GatPoly and GatPoly:filler, nSD, nBuLay, ThickGateOx, EmWind, EmWiHV, SalBlock, PolyRes, MIM, EXTBlock, RES, Activ:mask, the diode and ESD recognition layers and Substrate.
 
 ### Shields
 
@@ -709,7 +733,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
 | shield_removed | primitives | the spiral primitive draws no shield, and the build extracts the cells again | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
 | varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
-| strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for | spec:strap_vias |
+| strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for, and so does the tank's via stack, which the same procedure paints | spec:strap_vias |
 | strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
 
 ## Layout of the repository
@@ -721,6 +745,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests and a hand-made extracted floorplan under inductor/, the budgets' tests under budgets/, hand-made netlists for the layout rules' tests under rules/ and the shield rule's planted layouts under shield/ |
 | tests/checks/ | Python tests of the layout rules, the planted shield cases, the export step and the turn metal cut |
 | tests/faults/ | the planted faults |
+| tests/misses | the listed misses of the tcltest files, each with its reason |
 | tests/fixtures/ | inv_2x1's netlist as Magic extracted it, for the guard rule's tests |
 | netlists/ | schematic subcircuits, written apart from the layout, one a cell or block |
 | models/ | the parametric spiral model inductor2, generated by sizing/inductor.tcl |
