@@ -130,23 +130,27 @@ foreach corner $corners {
         $name $vbg [expr {$on_extracted / 1e9}] [expr {$on_schematic / 1e9}] [expr {$drain * 1e15}]]
 }
 
-# Hold the schematic's resonance at tt to a hand value
+# Hold the schematic's resonance at each corner to a hand value
 #
 # LA sits at an AC ground, so the capacitance across the spiral at D is
 # the model's LB half of the capacitance to the shield, its feed-through
 # capacitance and the drain's capacitance, which the bench's second run
 # of M3 alone gives at the same bias. L is the model's at 2.4 GHz, at
-# typical sheets. A factor of 2 in L or C moves the hand value by 41 %.
-test hand-resonance "the schematic's resonance at tt is 1 / (2 pi sqrt(L C)) within 5 %" -body {
-    set values [inductor::evaluate [inductor::drawn [inductor::load [file join $root tests cases spiral_lout.geom]]]]
-    set inductance [inductor::inductance_at $values 2.4e9]
-    lassign [dict get $runs tt schematic] found drain
-    set capacitance [expr {[dict get $values shield_capacitance] / 2.0 + [dict get $values feed_through] + $drain}]
-    set hand [expr {1.0 / (2 * $tank::pi * sqrt($inductance * $capacitance))}]
-    puts [format "    L %.4f nH, C %.2f fF, hand %.4f GHz, bench %.4f GHz" \
-        [expr {$inductance * 1e9}] [expr {$capacitance * 1e15}] [expr {$hand / 1e9}] [expr {$found / 1e9}]]
-    expr {abs($found - $hand) <= 0.05 * $hand}
-} -result 1
+# typical sheets as the bench runs it. A factor of 2 in L or C moves
+# the hand value by 41 %.
+set values [inductor::evaluate [inductor::drawn [inductor::load [file join $root tests cases spiral_lout.geom]]]]
+set inductance [inductor::inductance_at $values 2.4e9]
+foreach corner $corners {
+    set name [dict get $corner name]
+    test hand-resonance-$name "the schematic's resonance at $name is 1 / (2 pi sqrt(L C)) within 5 %" -body {
+        lassign [dict get $runs $name schematic] found drain
+        set capacitance [expr {[dict get $values shield_capacitance] / 2.0 + [dict get $values feed_through] + $drain}]
+        set hand [expr {1.0 / (2 * $tank::pi * sqrt($inductance * $capacitance))}]
+        puts [format "    %s: L %.4f nH, C %.2f fF, hand %.4f GHz, bench %.4f GHz" $name \
+            [expr {$inductance * 1e9}] [expr {$capacitance * 1e15}] [expr {$hand / 1e9}] [expr {$found / 1e9}]]
+        expr {abs($found - $hand) <= 0.05 * $hand}
+    } -result 1
+}
 
 # Hold the drain's capacitance at tt to the sizing code's estimate of M3's drain
 test drain-estimate "the drain's capacitance at tt lies within 20 % of the sizing code's 8.7 fF" -body {

@@ -285,15 +285,15 @@ tank_lout proves on one small cell the route that the tile takes, a spiral that 
 
 The schematic is one inductor2 from VDDO to D with the spiral's drawn values and one sg13_lv_nmos. The cell passes signoff's drc, lvs, pex, lef and rebuilt, with its extraction from `make extracted`, where the turns' copy holds only what lies inside IND and the cut copy holds the stack, the device and their capacitance as Magic extracts them.
 
-The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias VBG, which it reads for the corner from runs/gate_bias.txt, drives a unit AC current into D, and takes the frequency of the largest |Z|, refined by a parabola through the three points round it. It runs the extracted netlist and the schematic at each corner and prints both resonances, their difference and the drain's capacitance, which a second copy of M3 alone gives from Im(Y) at 1 GHz. All four are stretch rows. The spiral runs at typical sheets, so the corners move only the device. These figures come from tests/tank.test in `make test` at commit 6245be6.
+The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias VBG, which it reads for the corner from runs/gate_bias.txt, drives a unit AC current into D, and takes the frequency of the largest |Z|, refined by a parabola through the three points round it. It runs the extracted netlist and the schematic at each corner and prints both resonances, their difference and the drain's capacitance, which a second copy of M3 alone gives from Im(Y) at 1 GHz. All four are stretch rows. The spiral runs at typical sheets, so the corners move only the device. These figures come from tests/tank.test in `make test` at commit 6245be6, the hand values from the next commit.
 
-| corner | VBG | resonance, extracted | resonance, schematic | difference | drain |
-|---|---|---|---|---|---|
-| tt | 0.4459 V | 10.600 GHz | 11.528 GHz | 8.05 % | 8.76 fF |
-| ss_cold | 0.5331 V | 10.596 GHz | 11.523 GHz | 8.04 % | 8.91 fF |
-| ff_hot | 0.3632 V | 10.604 GHz | 11.532 GHz | 8.05 % | 8.62 fF |
+| corner | VBG | resonance, extracted | resonance, schematic | resonance, by hand | difference | drain |
+|---|---|---|---|---|---|---|
+| tt | 0.4459 V | 10.600 GHz | 11.528 GHz | 11.182 GHz | 8.05 % | 8.76 fF |
+| ss_cold | 0.5331 V | 10.596 GHz | 11.523 GHz | 11.178 GHz | 8.04 % | 8.91 fF |
+| ff_hot | 0.3632 V | 10.604 GHz | 11.532 GHz | 11.187 GHz | 8.05 % | 8.62 fF |
 
-By hand, with LA at an AC ground, the capacitance across the spiral at D is the model's LB half of the capacitance to the shield, its feed-through capacitance and the drain's, 173.0 fF at tt, and the model's L at 2.4 GHz is 1.171 nH. 1 / (2 pi sqrt(L C)) is 11.18 GHz, 3 % under the schematic's 11.53 GHz, and `make test` holds the two within 5 %. The difference comes from the model's L, which falls towards the resonance.
+By hand, with LA at an AC ground, the capacitance across the spiral at D is the model's LB half of the capacitance to the shield, its feed-through capacitance and the drain's, 173.0 fF at tt, and the model's L at 2.4 GHz is 1.171 nH. 1 / (2 pi sqrt(L C)) lies 3 % under the schematic's resonance at each corner, and `make test` holds the two within 5 %. The difference comes from the model's L, which falls towards the resonance. The difference column is the extracted resonance's, in percent of the schematic's.
 
 The plan asks for the extracted resonance within 3 % of the schematic's, and it lies 8 % under it at every corner, which `make test` keeps as three listed misses. Magic gives the turns 311 fF against the model's 286 fF, and the via stack and the drain's wiring add 15.5 fF at D. The model's capacitance alone puts the two resonances 3.7 % apart, so the bar needs the model's turn capacitance fitted to Magic's, not a smaller stack.
 
