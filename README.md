@@ -285,7 +285,7 @@ tank_lout proves on one small cell the route that the tile takes, a spiral that 
 
 The schematic is one inductor2 from VDDO to D with the spiral's drawn values and one sg13_lv_nmos. The cell passes signoff's drc, lvs, pex, lef and rebuilt, with its extraction from `make extracted`, where the turns' copy holds only what lies inside IND and the cut copy holds the stack, the device and their capacitance as Magic extracts them.
 
-The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias VBG, which it reads for the corner from runs/gate_bias.txt, drives a unit AC current into D, and takes the frequency of the largest |Z|, refined by a parabola through the three points round it. It runs the extracted netlist and the schematic at each corner and prints both resonances, their difference and the drain's capacitance, which a second copy of M3 alone gives from Im(Y) at 1 GHz. All four are stretch rows. The spiral runs at typical sheets, so the corners move only the device. These figures come from tests/tank.test in `make test` at commit 6245be6, the hand values from the next commit.
+The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias VBG, which it reads for the corner from runs/gate_bias.txt, drives a unit AC current into D, and takes the frequency of the largest |Z|, refined by a parabola through the three points round it. It runs the extracted netlist and the schematic at each corner and prints both resonances, their difference and the drain's capacitance, which a second copy of M3 alone gives from Im(Y) at 1 GHz. All four are stretch rows. The spiral runs at typical sheets, so the corners move only the device. These figures come from tests/tank.test in `make test` at commit aecd600.
 
 | corner | VBG | resonance, extracted | resonance, schematic | resonance, by hand | difference | drain |
 |---|---|---|---|---|---|---|
