@@ -1,6 +1,6 @@
 # Output tank resonance at a corner
 
-source [file join [file dirname [file normalize [info script]]] .. lib ranger.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sizing budgets.tcl]
 
 namespace eval tank {
     # Sweep of the AC run, in hertz, points a decade
@@ -13,8 +13,6 @@ namespace eval tank {
 
     # Run of M3's gate bias that gives VBG at each corner and supply
     variable bias_record runs/gate_bias.txt
-
-    variable pi 3.14159265358979
 }
 
 # VBG of a corner and supply, from the first table of the gate bias run
@@ -81,8 +79,6 @@ proc tank::deck {header netlist vbg} {
         "XM3 d3 g 0 0 sg13_lv_nmos w=16u l=0.13u ng=8" \
         "Vd3 d3 0 dc {vdd} ac 1" \
         ".control" \
-        "op" \
-        "print i(vddo)" \
         "ac dec $points $start $stop" \
         "wrdata tank.txt mag(v(d))" \
         "ac lin 1 $probe $probe" \
@@ -94,30 +90,9 @@ proc tank::deck {header netlist vbg} {
 
 # Run the deck in a folder and return the resonance in hertz and the drain's capacitance in farad
 proc tank::run {folder header netlist vbg} {
-    file mkdir $folder
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    file copy -force [file join $models .spiceinit] $folder
-    set handle [open [file join $folder tank.sp] w]
-    puts $handle [deck $header $netlist $vbg]
-    close $handle
     file delete [file join $folder tank.txt]
-
-    # Run ngspice in the folder with the kit named, one thread
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b tank.sp >& tank.log}]
-    cd $here
-    set log [file join $folder tank.log]
-    if {$failed || ![file isfile [file join $folder tank.txt]]} {
-        error "ngspice failed on [file join $folder tank.sp], see $log"
-    }
-    set text [ranger::read_text $log "ngspice log"]
-    if {![regexp -line {^drain\s*=\s*(\S+)} $text -> drain] || ![string is double -strict $drain]} {
-        error "$log: no drain capacitance"
-    }
-    return [list [peak [file join $folder tank.txt]] $drain]
+    set figures [budgets::run_deck $folder tank [deck $header $netlist $vbg] {drain}]
+    return [list [peak [file join $folder tank.txt]] [dict get $figures drain]]
 }
 
 # Frequency of the largest |Z| in a sweep that ngspice wrote, in hertz
@@ -164,7 +139,7 @@ proc tank::peak {path} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [ranger::root]
     if {[catch {
-        foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT} {
+        foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_CORNER SIGNOFF_VDD} {
             if {![info exists env($name)]} {
                 error "$name is not set"
             }

@@ -100,20 +100,13 @@ proc ranger::floorplan::draw {geometry} {
         set dy [snap [expr {$cy - ($y0 + $y1) / 2.0}]]
         puts "cell floorplan: $name at the $position, centre ($dx, $dy)"
         set_frame $dx $dy 0
-        ranger::spiral::draw_spiral $spiral $places
-        ranger::shield::draw $x0 $y0 $x1 $y1 [dict get $places opening] \
-            [dict get $spiral shield_finger] [dict get $spiral shield_slot] [ranger::spiral::leads $places]
+        ranger::spiral::draw_shielded $spiral $places [net $name]_LA [net $name]_LB [llength $ports]
 
-        # Label the leads and the shield's tie
+        # Label the leads
         foreach lead {la lb} {
             set port [net $name]_[string toupper $lead]
             pin $port metal7 {*}[ranger::spiral::lead_pin [dict get $places $lead]] [expr {[lsearch $ports $port] + 1}]
         }
-        set pitch [expr {[dict get $spiral shield_finger] + [dict get $spiral shield_slot]}]
-        foreach box [ranger::shield::tie_pins $x0 $y0 $x1 $y1 $pitch] {
-            pin VSS metal1 {*}$box [llength $ports] ground
-        }
-        spiral_record [ranger::spiral::record_path $spiral] [net $name]_LA [net $name]_LB $x0 $y0 $x1 $y1
 
         # Keep Metal1 and top metal fill off the spiral and its shield
         set reach [expr {max($keepout, $ranger::spiral::lead)}]

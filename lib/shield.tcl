@@ -156,32 +156,33 @@ proc ranger::shield::fingers {sector x0 y0 x1 y1 strip opening finger slot} {
     }
 
     # Close the room that the pitch leaves at each end of the row
-    #
-    # The pitch leaves up to a slot and a pitch between the outermost
-    # finger and the strip beside it, which opens the shield at the IND
-    # corners for a fine pitch. A finger a slot short of that strip
-    # closes the room. Where that would leave less than the narrowest
-    # slot beside the outermost finger, the outermost finger widens to
-    # the same edge instead.
     lassign [lindex $drawn end] last_ua last_ub
-    if {$high - $last_ub > $least_slot + 1e-9} {
-        set ua [expr {max($high - $finger, $last_ub + $least_slot)}]
-        if {$ua - $last_ub < $least_slot + 1e-9 || $high - $ua < $finger - 1e-9} {
-            set ua $last_ua
-        }
-        if {[fits $ua $high $opening $outer $finger]} {
-            finger_polygon $sector $ua $high $opening $outer
-        }
-    }
+    close_end $sector $high $last_ub $last_ua 1 $opening $outer $finger
     lassign [lindex $drawn 0] first_ua first_ub
-    if {$first_ua - $low > $least_slot + 1e-9} {
-        set ub [expr {min($low + $finger, $first_ua - $least_slot)}]
-        if {$first_ua - $ub < $least_slot + 1e-9 || $ub - $low < $finger - 1e-9} {
-            set ub $first_ub
-        }
-        if {[fits $low $ub $opening $outer $finger]} {
-            finger_polygon $sector $low $ub $opening $outer
-        }
+    close_end $sector $low $first_ua $first_ub -1 $opening $outer $finger
+}
+
+# Draw a finger between the outermost finger of a row and the strip beside it
+#
+# The pitch leaves up to a slot and a pitch between the outermost
+# finger and the strip beside it, which opens the shield at the IND
+# corners for a fine pitch. A finger a slot short of that strip, whose
+# edge is limit, closes the room. Where that would leave less than the
+# narrowest slot beside the outermost finger, whose edges are near, on
+# the strip's side, and far, the outermost finger widens to limit
+# instead. Sign is 1 at the row's high end and -1 at its low end.
+proc ranger::shield::close_end {sector limit near far sign opening outer finger} {
+    variable least_slot
+    if {$sign * ($limit - $near) <= $least_slot + 1e-9} {
+        return
+    }
+    set edge [expr {$sign > 0 ? max($limit - $finger, $near + $least_slot) : min($limit + $finger, $near - $least_slot)}]
+    if {$sign * ($edge - $near) < $least_slot + 1e-9 || $sign * ($limit - $edge) < $finger - 1e-9} {
+        set edge $far
+    }
+    lassign [lsort -real [list $edge $limit]] ua ub
+    if {[fits $ua $ub $opening $outer $finger]} {
+        finger_polygon $sector $ua $ub $opening $outer
     }
 }
 

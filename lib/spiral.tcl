@@ -293,17 +293,27 @@ proc ranger::spiral::draw {geometry} {
     dict with geometry {}
     set_frame 0 0 0
     set places [frame $outer $width $spacing $turns]
+    draw_shielded $geometry $places LA LB 3
+
+    # Label the leads
+    pin LA metal7 {*}[lead_pin [dict get $places la]] 1
+    pin LB metal7 {*}[lead_pin [dict get $places lb]] 2
+}
+
+# Draw a spiral over its shield in the current frame, with the shield's VSS pins
+#
+# The tie strip's pins are the port VSS of the given index, and the
+# spiral goes into the cell's record with the nets of its two leads.
+# Each cell that draws a spiral labels its leads itself.
+proc ranger::spiral::draw_shielded {geometry places la lb vss} {
+    dict with geometry {}
     draw_spiral $geometry $places
     lassign [dict get $places ind] x0 y0 x1 y1
     ranger::shield::draw $x0 $y0 $x1 $y1 [dict get $places opening] $shield_finger $shield_slot [leads $places]
-
-    # Label the ports
-    pin LA metal7 {*}[lead_pin [dict get $places la]] 1
-    pin LB metal7 {*}[lead_pin [dict get $places lb]] 2
     foreach box [ranger::shield::tie_pins $x0 $y0 $x1 $y1 [expr {$shield_finger + $shield_slot}]] {
-        pin VSS metal1 {*}$box 3 ground
+        pin VSS metal1 {*}$box $vss ground
     }
-    spiral_record [record_path $geometry] LA LB $x0 $y0 $x1 $y1
+    spiral_record [record_path $geometry] $la $lb $x0 $y0 $x1 $y1
 }
 
 # A spiral's geometry file as the extraction step finds it, from the project root

@@ -49,11 +49,8 @@ proc ranger::tank::draw {geometry} {
     set_frame 0 0 0
     set places [ranger::spiral::frame [dict get $coil outer] [dict get $coil width] \
         [dict get $coil spacing] [dict get $coil turns]]
-    ranger::spiral::draw_spiral $coil $places
+    ranger::spiral::draw_shielded $coil $places VDDO D 4
     lassign [dict get $places ind] x0 y0 x1 y1
-    set pitch [expr {[dict get $coil shield_finger] + [dict get $coil shield_slot]}]
-    ranger::shield::draw $x0 $y0 $x1 $y1 [dict get $places opening] [dict get $coil shield_finger] \
-        [dict get $coil shield_slot] [ranger::spiral::leads $places]
 
     # Run LB's lead down into a via stack from Metal2 across its width
     lassign [dict get $places lb] lx0 ly0 lx1 ly1
@@ -90,8 +87,4 @@ proc ranger::tank::draw {geometry} {
     pin VSS metal1 {*}[dict get $anchors rail] 4 ground
     set_frame 0 0 0
     pin VDDO metal7 {*}[ranger::spiral::lead_pin [dict get $places la]] 1
-    foreach box [ranger::shield::tie_pins $x0 $y0 $x1 $y1 $pitch] {
-        pin VSS metal1 {*}$box 4 ground
-    }
-    spiral_record [ranger::spiral::record_path $coil] VDDO D $x0 $y0 $x1 $y1
 }

@@ -3,8 +3,6 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. benches tank.tcl]
-source [file join [ranger::root] sizing budgets.tcl]
-source [file join [ranger::root] sizing inductor.tcl]
 
 set root [ranger::root]
 set scratch [file join $root build tests tank]
@@ -145,7 +143,7 @@ foreach corner $corners {
     test hand-resonance-$name "the schematic's resonance at $name is 1 / (2 pi sqrt(L C)) within 5 %" -body {
         lassign [dict get $runs $name schematic] found drain
         set capacitance [expr {[dict get $values shield_capacitance] / 2.0 + [dict get $values feed_through] + $drain}]
-        set hand [expr {1.0 / (2 * $tank::pi * sqrt($inductance * $capacitance))}]
+        set hand [expr {1.0 / (2 * $sizing::pi * sqrt($inductance * $capacitance))}]
         puts [format "    %s: L %.4f nH, C %.2f fF, hand %.4f GHz, bench %.4f GHz" $name \
             [expr {$inductance * 1e9}] [expr {$capacitance * 1e15}] [expr {$hand / 1e9}] [expr {$found / 1e9}]]
         expr {abs($found - $hand) <= 0.05 * $hand}
@@ -153,9 +151,9 @@ foreach corner $corners {
 }
 
 # Hold the drain's capacitance at tt to the sizing code's estimate of M3's drain
-test drain-estimate "the drain's capacitance at tt lies within 20 % of the sizing code's 8.7 fF" -body {
+test drain-estimate "the drain's capacitance at tt lies within 20 % of the sizing code's estimate" -body {
     lassign [dict get $runs tt extracted] - drain
-    expr {abs($drain - 8.7e-15) <= 0.2 * 8.7e-15}
+    expr {abs($drain - $sizing::drain_estimate) <= 0.2 * $sizing::drain_estimate}
 } -result 1
 
 # Hold the extracted resonance to the schematic's at each corner

@@ -285,7 +285,7 @@ tank_lout proves on one small cell the route that the tile takes, a spiral that 
 
 The schematic is one inductor2 from VDDO to D with the spiral's drawn values and one sg13_lv_nmos. The cell passes signoff's drc, lvs, pex, lef and rebuilt, with its extraction from `make extracted`, where the turns' copy holds only what lies inside IND and the cut copy holds the stack, the device and their capacitance as Magic extracts them.
 
-The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias VBG, which it reads for the corner from runs/gate_bias.txt, drives a unit AC current into D, and takes the frequency of the largest |Z|, refined by a parabola through the three points round it. It runs the extracted netlist and the schematic at each corner and prints both resonances, their difference and the drain's capacitance, which a second copy of M3 alone gives from Im(Y) at 1 GHz. All four are stretch rows. The spiral runs at typical sheets, so the corners move only the device. These figures come from tests/tank.test in `make test` at commit aecd600.
+The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias VBG, which it reads for the corner from runs/gate_bias.txt, drives a unit AC current into D, and takes the frequency of the largest |Z|, refined by a parabola through the three points round it. It runs the extracted netlist and the schematic at each corner and prints both resonances, their difference and the drain's capacitance, which a second copy of M3 alone gives from Im(Y) at 1 GHz. The difference is the row tank_resonance_difference, at most 3 %, and the other three are stretch rows. The spiral runs at typical sheets, so the corners move only the device. These figures come from tests/tank.test in `make test` at commit aecd600.
 
 | corner | VBG | resonance, extracted | resonance, schematic | resonance, by hand | difference | drain |
 |---|---|---|---|---|---|---|
@@ -295,7 +295,7 @@ The bench tank (benches/tank.tcl) holds LA at vdd and the gate at M3's idle bias
 
 By hand, with LA at an AC ground, the capacitance across the spiral at D is the model's LB half of the capacitance to the shield, its feed-through capacitance and the drain's, 173.0 fF at tt, and the model's L at 2.4 GHz is 1.171 nH. 1 / (2 pi sqrt(L C)) lies 3 % under the schematic's resonance at each corner, and `make test` holds the two within 5 %. The difference comes from the model's L, which falls towards the resonance. The difference column is the extracted resonance's, in percent of the schematic's.
 
-The plan asks for the extracted resonance within 3 % of the schematic's, and it lies 8 % under it at every corner, which `make test` keeps as three listed misses. Magic gives the turns 311 fF against the model's 286 fF, and the via stack and the drain's wiring add 15.5 fF at D. The model's capacitance alone puts the two resonances 3.7 % apart, so the bar needs the model's turn capacitance fitted to Magic's, not a smaller stack.
+The plan asks for the extracted resonance within 3 % of the schematic's, and it lies 8 % under it at every corner. The row stands in signoff/pending, and `make test` keeps the same bar as three listed misses. Magic gives the turns 311 fF against the model's 286 fF, and the via stack and the drain's wiring add 15.5 fF at D. The model's capacitance alone puts the two resonances 3.7 % apart, so the bar needs the model's turn capacitance fitted to Magic's, not a smaller stack.
 
 ## Floorplan and fill
 
@@ -731,7 +731,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | fault | configuration | what it plants | must fail |
 |---|---|---|---|
 | spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
-| shield_removed | primitives | the spiral primitive draws no shield, and the build extracts the cells again | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
+| shield_removed | primitives | the spiral primitive draws no shield, in the spiral cells, the floorplan and the tank, and the build extracts the cells again | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
 | varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
 | strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for, and so does the tank's via stack, which the same procedure paints | spec:strap_vias |
 | strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
