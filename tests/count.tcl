@@ -63,10 +63,13 @@ proc count::tcltest {name output listed} {
 # skips, expected failures and unexpected successes. An expected failure
 # is a listed miss, marked in its test with the reason, and each of the
 # others but a pass counts as failed, as a skip does for tcltest. A run
-# with no count, or with no test, counts as one failure.
+# with no count, or with no test, counts as one failure. The verdict is
+# the first line of OK or FAILED after the count, wherever the tests'
+# own output lands: a test's standard output is buffered when it is a
+# pipe, so its lines can follow the verdict on standard error.
 proc count::unittest {output} {
-    if {![regexp {(?:^|\n)Ran (\d+) tests? in } $output -> ran] || $ran == 0
-            || ![regexp {\n(OK|FAILED)( \(([^)]*)\))?\s*$} $output -> verdict -> details]} {
+    if {![regexp {(?:^|\n)Ran (\d+) tests? in [^\n]*\n(.*)$} $output -> ran after] || $ran == 0
+            || ![regexp -line {^(OK|FAILED)( \(([^)]*)\))?\s*$} $after -> verdict -> details]} {
         return [list 0 1 0 [list "test: the Python tests ended without a count"]]
     }
     set bad 0

@@ -51,6 +51,12 @@ test unittest-unexpected "an unexpected success fails, beside an expected failur
 test unittest-failures "failures and errors fail" -body {
     lrange [count::unittest "Ran 7 tests in 1.0s\n\nFAILED (failures=2, errors=1)\n"] 0 2
 } -result {4 3 0}
+test unittest-lines-after "lines of the tests' own output after the verdict leave the count" -body {
+    lrange [count::unittest "Ran 7 tests in 1.0s\n\nFAILED (failures=1)\ntest_strap: joining A and B\nOK\n"] 0 2
+} -result {6 1 0}
+test unittest-verdict-before-count "a verdict before the count is not taken" -body {
+    lrange [count::unittest "OK\nRan 7 tests in 1.0s\n\ntest_strap: joining A and B\n"] 0 2
+} -result {0 1 0}
 test unittest-no-count "a run without a count is one failure" -body {
     lrange [count::unittest "Traceback\n"] 0 2
 } -result {0 1 0}
