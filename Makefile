@@ -24,14 +24,15 @@ EXTRACTION := lib/extract.tcl lib/assemble.tcl
 LIBRARY := $(filter-out $(EXTRACTION),$(wildcard lib/*.tcl))
 CONFIGS := primitives pfd
 
-.PHONY: all views models sizes extracted full budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
+.PHONY: all views models sizes extracted full controller budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
 .SECONDARY:
 
 # Build every view
-all: views models sizes extracted
+all: views models sizes extracted controller
 	@echo "make: built $(words $(CELLS)) cells: $(CELLS)"
 	@echo "make: wrote the inductor model inductor2 and its table for $(SPIRALS)"
 	@echo "make: sized the divider into build/sizing/sizes.spice"
+	@echo "make: built the trim controller into build/controller/trim_controller.so"
 
 views: $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/lef/%.lef)
 
@@ -40,6 +41,8 @@ models: build/models/inductor2.spice
 sizes: build/sizing/sizes.spice
 
 extracted: $(WOUND:%=build/extracted/%.spice)
+
+controller: build/controller/trim_controller.so
 
 # Magic's extraction of each such cell whole, which the tests compare with
 full: $(WOUND:%=build/extract/full/%.spice)
@@ -105,6 +108,19 @@ build/sizing/sizes.spice: sizing/size.tcl sizing/tank.tcl sizing/inductor.tcl si
 	@echo "make: sizing the divider"
 	@tclsh sizing/size.tcl build/sizing >build/log/sizes.log 2>&1 || { cat build/log/sizes.log; exit 1; }
 
+# Build the trim controller for ngspice's d_cosim
+#
+# vlnggen runs Verilator and g++ in the working folder, and it refuses a
+# folder that holds headers of an earlier run, so it starts from an empty
+# one. It can end with status 0 after a failure, so the library itself
+# is checked.
+build/controller/trim_controller.so: controller/trim_controller.v
+	@rm -rf build/controller
+	@mkdir -p build/controller build/log
+	@echo "make: building the trim controller for d_cosim"
+	@cd build/controller && ngspice vlnggen ../../controller/trim_controller.v >../log/controller.log 2>&1 || { cat ../log/controller.log; exit 1; }
+	@test -f $@ || { cat build/log/controller.log; echo "make: vlnggen wrote no $@"; exit 1; }
+
 # Run the trim, residue, drive and oxide budgets
 #
 # The drive and oxide budgets read the threshold and divide runs
@@ -115,7 +131,7 @@ budgets: sizes
 	@tclsh sizing/budgets.tcl build/sizing
 
 # Run the project's own tests, on the built views and spiral netlists
-test: views models sizes extracted full
+test: views models sizes extracted full controller
 	@tclsh tests/all.tcl
 
 # Run the project's layout rules on the built cells
@@ -126,7 +142,7 @@ rules: views extracted
 	@$(PYTHON) checks/strap.py --strict $(STRAPS:%=build/gds/%.gds)
 
 # Sign off every configuration
-signoff: views sizes extracted
+signoff: views sizes extracted controller
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # Copy the built LEF views over the committed ones

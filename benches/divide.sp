@@ -1,27 +1,49 @@
-* Division at the trim code chosen by a sweep
+* Division at the trim code that the controller chooses
 
-* The trim controller is not built yet, so the control script below
-* stands in for it. It runs each code from the seed, keeps the codes that
-* divide, and takes the middle code of their longest run by the
-* controller's rule. benches/threshold.sp repeats the scan and the
-* choice word for word, from the comment "Run each code from the seed"
-* to the echo of the chosen code, and tests/divide.test holds the two
-* copies equal.
+* The trim controller (controller/trim_controller.v) runs through
+* d_cosim from the Verilator library that make builds. It scans the
+* codes, applies its choice and raises DONE. The bench then measures a
+* window of a fixed count of pump cycles from DONE. The bridges, the
+* reset source and OUT's coupling network are the bench's only ideal
+* parts, and all lie outside the tile.
 
-* Supplies, pump and trim inputs
+* Supplies and pump
 Vdd vdd 0 {vdd}
 Vdcin vdcin 0 {vdd}
 Vddo vddo 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 20p 20p 84.17p 208.33p)
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
 Xdut clk vdd vdcin vddo 0 trim0 trim1 trim2 out pfd
 Cload out 0 50f
 
 * Seed the core with white noise of 4.5 pA/sqrt(Hz) up to 50 GHz. The
 * density is 2 * (1 uA)^2 * 10 ps, near the thermal noise of the tanks.
 Iseed 0 xdut.core dc 0 trnoise(1u 10p 0 0)
+
+* Hold the controller in reset for its first four pump cycles
+Vreset reset 0 pwl(0 {vdd} 0.83n {vdd} 0.85n 0)
+
+* Couple OUT to its bridge
+*
+* OUT sits at VDDO and may swing only 30 mV, so its bridge sees OUT
+* through 100 fF and 100 kOhm to ground, a corner of 16 MHz, and judges
+* it by thresholds of 0.2 mV about zero. The network loads OUT by about
+* 100 kOhm at 2.4 GHz.
+Ccouple out sense 100f
+Rsense sense 0 100k
+
+* Bridge the pump, OUT and reset to the controller
+Apump [clk reset] [pump_logic reset_logic] logic_in
+Aout [sense] [out_logic] sense_in
+.model logic_in adc_bridge in_low=0.5 in_high=0.7
+.model sense_in adc_bridge in_low=-0.2m in_high=0.2m
+
+* Run the controller
+Acontroller [pump_logic out_logic reset_logic] [trim0_logic trim1_logic trim2_logic done_logic fail_logic] controller
+.model controller d_cosim simulation="$ROOT/build/controller/trim_controller.so" delay=10p
+
+* Drive the trim inputs at the tile's logic levels, and DONE and FAIL
+Atrim [trim0_logic trim1_logic trim2_logic done_logic fail_logic] [trim0 trim1 trim2 done fail] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 * Cdc1's side in netlists/cap_cdc1.spice and its value from the kit's model
 .param cdc1_side = 28.66
@@ -45,112 +67,57 @@ echo "divide: spiral resistance scale $&rscale"
 destroy all
 
 * Count in pump cycles of 4.8 GHz
+*
+* settle and window are the controller's SETTLE and WINDOW, which
+* tests/divide.test holds equal. The transient's length is a bound, the
+* reset, eight scanned codes and at most eight final counts, each with
+* a full settle and a window, and the measurement.
 setplot const
 let period = 1 / 4.8e9
 let settle = 192
 let window = 96
-let scan_stop = (settle + window) * period
-let window_start = settle * period
-let window_stop = scan_stop
+let measure = 96
+let longest = 4 + 16 * (settle + window) + measure + 2
+let tran_stop = longest * period
 let level_dbv = -60
 let supply = @vdd[dc]
-compose order values 4 3 5 2 6 1 7 0
-let divides = vector(8) * 0
-let scan_dbv = vector(8) * 0
+let logic_threshold = supply / 2
 
-* Run each code from the seed and judge it over the window
-let step = 0
-while step < 8
-  let code = order[step]
-  let bit0 = code - 2 * floor(code / 2)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit2 = floor(code / 4)
-  let trim0_volts = bit0 * supply
-  let trim1_volts = bit1 * supply
-  let trim2_volts = bit2 * supply
-  alter vtrim0 dc = $&trim0_volts
-  alter vtrim1 dc = $&trim1_volts
-  alter vtrim2 dc = $&trim2_volts
-  tran 4p $&scan_stop 0 4p
+* Keep the waveforms that the figures read
+save v(out) v(clk) v(vdd) v(vdcin) v(trim0) v(trim1) v(trim2) v(done) v(fail)
+save i(vdd) i(vdcin)
+save v(xdut.xbuffer.n1) v(xdut.xbuffer.n2) v(xdut.xbuffer.n3) v(xdut.vg)
+save v(xdut.drv) v(xdut.cin) v(xdut.varg) v(xdut.vvar)
+save v(xdut.xcore.xtrim.s0) v(xdut.xcore.xtrim.s1) v(xdut.xcore.xtrim.s2)
+save v(xdut.xoutput.g3) v(xdut.xoutput.vbg)
 
-  * Take the 2.4 GHz component of OUT over whole output cycles
-  let phase = 2 * pi * 2.4e9 * time
-  meas tran out_mean avg v(out) from=$&window_start to=$&window_stop
-  let out_cos = (v(out) - out_mean) * cos(phase)
-  let out_sin = (v(out) - out_mean) * sin(phase)
-  meas tran cos_integral integ out_cos from=$&window_start to=$&window_stop
-  meas tran sin_integral integ out_sin from=$&window_start to=$&window_stop
-  let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (window * period)
-  let dbv = 20 * log10(amplitude + 1e-30)
+* Run until DONE rises
+stop when v(done) > $&logic_threshold
+tran 4p $&tran_stop 0 4p
+let points = length(time)
+let done_time = time[points - 1]
+let done_seen = v(done)[points - 1] gt logic_threshold
+let done_cycles = done_time / period
+echo "divide: DONE at $&done_cycles pump cycles, seen $&done_seen"
 
-  * Count OUT's rising crossings of its mean inside the window
-  let points = length(time)
-  let above = v(out) gt out_mean
-  let inside = (time ge window_start) and (time le window_stop)
-  let rising = (above[1,points-1] gt above[0,points-2]) * inside[1,points-1]
-  let edges = mean(rising) * length(rising)
-  let edges_ok = abs(edges - window / 2) le 1
-  let divides[code] = edges_ok and (dbv ge level_dbv)
-  let scan_dbv[code] = dbv
-  echo "scan: code $&code edges $&edges out $&dbv dBV"
-  destroy all
-  let step = step + 1
-end
-
-* Find the longest run of dividing codes, the lower on a tie
+* Run the measurement window after DONE
 *
-* A scan that gave other than eight verdicts leaves no run, so that
-* division reads 0.
-let run_start = -1
-let run_length = 0
-let start = 0
-let verdicts = length(divides)
-if verdicts ne 8
-  echo "scan: the scan gave $&verdicts verdicts, not 8"
-  let start = 8
+* Where DONE never rose, the transient has ended, and the window is its
+* last measure pump cycles, so that division reads 0.
+delete all
+let window_start = done_time
+let window_stop = done_time + measure * period
+if done_seen
+  stop when time > $&window_stop
+  resume
+else
+  let window_start = done_time - measure * period
+  let window_stop = done_time
 end
-while start < 8
-  let length_here = 0
-  while (start + length_here < 8)
-    if divides[start + length_here] = 0
-      break
-    end
-    let length_here = length_here + 1
-  end
-  if length_here gt run_length
-    let run_start = start
-    let run_length = length_here
-  end
-  let start = start + length_here + 1
-end
-
-* Take its middle code, on an even run the one nearer code 4, lower on a tie
-let chosen = 4
-if run_length gt 0
-  let lower_middle = run_start + floor((run_length - 1) / 2)
-  let upper_middle = run_start + floor(run_length / 2)
-  let chosen = lower_middle
-  if abs(upper_middle - 4) lt abs(lower_middle - 4)
-    let chosen = upper_middle
-  end
-end
-let dividing_codes = 0
-if verdicts eq 8
-  let dividing_codes = mean(divides) * 8
-end
-echo "scan: chosen code $&chosen from a run of $&run_length, $&dividing_codes codes divide"
-
-* Run the chosen code from the seed, with the same counts
-let bit0 = chosen - 2 * floor(chosen / 2)
-let bit1 = floor(chosen / 2) - 2 * floor(chosen / 4)
-let bit2 = floor(chosen / 4)
-let trim0_volts = bit0 * supply
-let trim1_volts = bit1 * supply
-let trim2_volts = bit2 * supply
-alter vtrim0 dc = $&trim0_volts
-alter vtrim1 dc = $&trim1_volts
-alter vtrim2 dc = $&trim2_volts
-tran 4p $&scan_stop 0 4p
+let points = length(time)
+let trim_code = (v(trim0)[points - 1] gt logic_threshold) + 2 * (v(trim1)[points - 1] gt logic_threshold) + 4 * (v(trim2)[points - 1] gt logic_threshold)
+let controller_fail = v(fail)[points - 1] gt logic_threshold
+echo "divide: code $&trim_code, fail $&controller_fail"
 
 * Measure OUT at 2.4 and 4.8 GHz over the window
 let phase = 2 * pi * 2.4e9 * time
@@ -164,8 +131,8 @@ meas tran cos_integral integ out_cos from=$&window_start to=$&window_stop
 meas tran sin_integral integ out_sin from=$&window_start to=$&window_stop
 meas tran cos2_integral integ out_cos2 from=$&window_start to=$&window_stop
 meas tran sin2_integral integ out_sin2 from=$&window_start to=$&window_stop
-let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (window * period)
-let residue_amplitude = 2 * sqrt(cos2_integral^2 + sin2_integral^2) / (window * period)
+let amplitude = 2 * sqrt(cos_integral^2 + sin_integral^2) / (measure * period)
+let residue_amplitude = 2 * sqrt(cos2_integral^2 + sin2_integral^2) / (measure * period)
 let vout_dbv = 20 * log10(amplitude + 1e-30)
 let residue_db = 20 * log10((amplitude + 1e-30) / (residue_amplitude + 1e-30))
 
@@ -178,8 +145,8 @@ meas tran varg_cos_integral integ varg_cos from=$&window_start to=$&window_stop
 meas tran varg_sin_integral integ varg_sin from=$&window_start to=$&window_stop
 meas tran varg_cos2_integral integ varg_cos2 from=$&window_start to=$&window_stop
 meas tran varg_sin2_integral integ varg_sin2 from=$&window_start to=$&window_stop
-let varg_2g4_v = 2 * sqrt(varg_cos_integral^2 + varg_sin_integral^2) / (window * period)
-let varg_4g8_v = 2 * sqrt(varg_cos2_integral^2 + varg_sin2_integral^2) / (window * period)
+let varg_2g4_v = 2 * sqrt(varg_cos_integral^2 + varg_sin_integral^2) / (measure * period)
+let varg_4g8_v = 2 * sqrt(varg_cos2_integral^2 + varg_sin2_integral^2) / (measure * period)
 
 * Take the phase of VARG's 4.8 GHz component against twice its 2.4 GHz
 * one, each as A sin(w t + phase), which the residue budget replays. It
@@ -199,7 +166,7 @@ let above = v(out) gt out_mean
 let inside = (time ge window_start) and (time le window_stop)
 let rising = (above[1,points-1] gt above[0,points-2]) * inside[1,points-1]
 let edges = mean(rising) * length(rising)
-let division = (abs(edges - window / 2) le 1) and (vout_dbv ge level_dbv) and (run_length gt 0)
+let division = (abs(edges - measure / 2) le 1) and (vout_dbv ge level_dbv) and done_seen and (controller_fail eq 0)
 
 * Take the power from VDD and VDCIN, which feed the buffer, the driver and the bias
 let supply_current = -(i(vdd) + i(vdcin))
@@ -252,8 +219,9 @@ echo "vout_dbv = $&vout_dbv"
 echo "residue_db = $&residue_db"
 echo "power_mw = $&power_mw"
 echo "oxide_v = $&oxide_v"
-echo "trim_code = $&chosen"
-echo "dividing_codes = $&dividing_codes"
+echo "trim_code = $&trim_code"
+echo "controller_fail = $&controller_fail"
+echo "done_cycles = $&done_cycles"
 echo "pump_rms_ma = $&pump_rms_ma"
 echo "edges = $&edges"
 echo "varg_2g4_v = $&varg_2g4_v"

@@ -1,10 +1,12 @@
 * Threshold pump current
 
-* The bench first chooses the trim code as benches/divide.sp does, with
-* VDCIN at vdd, until the trim controller chooses it. It runs each code
-* from the seed, keeps the codes that divide and takes the middle code
-* of their longest run, with the scan and the choice copied word for
-* word from that bench.
+* The bench first chooses the trim code at VDCIN = vdd by a scan of its
+* own. It runs each code from the seed with the trim controller's settle
+* and window counts, keeps the codes that divide and takes the middle
+* code of their longest run by the controller's rule. The search holds
+* that code through runs in which the core does not divide, where the
+* controller would raise FAIL and hold code 4, so the controller is not
+* in this bench's loop.
 *
 * The search then moves VDCIN, which sets the pump current, at that
 * code. At each step it waits a settle count, then judges division by
@@ -60,7 +62,7 @@ let supply = @vdd[dc]
 let period = 1 / 4.8e9
 let level_dbv = -60
 
-* Scan the codes with the divide bench's counts
+* Scan the codes with the controller's counts
 let settle = 192
 let window = 96
 let scan_stop = (settle + window) * period

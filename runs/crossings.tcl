@@ -42,17 +42,17 @@ set core [crossings_run core $crossings]
 
 # Run threshold where division is weakest
 #
-# That is the crossing with the lowest output and every crossing with
-# the fewest dividing codes.
+# That is the crossing with the lowest output and every crossing where
+# the controller chose the code farthest from code 4.
 set threshold [crossings_run threshold [study::weakest $divide $crossings]]
 
 # Print one line a crossing
 puts "crossings: summary"
-puts [format "%-13s %5s %8s %8s %9s %9s %8s %8s %9s %9s %9s %9s" crossing code dividing division \
+puts [format "%-13s %5s %8s %9s %9s %8s %8s %9s %9s %9s %9s" crossing code division \
     vout_dbv residue_db power_mw oxide_v out_ghz in_ghz ith_ma below_dbv]
 foreach corner $crossings {
-    puts [format "%-13s %5s %8s %8s %9s %9s %8s %8s %9s %9s %9s %9s" $corner \
-        [figure $divide $corner trim_code] [figure $divide $corner dividing_codes] \
+    puts [format "%-13s %5s %8s %9s %9s %8s %8s %9s %9s %9s %9s" $corner \
+        [figure $divide $corner trim_code] \
         [figure $divide $corner division] [figure $divide $corner vout_dbv] \
         [figure $divide $corner residue_db] [figure $divide $corner power_mw] \
         [figure $divide $corner oxide_v] [figure $core $corner out_peak_ghz] \

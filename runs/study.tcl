@@ -105,23 +105,26 @@ proc study::number {figures corner name} {
 # Corners where division is weakest
 #
 # That is the corner of lowest vout_dbv, the first on a tie, and every
-# corner with the fewest dividing codes, in the order given.
+# corner where the controller chose the code farthest from code 4, in
+# the order given. The controller does not report how many codes
+# divided, so its choice stands for the trim range left.
 proc study::weakest {divide corners} {
     set lowest ""
-    set fewest ""
+    set farthest ""
     foreach corner $corners {
         set output [study::number $divide $corner vout_dbv]
-        set count [study::number $divide $corner dividing_codes]
+        set distance [expr {abs([study::number $divide $corner trim_code] - 4)}]
         if {$lowest eq "" || $output < [study::number $divide $lowest vout_dbv]} {
             set lowest $corner
         }
-        if {$fewest eq "" || $count < $fewest} {
-            set fewest $count
+        if {$farthest eq "" || $distance > $farthest} {
+            set farthest $distance
         }
     }
     set weakest [list $lowest]
     foreach corner $corners {
-        if {[study::number $divide $corner dividing_codes] == $fewest && $corner ni $weakest} {
+        set distance [expr {abs([study::number $divide $corner trim_code] - 4)}]
+        if {$distance == $farthest && $corner ni $weakest} {
             lappend weakest $corner
         }
     }

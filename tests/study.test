@@ -4,11 +4,11 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. runs study.tcl]
 
-# Build a divide figure table from corner, vout_dbv and dividing_codes triples
+# Build a divide figure table from corner, vout_dbv and trim_code triples
 proc divide_table {triples} {
     set figures [dict create]
-    foreach {corner output count} $triples {
-        dict set figures $corner [dict create vout_dbv $output dividing_codes $count]
+    foreach {corner output code} $triples {
+        dict set figures $corner [dict create vout_dbv $output trim_code $code]
     }
     return $figures
 }
@@ -41,31 +41,31 @@ test sim-misses-one "a row line that is not met is a miss" -body {
 
 puts "study: the crossings where division is weakest"
 test weakest-lowest-first "the lower output first" -body {
-    study::weakest [divide_table {a -20.5 8 b -20.4 8 c -10 5}] {a b c}
+    study::weakest [divide_table {a -20.5 4 b -20.4 4 c -10 2}] {a b c}
 } -result {a c}
 test weakest-lowest-second "the lower output second" -body {
-    study::weakest [divide_table {a -20.4 8 b -20.5 8 c -10 5}] {a b c}
+    study::weakest [divide_table {a -20.4 4 b -20.5 4 c -10 2}] {a b c}
 } -result {b c}
-test weakest-fewest-first "the fewest dividing codes first, besides the lowest output" -body {
-    study::weakest [divide_table {a -10 5 b -12 6 c -11 8}] {a b c}
+test weakest-farthest-first "the code farthest from 4 first, besides the lowest output" -body {
+    study::weakest [divide_table {a -10 1 b -12 3 c -11 4}] {a b c}
 } -result {b a}
-test weakest-fewest-second "the fewest dividing codes second" -body {
-    study::weakest [divide_table {a -12 6 b -10 5 c -11 8}] {a b c}
+test weakest-farthest-second "the code farthest from 4 second" -body {
+    study::weakest [divide_table {a -12 3 b -10 7 c -11 4}] {a b c}
 } -result {a b}
-test weakest-fewest-tie "every crossing with the fewest codes" -body {
-    study::weakest [divide_table {a -12 6 b -10 5 c -11 5}] {a b c}
+test weakest-farthest-both-sides "codes 2 and 6 lie equally far from 4" -body {
+    study::weakest [divide_table {a -12 3 b -10 6 c -11 2}] {a b c}
 } -result {a b c}
-test weakest-lowest-and-fewest "one crossing both lowest and fewest, listed once" -body {
-    study::weakest [divide_table {a -12 5 b -10 6}] {a b}
+test weakest-lowest-and-farthest "one crossing both lowest and farthest, listed once" -body {
+    study::weakest [divide_table {a -12 2 b -10 3}] {a b}
 } -result {a}
-test weakest-missing "a crossing without dividing_codes stops the choice" -body {
+test weakest-missing "a crossing without trim_code stops the choice" -body {
     study::weakest [dict create a [dict create vout_dbv -12]] {a}
-} -returnCodes error -result "no dividing_codes at a"
+} -returnCodes error -result "no trim_code at a"
 test weakest-garbled "a garbled output stops the choice" -body {
-    study::weakest [divide_table {a -12 6 b -1x2 6}] {a b}
+    study::weakest [divide_table {a -12 3 b -1x2 3}] {a b}
 } -returnCodes error -result "vout_dbv at b is not a number: -1x2"
 test weakest-nan "an output of nan stops the choice" -body {
-    study::weakest [divide_table {a -12 6 b nan 6}] {a b}
+    study::weakest [divide_table {a -12 3 b nan 3}] {a b}
 } -returnCodes error -result "vout_dbv at b is not a number: nan"
 
 cleanupTests

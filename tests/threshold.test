@@ -1,11 +1,11 @@
-# Trim code choice of the divide bench
+# Trim code choice of the threshold bench
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. lib ranger.tcl]
 
 set root [ranger::root]
-set scratch [file join $root build tests divide]
+set scratch [file join $root build tests threshold]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -22,13 +22,8 @@ proc deck_block {deck first_text last_text} {
 }
 
 # Take the choice from a deck, from its first comment to its echo
-proc choice_block {{deck divide.sp}} {
+proc choice_block {{deck threshold.sp}} {
     return [deck_block $deck "* Find the longest run of dividing codes" "echo \"scan: chosen code"]
-}
-
-# Take the scan and the choice from a deck
-proc scan_block {deck} {
-    return [deck_block $deck "* Run each code from the seed" "echo \"scan: chosen code"]
 }
 
 # Run the choice on a list of verdicts for codes 0 to 7 in ngspice
@@ -36,7 +31,7 @@ proc scan_block {deck} {
 # The deck holds one resistor and runs its operating point, since
 # ngspice in batch mode reports an error for a deck with no analysis.
 # Returns the chosen code and the length of its run.
-proc choose {verdicts {name case} {bench divide.sp}} {
+proc choose {verdicts {name case} {bench threshold.sp}} {
     set deck [join [list "* Trim code choice" "V1 node 0 1" "R1 node 0 1" ".control" "op" \
         "compose divides values $verdicts" [choice_block $bench] ".endc" ".end"] \n]
     set path [file join $::scratch $name.sp]
@@ -53,7 +48,7 @@ proc choose {verdicts {name case} {bench divide.sp}} {
     return [list $code $length $count]
 }
 
-puts "divide: the choice of the trim code"
+puts "threshold: the choice of the trim code"
 test all "all eight codes divide: the upper middle 4 is nearer code 4" -body {
     choose {1 1 1 1 1 1 1 1} all
 } -result {4 8 8}
@@ -93,17 +88,5 @@ test short-input "seven verdicts leave no run and no dividing code, so that divi
 test long-input "nine verdicts leave no run" -body {
     choose {1 1 1 1 1 1 1 1 1} long
 } -result {4 0 0}
-
-# Hold the threshold bench's copy of the scan and the choice to the divide bench's
-puts "divide: the threshold bench takes the divide bench's code"
-test same-scan "threshold.sp's scan and choice equal divide.sp's, word for word" -body {
-    expr {[scan_block threshold.sp] eq [scan_block divide.sp]}
-} -result 1
-test threshold-choice "threshold.sp's copy of the choice takes the upper middle of codes 0 to 6" -body {
-    choose {1 1 1 1 1 1 1 0} threshold_upper threshold.sp
-} -result {3 7 7}
-test threshold-choice-even "threshold.sp's copy takes code 5 from a run of 5 and 6" -body {
-    choose {0 0 0 0 0 1 1 0} threshold_even threshold.sp
-} -result {5 2 2}
 
 cleanupTests
