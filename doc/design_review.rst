@@ -46,7 +46,7 @@ This table keeps the ten findings of the design review of the plan, the three of
      - The controller's scan ends on a non-dividing code and raises DONE while the oscillation restarts, so division reads 0 at tt. With no dividing code DONE never rises and the failed measure voids the run.
      - medium
      - The scan runs outward from code 4. After it, the controller applies the chosen code, settles fully, counts again and then raises DONE in every outcome, with FAIL as a flag. The bench prints division = 0 on FAIL. OUT reaches its bridge AC-coupled with sub-millivolt thresholds.
-     - Not built yet. The Icarus test of the scan, the tie and FAIL, and the divide bench under the varactor fault, come with the controller.
+     - controller/trim_controller.v scans outward from code 4, applies its choice, settles fully, counts again and raises DONE in every outcome, with FAIL as a flag. tests/controller.test runs the Icarus cases all_divide, only_0, only_7, equal_runs, even_below, even_above, none and residue_only, and three runs of the Verilator library in ngspice, one of them with no dividing code. The divide bench stops its transient at DONE and measures a fixed window of 96 pump cycles. Under the fault varactor_quarter the controller raised FAIL at all five corners and both supplies, and the bench printed division = 0 with every other figure, so that no run was voided (`signoff sim signoff/pfd.toml divide --schematic --samples 0` on a patched copy of the tree of commit a50ead2).
    * - R8
      - The tile has at least 44 PSP devices and the divide bench runs 550 ns or more, 17 times with the mismatch, supply and fault runs, which is over 42 minutes on two cores before DRC, LVS and extraction.
      - medium
@@ -71,12 +71,12 @@ This table keeps the ten findings of the design review of the plan, the three of
      - A code can pass the scan on the oscillation left by its neighbour. If only code 4 divides and code 3 sits at 0.9 of its threshold, code 3 still counts W/2 edges for about 120 pump cycles, the longest run becomes 3 and 4, and a controller that takes 3 raises FAIL after its final count, although code 4 divides.
      - medium
      - When the final count misses, the controller drops that code and chooses again from the remaining dividing codes, each with a full settle and a final count. FAIL rises only when no code is left. In a run of even length it takes the middle code nearer code 4.
-     - Not built yet. The Icarus test with a code that passes the scan and fails its final count, and the divide bench under the varactor fault, come with the controller (step 5).
+     - tests/controller.test runs the Icarus case leftover_dropped, where code 2 divides for 40 pump cycles after it is applied and so passes the scan, is taken, misses its final count and is dropped before code 5 is taken, and leftover_only, where dropping code 2 leaves no code and FAIL rises with code 4. The cases even_below and even_above hold the even run's middle nearer code 4.
    * - R13
      - Before the subharmonic builds up, M3 passes the pump to OUT, and the sub-millivolt bridge gives one edge a pump cycle. A settle that ends once W/2 edges are seen ends after W/2 cycles, and the next window counts about W edges, so a slow-starting code is rejected.
      - medium
      - The settle ends early only when a complete window of W pump cycles has ended with W/2 plus or minus 1 OUT edges.
-     - Not built yet. The Icarus test with OUT at 4.8 GHz that changes to 2.4 GHz partway through the settle comes with the controller (step 5).
+     - tests/controller.test runs the Icarus case slow_start, where code 4 gives an OUT edge every pump cycle for 24 cycles and then divides, and the controller takes code 4. A copy of the controller that ended the settle on any complete window failed that case and no other. The cases one_over, one_under, two_over and two_under hold the window's bounds.
    * - R14
      - The kit's KLayout LVS deck, which signoff runs for a schematic that names inductor2, subtracts GatPoly, Activ, SalBlock, nSD and more from an inductor's metal. Over the GatPoly shield spiral_l1's core fell into 412 pieces and no device was found. Without a device the schematic was the lumped model, which signoff refuses as ideal elements.
      - high

@@ -6,7 +6,7 @@ The primitives are meant to be reused. If you build resonators or run phase-nois
 
 ## What is built
 
-The library is built in steps. This release holds the MOS, guard, varactor, capacitor, resistor, trim bank, strap, spiral, shield and tank families, the parametric spiral model inductor2, a density floorplan of the four spirals, the sizing code and the divider tile as a schematic with its benches. The trim controller and the tile's layout follow, and signoff/pending lists each part that is not built yet.
+The library is built in steps. This release holds the MOS, guard, varactor, capacitor, resistor, trim bank, strap, spiral, shield and tank families, the parametric spiral model inductor2, a density floorplan of the four spirals, the sizing code, the trim controller in Verilog and the divider tile as a schematic with its benches. The tile's layout follows, and signoff/pending lists each part that is not built yet.
 
 | cell | family | ports | what it is |
 |---|---|---|---|
@@ -47,7 +47,9 @@ You need these tools on your PATH.
 | Magic 8.3.613 or newer | drawing the cells, writing GDS and LEF, extraction |
 | Netgen | LVS |
 | KLayout with its Python module | the kit's DRC, the export step's GDS edits and fill, the project's layout rules |
-| ngspice 45 with OSDI | the benches |
+| ngspice 45 with OSDI and XSPICE | the benches, and the trim controller through d_cosim |
+| Verilator 5 and g++ | the trim controller's library for d_cosim, which ngspice's vlnggen script builds |
+| Icarus Verilog 13 | the trim controller's own test |
 | Tcl 8.6 with tcltest | the library and its tests |
 | GNU make | the build |
 | IHP SG13G2 open PDK | under `$PDK_ROOT` (default /opt/pdk) |
@@ -62,7 +64,7 @@ Run these two commands in a fresh clone.
     make
     make test
 
-`make` draws every cell from its geometry file and writes build/mag, build/gds and build/lef, and writes the spiral model into build/models. `make test` builds what it needs, runs the project's own tests (tcltest and Python unittest) and ends with one line such as "229 passed, 0 failed".
+`make` draws every cell from its geometry file and writes build/mag, build/gds and build/lef, writes the spiral model into build/models, and builds the trim controller into build/controller. `make test` builds what it needs, runs the project's own tests (tcltest and Python unittest) and ends with one line such as "229 passed, 0 failed".
 
 A test that fails and stays in, because what it holds is not met yet, is a listed miss. A tcltest case is listed in tests/misses with its file and reason, and a Python case is marked as an expected failure with its reason beside it. `make test` prints each listed miss and their count before its last line, and counts a listed miss that passes as a failure, so that the list stays true.
 
@@ -524,7 +526,7 @@ The goal strap_margin of signoff/pfd.toml asks for at least 2 at tt, and it is j
 
 ### Budgets
 
-sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output at commit 4df8785, from the records in runs/ made at commit 0995d26 with the two-turn spirals, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the trim at ff_cold, 14 MHz off 2.4 GHz against half a step of 14.2 MHz, and the residue at ff_cold, 23.59 dB against 20 dB. The trim at ff_cold has almost no margin left, so a change that moves f_out there by a megahertz needs the trim step or the range looked at again.
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output from the divide records in runs/ made at commit a50ead2 with the trim controller, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the trim at ff_cold, 14 MHz off 2.4 GHz against half a step of 14.2 MHz, and the residue at ff_cold, 23.57 dB against 20 dB. The trim at ff_cold has almost no margin left, so a change that moves f_out there by a megahertz needs the trim step or the range looked at again.
 
 | budget | what it holds |
 |---|---|
@@ -536,14 +538,57 @@ sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/siz
 
 The residue budget's sources are ideal, since it is a study of the output stage outside the tile.
 
+## Trim controller
+
+controller/trim_controller.v chooses the trim code. It counts OUT's rising edges in windows of WINDOW pump cycles, and a code divides when a window holds WINDOW/2 edges, plus or minus 1. It scans the codes outward from code 4, in the order 4, 3, 5, 2, 6, 1, 7, 0, so that each code starts on the oscillation that its neighbour left.
+
+For each code it waits up to SETTLE pump cycles and then counts one window for the code's verdict. The settle ends early only when a complete window inside it has ended with a dividing count. Before the subharmonic builds up, M3 passes the pump to OUT and gives one edge a pump cycle, so a settle that ended on a count of edges alone would end too soon and reject a code that starts slowly.
+
+After the scan it takes the middle code of the longest run of dividing codes. On a tie it takes the lower run, and in a run of even length the middle code nearer code 4. It applies that code, waits a full settle and counts once more. A code can pass the scan on its neighbour's oscillation and then die, so when that final count misses, the controller drops the code and chooses again from the remaining dividing codes, each with a full settle and a final count. DONE rises when a final count passes or no code is left. FAIL rises with DONE only when no code is left, and code 4 is then held.
+
+| port | direction | function |
+|---|---|---|
+| pump | input | the pump clock, on whose rising edge the scan moves |
+| out | input | OUT as a logic signal, whose rising edges a Gray-code counter counts. Two flops bring the count into the pump's domain |
+| reset | input | high holds code 4 with DONE and FAIL low, and the scan starts again from code 4 when it falls |
+| trim0, trim1, trim2 | output | the trim code, trim0 the least significant bit |
+| done | output | high once a code has passed its final count or no code is left |
+| fail | output | high with done when no code is left |
+
+| parameter | default | meaning |
+|---|---|---|
+| SETTLE | 192 | the longest settle of a code, in pump cycles |
+| WINDOW | 96 | the counting window, in pump cycles |
+
+Eight scanned codes and at most eight final counts bound the scan and the choice to 16 times SETTLE + WINDOW pump cycles. `make` builds build/controller/trim_controller.so with ngspice's vlnggen script, which runs Verilator and g++ with the default parameters, and the divide bench loads it through d_cosim.
+
+### The controller's tests
+
+tests/controller.test runs the Icarus testbench tests/controller/trim_controller_test.v with SETTLE at 48 and WINDOW at 16. The testbench gives each code a rate of OUT edges a window, which may change a set number of pump cycles after the code is applied. The edges repeat every window, so that every complete window holds exactly that rate. The testbench records each code that the controller applies and checks the codes, DONE and FAIL of each case, and that DONE comes within the bound above.
+
+| case | OUT | outcome |
+|---|---|---|
+| all_divide | every code divides | code 4 |
+| only_0, only_7 | that code alone divides | that code |
+| equal_runs | codes 1 to 3 and 5 to 7 divide | code 2, the middle of the lower run |
+| even_below, even_above | codes 2 and 3, or 5 and 6, divide | code 3, or code 5 |
+| none, residue_only | no edges, or an edge every pump cycle | FAIL with code 4 |
+| leftover_dropped | code 5 divides, and code 2 divides only for 40 pump cycles after it is applied | code 2 is taken, misses its final count and is dropped, then code 5 |
+| leftover_only | code 2 divides only for 40 pump cycles after it is applied | code 2 is dropped, then FAIL with code 4 |
+| slow_start | code 4 gives an edge every pump cycle for 24 cycles and then divides | code 4 |
+| two_over, one_over, one_under, two_under | every code gives WINDOW/2 + 2, + 1, - 1 or - 2 edges a window | FAIL, code 4, code 4, FAIL |
+| reset_mid_scan | every code divides, and reset comes at code 5 | the scan starts again from code 4, then code 4 |
+
+The same file runs the Verilator library in ngspice on a deck without the tile, where a behavioural source gives a 1 mV tone at 2.4 GHz at some codes only. This checks the library, the order of its ports and the bridges' thresholds. With code 6 alone it takes 6, with codes 1 and 2 it takes 2, and with none it raises FAIL and holds code 4. The file also holds the settle and window counts of the divide and threshold benches to SETTLE and WINDOW.
+
 ## Divider benches
 
 signoff/pfd.toml signs off the tile. Its rows are the specification's, and until the tile is laid out signoff holds each to the schematic. Every bench loads OUT with 50 fF, drives CLK with a 0 to vdd square of 20 ps edges at 4.8 GHz, and scales the spirals' metal resistance to the corner (rscale of inductor2, from the kit's sheet corner and the temperature). The transient benches seed the core with white noise of 4.5 pA/sqrt(Hz) up to 50 GHz, a trnoise current of 1 uA RMS at 10 ps steps into CORE. They count time in pump cycles and measure a Fourier component by integrating OUT times a sine and a cosine over whole output cycles.
 
 | bench | what it does | figures |
 |---|---|---|
-| divide | runs each trim code from the seed, in the order 4, 3, 5, 2, 6, 1, 7, 0, for 192 pump cycles of settle and a window of 96. A code divides when OUT has 48 rising edges, plus or minus 1, in the window and its 2.4 GHz component is at least -60 dBV. The bench takes the middle code of the longest run of dividing codes, the lower run on a tie and on an even run the middle code nearer code 4, then runs that code again from the seed and measures the window | division, vout_dbv, residue_db, power_mw, oxide_v, trim_code, dividing_codes, pump_rms_ma, varg_2g4_v, varg_4g8_v, varg_phase_deg |
-| threshold | first runs the divide bench's scan and choice at VDCIN = vdd and holds the chosen code. It then searches VDCIN from 0.3 V in steps of 0.15 V up to vdd, and halves the bracket until the pump currents on its two sides lie within 0.25 mA or 2 % of the upper one, whichever is less, in at most 16 runs. Each run settles 384 pump cycles, then needs 16 rising edges, plus or minus 1, in each of 8 windows of 32 pump cycles, and a 2.4 GHz component of at least -60 dBV averaged as a vector over the 8 windows with its phase referred to the pump | ith_rms_ma, vdcin_th, below_dbv, below_ratio, drive_ma, drive_ratio, trim_code, dividing_codes |
+| divide | runs the trim controller from reset in one transient. The stop of the transient at DONE starts a measurement window of 96 pump cycles. Division needs 48 rising edges of OUT, plus or minus 1, in the window, a 2.4 GHz component of at least -60 dBV, DONE and no FAIL. On FAIL the bench prints division = 0 and its other figures from the same window | division, vout_dbv, residue_db, power_mw, oxide_v, trim_code, controller_fail, done_cycles, pump_rms_ma, varg_2g4_v, varg_4g8_v, varg_phase_deg |
+| threshold | first runs a scan of its own at VDCIN = vdd, each code from the seed for 192 pump cycles of settle and a window of 96, and holds the code that the controller's rule takes from its verdicts. It then searches VDCIN from 0.3 V in steps of 0.15 V up to vdd, and halves the bracket until the pump currents on its two sides lie within 0.25 mA or 2 % of the upper one, whichever is less, in at most 16 runs. Each run settles 384 pump cycles, then needs 16 rising edges, plus or minus 1, in each of 8 windows of 32 pump cycles, and a 2.4 GHz component of at least -60 dBV averaged as a vector over the 8 windows with its phase referred to the pump | ith_rms_ma, vdcin_th, below_dbv, below_ratio, drive_ma, drive_ratio, trim_code, dividing_codes |
 | nopump | holds CLK low at trim code 4 with the same seed and counts | vout_dbv |
 | core | holds CLK low, so that M1 ties DRV to VDCIN, and runs AC at every code, code 4 last. It takes f_out as the peak of the impedance at CORE, in 1 MHz steps, and the pump path's resonance as the dip of V(DRV) over the current through Cdc1 | out_peak_ghz, in_dip_ghz, and both at each code |
 | strapsweep | at tt and code 4, raises L3's series resistance by scaling R0 and R1 of its inductor2 instance, doubling from 2 and then halving the bracket to 5 %, in at most 12 runs, until division stops | r_stop_ohm |
@@ -552,25 +597,25 @@ The pump current is Cdc1's capacitance from the kit's model, at the corner's cap
 
 Below threshold the core amplifies the seed with a random sign from window to window, which the vector average takes away, while a divided tone keeps its phase. below_dbv is that average at a VDCIN set, by a secant search of at most four runs, to within 1 % of 0.9 times the threshold current. below_ratio gives the current reached. drive_ratio is the pump current at VDCIN = vdd over the threshold current. Once the core divides, the oscillation draws on the pump and the current no longer shows what the driver can deliver, so the bench takes drive_ma over pump cycles 8 to 24, before the subharmonic has grown, and reads 0 when OUT's 2.4 GHz component there has already passed -40 dBV.
 
-The trim controller is not built yet. The divide bench's own sweep stands in for it, and signoff/pending says so. The threshold bench holds a copy of the same scan and choice, word for word, so that it measures the code that division uses, and `make test` holds the two copies equal. Each step of the threshold search prints OUT's 2.4 GHz component in its first and last window, so that you can tell a tone still growing from a steady one. It runs each code from the seed, so a code cannot pass on the oscillation of its neighbour as it can under the controller.
+In the divide bench the controller's pump and OUT reach it through XSPICE adc_bridge models, and its outputs drive TRIM0 to TRIM2, DONE and FAIL through dac_bridge models at 0 and vdd. OUT sits at VDDO and may swing only 30 mV, so it reaches its bridge through 100 fF and 100 kOhm to ground, which load it by about 100 kOhm at 2.4 GHz, and the bridge switches at 0.2 mV about zero. A source holds reset high for the first four pump cycles. The bridges, that network and the reset source are the bench's only ideal parts, and all lie outside the tile. The transient is long enough for the controller's bound, so that a run in which DONE never rose would end with division = 0.
+
+The threshold bench scans the codes itself, since its search holds the code through runs below the threshold, where the controller would raise FAIL and hold code 4. tests/threshold.test runs its choice on planted verdicts. Each step of the threshold search prints OUT's 2.4 GHz component in its first and last window, so that you can tell a tone still growing from a steady one. It runs each code from the seed, so a code cannot pass on the oscillation of its neighbour as it can under the controller.
 
 strapsweep cannot add a resistor inside the tile. It raises L3's own resistance and prints the resistance added at 2.4 GHz, from the model's ladder, which is the study of section III-C of the divider paper.
 
 ### Results
 
-These figures come from the runs recorded in runs/ at commit 0995d26, with the two-turn spirals, `signoff sim signoff/pfd.toml divide` (runs/divide.txt) and `signoff sim signoff/pfd.toml threshold` (runs/threshold.txt). All are on the schematic.
+The divide figures come from `signoff sim signoff/pfd.toml divide` at commit a50ead2 (runs/divide.txt), with the trim controller in the loop. The threshold figures come from `signoff sim signoff/pfd.toml threshold` at commit 0995d26 (runs/threshold.txt). All are on the schematic with the two-turn spirals. The column sweep gives the code that the divide bench's own sweep chose in the record of runs/divide.txt at commit 0995d26, before the controller.
 
-| corner | dividing codes | chosen code | vout_dbv | residue_db | power_mw | oxide_v | pump current |
-|---|---|---|---|---|---|---|---|
-| tt | 6 | 3 | -10.92 dBV | 30.83 dB | 6.32 mW | 1.277 V | 5.61 mA |
-| ss_cold | 5 | 2 | -13.98 dBV | 25.74 dB | 5.62 mW | 1.324 V | 5.00 mA |
-| ss_hot | 5 | 2 | -18.12 dBV | 24.82 dB | 5.14 mW | 1.286 V | 4.24 mA |
-| ff_cold | 7 | 3 | -14.58 dBV | 23.01 dB | 7.56 mW | 1.270 V | 7.13 mA |
-| ff_hot | 7 | 3 | -16.52 dBV | 23.72 dB | 7.05 mW | 1.254 V | 6.16 mA |
+| corner | code | sweep | DONE after | vout_dbv | residue_db | power_mw | oxide_v | pump current |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 3 | 2313 cycles | -11.02 dBV | 30.79 dB | 6.32 mW | 1.277 V | 5.61 mA |
+| ss_cold | 2 | 2 | 2505 cycles | -14.11 dBV | 25.73 dB | 5.62 mW | 1.325 V | 5.00 mA |
+| ss_hot | 2 | 2 | 2505 cycles | -18.16 dBV | 24.81 dB | 5.14 mW | 1.286 V | 4.24 mA |
+| ff_cold | 3 | 3 | 2025 cycles | -14.71 dBV | 22.98 dB | 7.56 mW | 1.270 V | 7.14 mA |
+| ff_hot | 3 | 3 | 2025 cycles | -16.62 dBV | 23.70 dB | 7.05 mW | 1.253 V | 6.16 mA |
 
-The five mismatch samples at tt all divide at code 3, with vout_dbv from -11.36 to -10.49 dBV. At tt with vdd at 1.14 V and 1.26 V the tile divides at code 3 with -12.41 and -9.58 dBV. At ff_cold and 1.26 V, the largest drive, oxide_v reads 1.327 V and power_mw 8.80 mW (runs/divide_ff_cold_1v26.txt).
-
-The bench takes the middle of the longest run of dividing codes.
+In the five mismatch samples at tt the controller chose code 3, as the sweep did, and the tile divides with vout_dbv from -11.46 to -10.59 dBV. At tt with vdd at 1.14 V and 1.26 V it chose code 3 and the tile divides with -12.52 and -9.69 dBV. At ff_cold and 1.26 V, the largest drive, it chose code 3, and oxide_v reads 1.329 V and power_mw 8.81 mW (runs/divide_ff_cold_1v26.txt, commit a50ead2).
 
 | bench | corner | figure |
 |---|---|---|
@@ -593,7 +638,7 @@ The MOS varactor makes the threshold low and r_stop high, since its capacitance 
 
 ### Crossings
 
-runs/crossings.txt, at commit 1cf4b51, runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies, and the study lists no miss. f_out and the dip in the table are at code 4, as the rows core_out and core_in take them. That study was made with the earlier spirals of two and a half turns and has not been run again on the two-turn spirals.
+runs/crossings.txt, at commit 1cf4b51, runs the divide and core benches once, outside CI, at the ten crossings of the specification's ranges that signoff/crossings.toml adds, each with its five mismatch samples and both supply limits. It runs the threshold bench at the crossing of lowest output and at those with the fewest dividing codes. Every row that these benches feed is met wherever they ran, in every mismatch sample and at both supplies, and the study lists no miss. f_out and the dip in the table are at code 4, as the rows core_out and core_in take them. That study was made with the earlier spirals of two and a half turns and has not been run again on the two-turn spirals. It ran the divide bench's own sweep, which printed how many codes divided. The controller does not report that count, so runs/crossings.tcl now runs the threshold bench at the crossing of lowest output and at those where the controller chose the code farthest from code 4. It has not been run in that form.
 
 | crossing | process, temperature, vdd, passives | chosen code | dividing codes | vout_dbv | residue_db | power_mw | oxide_v | f_out | dip | threshold | below_dbv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -616,12 +661,14 @@ The run times are the time from a run's deck to the end of its log in the run of
 
 | bench | runs | simulated time a run | time a run |
 |---|---|---|---|
-| divide | 12 (five corners, five mismatch samples, two supplies) | 9 transients of 288 pump cycles, 540 ns | 42 to 45 s |
+| divide | 12 (five corners, five mismatch samples, two supplies) | 9 transients of 288 pump cycles, 540 ns, before the controller | 42 to 45 s |
 | threshold | 2 (tt, ss_cold at 1.14 V) | 8 transients of 288 pump cycles for the code, 13 of 640 and one of 24, 2.22 us | 166 to 178 s |
 | nopump | 5 | 60 ns | 2.6 to 2.8 s |
 | core | 1 | 16 AC sweeps | 0.7 s |
 | strapsweep | 1 | 8 transients of 288 pump cycles, 480 ns | 40 s |
 | fault varactor_quarter | divide on the patched copy | as divide | 43 s for the faults check |
+
+With the controller the divide bench runs one transient to DONE and 96 pump cycles after it, 2409 pump cycles or 502 ns at tt and 2601 or 542 ns at ss_cold and ss_hot (runs/divide.txt, commit a50ead2). `signoff sim signoff/pfd.toml divide --corner tt --samples 0 --schematic` starts three runs on the eight-core machine. Run twice with nothing else running, it took 55 to 70 s a run with the bench's own sweep at commit 13d0c68, and 57 to 66 s a run with the controller, once on the uncommitted tree that became commit a50ead2 and once at that commit.
 
 signoff's spec check of pfd took 221 s there, and the whole of .ci/run 343 s. With .ci/run held to two cores by `taskset -c 0,1` at the same commit, the spec check of pfd took 517 s, its faults check 126 s, and the whole of .ci/run 772 s, within the 60 minutes that CI allows. At commit 1cf4b51, with the capacitor, resistor and trim bank cells and their benches added, the same two-core run took 787 s in all, with 509 s for the spec check of pfd and 129 s for its faults check. At commit 2662493, with the guard and strap cells, the rules bench and the strap faults added, it took 940 s in all, with 575 s for the spec check of pfd and 210 s for its faults check. At commit d58acf1, with the two-turn spirals, their extraction and the parametric model, it took 1476 s in all, with 859 s for the spec check of pfd and 327 s for its faults check, while another run of .ci/run held the machine's other six cores.
 
@@ -732,7 +779,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|---|---|
 | spiral_spacing | primitives | the drawing code narrows the gap on the right of every outer turn to 1.9 um, below the reader | the kit's DRC, TM2.b |
 | shield_removed | primitives | the spiral primitive draws no shield, in the spiral cells, the floorplan and the tank, and the build extracts the cells again | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
-| varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic |
+| varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic. No code divides, so the controller raises FAIL and the divide bench prints division = 0 |
 | strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for, and so does the tank's via stack, which the same procedure paints | spec:strap_vias |
 | strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
 
@@ -740,10 +787,12 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 | folder | contents |
 |---|---|
+| controller/ | the trim controller in Verilog |
 | lib/ | the Magic Tcl library, namespace ranger, one family a file, the export step's GDS edits and fill in KLayout Python, and the spirals' extraction step |
 | cells/ | one Tcl script a cell |
 | tests/cases/ | one geometry file a cell, and broken files for the reader's tests under reader/, cap/ and trim/, the models' tests and a hand-made extracted floorplan under inductor/, the budgets' tests under budgets/, hand-made netlists for the layout rules' tests under rules/ and the shield rule's planted layouts under shield/ |
 | tests/checks/ | Python tests of the layout rules, the planted shield cases, the export step and the turn metal cut |
+| tests/controller/ | the trim controller's Icarus testbench |
 | tests/faults/ | the planted faults |
 | tests/misses | the listed misses of the tcltest files, each with its reason |
 | tests/fixtures/ | inv_2x1's netlist as Magic extracted it, for the guard rule's tests |
@@ -757,4 +806,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | lef/ | committed LEF views |
 | doc/ | the design review table |
 
-`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor, trim bank and strap netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice, the guarded groups' netlists against their geometry files and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the guard family's reader, ring and drawn groups (tests/guard.test), the strap family's reader, the cuts in the built straps, the strap resistance against a hand calculation and the strap sizing against hand values (tests/strap.test), the divide bench's choice of trim code on planted verdicts and the threshold bench's copy of it (tests/divide.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the spiral model's layer stack, L, R, capacitances and shield resistance against hand values, its closed forms against the generator's summation and shield walk, its impedance in ngspice against Tcl's and the bench inductors' capacitance figure against a hand value (tests/inductor.test), the spirals' extracted netlists on made-up Magic netlists, on broken inputs and on the built spirals (tests/extract.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
+`make test` runs each test file under tests/ and prints one line "N passed, N failed". Besides the primitives' tests it holds the sizing code to the divider paper and to hand values (tests/sizing.test), the budgets' judgements, the trim step's neighbours and one residue run against a hand estimate (tests/budgets.test), the sizing of the passive parts against hand values and the trim switch's on-resistance against ngspice (tests/passives.test), the capacitor, resistor, trim bank and strap netlists and geometry files and the benches' Cdc1 against sizing/out/sizes.spice, the guarded groups' netlists against their geometry files and the tile's seventeen MOS devices that the divide bench lists (tests/netlists.test), the guard family's reader, ring and drawn groups (tests/guard.test), the strap family's reader, the cuts in the built straps, the strap resistance against a hand calculation and the strap sizing against hand values (tests/strap.test), the trim controller in Icarus, its Verilator library in ngspice and the benches' counts (tests/controller.test), the threshold bench's choice of trim code on planted verdicts (tests/threshold.test), the study scripts' reading of signoff sim's output and their choice of the weakest crossings (tests/study.test), the spiral model's layer stack, L, R, capacitances and shield resistance against hand values, its closed forms against the generator's summation and shield walk, its impedance in ngspice against Tcl's and the bench inductors' capacitance figure against a hand value (tests/inductor.test), the spirals' extracted netlists on made-up Magic netlists, on broken inputs and on the built spirals (tests/extract.test), one figure of each of the cap, res and trim benches against a hand calculation and the trim bench's steps on banks of ideal parts (tests/passive_benches.test), and the layout rules on planted layouts, with the layer table against the kit's (tests/checks/).
