@@ -24,7 +24,7 @@ EXTRACTION := lib/extract.tcl lib/assemble.tcl
 LIBRARY := $(filter-out $(EXTRACTION),$(wildcard lib/*.tcl))
 CONFIGS := primitives pfd
 
-.PHONY: all views models sizes extracted full controller budgets test rules signoff lef commit-models commit-sizes commit-budgets clean
+.PHONY: all views models sizes extracted full controller budgets test rules strap-margin signoff lef commit-models commit-sizes commit-budgets clean
 .SECONDARY:
 
 # Build every view
@@ -140,6 +140,13 @@ rules: views extracted
 	@$(PYTHON) checks/inductor.py --strict $(SPIRALS:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
 	@$(PYTHON) checks/guard.py --strict $(CELLS:%=build/gds/%.gds)
 	@$(PYTHON) checks/strap.py --strict $(STRAPS:%=build/gds/%.gds)
+
+# Hold the straps of Z3 in series to half the least r_stop of the strap sweep
+#
+# This is the project's own strap limit, which the fault strap_one_via_margin
+# runs, since signoff takes no goal as a fault's check.
+strap-margin: views
+	@$(PYTHON) checks/strap_margin.py $(STRAPS:%=build/gds/%.gds)
 
 # Sign off every configuration
 signoff: views sizes extracted controller

@@ -24,14 +24,16 @@ ranger::step {
 
     # Write the LEF, with only the labelled areas as pins
     #
-    # The rest of the metal goes to obstructions. Without -pinonly Magic
-    # writes one pin for a net, which leaves a spiral's LB, joined to LA
-    # through the turns, with no pin. A filled tile gets no LEF, since it
-    # is no block to place and the export step adds its fill after Magic.
+    # Without -pinonly Magic writes one pin for a net, which leaves a
+    # spiral's LB, joined to LA through the turns, with no pin. With -hide
+    # each layer's obstruction covers the cell less the room round its
+    # pins, in a few rectangles, where it would otherwise list every shield
+    # finger and fill square. A filled tile gets no LEF, since it is no
+    # block to place and the export step adds its fill after Magic.
     set lef [file join $build lef $name.lef]
     file delete $lef
     if {![file exists [file join $build mag $name.fill]]} {
-        lef write $lef -pinonly
+        lef write $lef -hide -pinonly
         puts "cell $name: LEF written"
     }
 }

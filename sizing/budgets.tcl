@@ -27,6 +27,22 @@ namespace eval budgets {
     # Longest ngspice run, in seconds
     variable time_limit 1200
 
+    # ngspice log lines that fail a run, as regular expressions
+    #
+    # ngspice can print these and still end with status 0 and its
+    # figures. A singular matrix, for one, ends in a transient operating
+    # point that gives figures of a circuit with a floating node. An
+    # interrupted simulation and "Too many iterations without
+    # convergence" are left out, since ngspice prints both when a bench
+    # stops at its own stop condition.
+    variable failures {
+        {^\s*Error\M}
+        {[Ee]rror:}
+        {(?i)singular matrix}
+        {(?i)timestep too small}
+        {(?i)simulation\(s\) aborted}
+    }
+
     # Keys of a corner table and their defaults, empty where required
     variable corner_keys {name {} process {} vdd {} temp {} res typ cap typ}
 
@@ -468,10 +484,21 @@ proc budgets::varg_deck {corner} {
     return [join $lines \n]\n
 }
 
+# The first failure pattern that a line of an ngspice log matches, or nothing
+proc budgets::log_failure {line} {
+    variable failures
+    foreach pattern $failures {
+        if {[regexp $pattern $line]} {
+            return $pattern
+        }
+    }
+    return ""
+}
+
 # Run a deck with ngspice in a folder and return its printed "name = value" figures
 #
-# A non-zero exit, a time-out, an ngspice error line or a figure that
-# is not a number fails the run.
+# A non-zero exit, a time-out, a log line that matches one of the
+# failures or a figure that is not a number fails the run.
 proc budgets::run_deck {folder name deck expected} {
     global env
     variable time_limit
@@ -500,10 +527,10 @@ proc budgets::run_deck {folder name deck expected} {
         error "ngspice failed on $path, see $log"
     }
 
-    # Take the figures and refuse an error line
+    # Take the figures and refuse a failure line
     set figures [dict create seconds $seconds]
     foreach line [read_lines $log] {
-        if {[regexp {^\s*Error\M} $line] || [regexp {^\s*[Ee]rror:} $line]} {
+        if {[log_failure $line] ne ""} {
             error "ngspice reported '[string trim $line]' on $path, see $log"
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} [string trim $line] -> key value]} {

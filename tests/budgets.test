@@ -12,6 +12,16 @@ set scratch [file join $root build tests budgets]
 file delete -force $scratch
 file mkdir $scratch
 
+# Locked corner of a name from signoff/pfd.limits.toml
+proc locked {name} {
+    foreach corner [budgets::read_corners [file join $::root signoff pfd.limits.toml]] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "signoff/pfd.limits.toml: no locked corner $name"
+}
+
 # F_out at codes 0 to 7 in GHz, around code 4 at an offset from 2.4 GHz
 #
 # Code 4's neighbours lie 10 MHz above and 40 MHz below it, or the
@@ -207,6 +217,45 @@ test corners-no-kit "a kit root without the models fails" -body {
     list $failed [string match "*nokit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib: no MOS corner library" $message]
 } -result {1 1}
 
+# Judge ngspice log lines, its failures against the notes of a clean run
+#
+# The timestep line is put together from the format strings of the
+# ngspice-45 binary. A singular matrix can follow other text on its
+# line, since ngspice's standard error joins its standard output
+# unbuffered in the log. A bench that stops at its own condition prints
+# the interrupted simulation and the iterations line, which pass.
+puts "budgets: ngspice log lines"
+foreach {name line verdict} {
+    singular     {Warning: singular matrix:  check node 1}                                      1
+    joined       { Reference value :  0.00000e+00Warning: singular matrix:  check node 1}       1
+    error        {Error: unknown subckt: xrbias p_rbias 0 0 res_rbias}                          1
+    op-failed    {Error: Transient op failed, timestep too small}                               1
+    timestep     {doAnalyses: TRAN:  Timestep too small; trouble with node "out"}              1
+    aborted      {tran simulation(s) aborted}                                                   1
+    gmin         {Note: Starting dynamic gmin stepping}                                         0
+    gmin-done    {Note: Dynamic gmin stepping completed}                                        0
+    polyfit      {ft_polyfit @ 47291 failed}                                                    0
+    stopped      {tran simulation interrupted}                                                  0
+    stop-iterate {doAnalyses: Too many iterations without convergence}                          0
+    figure       {c3_farads = 9.79227E-13}                                                      0
+} {
+    test log-$name "the log line '$line'" -body {
+        expr {[budgets::log_failure $line] ne ""}
+    } -result $verdict
+}
+
+# Refuse a run whose operating point meets a singular matrix
+#
+# Node b holds only a capacitor to ground, so the operating point finds
+# a singular matrix, and ngspice goes on through the transient
+# operating point to end with status 0 and its figure.
+puts "budgets: a singular matrix in a real run"
+test runner-singular "a deck with a floating node fails on its singular matrix" -body {
+    set deck [join {"* Floating node" "V1 a 0 1" "R1 a 0 1k" "C1 b 0 1p"
+        ".control" "op" "echo \"x = 1\"" ".endc" ".end"} \n]
+    budgets::run_deck [file join $scratch singular] singular $deck x
+} -returnCodes error -match glob -result "ngspice reported 'Warning: singular matrix:  check node b' on *singular.sp, see *singular.log"
+
 # Fail every budget that cannot run, without starting ngspice
 #
 # The kit root names the made-up nokit, so the conditions, trim and
@@ -227,6 +276,24 @@ test main-cannot-run "a missing kit and missing records fail every budget" -body
         [regexp -all -line {ERROR$} $text] [regexp -all -line {^(conditions|trim|residue|drive|oxide) .*pass$} $text] \
         [string match "*drive: *threshold_ss_hot_1v14.txt: no record, so no drive_ratio*" $text]
 } -result {0 0 1 18 0 1}
+
+# Name the missing kit in each run that cannot start
+#
+# With the committed records, the conditions run at tt, the trim at
+# five corners and the residue at five corners each stop on the kit's
+# MOS corner library, 11 reasons in all.
+test main-cannot-run-kit "each run that cannot start names the missing MOS corner library" -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch nokit]
+    set failed [catch {budgets::main [list -records $records [file join $scratch kit]]} held]
+    set env(PDK_ROOT) $saved
+    set handle [open [file join $scratch kit budgets.txt]]
+    set text [read $handle]
+    close $handle
+    set reasons [regexp -all -inline -line {^# could not run: (?:conditions|trim|residue)\M.*$} $text]
+    list $failed $held [llength $reasons] \
+        [llength [lsearch -all -glob $reasons "*nokit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib: no MOS corner library"]]
+} -result {0 0 11 11}
 
 # Compare a residue run at tt with the hand estimate of the output tank
 #
@@ -278,6 +345,29 @@ proc hand_estimate {low high} {
     set lowest [expr {$linear - [sizing::decibels [expr {1.0 + 4.0 / (3.0 * acos(-1)) * $low / $high}]]}]
     return [dict create ql $ql qc $qc f_db $f_db linear $linear lowest $lowest]
 }
+
+# Run the VARG deck at tt, which must run clean and meet condition 4
+puts "budgets: VARG deck at tt"
+test varg-tt "the VARG deck at tt runs clean and C3 meets condition 4" -body {
+    puts "    running the VARG deck at tt in $scratch"
+    set figures [budgets::run_deck [file join $scratch varg_tt] varg [budgets::varg_deck [locked tt]] c3_farads]
+    set c3 [dict get $figures c3_farads]
+    set spirals [sizing::read_spirals [file join $root tests cases]]
+    set result [dict get [sizing::check $spirals [sizing::size $spirals] $c3] 4]
+    puts [format "    C3 %.4f pF, condition 4 at %.4f GHz" [expr {$c3 * 1e12}] [expr {[dict get $result frequency] / 1e9}]]
+    dict get $result pass
+} -result 1
+
+# Run the trim at tt, which must find a peak and a dip at each of the eight codes
+puts "budgets: trim run at tt"
+test trim-tt "the trim run at tt finds eight peaks and eight dips and holds" -body {
+    puts "    running benches/core.sp at tt in $scratch"
+    set run [budgets::run_trim $scratch [locked tt]]
+    set verdict [budgets::judge_trim [dict get $run peaks] [dict get $run dips]]
+    puts [format "    chosen code %d, f_out %.4f GHz, %.1f s" [dict get $verdict code] \
+        [expr {[dict get $verdict f_out] / 1e9}] [dict get $run seconds]]
+    list [llength [dict get $run peaks]] [llength [dict get $run dips]] [dict get $verdict pass]
+} -result {8 8 1}
 
 puts "budgets: residue run at tt"
 test hand-residue "the residue at tt lies within the band of the hand estimate" -body {

@@ -34,6 +34,10 @@ test rppd-no-offset "an rppd without its width offset fails" -body {
     write_file offset/resistors_mod.lib ".subckt rppd 1 2 bn\n.param w=0.5e-6\n+rzspec=35e-6\nNR1 1 bn 2 dt res_rppd\n.ends rppd\n"
     sizing::read_rppd [file join $scratch offset]
 } -returnCodes error -match glob -result "*offset/resistors_mod.lib: rppd has no weff=w+offset"
+test rppd-no-head "an rppd with its width offset but no rzspec fails on rzspec" -body {
+    write_file head/resistors_mod.lib ".subckt rppd 1 2 bn\n+weff=w+0.006e-6\nNR1 1 bn 2 dt res_rppd\n.model res_rppd r3_cmc\n+xw=0.006\n.ends rppd\n"
+    sizing::read_rppd [file join $scratch head]
+} -returnCodes error -match glob -result "*head/resistors_mod.lib: rppd has no rzspec"
 test rppd-no-widening "an rppd model card without xw fails" -body {
     write_file widening/resistors_mod.lib ".subckt rppd 1 2 bn\n+weff=w+0.006e-6\n+rzspec=35e-6\nNR1 1 bn 2 dt res_rppd\n.model res_rppd r3_cmc\n+rsh=rsh_rppd\n.ends rppd\n"
     sizing::read_rppd [file join $scratch widening]

@@ -1,7 +1,8 @@
-# Layer table tests
+# Layer table and netlist reader tests
 
 import os
 import sys
+import tempfile
 import unittest
 import xml.etree.ElementTree as tree
 from pathlib import Path
@@ -80,6 +81,30 @@ class LayerTable(unittest.TestCase):
     def test_names(self):
         self.assertEqual(kit_name("pSD"), "pSD.drawing")
         self.assertEqual(kit_name("IND:pin"), "IND.pin")
+
+
+class NetlistReader(unittest.TestCase):
+    """Read the one .subckt of a netlist, with or without ports."""
+
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cell.spice"
+            path.write_text(text)
+            return layout.Netlist(str(path))
+
+    def test_no_ports(self):
+        # Read a .subckt of a name alone, as Magic writes a spiral's turns copy
+        netlist = self.read(".subckt bare\nC0 a b 1f\n.ends\n")
+        self.assertEqual((netlist.name, netlist.ports, [element.name for element in netlist.elements]),
+                         ("bare", [], ["C0"]))
+
+    def test_ports(self):
+        netlist = self.read(".subckt pair VSS A1 B1\n.ends\n")
+        self.assertEqual((netlist.name, netlist.ports), ("pair", ["VSS", "A1", "B1"]))
+
+    def test_no_name(self):
+        with self.assertRaisesRegex(layout.CheckError, r"line 1: \.subckt without a name"):
+            self.read(".subckt\n.ends\n")
 
 
 if __name__ == "__main__":

@@ -72,7 +72,7 @@ A test that fails and stays in, because what it holds is not met yet, is a liste
 
 `make signoff` runs `signoff run signoff/primitives.toml` and then `signoff run signoff/pfd.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is signed off. CI (.ci/run) installs what it uses, runs `make`, `make test`, `make budgets` and `make signoff`, prints signoff/pending and the time of each stage, and fails when any of them fails.
 
-The committed LEF views under lef/, the spiral model models/inductor2.spice and sizing/out/sizes.spice must equal the built ones. After a change to the drawing, run `make lef` and commit the result. After a change to sizing/inductor.tcl, run `make commit-models` and commit the result.
+The committed LEF views under lef/, the spiral model models/inductor2.spice and sizing/out/sizes.spice must equal the built ones. A LEF view holds the pins and, on each layer that the cell uses, an obstruction of the cell's area less the room round its pins, written by Magic's `lef write -hide -pinonly`. After a change to the drawing, run `make lef` and commit the result. After a change to sizing/inductor.tcl, run `make commit-models` and commit the result.
 
 signoff checks each spiral's LVS through the kit's KLayout deck, as the section Spirals and their shields describes, and takes each spiral's extraction from `make extracted`, as the section Netlists of cells with spirals describes. It cannot judge a strap. Its LVS refuses a strap's schematic as one with no device, and its extraction refuses a strap, whose two ports are one net. Both items stand in signoff/pending as 'tool:' rows. The project's own checks stand in for them, as the section Layout rules of the project describes.
 
@@ -522,11 +522,11 @@ At the maximum values the least r_stop is 4.33 times the pair. The strap rule re
 
 With the earlier spirals of two and a half turns, r_stop read 5.13 Ohm at tt and 4.00 Ohm at ss_hot, the least (commit 8960cba). The two-turn spirals lower it, and the straps were sized again for them.
 
-The goal strap_margin of signoff/pfd.toml asks for at least 2 at tt, and it is judged once the tile is laid out with both straps in it.
+The goal strap_margin of signoff/pfd.toml asks for at least 2 at tt, and it is judged once the tile is laid out with both straps in it. Until then `make strap-margin` holds the two strap cells to the same limit (see Straps under Layout rules of the project).
 
 ### Budgets
 
-sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. sizing/out/budgets.txt is its output from the divide records in runs/ made at commit a50ead2 with the trim controller, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the trim at ff_cold, 14 MHz off 2.4 GHz against half a step of 14.2 MHz, and the residue at ff_cold, 23.57 dB against 20 dB. The trim at ff_cold has almost no margin left, so a change that moves f_out there by a megahertz needs the trim step or the range looked at again.
+sizing/budgets.tcl runs the budgets of the plan. `make budgets` writes build/sizing/budgets.txt, and .ci/run runs it. The drive and oxide budgets read the runs recorded in runs/. The trim budget runs benches/core.sp at each locked corner, and the residue budget simulates the output stage, each for a few seconds. A simulation fails its budget when ngspice exits non-zero or its log holds an error line, a singular matrix, a timestep too small or an aborted simulation, since ngspice can print figures after each of these. sizing/out/budgets.txt is its output from the divide records in runs/ made at commit a50ead2 with the trim controller, and `make commit-budgets` copies a new table there. Every budget holds there. The least margins are the trim at ff_cold, 14 MHz off 2.4 GHz against half a step of 14.2 MHz, and the residue at ff_cold, 23.57 dB against 20 dB. The trim at ff_cold has almost no margin left, so a change that moves f_out there by a megahertz needs the trim step or the range looked at again.
 
 | budget | what it holds |
 |---|---|
@@ -769,6 +769,12 @@ A strap's resistance is, for each via layer, one cut's resistance over the numbe
 
 A strap with no cut drawn on a layer where its geometry file asks for cuts is open, and the rule stops without a resistance. It also stops when it finds no strap in any file.
 
+`make strap-margin` runs the project's strap limit on the two built straps:
+
+    python3 checks/strap_margin.py [--record FILE] [--cases FOLDER] GDS...
+
+It reads each strap's strap_ohm from the strap rule on that strap's own file, and each corner's r_stop_ohm from the strap sweep record, runs/strapsweep.txt unless you give one. The limit is half the least r_stop, the goal strap_margin's bound of 2, and the rule holds the straps in series to it, since both lie in Z3. It prints the least r_stop with its corner, each strap's resistance, marked where it alone is over the limit, the sum with the limit, and a last line "strap_margin: met" or "strap_margin: over the limit". It exits 0 when met and 1 when over. It exits 2 on a missing or garbled record, a record line that it does not know, a corner given twice, a missing GDS file, a file given twice or a strap rule that cannot run. tests/checks/test_strap_margin.py holds it to planted straps of hand-calculated resistance, just within and just past the limit, with the least corner first and second.
+
 The plan of the project set the strap's extracted resistance at typical values beside strap_ohm. No extraction gives it. signoff refuses to extract a strap cell, whose ports share a net, and Magic's own resistance extraction of a strap with both ports labelled ended in a segmentation fault. tests/checks/test_strap.py holds strap_ohm to a hand calculation of a two-layer strap instead.
 
 ## Faults
@@ -781,7 +787,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | shield_removed | primitives | the spiral primitive draws no shield, in the spiral cells, the floorplan and the tank, and the build extracts the cells again | spec:shield, through the rules bench, which prints "no shield: no Metal1 in IND" |
 | varactor_quarter | pfd | varactor_c3's schematic keeps 38 of its 150 fingers | spec:division, since the tile is held to its schematic. No code divides, so the controller raises FAIL and the divide bench prints division = 0 |
 | strap_one_via | primitives | the strap primitive draws one cut on each via layer that its geometry file asks for, and so does the tank's via stack, which the same procedure paints | spec:strap_vias |
-| strap_one_via_margin | pfd | the same patch | goals:strap_margin, which signoff does not take as a fault's check, so this fault stands in signoff/pending as a 'tool:' row |
+| strap_one_via_margin | pfd | the same patch | the command `make strap-margin`, which must print "strap_margin: over the limit". signoff takes no goal as a fault's check, so the project's own rule stands in for goals:strap_margin |
 
 ## Layout of the repository
 
