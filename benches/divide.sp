@@ -69,7 +69,7 @@ destroy all
 * Count in pump cycles of 4.8 GHz
 *
 * settle and window are the controller's SETTLE and WINDOW, which
-* tests/divide.test holds equal. The transient's length is a bound, the
+* tests/controller.test holds equal. The transient's length is a bound, the
 * reset, eight scanned codes and at most eight final counts, each with
 * a full settle and a window, and the measurement.
 setplot const
