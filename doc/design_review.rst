@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table keeps the ten findings of the design review of the plan, the three of its second reading, four of its probe of the spirals in signoff (R14 to R17) and the one that the project's own runs found (C1), in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
+This table keeps the ten findings of the design review of the plan, the three of its second reading, four of its probe of the spirals in signoff (R14 to R17) and the two that the project's own runs found (C1 and C2), in the project's words. Each row gives the case that fails without the fix, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the step of the plan that brings it, and signoff/pending holds it as an unbuilt item.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,8 @@ This table keeps the ten findings of the design review of the plan, the three of
      - high
      - A run with twice the settle and windows moved the threshold by 0.0001 mA and below_dbv by 0.02 dB, and each window's tone equalled the first, so the tone was steady and the onset at OUT soft, not still building up. M3's gate bias now comes from M4, a diode-connected copy of one of M3's fingers, so that M3 idles at 44 to 95 uA over every corner and supply. The row threshold_below_cold holds the same figure at ss_cold and vdd = 1.14 V.
      - runs/cold_crossing.txt, at commit aa2f6ba before the mend and at 52d1565 after, at code 4: -63.09 dBV at 0.904 times 0.794 mA before, -92.24 dBV at 0.907 times 0.667 mA after. runs/gate_bias.txt gives VBG and M3's idle current at every corner and supply. The threshold bench at the chosen code 3 reads -118.9 dBV at 0.907 times 0.608 mA (runs/threshold.txt, commit 6abd954). runs/crossings.txt, at commit 1cf4b51, runs the divide and core benches at the ten crossings of the specification's ranges and the threshold bench where division is weakest, and every row that they feed is met there.
+   * - C2
+     - Reset falls 30 ns after power-up, with VVAR near 0.1 V, and the scan fails at ss_cold and ss_hot.
+     - high
+     - The controller's port table gives the wait.
+     - No bench starts from power-up.

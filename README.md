@@ -550,7 +550,7 @@ After the scan it takes the middle code of the longest run of dividing codes. On
 |---|---|---|
 | pump | input | the pump clock, on whose rising edge the scan moves |
 | out | input | OUT as a logic signal, whose rising edges a Gray-code counter counts. Two flops bring the count into the pump's domain |
-| reset | input | high holds code 4 with DONE and FAIL low, and the scan starts again from code 4 when it falls |
+| reset | input | high holds code 4 with DONE and FAIL low, and the scan starts again from code 4 when it falls. Hold reset high for at least 33 us after VDD reaches its level. That is five time constants of res_replica into cap_bypass at ss_cold, each 6.5 us with the values of the capacitor and resistor benches, so that VVAR has settled. A scan that starts before VVAR has settled can end with FAIL and no division at ss_cold and ss_hot. A shorter wait is safe only where a run of your own shows VVAR settled by then at the slowest corner |
 | trim0, trim1, trim2 | output | the trim code, trim0 the least significant bit |
 | done | output | high once a code has passed its final count or no code is left |
 | fail | output | high with done when no code is left |
@@ -583,7 +583,7 @@ The same file runs the Verilator library in ngspice on a deck without the tile, 
 
 ## Divider benches
 
-signoff/pfd.toml signs off the tile. Its rows are the specification's, and until the tile is laid out signoff holds each to the schematic. Every bench loads OUT with 50 fF, drives CLK with a 0 to vdd square of 20 ps edges at 4.8 GHz, and scales the spirals' metal resistance to the corner (rscale of inductor2, from the kit's sheet corner and the temperature). The transient benches seed the core with white noise of 4.5 pA/sqrt(Hz) up to 50 GHz, a trnoise current of 1 uA RMS at 10 ps steps into CORE. They count time in pump cycles and measure a Fourier component by integrating OUT times a sine and a cosine over whole output cycles.
+signoff/pfd.toml signs off the tile. Its rows are the specification's, and until the tile is laid out signoff holds each to the schematic. Every bench loads OUT with 50 fF, drives CLK with a 0 to vdd square of 20 ps edges at 4.8 GHz, and scales the spirals' metal resistance to the corner (rscale of inductor2, from the kit's sheet corner and the temperature). The transient benches seed the core with white noise of 4.5 pA/sqrt(Hz) up to 50 GHz, a trnoise current of 1 uA RMS at 10 ps steps into CORE. They count time in pump cycles and measure a Fourier component by integrating OUT times a sine and a cosine over whole output cycles. vout_dbv and below_dbv give the peak amplitude of OUT's 2.4 GHz component in dB re 1 V, as the specification of the divider tile defines dBV, so an RMS reading of the same tone is 3 dB lower.
 
 | bench | what it does | figures |
 |---|---|---|
@@ -593,7 +593,7 @@ signoff/pfd.toml signs off the tile. Its rows are the specification's, and until
 | core | holds CLK low, so that M1 ties DRV to VDCIN, and runs AC at every code, code 4 last. It takes f_out as the peak of the impedance at CORE, in 1 MHz steps, and the pump path's resonance as the dip of V(DRV) over the current through Cdc1 | out_peak_ghz, in_dip_ghz, and both at each code |
 | strapsweep | at tt and code 4, raises L3's series resistance by scaling R0 and R1 of its inductor2 instance, doubling from 2 and then halving the bracket to 5 %, in at most 12 runs, until division stops | r_stop_ohm |
 
-The pump current is Cdc1's capacitance from the kit's model, at the corner's cap value, times the derivative of the voltage across it, RMS over the window. power_mw is vdd times the mean current of VDD and VDCIN, which feed the clock buffer, the driver and the two bias feeds. oxide_v is the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of all seventeen MOS devices of the tile over the window.
+The pump current is Cdc1's capacitance from the kit's model, at the corner's cap value, times the derivative of the voltage across it, RMS over the window. power_mw is vdd times the mean current of VDD and VDCIN, which feed the clock buffer, the driver and the two bias feeds. oxide_v is the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of all seventeen MOS devices of the tile over the window, with the biases settled.
 
 Below threshold the core amplifies the seed with a random sign from window to window, which the vector average takes away, while a divided tone keeps its phase. below_dbv is that average at a VDCIN set, by a secant search of at most four runs, to within 1 % of 0.9 times the threshold current. below_ratio gives the current reached. drive_ratio is the pump current at VDCIN = vdd over the threshold current. Once the core divides, the oscillation draws on the pump and the current no longer shows what the driver can deliver, so the bench takes drive_ma over pump cycles 8 to 24, before the subharmonic has grown, and reads 0 when OUT's 2.4 GHz component there has already passed -40 dBV.
 
@@ -605,7 +605,7 @@ strapsweep cannot add a resistor inside the tile. It raises L3's own resistance 
 
 ### Results
 
-The divide figures come from `signoff sim signoff/pfd.toml divide` at commit a50ead2 (runs/divide.txt), with the trim controller in the loop. The threshold figures come from `signoff sim signoff/pfd.toml threshold` at commit 0995d26 (runs/threshold.txt). All are on the schematic with the two-turn spirals. The column sweep gives the code that the divide bench's own sweep chose in the record of runs/divide.txt at commit 0995d26, before the controller.
+The divide figures come from `signoff sim signoff/pfd.toml divide` at commit a50ead2 (runs/divide.txt), with the trim controller in the loop. The threshold figures come from `signoff sim signoff/pfd.toml threshold` at commit 0995d26 (runs/threshold.txt). All are on the schematic with the two-turn spirals. The benches start from the DC operating point, so the figures hold with VVAR and VBG settled, not while they charge after power-up. The column sweep gives the code that the divide bench's own sweep chose in the record of runs/divide.txt at commit 0995d26, before the controller.
 
 | corner | code | sweep | DONE after | vout_dbv | residue_db | power_mw | oxide_v | pump current |
 |---|---|---|---|---|---|---|---|---|
